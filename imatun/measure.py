@@ -1,0 +1,90 @@
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file: time, then each vector's (x, y) pair."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric: {line[:60]!r}") from None
+        if len(values) != 2 * columns:
+            raise MeasureError(f"{path}: line {number} has {len(values)} numbers, expected {2 * columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(time, value, level, edge):
+    """Every time the waveform passes level on a rising or falling edge, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not finite")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def crossing(time, value, level, edge, after=0.0, number=1):
+    """The number-th crossing after a time, counted from 1."""
+    if number < 1:
+        raise MeasureError("crossings are counted from 1")
+    times = crossings(time, value, level, edge)
+    times = times[times > after]
+    if len(times) < number:
+        raise MeasureError(f"{edge} crossing {number} of {level} V after {after:.4g} s not found")
+    return float(times[number - 1])
+
+
+def delay(time, source, target, level, source_edge, target_edge, after=0.0):
+    """From the source's first crossing after a time to the target's next one."""
+    start = crossing(time, source, level, source_edge, after)
+    return crossing(time, target, level, target_edge, start) - start
+
+
+def starved_delay(capacitance, swing, current):
+    """Time for a constant current to move a node by swing, the first-order starved delay."""
+    if capacitance <= 0 or swing <= 0:
+        raise MeasureError("capacitance and swing must be positive")
+    if current <= 0:
+        raise MeasureError(f"leg current {current} A is not positive")
+    return capacitance * swing / current
+
+
+def worst(values, pick):
+    """The least or greatest of named figures, with its name."""
+    if pick not in ("least", "greatest"):
+        raise MeasureError(f"pick must be least or greatest, not {pick!r}")
+    if not values:
+        raise MeasureError("no figures to pick from")
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"figure {name} is missing or not finite")
+    choose = min if pick == "least" else max
+    name = choose(values, key=values.get)
+    return name, values[name]
