@@ -31,8 +31,8 @@ DRIVER_INPUT = {
     "n": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.15, "count": 1},
     "p": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.35, "count": 1},
 }
-NOR_RISE = 80e-12
-NOR_FALL = 50e-12
+NOR_RISE = 40e-12
+NOR_FALL = 25e-12
 NOR_PFET_FINGER = 4.0
 
 VCTRL_STEPS = 24
