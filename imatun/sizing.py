@@ -37,7 +37,8 @@ NOR_PFET_FINGER = 4.0
 
 VCTRL_STEPS = 24
 DECAP_RATIO = 4.0
-DECAP_W = 10.0
+DECAP_W = 5.0
+DECAP_FINGERS = 4
 LOAD_PASSES = 2
 LOAD_TOLERANCE = 0.03
 NFET_MIN_W = 0.42
@@ -67,6 +68,12 @@ def fet(model, w, l, count=1):
     return {"model": model, "w": grid(w), "l": l, "count": int(count)}
 
 
+def split(model, total, l, finger=4.0):
+    """A wide device as equal parallel fingers of at most finger um."""
+    count = max(1, math.ceil(total / finger - 1e-9))
+    return fet(model, total / count, l, count)
+
+
 def gate_area(device):
     return device["w"] * device["l"] * device["count"]
 
@@ -75,8 +82,8 @@ def inverter(load, n_per_um, p_per_um, vdd, delay):
     """An inverter that moves load by VDD/2 in the given delay, both edges."""
     current = load * (vdd / 2) / delay
     return (
-        fet("nfet_01v8_lvt", max(NFET_MIN_W, current / n_per_um), 0.15),
-        fet("pfet_01v8_lvt", max(0.55, current / p_per_um), 0.35),
+        split("nfet_01v8_lvt", max(NFET_MIN_W, current / n_per_um), 0.15),
+        split("pfet_01v8_lvt", max(0.55, current / p_per_um), 0.35),
     )
 
 
@@ -120,8 +127,8 @@ def choose(spec, nominal):
     nor = {
         "pb": fet("pfet_01v8_lvt", pfet_total / fingers, 0.35, fingers),
         "pa": fet("pfet_01v8_lvt", pfet_total / fingers, 0.35, fingers),
-        "na": fet("nfet_01v8_lvt", nfet_w, 0.35),
-        "nb": fet("nfet_01v8_lvt", nfet_w, 0.35),
+        "na": split("nfet_01v8_lvt", nfet_w, 0.35),
+        "nb": split("nfet_01v8_lvt", nfet_w, 0.35),
     }
     a_load = cox * (gate_area(nor["pa"]) + gate_area(nor["na"]))
     inv2_n, inv2_p = inverter(a_load, nominal["i_ndrive"], nominal["i_pdrive"], vdd, INVERTER_DELAY)
@@ -153,7 +160,7 @@ def choose(spec, nominal):
     clamp = fet("nfet_01v8_lvt", 1.0, 0.15)
     legs_area = UNIT["w"] * UNIT["l"] * (base_units + 15) + vctrl["w"] * vctrl["l"]
     decap_area = DECAP_RATIO * legs_area
-    decap = fet("nfet_01v8_lvt", DECAP_W, round(decap_area / DECAP_W, 2))
+    decap = fet("nfet_01v8_lvt", DECAP_W, round(decap_area / DECAP_W / DECAP_FINGERS, 2), DECAP_FINGERS)
 
     devices = {
         "pullup": pullup,
@@ -303,7 +310,7 @@ def size(spec, runs_dir):
         error = nominal["c_s"] - needed
         if abs(error) <= LOAD_TOLERANCE * needed or attempt == LOAD_PASSES:
             break
-        area = load["w"] * load["l"] - error / cox
+        area = load["w"] * load["l"] * load["count"] - error / cox
         if area <= NFET_MIN_W * LOAD_L:
             raise ValueError("the starved node is already heavier than the reference delay allows")
         load.update(fet("nfet_01v8_lvt", area / LOAD_L, LOAD_L))
