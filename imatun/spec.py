@@ -40,9 +40,11 @@ def number(text, where):
         return float(text)
     if isinstance(text, str):
         try:
-            return float(Quantity(text))
+            quantity = Quantity(text)
         except (InvalidNumber, ValueError):
-            pass
+            quantity = None
+        if quantity is not None and not quantity.units:
+            return float(quantity)
     raise SpecError(f"{where}: expected a number, got {text!r}")
 
 

@@ -1,0 +1,52 @@
+# imatun: sizing, netlists, layouts and sign-off of the pulsegen cells
+
+PYTHON := python3
+VENV := .venv
+BIN := $(VENV)/bin
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := pulsegen_delay pulsegen_nor
+
+.PHONY: install demo netlist gds signoff test clean
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+demo: install
+	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff
+
+# rebuilt from the committed sizing; signoff compares them with the committed views
+netlist: install
+	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff --root build/resized
+	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
+	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches/cells.sp
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
+	mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
+	test -s $@
+
+signoff: netlist gds
+	signoff run signoff/pulsegen.toml
+
+# each step prints its wall time
+test: install
+	@start=$$(date +%s); $(BIN)/python -m pytest -q -rxXs; \
+	echo "=== pytest took $$(( $$(date +%s) - start )) s"
+	rm -rf build/resized build/netlist build/benches build/gds
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist gds; \
+	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; signoff run signoff/pulsegen.toml || status=$$?; \
+	echo "=== signoff took $$(( $$(date +%s) - start )) s"; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

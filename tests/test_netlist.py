@@ -1,0 +1,66 @@
+import json
+import re
+
+import pytest
+
+from imatun import benches, netlist
+
+
+@pytest.fixture
+def sizing(root):
+    return json.loads((root / "sizing" / "pulsegen.json").read_text())
+
+
+def instances(text):
+    return [line for line in text.splitlines() if line.startswith("x")]
+
+
+def test_committed_netlists_are_the_generated_ones(root, sizing):
+    for path, text in netlist.write(sizing, root / "netlist").items():
+        assert path.read_text() == text, f"{path.name} is stale; run make demo"
+
+
+def test_committed_cells_bench_is_the_generated_one(root, sizing):
+    assert (root / "benches" / "cells.sp").read_text() == benches.cells_deck(sizing)
+
+
+def test_trim_legs_are_binary(sizing):
+    text = netlist.spice("pulsegen_delay", sizing)
+    unit = sizing["cells"]["pulsegen_delay"]["devices"]["trim_unit"]["count"]
+    for bit in range(4):
+        units = [line for line in instances(text) if line.startswith(f"xtrim{bit}_unit")]
+        switches = [line for line in instances(text) if line.startswith(f"xtrim{bit}_switch")]
+        assert len(units) == len(switches) == 2**bit * unit
+    base = [line for line in instances(text) if line.startswith("xbase")]
+    assert len(base) == sizing["cells"]["pulsegen_delay"]["devices"]["base"]["count"]
+
+
+def test_ports_and_plain_sizes(sizing):
+    for cell, ports in netlist.PORTS.items():
+        text = netlist.spice(cell, sizing)
+        assert re.search(r"\.SUBCKT " + cell + r"\n\+ " + " ".join(ports) + r" \n", text)
+        sizes = re.findall(r"\b([wl])='([^']*)'", text)
+        assert sizes
+        for _, value in sizes:
+            float(value)
+        assert " m='1'" in text and "m='2'" not in text
+
+
+def test_trim_leg_nodes(sizing):
+    text = netlist.spice("pulsegen_delay", sizing).split("\n\n")
+    unit = next(block for block in text if block.startswith("xtrim3_unit_0"))
+    switch = next(block for block in text if block.startswith("xtrim3_switch_0"))
+    assert unit.splitlines()[1].split() == ["+", "x", "vbias", "t3", "vss"]
+    assert switch.splitlines()[1].split() == ["+", "t3", "trim3", "vss", "vss"]
+
+
+def test_sizing_ports_must_agree(sizing):
+    sizing["cells"]["pulsegen_nor"]["ports"] = ["b", "a", "c", "vdd", "vss"]
+    with pytest.raises(ValueError):
+        netlist.spice("pulsegen_nor", sizing)
+
+
+def test_missing_device_entry_fails(sizing):
+    del sizing["cells"]["pulsegen_delay"]["devices"]["keeper"]
+    with pytest.raises(KeyError):
+        netlist.spice("pulsegen_delay", sizing)
