@@ -1,0 +1,36 @@
+import pytest
+
+from imatun.characterise import FIGURES, parse_summary, report, CORNERS
+from imatun.errors import MeasureError
+
+LINE = "cells tt: " + ", ".join(f"{name}={index + 1}.5" for index, (name, _) in enumerate(FIGURES))
+
+
+def test_summary_line_is_read():
+    figures = parse_summary("noise\n" + LINE + "\nNot a sign-off.\n", "cells", "tt")
+    assert figures["ta_c0_v0_ns"] == 1.5 and figures["nor_fall_ns"] == 6.5
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        LINE + "\n" + LINE,
+        LINE.replace("=1.5", "=x"),
+        LINE.replace("nor_fall_ns=6.5", "other=6.5"),
+        "cells tt: the measure ta_c0_v0 found nothing, and other figures rest on it",
+    ],
+)
+def test_bad_summaries_fail(text):
+    with pytest.raises(MeasureError):
+        parse_summary(text, "cells", "tt")
+
+
+def test_report_puts_extracted_beside_schematic():
+    results = {}
+    for corner in CORNERS:
+        results[(corner, True)] = {name: 1.0 for name, _ in FIGURES}
+        results[(corner, False)] = {name: 1.5 for name, _ in FIGURES}
+    text = report(results, "abc1234")
+    assert "| tt | 1.000 | 1.500 | +50 % |" in text
+    assert "abc1234" in text
