@@ -24,7 +24,7 @@ def sizing_report(spec, sizing, rows, spread, checks, resistor, command):
         f"The delay cell's bias pin is fed, as in the benches, by {sizing['bench']['current_ua']:g} uA into a diode of",
         f"{sizing['bench']['diode']['count']} unit devices. The reference path is not built yet, so tB and every width below",
         f"are a plan: a replica starved stage of {plan['reference_units']} unit devices on the same node capacitance,",
-        "and three inverters instead of two.",
+        "and five inverters instead of two.",
         "",
         "## Devices",
         "",

@@ -16,9 +16,10 @@ VCTRL_PROBE_L = 0.5
 LOAD_L = 1.0
 RESISTOR_L = 12.0
 
-# planned reference: its starved delay at tt, and the extra inverter of path B
+# planned reference: its starved delay at tt, and five inverters behind it against A's two
 REFERENCE_DELAY = 2.0e-9
 INVERTER_DELAY = 50e-12
+REFERENCE_INVERTERS = 5
 JUNCTION_F_PER_UM = 1.0e-15
 
 TRIM_CODE = 7
@@ -99,9 +100,9 @@ def choose(spec, nominal):
     cox = nominal["c_load_per_um2"]
     narrow, trim, wide = width_targets(spec)
 
-    # currents in units of the reference leg, W = T (1 - Iref / I) + one inverter
+    # currents in units of the reference leg, W = T (1 - Iref / I) + the extra inverters
     def current(width):
-        share = (width - INVERTER_DELAY) / REFERENCE_DELAY
+        share = (width - (REFERENCE_INVERTERS - 2) * INVERTER_DELAY) / REFERENCE_DELAY
         if not 0 < share < 1:
             raise ValueError(f"width {width * 1e9:.3f} ns cannot be made with a {REFERENCE_DELAY * 1e9:.2f} ns reference")
         return 1 / (1 - share)
@@ -227,7 +228,7 @@ def predict(spec, sizing, legs_at):
             total = leg["i_base"] + code * leg["i_unit"] + vctrl_at[vctrl]
             return starved_delay(leg["c_s"], vdd / 2, total) + inverters
 
-        t_b = starved_delay(leg["c_s"], vdd / 2, reference_units * unit_device) + inverters * 1.5
+        t_b = starved_delay(leg["c_s"], vdd / 2, reference_units * unit_device) + inverters * REFERENCE_INVERTERS / 2
         row = {
             "ta_c0_v0": t_a(0, 0.0),
             "ta_c15_v0": t_a(15, 0.0),

@@ -1,0 +1,136 @@
+Design review findings
+======================
+
+The plan of the generator was reviewed before any design work, and a second review of the plan
+followed. Each finding is kept here with the case that showed it, how severe it is, what was
+changed and which test or run covers it now. Where the covering part is not built yet, the row
+names that part and says so. The rows of the specification that such parts will check stand in
+``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 0.6 ns tuning span under a 1.35 ns widest pulse leaves 0.75 ns as the narrowest, against
+       the 0.5 ns limit.
+     - serious
+     - Narrowest budgeted at 0.45 ns at ss_hot, widest at 1.35 ns at ff_cold, so widest over
+       narrowest must be at least 3 s at every corner.
+     - The ratio check in ``reports/pulsegen_sizing.md`` (planned widths, from the DC leg runs)
+       and ``tests/test_sizing.py``. The range bench comes with the top level and is not built yet.
+   * - R2
+     - Equal supply coefficients of the two paths still shift the width by k times 5 %, and the
+       sketch's k of -1.14 gives 5.7 %.
+     - serious
+     - Base, trim and reference legs biased from one VDD-proportional bias, with the vctrl leg's
+       share at the trim point bounded.
+     - Not built yet. The bias cell and the vddshift bench come with the reference study. The
+       delay cell already takes its legs' bias from the ``vbias`` pin.
+   * - R3
+     - With one inverter behind the reference, B falls before A rises and a second impulse forms
+       every period.
+     - serious
+     - Three inverters behind the reference's starved node and the locked row ``single_impulse``.
+     - Not built yet. The reference path, the range bench and its impulse counter come with the
+       top level.
+   * - R4
+     - Tap 1 driven by a sharp edge and tap 8 lightly loaded come out short of 2.375 ns.
+     - serious
+     - A replica stage ahead of tap 1 and a dummy stage on tap 8.
+     - Not built yet. The delay line comes later.
+   * - R5
+     - A bisection of vline can probe under threshold or never bracket 20 ns.
+     - serious
+     - Both ends evaluated first, a missing edge counted as too slow, an error when 20 ns is not
+       bracketed, tap measures listed in may_fail.
+     - Not built yet. The delay line comes later.
+   * - R6
+     - A bench that imports the installed package runs the unpatched tree, so a planted fault in
+       Python goes unseen.
+     - serious
+     - Benches run the tool with ``PYTHONPATH=$ROOT``.
+     - ``tests/test_tree.py`` runs a copy of the tree with ``PYTHONPATH`` on it and checks that
+       it imports its own ``imatun``. The fault ``trim_lookup_reversed`` comes with the trim lookup.
+   * - R7
+     - The CI budget left out the longest benches and the fault runs.
+     - serious
+     - Trim codes in one ngspice process a sample, jitter over 20 periods, and the budget
+       recounted per bench.
+     - ``.ci/run`` and ``make test`` print the wall time of each step.
+   * - R8
+     - Inverting delay-line stages make the tap spacings alternate between rise and fall times.
+     - minor
+     - Each stage is two starved inverters.
+     - Not built yet. The delay line comes later.
+   * - R9
+     - Half again the sketch's follower width does not reach 0.32 V, because Vgs falls as the
+       output rises.
+     - minor
+     - Twice the sketch's width, sized with the follower law at ss_hot.
+     - Not built yet. The driver and the range bench come with the top level.
+   * - R10
+     - The supply budget took the load charge of a 1.2 ns pulse, not the 2 ns of the widest pulse
+       at the slowest corner.
+     - minor
+     - 14 pC of load charge plus the bias current.
+     - Not built yet. The supply bench comes with the top level.
+   * - R11
+     - The shaper's time constant left out the 1 pF across the 50 ohm.
+     - minor
+     - tau = 50 ohm (Cs + 1 pF), and Cs sized with the 1 pF in place.
+     - Not built yet. The shaper and the mono bench come with the top level.
+   * - R12
+     - Magic's MIM generator clamps w and l to 30 um, so a 2 pF square comes out at 1.8 pF.
+     - minor
+     - Cs drawn as repeated units of at most 30 um.
+     - Not built yet. LVS of ``pulsegen_shaper`` comes with the shaper.
+
+Second review
+-------------
+
+The second review read the plan and the specification. Its cases were checked with the shortest
+simulation that could show them, or by the plan's own arithmetic where the part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``reset`` in ngspice parses the deck again and draws the mismatch anew, so a trim bench that
+       steps codes with alterparam and reset measures each code on another die. One nfet_01v8_lvt
+       of 0.5/1 at tt_mm read 1.361, 1.260 and 1.132 uA across two resets, and the same 1.260 uA
+       after ``alter`` without reset.
+     - serious
+     - The trim bench steps the codes with ``alter`` on the trim sources and never resets, and a
+       test repeats code 0 after code 15 in one sample.
+     - Not built yet. The rule stands in the pending row of ``fwhm_trimmed_mc`` until the trim
+       bench comes.
+   * - 3
+     - The narrowest width is a small difference of two long delays, and neither its budget nor
+       the peak's holds any mismatch, while the range bench runs nominal devices only.
+     - serious
+     - The narrowest and peak budgets hold 3 sigma of width mismatch, and ``imatun mc`` runs the
+       range figures at ss_hot and ff_cold against the same limits.
+     - Not built yet. The rule stands in the pending rows of ``fwhm_narrowest`` and
+       ``peak_lowest``.
+   * - 4
+     - Three inverters behind the reference against two behind A give one inverter delay of
+       falling-edge margin, not the two the plan asks for.
+     - serious
+     - Five inverters behind the reference's starved node, and ``imatun mc`` counts impulses over
+       a whole period at ff_cold.
+     - Not built yet. The rule stands in the pending row of ``single_impulse``.
