@@ -121,7 +121,12 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        bench comes.
    * - 3
      - The narrowest width is a small difference of two long delays, and neither its budget nor
-       the peak's holds any mismatch, while the range bench runs nominal devices only.
+       the peak's holds any mismatch, while the range bench runs nominal devices only. Twenty
+       mismatch samples of the schematic delay cell at ss_hot gave tA at code 0 and vctrl 0 from
+       2.048 to 2.439 ns, a sigma of 0.116 ns, against a planned narrowest width of 0.3 ns
+       (``signoff sim signoff/pulsegen.toml cells --corner ss_hot --schematic --samples 20`` at
+       commit b902335). The bench's own four-unit bias diode is part of that spread and will be
+       shared with the reference path. How much the legs alone give has not been separated yet.
      - serious
      - The narrowest and peak budgets hold 3 sigma of width mismatch, and ``imatun mc`` runs the
        range figures at ss_hot and ff_cold against the same limits.

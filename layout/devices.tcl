@@ -1,20 +1,4 @@
-# Shared procedures for the pulsegen layout scripts (Magic, sky130A).
-#
-# A cell is drawn as rows of transistors made by Magic's sky130 device
-# generators.  n rows come first (bottom), p rows above them.  In each row
-# every device group (one role, or one chunk of a role) has three horizontal
-# metal1 bars:
-#   gate bar    above the devices, over the top poly contacts
-#   source bar  below the devices, fed by the metal1 source strips
-#   drain bar   below the source bar, fed by locali drain strips that pass
-#               under the source bar
-# and a tap strip (p-tap in n rows, n-tap inside the nwell in p rows) runs
-# under the whole row.  Each bar rises on a metal2 stub of its own column to a
-# metal3 track of its net in the channel above the row.  A net that has tracks
-# in more than one channel is joined by a vertical metal2 trunk to the right
-# of the rows.  Ports are labelled on a metal3 track.
-#
-# All coordinates are Magic internal units (0.005 um, "magscale 1 2").
+# Shared procedures for the pulsegen layouts (Magic, sky130A, internal units of 0.005 um)
 
 package require json
 
@@ -26,7 +10,7 @@ namespace eval pg {
     variable defcache
     array set defcache {}
 
-    # Drawing rules in um (sky130 minimum values plus margin).
+    # drawing rules in um
     variable R
     array set R {
         bar       0.34
@@ -51,7 +35,7 @@ namespace eval pg {
     }
 }
 
-# -- small helpers -----------------------------------------------------------
+# helpers
 
 proc pg::fail {msg} {
     puts stderr "ERROR: $msg"
@@ -59,7 +43,7 @@ proc pg::fail {msg} {
     exit 1
 }
 
-# um -> internal units (0.005 um grid)
+# um to internal units
 proc pg::i {x} {
     return [expr {int(round($x * 200.0))}]
 }
@@ -76,7 +60,7 @@ proc pg::paintbox {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A box of size w x h (internal units) centred on (xc, yc).
+# box centred on xc yc
 proc pg::paintc {layer xc yc w h} {
     set hw [expr {$w / 2}]
     set hh [expr {$h / 2}]
@@ -84,10 +68,9 @@ proc pg::paintc {layer xc yc w h} {
         [expr {$xc - $hw + $w}] [expr {$yc - $hh + $h}]
 }
 
-# -- sizing ------------------------------------------------------------------
+# sizing
 
-# Read sizing/pulsegen.json and return a dict role -> {model w l count}
-# for the roles named.  Any missing file, cell, role or key is fatal.
+# role -> {model w l count}, failing on anything missing
 proc pg::read_sizing {path cell roles} {
     if {![file exists $path]} {
         pg::fail "sizing file $path is missing"
@@ -136,17 +119,16 @@ proc pg::read_sizing {path cell roles} {
     return $out
 }
 
-# The polarity ("n" or "p") of a device model name.
+# n or p
 proc pg::polarity {model} {
     if {[regexp {__nfet_} $model]} {return n}
     if {[regexp {__pfet_} $model]} {return p}
     pg::fail "model $model is neither an nfet nor a pfet"
 }
 
-# -- generated devices ---------------------------------------------------------
+# generated devices
 
-# Merge rectangles that overlap in x into clusters; return a list of
-# {x1 y1 x2 y2} bounding boxes sorted by x.
+# clusters of rectangles that overlap in x, sorted by x
 proc pg::xclusters {rects} {
     set rects [lsort -integer -index 0 $rects]
     set out {}
@@ -172,7 +154,7 @@ proc pg::overlaps {a b} {
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
 
-# Union bounding box of the rectangles in rects that overlap box ref.
+# bounding box of the rects overlapping ref
 proc pg::covering {rects ref} {
     set bb {}
     foreach r $rects {
@@ -189,7 +171,7 @@ proc pg::covering {rects ref} {
     return $bb
 }
 
-# Read the geometry of a saved generated device back from its .mag file.
+# geometry of a saved device cell
 proc pg::parse_device {path} {
     set fh [open $path r]
     set lines [split [read $fh] "\n"]
@@ -219,35 +201,46 @@ proc pg::parse_device {path} {
             || ![info exists byl(metal1)]} {
         pg::fail "generated device $path has no contacts to route to"
     }
-    # metal1 includes the mcon (viali) areas, which carry it
+    # mcon areas carry metal1 too
     set m1 $byl(metal1)
     if {[info exists byl(viali)]} {lappend m1 {*}$byl(viali)}
     set strips {}
     foreach c [pg::xclusters $contacts] {
         lappend strips [dict create cont $c m1 [pg::covering $m1 $c]]
     }
+    set li $byl(polycont)
+    if {[info exists byl(locali)]} {lappend li {*}$byl(locali)}
     set gates {}
     foreach c [pg::xclusters $byl(polycont)] {
-        lappend gates [dict create cont $c m1 [pg::covering $m1 $c]]
+        lassign $c x1 y1 x2 y2
+        set grown [list [expr {$x1 - 2}] $y1 [expr {$x2 + 2}] $y2]
+        lappend gates [dict create cont $c m1 [pg::covering $m1 $c] \
+            li [pg::covering $li $grown]]
     }
-    set bb [pg::covering $all {-1000000 -1000000 1000000 1000000}]
-    set db [pg::covering $diff {-1000000 -1000000 1000000 1000000}]
-    return [dict create bbox $bb diff $db strips $strips gates $gates]
+    set everything {-1000000 -1000000 1000000 1000000}
+    set bb [pg::covering $all $everything]
+    set db [pg::covering $diff $everything]
+    set pb [pg::covering $byl(poly) $everything]
+    set nb {}
+    if {[info exists byl(nwell)]} {set nb [pg::covering $byl(nwell) $everything]}
+    return [dict create bbox $bb diff $db strips $strips gates $gates \
+        poly $pb nwell $nb]
 }
 
-# Generate (once) a device cell of nf fingers, gate contacts on top only,
-# no guard ring; save it under the scratch folder and read its geometry.
-# Returns the cell (def) name; its geometry is in pg::geo(NAME).
-proc pg::device_def {model w l nf} {
+# Generate a device cell once; its geometry goes to pg::geo(NAME).  With
+# gatevia 0 the gate heads stay in li, so metal1 can cross them.
+proc pg::device_def {model w l nf {heads top} {gatevia 100}} {
     variable geo
     variable defcache
     variable scratch
     variable topcell
-    set key [list $model $w $l $nf]
+    set key [list $model $w $l $nf $heads $gatevia]
     if {[info exists defcache($key)]} {return $defcache($key)}
+    set topc [expr {$heads eq "top"}]
+    set botc [expr {$heads eq "bottom"}]
     set name [magic::gencell_makecell sky130::$model \
-        w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-        full_metal 1 viasrc 100 viadrn 100 viagate 100 \
+        w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc \
+        full_metal 1 viasrc 100 viadrn 100 viagate $gatevia \
         diffcov 100 polycov 100 poverlap 0 doverlap 1]
     if {$name eq ""} {pg::fail "the generator made no cell for $model"}
     load $name
@@ -268,10 +261,9 @@ proc pg::bbox_w {name} {
     return [expr {$x2 - $x1}]
 }
 
-# -- planning --------------------------------------------------------------
+# row planning
 
-# The width (internal units) of a group of k fingers of a role, from the
-# generator's nf=1 and nf=2 cells (device width grows by one pitch a finger).
+# group width from the nf=1 and nf=2 cells
 proc pg::short_gate {item} {
     variable R
     return [expr {[dict get $item l] + 1e-6 < $R(allc_min)}]
@@ -291,9 +283,8 @@ proc pg::group_width {item k} {
     return [expr {max($width, 3 * [pg::r col])}]
 }
 
-# The instances (cell names) of a group of k fingers and its real width.
-# Short gates: the generator interleaves the gate contacts of multi-finger
-# devices, so those are drawn as single-finger devices side by side.
+# Short gates are drawn as single-finger devices side by side, because the
+# generator interleaves the gate contacts of their multi-finger cells.
 proc pg::group_shape {item k} {
     set model [dict get $item model]
     set w [dict get $item w]
@@ -310,10 +301,7 @@ proc pg::group_shape {item k} {
     return [list [expr {max($width, 3 * [pg::r col])}] $insts]
 }
 
-# Split the items of one polarity into rows no wider than target (each row
-# holds at least one finger).  An item is a dict with keys name model w l
-# count g d s.  Returns a list of rows, each a list of groups
-# {item k width insts}.
+# rows of groups {item k width insts} no wider than target
 proc pg::plan_rows {items target} {
     set rows {}
     set row {}
@@ -323,7 +311,6 @@ proc pg::plan_rows {items target} {
         set left [dict get $item count]
         while {$left > 0} {
             set room [expr {$target - $used}]
-            # the most fingers that fit in the room left
             set k 0
             for {set n $left} {$n >= 1} {incr n -1} {
                 if {[pg::group_width $item $n] <= $room} {
@@ -350,7 +337,7 @@ proc pg::plan_rows {items target} {
     return $rows
 }
 
-# A row width target that makes the n part of the cell about square.
+# row width for a roughly square n part
 proc pg::row_target {items} {
     set total 0
     set widest 0
@@ -362,18 +349,16 @@ proc pg::row_target {items} {
         set total [expr {$total + $sn + [pg::r seg_gap]}]
         if {$s1 > $widest} {set widest $s1}
     }
-    # a row with its bars and channel is about 6 um higher than its widest
-    # device
+    # a row with its bars and channel is about 6 um taller than its device
     set t [expr {int(sqrt(double($total) * [pg::i [expr {6.0 + $tallest}]]))}]
     set t [expr {max($t, [pg::i 12.0])}]
     set t [expr {max($t, $widest + [pg::r col] + 2 * [pg::r seg_gap])}]
     return $t
 }
 
-# -- drawing ---------------------------------------------------------------
+# channel-routed rows
 
-# Draw one row with its diffusion bottoms at y = base.  Returns a dict with
-# stubs (list of {net x ybar}), top (highest drawn y), bottom, right.
+# row with its diffusion bottoms at base; returns stubs, top, bottom, right
 proc pg::draw_row {row pol base tapnet} {
     variable geo
     set bar [pg::r bar]
@@ -417,11 +402,11 @@ proc pg::draw_row {row pol base tapnet} {
                 lassign [dict get $strip cont] cx1 cy1 cx2 cy2
                 lassign [dict get $strip m1] mx1 my1 mx2 my2
                 if {$n % 2 == 1} {
-                    # source: metal1 strip down to the source bar
+                    # source
                     pg::paintbox metal1 [expr {$mx1 + $ox}] $sbar_bot \
                         [expr {$mx2 + $ox}] [expr {$my1 + $oy + 2}]
                 } else {
-                    # drain: locali strip down to the drain bar, mcon there
+                    # drain, in li under the source bar
                     pg::paintbox locali [expr {$cx1 + $ox}] [expr {$dc - $mc / 2}] \
                         [expr {$cx2 + $ox}] [expr {$cy1 + $oy + 2}]
                     pg::paintbox mcon [expr {$cx1 + $ox}] [expr {$dc - $mc / 2}] \
@@ -436,7 +421,7 @@ proc pg::draw_row {row pol base tapnet} {
             }
             set ix [expr {$ix + $bx2 - $bx1 + [pg::r inst_gap]}]
         }
-        # the three bars of the group
+        # gate, source and drain bars
         set gy2 [expr {$gy1 + $bar}]
         pg::paintbox metal1 $sx0 $gy1 $sx1 $gy2
         pg::paintbox metal1 $sx0 $sbar_bot $sx1 $sbar_top
@@ -450,7 +435,7 @@ proc pg::draw_row {row pol base tapnet} {
     }
     set right [expr {$x - [pg::r seg_gap]}]
 
-    # tap strip under the whole row
+    # tap strip
     if {$pol eq "n"} {
         set sd psubdiff
         set sc_t psubdiffcont
@@ -471,7 +456,7 @@ proc pg::draw_row {row pol base tapnet} {
     set bottom [expr {$tc - [pg::i 0.205]}]
 
     if {$pol eq "p"} {
-        # one nwell over the row, covering the wells the generator drew
+        # one well over the row
         set we [pg::r well_ext]
         pg::paintbox nwell [expr {$tx1 - $we}] [expr {$bottom - $we}] \
             [expr {$tx2 + $we}] [expr {max($difftop + $we, $insttop)}]
@@ -480,8 +465,7 @@ proc pg::draw_row {row pol base tapnet} {
     return [dict create stubs $stubs top $top bottom $bottom right $right]
 }
 
-# Draw a metal2 stub at x from a metal1 bar at ybar up to the metal3 track
-# centred at ytrack, with its via1 and via2.
+# metal2 stub from a bar up to a metal3 track
 proc pg::draw_stub {x ybar ytrack} {
     set v1 [pg::r via1]
     set v2 [pg::r via2]
@@ -493,25 +477,38 @@ proc pg::draw_stub {x ybar ytrack} {
     pg::paintbox metal2 [expr {$x - $sw / 2}] $ylo [expr {$x - $sw / 2 + $sw}] $yhi
 }
 
-# Build the whole cell.  items: list of item dicts (see plan_rows);
-# ports: port names in order.  Writes the GDS and a scratch .mag.
-proc pg::build {cell items ports} {
+# cell of rows with metal3 channels and metal2 trunks
+proc pg::begin {cell} {
     variable root
     variable scratch
     variable topcell
     set topcell $cell
-    set gdsdir [file join $root build gds]
     set scratch [file join $root build layout]
-    file mkdir $gdsdir $scratch
+    file mkdir [file join $root build gds] $scratch
     file delete -force [file join $scratch $cell.mag]
-    # Magic names a cell after the path it is saved to: work in the scratch
-    # folder so that every cell keeps its plain name.
+    # Magic names a cell after the path it is saved to, so we work in the
+    # scratch folder to keep every cell's plain name.
     cd $scratch
 
     load $cell
     units internal
     snap internal
     box values 0 0 0 0
+}
+
+proc pg::finish {cell} {
+    variable root
+    set gds [file join $root build gds $cell.gds]
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    save $cell
+    gds write $gds
+    puts [format "pulsegen layout: wrote %s (%.3f x %.3f um)" $gds \
+        [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
+}
+
+proc pg::build {cell items ports} {
+    pg::begin $cell
 
     set nitems {}
     set pitems {}
@@ -527,7 +524,7 @@ proc pg::build {cell items ports} {
     foreach r [pg::plan_rows $nitems $target] {lappend rows [list n $r]}
     foreach r [pg::plan_rows $pitems $target] {lappend rows [list p $r]}
 
-    # rows and their channels, bottom up
+    # rows and channels, bottom up
     set chans {}
     set ybase 0
     set tp [pg::r track_p]
@@ -541,7 +538,6 @@ proc pg::build {cell items ports} {
             set res [pg::draw_row $row $pol $ybase $tapnet]
             set first 0
         } else {
-            # find the base that puts the row's bottom just above the channel
             set res [pg::draw_row_at $row $pol $ctop $tapnet]
         }
         set stubs [dict get $res stubs]
@@ -565,7 +561,7 @@ proc pg::build {cell items ports} {
         lappend chans [dict create tracks $tracks stubs $stubs]
     }
 
-    # trunks for nets with tracks in more than one channel
+    # trunks
     set count [dict create]
     foreach c $chans {
         foreach net [dict keys [dict get $c tracks]] {dict incr count $net}
@@ -594,7 +590,7 @@ proc pg::build {cell items ports} {
         pg::paintbox metal2 [expr {$x - $sw / 2}] $ylo [expr {$x - $sw / 2 + $sw}] $yhi
     }
 
-    # metal3 tracks; ports labelled on the first track of their net
+    # tracks and pins
     set labelled {}
     foreach c $chans {
         dict for {net yt} [dict get $c tracks] {
@@ -620,23 +616,198 @@ proc pg::build {cell items ports} {
     foreach p $ports {
         if {$p ni $labelled} {pg::fail "port $p of $cell has no wire to label"}
     }
-
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    save $cell
-    gds write [file join $gdsdir $cell.gds]
-    puts [format "pulsegen layout: wrote %s (%.3f x %.3f um)" \
-        [file join $gdsdir $cell.gds] [expr {($bx2 - $bx1) / 200.0}] \
-        [expr {($by2 - $by1) / 200.0}]]
+    pg::finish $cell
 }
 
-# Draw a row so that its lowest point lies one row pad above y.
+# row whose lowest point is one row pad above y
 proc pg::draw_row_at {row pol y tapnet} {
-    # distance from the diffusion bottom to the row's bottom, as draw_row
-    # lays it out (tap strip half height plus the bars and gaps)
     set below [expr {-[pg::r sbar_top] + 3 * [pg::r bar] + [pg::r bar_gap] \
         + [pg::r tap_gap] - [pg::r bar] / 2 + [pg::i 0.205]}]
     if {$pol eq "p"} {set below [expr {$below + [pg::r well_ext]}]}
     set base [expr {$y + [pg::r row_pad] + $below}]
     return [pg::draw_row $row $pol $base $tapnet]
+}
+
+# hand-placed groups
+
+proc pg::group_defs {item k heads} {
+    set model [dict get $item model]
+    set w [dict get $item w]
+    set l [dict get $item l]
+    if {[pg::short_gate $item]} {
+        return [lrepeat $k [pg::device_def $model $w $l 1 $heads 0]]
+    }
+    return [list [pg::device_def $model $w $l $k $heads 0]]
+}
+
+proc pg::span_width {item k heads} {
+    set model [dict get $item model]
+    set w [dict get $item w]
+    set l [dict get $item l]
+    set w1 [pg::bbox_w [pg::device_def $model $w $l 1 $heads 0]]
+    if {[pg::short_gate $item]} {
+        return [expr {$k * $w1 + ($k - 1) * [pg::r inst_gap]}]
+    }
+    set w2 [pg::bbox_w [pg::device_def $model $w $l 2 $heads 0]]
+    return [expr {$w1 + ($k - 1) * ($w2 - $w1)}]
+}
+
+proc pg::grow {bb r} {
+    if {$bb eq {}} {return $r}
+    lassign $bb x1 y1 x2 y2
+    lassign $r a1 b1 a2 b2
+    return [list [expr {min($x1,$a1)}] [expr {min($y1,$b1)}] \
+        [expr {max($x2,$a2)}] [expr {max($y2,$b2)}]]
+}
+
+proc pg::shift {r dx dy} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Strips alternate between sets A and B.  Single-finger copies swap the two
+# every other copy, so that neighbouring copies face each other with one net.
+proc pg::place {item k x y align heads} {
+    variable geo
+    set ix $x
+    set bbox {}
+    set diff {}
+    set poly {}
+    set nwell {}
+    set hbox {}
+    set hx {}
+    set strips {}
+    set copy 0
+    foreach def [pg::group_defs $item $k $heads] {
+        set g $geo($def)
+        lassign [dict get $g bbox] bx1 by1 bx2 by2
+        lassign [dict get $g diff] dx1 dy1 dx2 dy2
+        set ox [expr {$ix - $bx1}]
+        set oy [expr {$align eq "bottom" ? $y - $dy1 : $y - $dy2}]
+        box values ${ox}i ${oy}i ${ox}i ${oy}i
+        getcell $def child 0 0
+        set bbox [pg::grow $bbox [pg::shift [dict get $g bbox] $ox $oy]]
+        set diff [pg::grow $diff [pg::shift [dict get $g diff] $ox $oy]]
+        set poly [pg::grow $poly [pg::shift [dict get $g poly] $ox $oy]]
+        if {[dict get $g nwell] ne {}} {
+            set nwell [pg::grow $nwell [pg::shift [dict get $g nwell] $ox $oy]]
+        }
+        set n 0
+        foreach strip [dict get $g strips] {
+            lassign [dict get $strip m1] mx1 my1 mx2 my2
+            lappend strips [list [expr {($n + $copy) % 2 ? "B" : "A"}] \
+                [expr {$mx1 + $ox}] [expr {$mx2 + $ox}] \
+                [expr {$dy1 + $oy}] [expr {$dy2 + $oy}]]
+            incr n
+        }
+        foreach gate [dict get $g gates] {
+            set lb [pg::shift [dict get $gate li] $ox $oy]
+            set hbox [pg::grow $hbox $lb]
+            lappend hx [expr {([lindex $lb 0] + [lindex $lb 2]) / 2}]
+        }
+        set ix [expr {$ix + $bx2 - $bx1 + [pg::r inst_gap]}]
+        incr copy
+    }
+    return [dict create bbox $bbox diff $diff poly $poly nwell $nwell \
+        heads $hbox hx [lsort -integer $hx] strips $strips]
+}
+
+proc pg::x1 {grp} {return [lindex [dict get $grp bbox] 0]}
+proc pg::x2 {grp} {return [lindex [dict get $grp bbox] 2]}
+proc pg::top {grp} {return [lindex [dict get $grp diff] 3]}
+proc pg::bottom {grp} {return [lindex [dict get $grp diff] 1]}
+
+# strips of one set out to y
+proc pg::reach {grp set y} {
+    foreach s [dict get $grp strips] {
+        lassign $s which x1 x2 y1 y2
+        if {$which ne $set} continue
+        if {$y > $y2} {
+            pg::paintbox metal1 $x1 [expr {$y2 - 2}] $x2 $y
+        } elseif {$y < $y1} {
+            pg::paintbox metal1 $x1 $y $x2 [expr {$y1 + 2}]
+        }
+    }
+}
+
+proc pg::span {grp set} {
+    set xs {}
+    foreach s [dict get $grp strips] {
+        if {[lindex $s 0] eq $set} {lappend xs [lindex $s 1] [lindex $s 2]}
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+proc pg::hbar {layer x1 x2 yc h} {
+    set y1 [expr {$yc - $h / 2}]
+    pg::paintbox $layer $x1 $y1 $x2 [expr {$y1 + $h}]
+}
+
+# li over the gate heads, stretched to x1 x2
+proc pg::headbar {grp {x1 {}} {x2 {}}} {
+    lassign [dict get $grp heads] hx1 hy1 hx2 hy2
+    if {$x1 ne {}} {set hx1 [expr {min($hx1, $x1)}]}
+    if {$x2 ne {}} {set hx2 [expr {max($hx2, $x2)}]}
+    pg::paintbox locali $hx1 $hy1 $hx2 $hy2
+}
+
+proc pg::head_y {grp} {
+    lassign [dict get $grp heads] hx1 hy1 hx2 hy2
+    return [expr {($hy1 + $hy2) / 2}]
+}
+
+proc pg::lirise {x y1 y2} {
+    set hw [expr {[pg::i 0.17] / 2}]
+    pg::paintbox locali [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
+}
+
+proc pg::mcon {x y {pad 1}} {
+    set c [pg::i 0.17]
+    pg::paintc mcon $x $y $c $c
+    if {$pad} {pg::paintc metal1 $x $y [pg::i 0.34] [pg::i 0.34]}
+}
+
+proc pg::via1 {x y} {
+    pg::paintc via1 $x $y [pg::r via1] [pg::r via1]
+    pg::paintc metal1 $x $y [pg::i 0.34] [pg::i 0.34]
+    pg::paintc metal2 $x $y [pg::r stub_w] [pg::i 0.38]
+}
+
+proc pg::strap {x y1 y2} {
+    set hw [expr {[pg::r stub_w] / 2}]
+    pg::paintbox metal2 [expr {$x - $hw}] [expr {$y1 - [pg::i 0.19]}] \
+        [expr {$x + $hw}] [expr {$y2 + [pg::i 0.19]}]
+}
+
+# p or n tap under a metal1 bar
+proc pg::tap {kind x1 x2 yc} {
+    set mc [pg::r mcon]
+    if {$kind eq "p"} {
+        set sd psubdiff
+        set sc psubdiffcont
+    } else {
+        set sd nsubdiff
+        set sc nsubdiffcont
+    }
+    pg::paintbox $sd $x1 [expr {$yc - [pg::i 0.205]}] $x2 [expr {$yc + [pg::i 0.205]}]
+    pg::paintbox $sc [expr {$x1 + [pg::i 0.10]}] [expr {$yc - $mc / 2}] \
+        [expr {$x2 - [pg::i 0.10]}] [expr {$yc - $mc / 2 + $mc}]
+    pg::paintbox locali [expr {$x1 + [pg::i 0.02]}] [expr {$yc - $mc / 2}] \
+        [expr {$x2 - [pg::i 0.02]}] [expr {$yc - $mc / 2 + $mc}]
+    pg::paintbox mcon [expr {$x1 + [pg::i 0.20]}] [expr {$yc - $mc / 2}] \
+        [expr {$x2 - [pg::i 0.20]}] [expr {$yc - $mc / 2 + $mc}]
+    pg::hbar metal1 $x1 $x2 $yc [pg::i 0.34]
+}
+
+proc pg::pin {net layer x1 y1 x2 y2 ports} {
+    set idx [lsearch -exact $ports $net]
+    if {$idx < 0} {pg::fail "$net is not a port"}
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    label $net c $layer
+    port $net make [expr {$idx + 1}]
+}
+
+proc pg::pinc {net layer x y ports} {
+    set h [pg::i 0.15]
+    pg::pin $net $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $ports
 }

@@ -1,8 +1,4 @@
-# Layout of pulsegen_nor: the two-input NOR that forms the impulse, with the
-# series pfet stack b (vdd side) then a.  Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pulsegen_nor.tcl
-# Reads device sizes from sizing/pulsegen.json (cells -> pulsegen_nor ->
-# devices -> ROLE -> model, w, l, count) and writes build/gds/pulsegen_nor.gds.
+# Layout of pulsegen_nor, the two-input NOR that forms the impulse (writes build/gds/pulsegen_nor.gds)
 
 set here [file dirname [file normalize [info script]]]
 if {[catch {

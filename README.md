@@ -23,6 +23,10 @@ The delay cell takes its leg bias from a pin, `vbias`, because the bias cell com
 
 Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. There is no optimiser yet. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together.
 
+## Sign-off and characterisation
+
+`signoff/pulsegen.toml` lists both cells with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Both must be clean in DRC, match in LVS and extract. The `cells` bench, written from the sizing into `benches/cells.sp`, runs on the extracted netlists at the five sign-off corners. It gives tA at codes 0 and 15 with vctrl at 0 and VDD, and the NOR's output edges into a pre-driver input. Its figures stand in stretch rows of our own configuration, so they are printed on every run and gate nothing. `python -m imatun.characterise` puts them beside the schematic's in `reports/central_cells.md`.
+
 ## Setting up
 
 On a fresh machine with the tools below, from the project folder:
