@@ -21,6 +21,8 @@ def sizing_report(spec, sizing, rows, spread, checks, resistor, command):
         f"Made by `{command}`. The sizes are from equations only: the starved-delay equation",
         "tS = CL (VDD/2) / I with leg currents and node capacitances from DC and 10 MHz AC ngspice runs",
         "on the schematic devices. No optimiser has refined them and no transient was run to set them.",
+        "The starved node's load is made smaller by the wiring that extraction of the laid-out cell",
+        "puts on the starved, tail and keeper nodes, so CL below is the schematic's share alone.",
         f"The delay cell's bias pin is fed, as in the benches, by {sizing['bench']['current_ua']:g} uA into a diode of",
         f"{sizing['bench']['diode']['count']} unit devices. The reference path is not built yet, so tB and every width below",
         f"are a plan: a replica starved stage of {plan['reference_units']} unit devices on the same node capacitance,",

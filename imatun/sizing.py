@@ -22,6 +22,10 @@ INVERTER_DELAY = 50e-12
 REFERENCE_INVERTERS = 5
 JUNCTION_F_PER_UM = 1.0e-15
 
+# Wiring on s, x and k in signoff's extraction of the compact delay cell (12.5 fF at commit
+# 2e7aa22). The load is trimmed by it, so the extracted cell keeps the planned delay.
+STARVED_WIRING = 12.5e-15
+
 TRIM_CODE = 7
 VCTRL_SHARE = 0.10
 NARROW_DESIGN = 2.0 / 3.0
@@ -141,7 +145,7 @@ def choose(spec, nominal):
     switch = fet("nfet_01v8_lvt", 1.0, 0.15)
     needed = REFERENCE_DELAY * reference_current / (vdd / 2)
     parasitic = cox * (gate_area(inv1_n) + gate_area(inv1_p)) + JUNCTION_F_PER_UM * (pullup["w"] + switch["w"])
-    area = (needed - parasitic) / cox
+    area = (needed - STARVED_WIRING - parasitic) / cox
     if area <= NFET_MIN_W * LOAD_L:
         raise ValueError("the starved node is already heavier than the reference delay allows")
     load = fet("nfet_01v8_lvt", area / LOAD_L, LOAD_L)
@@ -301,7 +305,7 @@ def size(spec, runs_dir):
     # the parasitic estimate is rough, so the load is corrected from the measured node
     load = devices["load"]
     cox = probe_at[("tt", 27.0)]["c_load_per_um2"]
-    needed = plan["starved_capacitance_ff"] * 1e-15
+    needed = plan["starved_capacitance_ff"] * 1e-15 - STARVED_WIRING
     for attempt in range(LOAD_PASSES + 1):
         leg_jobs = [
             legs.leg_job(f"legs_{process}_{temp:g}", process, temp, vdd, sizing) for process, temp in corners
