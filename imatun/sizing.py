@@ -3,6 +3,8 @@
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from . import legs
 from .errors import MeasureError, SimulationError
@@ -196,14 +198,21 @@ def choose(spec, nominal):
 
 
 def interpolate_vctrl(currents, vdd, target):
-    """The vctrl at which a rising leg current reaches target, linear between sweep points."""
+    """The vctrl at which a rising leg current reaches target.
+
+    A monotone cubic through the sweep follows the leg's near-exponential rise below threshold
+    better than straight lines would.
+    """
     volts = np.linspace(0, vdd, len(currents))
-    currents = np.asarray(currents)
-    if np.any(np.diff(currents) < 0):
+    currents = np.asarray(currents, dtype=float)
+    if np.any(np.diff(currents) <= 0):
         raise MeasureError("vctrl leg current does not rise with vctrl")
     if not currents[0] <= target <= currents[-1]:
         raise MeasureError(f"{target * 1e6:.3g} uA is outside the vctrl leg's range")
-    return float(np.interp(target, currents, volts))
+    curve = PchipInterpolator(volts, currents)
+    if target == currents[-1]:
+        return float(vdd)
+    return float(brentq(lambda v: curve(v) - target, 0.0, vdd, xtol=1e-6))
 
 
 def probe_results(values):

@@ -5,11 +5,14 @@ from imatun.errors import MeasureError
 
 
 def test_vctrl_lookup():
-    currents = [0.0, 1e-6, 4e-6, 9e-6, 16e-6]
-    assert sizing.interpolate_vctrl(currents, 1.2, 2.5e-6) == pytest.approx(0.45)
-    assert sizing.interpolate_vctrl(currents, 1.2, 16e-6) == pytest.approx(1.2)
+    # a leg that rises as 1e-5 v^2 A reaches 2.025 uA at 0.45 V
+    currents = [1e-5 * v**2 for v in (0.0, 0.3, 0.6, 0.9, 1.2)]
+    currents[0] = 1e-12
+    assert sizing.interpolate_vctrl(currents, 1.2, 2.025e-6) == pytest.approx(0.45, abs=0.01)
+    assert sizing.interpolate_vctrl(currents, 1.2, 14.4e-6) == pytest.approx(1.2)
+    assert sizing.interpolate_vctrl(currents, 1.2, 1e-12) == pytest.approx(0.0, abs=1e-5)
     with pytest.raises(MeasureError):
-        sizing.interpolate_vctrl(currents, 1.2, 16.1e-6)
+        sizing.interpolate_vctrl(currents, 1.2, 14.5e-6)
     with pytest.raises(MeasureError):
         sizing.interpolate_vctrl(currents, 1.2, -1e-9)
     with pytest.raises(MeasureError):
