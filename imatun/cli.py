@@ -7,6 +7,8 @@ from pathlib import Path
 
 from . import netlist, sizing, spec as specification
 from .errors import ImatunError
+from .pdk import model_library
+from .report import sizing_report
 
 BLOCKS = ("pulsegen",)
 
@@ -33,8 +35,6 @@ def write_all(files):
 def size(arguments):
     processes = arguments.corners.split(",") if arguments.corners else None
     block = specification.load(arguments.spec, vdd=arguments.vdd, processes=processes)
-    from .pdk import model_library
-
     model_library()
     runs = Path(arguments.root) / "build" / "runs"
     result, rows, spread, checks, resistor = sizing.size(block, runs)
@@ -47,12 +47,6 @@ def size(arguments):
     write_all(files)
     for path in files:
         print(f"wrote {Path(path).relative_to(root)}")
-
-
-def sizing_report(*args):
-    from .report import sizing_report as make
-
-    return make(*args)
 
 
 def main(argv=None):

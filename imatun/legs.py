@@ -61,7 +61,7 @@ def probe_job(name, process, temp, vdd, probes):
         "echo RESULT i_pdrive $&i_pdrive",
         "echo RESULT v_bias $&v_bias",
         "echo RESULT i_rbias $&i_rbias",
-        "dc vgv 0 {supply} {supply/24}".replace("{supply}", f"{vdd:g}").replace("{supply/24}", f"{vdd / 24:g}"),
+        f"dc vgv 0 {vdd:g} {vdd / 24:g}",
     ]
     for step in range(25):
         lines.append(f"let i_v{step} = -i(vdv)[{step}]")

@@ -56,7 +56,7 @@ def grid(value, step=0.01):
     return round(math.ceil(value / step - 1e-9) * step, 2)
 
 
-def probes(vdd):
+def probes():
     return {
         "unit": dict(UNIT, count=1),
         "diode_count": DIODE_COUNT,
@@ -286,7 +286,7 @@ def size(spec, runs_dir):
     vdd = spec.vdd
     corners = spec.corners()
     probe_jobs = [
-        legs.probe_job(f"probe_{process}_{temp:g}", process, temp, vdd, probes(vdd)) for process, temp in corners
+        legs.probe_job(f"probe_{process}_{temp:g}", process, temp, vdd, probes()) for process, temp in corners
     ]
     probe_at = dict(zip(corners, map(probe_results, run_many(probe_jobs, runs_dir))))
     if ("tt", 27.0) not in probe_at:

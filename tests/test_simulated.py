@@ -12,7 +12,7 @@ def nominal(tmp_path_factory, root):
     folder = tmp_path_factory.mktemp("runs")
     sizing = json.loads((root / "sizing" / "pulsegen.json").read_text())
     leg = sizer.probe_results(run(legs.leg_job("legs_tt_27", "tt", 27, 1.2, sizing), folder))
-    probe = run(legs.probe_job("probe_tt_27", "tt", 27, 1.2, sizer.probes(1.2)), folder)
+    probe = run(legs.probe_job("probe_tt_27", "tt", 27, 1.2, sizer.probes()), folder)
     return folder, sizing, leg, probe
 
 
