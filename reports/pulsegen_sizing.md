@@ -4,7 +4,9 @@ Made by `imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,
 tS = CL (VDD/2) / I with leg currents and node capacitances from DC and 10 MHz AC ngspice runs
 on the schematic devices. No optimiser has refined them and no transient was run to set them.
 The starved node's load is made smaller by the wiring that extraction of the laid-out cell
-puts on the starved, tail and keeper nodes, so CL below is the schematic's share alone.
+puts on the starved, tail and keeper nodes, so CL below is the schematic's share alone, and the
+predicted tA and planned widths are the schematic's. Extraction adds about a tenth to tA, as the
+characterisation of the central cells after extraction shows.
 The delay cell's bias pin is fed, as in the benches, by 2 uA into a diode of
 4 unit devices. The reference path is not built yet, so tB and every width below
 are a plan: a replica starved stage of 28 unit devices on the same node capacitance,
