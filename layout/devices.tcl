@@ -436,22 +436,9 @@ proc pg::draw_row {row pol base tapnet} {
     set right [expr {$x - [pg::r seg_gap]}]
 
     # tap strip
-    if {$pol eq "n"} {
-        set sd psubdiff
-        set sc_t psubdiffcont
-    } else {
-        set sd nsubdiff
-        set sc_t nsubdiffcont
-    }
     set tx1 $x0
     set tx2 $right
-    pg::paintbox $sd $tx1 [expr {$tc - [pg::i 0.205]}] $tx2 [expr {$tc + [pg::i 0.205]}]
-    pg::paintbox $sc_t [expr {$tx1 + [pg::i 0.10]}] [expr {$tc - $mc / 2}] \
-        [expr {$tx2 - [pg::i 0.10]}] [expr {$tc - $mc / 2 + $mc}]
-    pg::paintbox locali [expr {$tx1 + [pg::i 0.02]}] [expr {$tc - $mc / 2}] \
-        [expr {$tx2 - [pg::i 0.02]}] [expr {$tc - $mc / 2 + $mc}]
-    pg::paintbox mcon [expr {$tx1 + [pg::i 0.20]}] [expr {$tc - $mc / 2}] \
-        [expr {$tx2 - [pg::i 0.20]}] [expr {$tc - $mc / 2 + $mc}]
+    pg::tap [expr {$pol eq "n" ? "p" : "n"}] $tx1 $tx2 $tc
     pg::paintbox metal1 $tx1 $tbar_bot $tx2 $tbar_top
     set bottom [expr {$tc - [pg::i 0.205]}]
 
