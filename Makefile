@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := pulsegen_delay pulsegen_nor
+CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref
 
 .PHONY: install demo netlist gds signoff test clean
 

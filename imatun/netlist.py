@@ -10,22 +10,42 @@ DEVICES = {
     "nfet_01v8_lvt": sky130.xtors[("NMOS_1p8V_LOW", sky130.MosType.NMOS, sky130.MosVth.LOW, sky130.MosFamily.CORE)],
     "pfet_01v8_lvt": sky130.xtors[("PMOS_1p8V_LOW", sky130.MosType.PMOS, sky130.MosVth.LOW, sky130.MosFamily.CORE)],
 }
+RESISTORS = {"res_high_po_0p69": (sky130.ress["PP_PREC_0p69"], 0.69)}
 
 PORTS = {
     "pulsegen_delay": ["clk", "vctrl", "vbias", "trim0", "trim1", "trim2", "trim3", "a", "vdd", "vss"],
     "pulsegen_nor": ["a", "b", "c", "vdd", "vss"],
+    "pulsegen_bias": ["vbias", "vdd", "vss"],
+    "pulsegen_ref": ["clk", "vbias", "clkb", "b", "vdd", "vss"],
 }
 
 
+def starved(clock):
+    """The starved inverter shared by the delay cell and the reference, without its legs."""
+    return [
+        ("pullup", 1, "s", clock, "vdd"),
+        ("switch", 1, "s", clock, "x"),
+        ("keeper", 1, "k", clock, "vdd"),
+        ("clamp", 1, "k", "k", "x"),
+        ("load", 1, "vss", "s", "vss"),
+    ]
+
+
+def chain(nodes):
+    """Inverters inv1, inv2, ... from each node to the next."""
+    groups = []
+    for index, (source, target) in enumerate(zip(nodes, nodes[1:]), 1):
+        groups += [(f"inv{index}_p", 1, target, source, "vdd"), (f"inv{index}_n", 1, target, source, "vss")]
+    return groups
+
+
 def connections(cell, devices):
-    """(role, count, drain, gate, source) of every device group, the cell's fixed topology."""
+    """(role, entry, count, drain, gate, source) of every transistor group, the cell's fixed topology.
+
+    A resistor group reads (role, entry, segments, plus, None, minus), its segments in series.
+    """
     if cell == "pulsegen_delay":
-        groups = [
-            ("pullup", 1, "s", "clk", "vdd"),
-            ("switch", 1, "s", "clk", "x"),
-            ("keeper", 1, "k", "clk", "vdd"),
-            ("clamp", 1, "k", "k", "x"),
-            ("load", 1, "vss", "s", "vss"),
+        groups = starved("clk") + [
             ("decap", 1, "vss", "vbias", "vss"),
             ("vctrl", 1, "x", "vctrl", "vss"),
             ("base", 1, "x", "vbias", "vss"),
@@ -33,18 +53,40 @@ def connections(cell, devices):
         for bit in range(4):
             groups.append((f"trim{bit}_unit", 2**bit, "x", "vbias", f"t{bit}"))
             groups.append((f"trim{bit}_switch", 2**bit, f"t{bit}", f"trim{bit}", "vss"))
-        groups += [
-            ("inv1_p", 1, "n1", "s", "vdd"),
-            ("inv1_n", 1, "n1", "s", "vss"),
-            ("inv2_p", 1, "a", "n1", "vdd"),
-            ("inv2_n", 1, "a", "n1", "vss"),
-        ]
+        groups += chain(["s", "n1", "a"])
     elif cell == "pulsegen_nor":
         groups = [
             ("pb", 1, "m", "b", "vdd"),
             ("pa", 1, "c", "a", "m"),
             ("na", 1, "c", "a", "vss"),
             ("nb", 1, "c", "b", "vss"),
+        ]
+    elif cell == "pulsegen_ref":
+        groups = [
+            ("buffer1_p", 1, "cn", "clk", "vdd"),
+            ("buffer1_n", 1, "cn", "clk", "vss"),
+            ("buffer2_p", 1, "clkb", "cn", "vdd"),
+            ("buffer2_n", 1, "clkb", "cn", "vss"),
+        ]
+        groups += starved("clkb") + [
+            ("legs", 1, "x", "vbias", "vss"),
+            ("dummy_unit", 1, "x", "vbias", "t"),
+            ("dummy_switch", 1, "t", "vss", "vss"),
+        ]
+        groups += chain(["s", "n1", "n2", "n3", "n4", "b"])
+    elif cell == "pulsegen_bias":
+        groups = [
+            ("r_supply", 1, "vdd", None, "vbias"),
+            ("diode", 1, "vbias", "vbias", "vss"),
+            ("compare", 1, "g", "r", "vss"),
+            ("compare_load", 1, "g", "g", "vdd"),
+            ("mirror", 1, "h", "g", "vdd"),
+            ("reference", 1, "h", "vbias", "vss"),
+            ("drive", 1, "r", "h", "vdd"),
+            ("share", 1, "vbias", "h", "vdd"),
+            ("r_share", 1, "r", None, "vss"),
+            ("hold", 1, "vdd", "h", "vdd"),
+            ("decap", 1, "vss", "vbias", "vss"),
         ]
     else:
         raise KeyError(f"no topology for cell {cell!r}")
@@ -67,19 +109,32 @@ def module(cell, sizing):
     nets = {}
     for name in ports:
         nets[name] = top.add(h.Port(name=name))
+
+    def net(name):
+        if name not in nets:
+            nets[name] = top.add(h.Signal(name=name))
+        return nets[name]
+
     for role, entry, count, drain, gate, source in connections(cell, devices):
         device = devices[entry]
+        if device["model"] in RESISTORS:
+            primitive, width = RESISTORS[device["model"]]
+            if float(device["w"]) != width:
+                raise ValueError(f"{cell}: {role} is drawn {width} um wide, sizing says {device['w']}")
+            ends = [drain] + [f"{role}_{index}" for index in range(1, count)] + [source]
+            params = sky130.Sky130PrecResParams(l=float(device["l"]))
+            for index in range(count):
+                name = role if count == 1 else f"{role}_{index}"
+                top.add(primitive(params)(p=net(ends[index]), n=net(ends[index + 1]), b=net("vss")), name=name)
+            continue
         primitive = DEVICES[device["model"]]
         body = "vdd" if device["model"].startswith("pfet") else "vss"
-        for net in (drain, gate, source):
-            if net not in nets:
-                nets[net] = top.add(h.Signal(name=net))
         # sky130-hdl21 writes SI sizes unless given plain numbers, which the models read as um
         params = sky130.Sky130MosParams(w=float(device["w"]), l=float(device["l"]))
         for index in range(count):
             name = role if count == 1 else f"{role}_{index}"
             top.add(
-                primitive(params)(d=nets[drain], g=nets[gate], s=nets[source], b=nets[body]),
+                primitive(params)(d=net(drain), g=net(gate), s=net(source), b=net(body)),
                 name=name,
             )
     return top
