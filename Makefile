@@ -34,6 +34,8 @@ build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 	$(MAGIC) layout/$*.tcl > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
 	test -s $@
 
+build/gds/pulsegen_bias.gds: layout/resistors.tcl
+
 signoff: netlist gds
 	signoff run signoff/pulsegen.toml
 
