@@ -88,3 +88,72 @@ def worst(values, pick):
     choose = min if pick == "least" else max
     name = choose(values, key=values.get)
     return name, values[name]
+
+
+def pulse(time, value, level, after=0.0):
+    """Start and end of the first pulse above level that rises after a time."""
+    start = crossing(time, value, level, "rise", after)
+    end = crossing(time, value, level, "fall", start)
+    return start, end
+
+
+def pulse_width(time, value, level, after=0.0):
+    start, end = pulse(time, value, level, after)
+    return end - start
+
+
+def peak(time, value, start, stop):
+    """Highest value in a window; the window must hold samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    return float(np.max(value[inside]))
+
+
+def count_pulses(time, value, level, start, stop):
+    """Pulses above level in a window: rising crossings, and one more if it opens high."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the waveform from {time[0]:.4g} s to {time[-1]:.4g} s does not cover the window")
+    rises = crossings(time, value, level, "rise")
+    count = int(np.count_nonzero((rises > start) & (rises <= stop)))
+    return count + int(np.interp(start, time, value) >= level)
+
+
+def supply_coefficient(width_low, width_high, vdd_low, vdd_high):
+    """k = d ln W / d ln VDD from widths at two supplies."""
+    for name, value in (("width_low", width_low), ("width_high", width_high), ("vdd_low", vdd_low), ("vdd_high", vdd_high)):
+        if value is None or not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} = {value} is not a positive figure")
+    if not vdd_high > vdd_low:
+        raise MeasureError("the high supply must lie above the low one")
+    return float(np.log(width_high / width_low) / np.log(vdd_high / vdd_low))
+
+
+def shift_percent(nominal, low, high):
+    """The larger change of width at the two shifted supplies, in percent of the nominal width."""
+    for name, value in (("nominal", nominal), ("low", low), ("high", high)):
+        if value is None or not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"width at the {name} supply = {value} is not a positive figure")
+    return float(100 * max(abs(low / nominal - 1), abs(high / nominal - 1)))
+
+
+def trim_steps(widths):
+    """Steps between neighbouring codes, code order kept; widths must rise with the code."""
+    widths = [float(w) for w in widths]
+    if len(widths) < 2:
+        raise MeasureError("a step needs two codes or more")
+    if not all(np.isfinite(w) and w > 0 for w in widths):
+        raise MeasureError("every code needs a positive, finite width")
+    steps = [after - before for before, after in zip(widths, widths[1:])]
+    for code, step in enumerate(steps):
+        if step <= 0:
+            raise MeasureError(f"width does not rise from code {code} to code {code + 1}")
+    return steps

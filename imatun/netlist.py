@@ -13,10 +13,10 @@ DEVICES = {
 RESISTORS = {"res_high_po_0p69": (sky130.ress["PP_PREC_0p69"], 0.69)}
 
 PORTS = {
-    "pulsegen_delay": ["clk", "vctrl", "vbias", "trim0", "trim1", "trim2", "trim3", "a", "vdd", "vss"],
+    "pulsegen_delay": ["clk", "vctrl", "vbias", "vbp", "trim0", "trim1", "trim2", "trim3", "a", "vdd", "vss"],
     "pulsegen_nor": ["a", "b", "c", "vdd", "vss"],
-    "pulsegen_bias": ["vbias", "vdd", "vss"],
-    "pulsegen_ref": ["clk", "vbias", "clkb", "b", "vdd", "vss"],
+    "pulsegen_bias": ["vbias", "vbp", "vdd", "vss"],
+    "pulsegen_ref": ["clk", "vbias", "vbp", "clkb", "b", "vdd", "vss"],
 }
 
 
@@ -32,9 +32,13 @@ def starved(clock):
 
 
 def chain(nodes):
-    """Inverters inv1, inv2, ... from each node to the next."""
-    groups = []
-    for index, (source, target) in enumerate(zip(nodes, nodes[1:]), 1):
+    """The sense stage from the starved node to n1, then inverters inv2, inv3, ... to each next node.
+
+    The sense stage is an nfet against a pfet current source on vbp, so that it switches where the
+    nfet carries that current, a gate voltage that follows the bias diode's.
+    """
+    groups = [("sense", 1, nodes[1], nodes[0], "vss"), ("sense_load", 1, nodes[1], "vbp", "vdd")]
+    for index, (source, target) in enumerate(zip(nodes[1:], nodes[2:]), 2):
         groups += [(f"inv{index}_p", 1, target, source, "vdd"), (f"inv{index}_n", 1, target, source, "vss")]
     return groups
 
@@ -78,15 +82,10 @@ def connections(cell, devices):
         groups = [
             ("r_supply", 1, "vdd", None, "vbias"),
             ("diode", 1, "vbias", "vbias", "vss"),
-            ("compare", 1, "g", "r", "vss"),
-            ("compare_load", 1, "g", "g", "vdd"),
-            ("mirror", 1, "h", "g", "vdd"),
-            ("reference", 1, "h", "vbias", "vss"),
-            ("drive", 1, "r", "h", "vdd"),
-            ("share", 1, "vbias", "h", "vdd"),
-            ("r_share", 1, "r", None, "vss"),
-            ("hold", 1, "vdd", "h", "vdd"),
             ("decap", 1, "vss", "vbias", "vss"),
+            ("mirror", 1, "vbp", "vbias", "vss"),
+            ("pdiode", 1, "vbp", "vbp", "vdd"),
+            ("pdecap", 1, "vdd", "vbp", "vdd"),
         ]
     else:
         raise KeyError(f"no topology for cell {cell!r}")

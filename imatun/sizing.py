@@ -1,37 +1,52 @@
-"""Equation sizing of the delay cell and the NOR from DC-measured device currents."""
+"""Equation sizing of the clock split from DC-measured device currents, refined against transients."""
 
 import math
+from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
+from scipy.optimize import minimize
 
-from . import legs
+from . import legs, netlist, pair
 from .errors import MeasureError, SimulationError
-from .measure import starved_delay
+from .measure import starved_delay, supply_coefficient
+from .pair import Setting
 from .runner import run_many
 
-UNIT = {"model": "nfet_01v8_lvt", "w": 0.5, "l": 1.0}
-DIODE_COUNT = 4
-UNIT_CURRENT = 0.5e-6
 VCTRL_PROBE_L = 0.5
 LOAD_L = 1.0
-RESISTOR_L = 12.0
+LOAD_W = 4.0
+NFET_MIN_W = 0.42
+PROBE_CURRENT = 2e-6
+PROBE_DIODES = 4
 
-# planned reference: its starved delay at tt, and five inverters behind it against A's two
-REFERENCE_DELAY = 2.0e-9
-INVERTER_DELAY = 50e-12
-REFERENCE_INVERTERS = 5
-JUNCTION_F_PER_UM = 1.0e-15
+# res_high_po_0p69: 325 ohm/sq over a width of about 0.689 um, the body 0.247 um longer than drawn
+# and a head of about 409 ohm (0.87 um of body)
+RESISTOR = {"model": "res_high_po_0p69", "w": 0.69}
+RESISTOR_BODY_EXTRA = 0.247
+RESISTOR_HEAD_UM = 0.87
+RESISTOR_SEGMENT_MAX = 16.0
+RESISTOR_PROBE_L = 16.0
 
-# Wiring on s, x and k in signoff's extraction of the compact delay cell (12.5 fF at commit
-# 2e7aa22). The load is trimmed by it, so the extracted cell keeps the planned delay.
-STARVED_WIRING = 12.5e-15
+# Starved inverter around the legs, shared by the delay cell and the reference. While the clock
+# is low the keeper and clamp carry the whole leg current and hold the tail near its working
+# level, so the legs stay saturated and little charge moves from s to x at the edge. They are
+# sized for the largest trim current: the keeper and switch drop SWITCH_DROP, the clamp runs at
+# CLAMP_SHARE of the drive current per um that the probe gives at full gate voltage.
+PULLUP = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "count": 1}
+SWITCH_DROP = 0.1
+CLAMP_SHARE = 0.14
+TRIM_SWITCH = {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.15, "count": 1}
+# the width's supply coefficient and mismatch both grow with the reference delay
+REFERENCE_DELAY_MAX = 2.6e-9
+DECAP_W = 5.0
+DECAP_FINGERS = 4
 
-TRIM_CODE = 7
-VCTRL_SHARE = 0.10
-NARROW_DESIGN = 2.0 / 3.0
-WIDE_DESIGN = 1.2
+# bias cell: the comparator pair sits on the unit leg, its mirrors are long pfets
+COMPARE_UNITS = 2
+BIAS_MIRROR = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 1.0, "count": 1}
+BIAS_DRIVE = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.5, "count": 1}
+BIAS_HOLD = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 10.0, "count": 1}
+BIAS_DECAP = {"model": "nfet_01v8_lvt", "w": 5.0, "l": 5.0, "count": 4}
 
 # representative input of the first pre-driver inverter, a bench load
 DRIVER_INPUT = {
@@ -41,30 +56,37 @@ DRIVER_INPUT = {
 NOR_RISE = 40e-12
 NOR_FALL = 25e-12
 NOR_PFET_FINGER = 4.0
+INVERTER_DELAY = 50e-12
+FIRST_INVERTER_DELAY = 20e-12
+JUNCTION_F_PER_UM = 1.0e-15
 
-VCTRL_STEPS = 24
-DECAP_RATIO = 4.0
-DECAP_W = 5.0
-DECAP_FINGERS = 4
-LOAD_PASSES = 2
-LOAD_TOLERANCE = 0.03
-NFET_MIN_W = 0.42
+# Wiring of the laid-out cells on the starved and tail nodes, from signoff's extraction. The
+# schematic sizing adds it as bench capacitance so that it sizes what the extracted cell will do.
+WIRING = {
+    "pulsegen_delay": {"s": 5.8e-15, "x": 16.3e-15},
+    "pulsegen_ref": {"s": 5.8e-15, "x": 14.5e-15},
+}
+
+COUNT_RANGE = range(8, 41)
+VCTRL_STEPS = legs.VCTRL_STEPS
+WIDEST_MARGIN = 0.05e-9
+K_AIM = 0.35
+K_EDGE = 0.5
+SIMPLEX = 0.1
+STEP_AIM = 0.95
+MARGIN_AIM = 0.05
+# An inverter's switching current is about this share of the saturation current the probe gives.
+# The starved delay moves with VDD as the swing to inv1's switching point over the leg current, and
+# the swing goes as VDD to the power SWING_COEFFICIENT; an inverter delay goes as VDD to the power
+# INVERTER_COEFFICIENT. Both are read off transients of the schematic pair at tt, 27 C.
+SWITCHING_SHARE = 0.45
+SWING_COEFFICIENT = 1.15
+INVERTER_COEFFICIENT = -2.0
 
 
 def grid(value, step=0.01):
     """Round up to the layout grid, in um."""
     return round(math.ceil(value / step - 1e-9) * step, 2)
-
-
-def probes():
-    return {
-        "unit": dict(UNIT, count=1),
-        "diode_count": DIODE_COUNT,
-        "bias_a": DIODE_COUNT * UNIT_CURRENT,
-        "vctrl_l": VCTRL_PROBE_L,
-        "load_l": LOAD_L,
-        "resistor_l": RESISTOR_L,
-    }
 
 
 def fet(model, w, l, count=1):
@@ -94,125 +116,35 @@ def inverter(load, n_per_um, p_per_um, vdd, delay):
     )
 
 
-def width_targets(spec):
-    narrow = spec.width["narrowest_budget"] * NARROW_DESIGN
-    wide = spec.width["widest_budget"] * WIDE_DESIGN
-    return narrow, spec.width["trim_target"], wide
+def resistor(ohms, sheet_ohms_per_um):
+    """A res_high_po_0p69 of the given value as equal series segments."""
+    total = ohms / sheet_ohms_per_um
+    segments = max(1, math.ceil((total - RESISTOR_HEAD_UM - RESISTOR_BODY_EXTRA) / RESISTOR_SEGMENT_MAX))
+    length = total / segments - RESISTOR_HEAD_UM - RESISTOR_BODY_EXTRA
+    if length <= 1.0:
+        raise ValueError(f"{ohms:.0f} ohm is too small for a res_high_po_0p69 segment")
+    return dict(RESISTOR, l=round(length, 2), count=segments)
 
 
-def choose(spec, nominal):
-    """Device sizes from the tt, 27 C probe currents and the starved-delay equation."""
-    vdd = spec.vdd
-    cox = nominal["c_load_per_um2"]
-    narrow, trim, wide = width_targets(spec)
+def resistor_ohms(device, sheet_ohms_per_um):
+    return device["count"] * (device["l"] + RESISTOR_HEAD_UM + RESISTOR_BODY_EXTRA) * sheet_ohms_per_um
 
-    # currents in units of the reference leg, W = T (1 - Iref / I) + the extra inverters
-    def current(width):
-        share = (width - (REFERENCE_INVERTERS - 2) * INVERTER_DELAY) / REFERENCE_DELAY
-        if not 0 < share < 1:
-            raise ValueError(f"width {width * 1e9:.3f} ns cannot be made with a {REFERENCE_DELAY * 1e9:.2f} ns reference")
-        return 1 / (1 - share)
 
-    base_rel = current(narrow)
-    trim_rel = current(trim)
-    wide_rel = current(wide)
-    unit_rel = ((1 - VCTRL_SHARE) * trim_rel - base_rel) / TRIM_CODE
-    if unit_rel <= 0:
-        raise ValueError("the trim point leaves no current for the trim legs")
-    reference_units = max(1, round(1 / unit_rel))
-    base_units = round(base_rel * reference_units)
-    unit = nominal["i_unit"]
-    reference_current = reference_units * unit
-    vctrl_full = (wide_rel - base_rel - 15 * unit_rel) * reference_current
-
-    # output chain first, because inverter 1 loads the starved node
-    nor_load = cox * (gate_area(DRIVER_INPUT["n"]) + gate_area(DRIVER_INPUT["p"]))
-    series = 2
-    pfet_total = series * nor_load * (vdd / 2) / NOR_RISE / nominal["i_pdrive"]
-    fingers = max(1, math.ceil(pfet_total / NOR_PFET_FINGER))
-    nfet_w = max(NFET_MIN_W, nor_load * (vdd / 2) / NOR_FALL / nominal["i_nlong"])
-    nor = {
-        "pb": fet("pfet_01v8_lvt", pfet_total / fingers, 0.35, fingers),
-        "pa": fet("pfet_01v8_lvt", pfet_total / fingers, 0.35, fingers),
-        "na": split("nfet_01v8_lvt", nfet_w, 0.35),
-        "nb": split("nfet_01v8_lvt", nfet_w, 0.35),
+def probes(spec):
+    unit = {"model": "nfet_01v8_lvt", "w": spec.design["unit_w"], "l": spec.design["unit_l"], "count": 1}
+    return {
+        "unit": unit,
+        "diode_count": PROBE_DIODES,
+        "bias_a": PROBE_DIODES * PROBE_CURRENT,
+        "vctrl_l": VCTRL_PROBE_L,
+        "load_l": LOAD_L,
+        "resistor": dict(RESISTOR, l=RESISTOR_PROBE_L),
     }
-    a_load = cox * (gate_area(nor["pa"]) + gate_area(nor["na"]))
-    inv2_n, inv2_p = inverter(a_load, nominal["i_ndrive"], nominal["i_pdrive"], vdd, INVERTER_DELAY)
-    n1_load = cox * (gate_area(inv2_n) + gate_area(inv2_p))
-    inv1_n, inv1_p = inverter(n1_load, nominal["i_ndrive"], nominal["i_pdrive"], vdd, INVERTER_DELAY)
-
-    # starved node: what the reference delay needs, less what is there already
-    pullup = fet("pfet_01v8_lvt", 1.0, 0.35)
-    switch = fet("nfet_01v8_lvt", 1.0, 0.15)
-    needed = REFERENCE_DELAY * reference_current / (vdd / 2)
-    parasitic = cox * (gate_area(inv1_n) + gate_area(inv1_p)) + JUNCTION_F_PER_UM * (pullup["w"] + switch["w"])
-    area = (needed - STARVED_WIRING - parasitic) / cox
-    if area <= NFET_MIN_W * LOAD_L:
-        raise ValueError("the starved node is already heavier than the reference delay allows")
-    load = fet("nfet_01v8_lvt", area / LOAD_L, LOAD_L)
-
-    # vctrl leg from the per-um probe at VDD, lengthened rather than drawn under 0.42 um
-    per_um = nominal["i_vctrl"][-1]
-    vctrl_w = vctrl_full / per_um
-    vctrl_l = VCTRL_PROBE_L
-    if vctrl_w < NFET_MIN_W:
-        vctrl_l = round(VCTRL_PROBE_L * NFET_MIN_W / vctrl_w, 2)
-        vctrl_w = NFET_MIN_W
-    vctrl = fet("nfet_01v8_lvt", vctrl_w, vctrl_l)
-
-    # Holding the tail near its working level while the clock is low keeps the legs saturated,
-    # so they neither dump the tail's charge onto the starved node nor kick vbias at each edge.
-    keeper = fet("pfet_01v8_lvt", 1.0, 0.35)
-    clamp = fet("nfet_01v8_lvt", 1.0, 0.15)
-    legs_area = UNIT["w"] * UNIT["l"] * (base_units + 15) + vctrl["w"] * vctrl["l"]
-    decap_area = DECAP_RATIO * legs_area
-    decap = fet("nfet_01v8_lvt", DECAP_W, round(decap_area / DECAP_W / DECAP_FINGERS, 2), DECAP_FINGERS)
-
-    devices = {
-        "pullup": pullup,
-        "switch": switch,
-        "keeper": keeper,
-        "clamp": clamp,
-        "load": load,
-        "decap": decap,
-        "vctrl": vctrl,
-        "base": fet(UNIT["model"], UNIT["w"], UNIT["l"], base_units),
-        "trim_unit": fet(UNIT["model"], UNIT["w"], UNIT["l"]),
-        "trim_switch": fet("nfet_01v8_lvt", UNIT["w"], 0.15),
-        "inv1_p": inv1_p,
-        "inv1_n": inv1_n,
-        "inv2_p": inv2_p,
-        "inv2_n": inv2_n,
-    }
-    plan = {
-        "reference_units": reference_units,
-        "reference_delay_ns": REFERENCE_DELAY * 1e9,
-        "starved_capacitance_ff": needed * 1e15,
-        "targets_ns": {"narrowest": narrow * 1e9, "trim": trim * 1e9, "widest": wide * 1e9},
-        "trim_code": TRIM_CODE,
-        "vctrl_share": VCTRL_SHARE,
-        "vctrl_full_ua": vctrl_full * 1e6,
-    }
-    return devices, nor, plan
 
 
-def interpolate_vctrl(currents, vdd, target):
-    """The vctrl at which a rising leg current reaches target.
-
-    A monotone cubic through the sweep follows the leg's near-exponential rise below threshold
-    better than straight lines would.
-    """
-    volts = np.linspace(0, vdd, len(currents))
-    currents = np.asarray(currents, dtype=float)
-    if np.any(np.diff(currents) <= 0):
-        raise MeasureError("vctrl leg current does not rise with vctrl")
-    if not currents[0] <= target <= currents[-1]:
-        raise MeasureError(f"{target * 1e6:.3g} uA is outside the vctrl leg's range")
-    curve = PchipInterpolator(volts, currents)
-    if target == currents[-1]:
-        return float(vdd)
-    return float(brentq(lambda v: curve(v) - target, 0.0, vdd, xtol=1e-6))
+def sheet(probe):
+    """Ohms per um of res_high_po_0p69 length, heads and body extension included."""
+    return 1 / probe["g_resistor"] / (RESISTOR_PROBE_L + RESISTOR_HEAD_UM + RESISTOR_BODY_EXTRA)
 
 
 def probe_results(values):
@@ -221,120 +153,488 @@ def probe_results(values):
     return out
 
 
-def predict(spec, sizing, legs_at):
-    """First-order tA, planned tB and widths at every process and temperature."""
+def corner_scales(probe_at, nominal):
+    """Per corner, the starved delay and the inverter delay relative to tt at 27 C.
+
+    The bias current goes as VDD/R, so a starved delay goes as R times the gate capacitance; an
+    inverter delay goes as the gate capacitance over the drive current.
+    """
+    def starved(probe):
+        return probe["c_load_per_um2"] / probe["g_resistor"]
+
+    def inverter(probe):
+        return probe["c_load_per_um2"] / (probe["i_ndrive"] + probe["i_pdrive"])
+
+    return {
+        corner: {"starved": starved(p) / starved(nominal), "inverter": inverter(p) / inverter(nominal)}
+        for corner, p in probe_at.items()
+    }
+
+
+def plan_widths(counts, t_b, extra, scale, code):
+    """First-order width at a code: the reference delay less the delay cell's, plus the extra inverters."""
+    base, legs_b = counts
+    return scale["starved"] * t_b * (1 - legs_b / (base + code)) + scale["inverter"] * extra
+
+
+def choose_counts(spec, scales, extra):
+    """Leg counts of the delay cell (base) and reference from the width budgets at every corner.
+
+    For each pair the reference delay is set so that the trim code gives the target width at tt,
+    27 C. A short reference delay keeps the width's mismatch and supply coefficient small, so the
+    pair kept is the one with the fewest reference legs whose narrowest, reach and step all clear
+    their budgets by MARGIN_AIM; failing that, the one with the largest smallest margin.
+    """
+    budget = spec.budgets()
+    code = spec.design["trim_code"]
+    found = []
+    for legs_b in COUNT_RANGE:
+        for base in range(legs_b + 1, legs_b + 16):
+            t_b = (budget["trim"] - extra) / (1 - legs_b / (base + code))
+            if t_b <= 0:
+                continue
+            counts = (base, legs_b)
+            narrow = max(plan_widths(counts, t_b, extra, s, 0) for s in scales.values())
+            reach = min(plan_widths(counts, t_b, extra, s, 15) for s in scales.values())
+            step = max(plan_widths(counts, t_b, extra, s, 1) - plan_widths(counts, t_b, extra, s, 0)
+                       for s in scales.values())
+            margin = min(
+                (budget["narrowest"] - narrow) / budget["narrowest"],
+                (reach - budget["trim_high"]) / budget["trim_high"],
+                (budget["step"] - step) / budget["step"],
+            )
+            found.append({"base": base, "legs": legs_b, "t_b": t_b, "narrowest": narrow, "reach": reach,
+                          "step": step, "margin": margin})
+    if not found:
+        raise ValueError("no leg counts give the trim width at tt")
+    short = [entry for entry in found if entry["t_b"] <= REFERENCE_DELAY_MAX] or found
+    good = [entry for entry in short if entry["margin"] >= MARGIN_AIM]
+    if good:
+        return min(good, key=lambda entry: (entry["legs"], -entry["margin"]))
+    return max(short, key=lambda entry: entry["margin"])
+
+
+def choose(spec, nominal, probe_at):
+    """Device sizes from the tt, 27 C probe currents, the corner scales and the delay equations."""
     vdd = spec.vdd
-    devices = sizing["cells"]["pulsegen_delay"]["devices"]
-    trim_vctrl = sizing["vctrl_trim"]
-    reference_units = sizing["plan"]["reference_units"]
+    cox = nominal["c_load_per_um2"]
+    n_per_um, p_per_um = nominal["i_ndrive"], nominal["i_pdrive"]
+    unit = fet("nfet_01v8_lvt", spec.design["unit_w"], spec.design["unit_l"])
+    i_unit = spec.design["unit_current"]
+
+    # NOR and driver input as before; the NOR is the generator's impulse former
+    nor_load = cox * (gate_area(DRIVER_INPUT["n"]) + gate_area(DRIVER_INPUT["p"]))
+    series = 2
+    pfet_total = series * nor_load * (vdd / 2) / NOR_RISE / p_per_um
+    fingers = max(1, math.ceil(pfet_total / NOR_PFET_FINGER))
+    nfet_w = max(NFET_MIN_W, nor_load * (vdd / 2) / NOR_FALL / nominal["i_nlong"])
+    nor = {
+        "pb": fet("pfet_01v8_lvt", pfet_total / fingers, 0.35, fingers),
+        "pa": fet("pfet_01v8_lvt", pfet_total / fingers, 0.35, fingers),
+        "na": split("nfet_01v8_lvt", nfet_w, 0.35),
+        "nb": split("nfet_01v8_lvt", nfet_w, 0.35),
+    }
+
+    # inverters behind each starved node: inv2 drives a NOR input, inv1 is large so that its
+    # output switches crisply on the slow ramp
+    nor_input = cox * (gate_area(nor["pa"]) + gate_area(nor["na"]))
+    inv2_n, inv2_p = inverter(nor_input, n_per_um, p_per_um, vdd, INVERTER_DELAY)
+    n1_load = cox * (gate_area(inv2_n) + gate_area(inv2_p))
+    inv1_n, inv1_p = inverter(n1_load, n_per_um, p_per_um, vdd, FIRST_INVERTER_DELAY)
+
+    # the reference's three extra inverters: inv3 copies a NOR input so that inv2 sees the same
+    # load in both paths, inv4 and inv5 are skewed for a fast rising edge at B
+    nor_b = cox * (gate_area(nor["pb"]) + gate_area(nor["nb"]))
+    inv5_p = split("pfet_01v8_lvt", nor_b * (vdd / 2) / INVERTER_DELAY / p_per_um, 0.35)
+    inv5_n = split("nfet_01v8_lvt", max(NFET_MIN_W, inv5_p["w"] * inv5_p["count"] / 4), 0.15)
+    n4_load = cox * (gate_area(inv5_n) + gate_area(inv5_p))
+    inv4_n = split("nfet_01v8_lvt", n4_load * (vdd / 2) / (INVERTER_DELAY / 2) / n_per_um, 0.15)
+    inv4_p = fet("pfet_01v8_lvt", 0.6, 0.35)
+    n3_load = cox * (gate_area(inv4_n) + gate_area(inv4_p))
+    inv3_p = dict(nor["pa"])
+    inv3_n = dict(nor["na"])
+    extra = sum(
+        load * (vdd / 2) / (device["w"] * device["count"] * per_um * SWITCHING_SHARE)
+        for load, device, per_um in (
+            (n3_load, inv3_p, p_per_um),
+            (n4_load, inv4_n, n_per_um),
+            (nor_b, inv5_p, p_per_um),
+        )
+    )
+
+    # leg counts and the reference delay, from the corners paired as at sign-off; the crossing
+    # pairs are run and reported, not budgeted
+    scales = corner_scales(probe_at, nominal)
+    paired = {corner: scale for corner, scale in scales.items() if not corner.crossing}
+    counts = choose_counts(spec, paired, extra)
+    t_b = counts["t_b"]
+
+    # keeper, clamp and switch for the largest trim current, at the fastest corner
+    fastest = min(paired, key=lambda corner: paired[corner]["starved"])
+    fast = probe_at[fastest]
+    largest = (counts["base"] + 15) * i_unit * fast["g_resistor"] / nominal["g_resistor"]
+    triode = 2 * p_per_um / (vdd - abs(nominal["v_bias"] - vdd / 2) - 0.45)
+    starved = {
+        "pullup": dict(PULLUP),
+        "switch": fet("nfet_01v8_lvt", largest / (SWITCH_DROP * triode * n_per_um / p_per_um), 0.15),
+        "keeper": fet("pfet_01v8_lvt", largest / (SWITCH_DROP * triode), 0.35),
+        "clamp": fet("nfet_01v8_lvt", largest / (CLAMP_SHARE * n_per_um), 0.15),
+    }
+
+    # starved node: what the reference delay needs, less what is there already
+    needed = t_b * counts["legs"] * i_unit / (vdd / 2)
+    wiring = WIRING["pulsegen_delay"]["s"]
+    parasitic = cox * (gate_area(inv1_n) + gate_area(inv1_p)) + JUNCTION_F_PER_UM * (
+        starved["pullup"]["w"] + starved["switch"]["w"]
+    )
+    area = needed - wiring - parasitic
+    if area <= NFET_MIN_W * LOAD_L * cox:
+        raise ValueError("the starved node is already heavier than the reference delay allows")
+    load = fet("nfet_01v8_lvt", LOAD_W, round(area / cox / LOAD_W, 2))
+
+    # vctrl leg: at VDD it must carry the delay cell to the widest width at the fastest corner
+    scale = paired[fastest]
+    t_a = scale["starved"] * t_b + scale["inverter"] * extra - (spec.budgets()["widest"] + WIDEST_MARGIN)
+    if t_a <= 0:
+        raise ValueError(f"the widest width cannot be made with a {t_b * 1e9:.3f} ns reference")
+    current = needed * (fast["c_load_per_um2"] / cox) * (vdd / 2) / t_a
+    vctrl_current = current - (counts["base"] + 15) * i_unit * fast["g_resistor"] / nominal["g_resistor"]
+    per_um = probe_at[fastest]["i_vctrl"][-1]
+    vctrl = fet("nfet_01v8_lvt", max(NFET_MIN_W, vctrl_current / per_um), VCTRL_PROBE_L)
+
+    legs_area = gate_area(unit) * (counts["base"] + 15)
+    decap = fet("nfet_01v8_lvt", DECAP_W, round(legs_area / DECAP_W / DECAP_FINGERS, 2), DECAP_FINGERS)
+
+    # Bias: (VDD - VGS)/R1 through R1 and VGS/R2 through the share mirror into the diode. The
+    # leg current's supply coefficient k_I is chosen so that the starved delays rise with VDD just
+    # enough to cancel the reference's extra inverters at the trim width.
+    diodes = spec.design["diode_units"]
+    width_share = spec.budgets()["trim"] - extra
+    k_current = SWING_COEFFICIENT + INVERTER_COEFFICIENT * extra / width_share
+    v_gs = nominal["v_bias"]
+    ohms = vdd / (k_current * diodes * i_unit)
+    share_ohms = ohms * v_gs / (vdd / k_current - vdd + v_gs)
+    per_um_ohms = sheet(nominal)
+    r_supply = resistor(ohms, per_um_ohms)
+    r_share = resistor(share_ohms, per_um_ohms)
+    bias = {
+        "r_supply": r_supply,
+        "diode": dict(unit, count=diodes),
+        "compare": dict(unit, count=COMPARE_UNITS),
+        "compare_load": dict(BIAS_MIRROR),
+        "mirror": dict(BIAS_MIRROR),
+        "reference": dict(unit, count=COMPARE_UNITS),
+        "drive": dict(BIAS_DRIVE),
+        "share": dict(BIAS_DRIVE),
+        "r_share": r_share,
+        "hold": dict(BIAS_HOLD),
+        "decap": dict(BIAS_DECAP),
+    }
+
+    delay = {
+        **starved,
+        "load": load,
+        "decap": decap,
+        "vctrl": vctrl,
+        "base": dict(unit, count=counts["base"]),
+        "trim_unit": dict(unit),
+        "trim_switch": dict(TRIM_SWITCH),
+        "inv1_p": inv1_p,
+        "inv1_n": inv1_n,
+        "inv2_p": inv2_p,
+        "inv2_n": inv2_n,
+    }
+
+    clock_load = 2 * cox * sum(gate_area(starved[role]) for role in ("pullup", "switch", "keeper"))
+    buffer2_n, buffer2_p = inverter(clock_load, n_per_um, p_per_um, vdd, INVERTER_DELAY / 2)
+    buffer1_n, buffer1_p = inverter(cox * (gate_area(buffer2_n) + gate_area(buffer2_p)), n_per_um, p_per_um, vdd, INVERTER_DELAY / 2)
+    ref = {
+        "buffer1_p": buffer1_p,
+        "buffer1_n": buffer1_n,
+        "buffer2_p": buffer2_p,
+        "buffer2_n": buffer2_n,
+        **{role: dict(device) for role, device in starved.items()},
+        "load": dict(load),
+        "legs": dict(unit, count=counts["legs"]),
+        "dummy_unit": dict(unit, count=15),
+        "dummy_switch": dict(TRIM_SWITCH, count=15),
+        "inv1_p": dict(inv1_p),
+        "inv1_n": dict(inv1_n),
+        "inv2_p": dict(inv2_p),
+        "inv2_n": dict(inv2_n),
+        "inv3_p": inv3_p,
+        "inv3_n": inv3_n,
+        "inv4_p": inv4_p,
+        "inv4_n": inv4_n,
+        "inv5_p": inv5_p,
+        "inv5_n": inv5_n,
+    }
+    plan = {
+        "trim_code": spec.design["trim_code"],
+        "unit_current_ua": i_unit * 1e6,
+        "reference_delay_ns": t_b * 1e9,
+        "extra_inverters_ns": extra * 1e9,
+        "starved_capacitance_ff": needed * 1e15,
+        "bias_ohms": resistor_ohms(r_supply, per_um_ohms),
+        "share_ohms": resistor_ohms(r_share, per_um_ohms),
+        "current_coefficient": k_current,
+        "counts": {key: counts[key] for key in ("base", "legs")},
+        "planned_ns": {key: counts[key] * 1e9 for key in ("narrowest", "reach", "step")},
+        "fastest_corner": fastest.name,
+    }
+    cells = {
+        "pulsegen_delay": delay,
+        "pulsegen_nor": nor,
+        "pulsegen_bias": bias,
+        "pulsegen_ref": ref,
+    }
+    return cells, plan, scales
+
+
+def sizing_file(spec, cells):
+    return {
+        "generator": "imatun size",
+        "vdd": spec.vdd,
+        "bench": {"driver_input": DRIVER_INPUT},
+        "cells": {cell: {"ports": netlist.PORTS[cell], "devices": devices} for cell, devices in cells.items()},
+        "vctrl_trim": spec.design["vctrl_trim"],
+    }
+
+
+# refinement
+
+# (name, (cell, role, key), least value); counts are rounded to whole devices
+FREE = (
+    ("load_l", ("pulsegen_delay", "load", "l"), 0.05),
+    ("share_l", ("pulsegen_bias", "r_share", "l"), 1.0),
+    ("vctrl_w", ("pulsegen_delay", "vctrl", "w"), NFET_MIN_W),
+    ("reference_legs", ("pulsegen_ref", "legs", "count"), 2),
+)
+
+
+def apply(sizing, values):
+    """The sizing with the free sizes set, on the layout grid and within the devices' bounds."""
+    cells = {cell: {"ports": data["ports"], "devices": {role: dict(device) for role, device in data["devices"].items()}}
+             for cell, data in sizing["cells"].items()}
+    out = {**sizing, "cells": cells}
+    for (name, (cell, role, key), lowest), value in zip(FREE, values):
+        if key == "count":
+            cells[cell]["devices"][role][key] = max(lowest, int(round(value)))
+        else:
+            cells[cell]["devices"][role][key] = max(lowest, grid(value))
+    cells["pulsegen_ref"]["devices"]["load"] = dict(cells["pulsegen_delay"]["devices"]["load"])
+    return out
+
+
+def free_values(sizing):
+    return [sizing["cells"][cell]["devices"][role][key] for _, (cell, role, key), _ in FREE]
+
+
+def refine_runs(spec, slowest, fastest):
+    """Transient runs of one evaluation: {name: (corner, settings)}, one setting a run."""
+    vdd = spec.vdd
+    trim = spec.design["vctrl_trim"]
+    code = spec.design["trim_code"]
+    low, high = 1 - spec.vdd_shift, 1 + spec.vdd_shift
+    nominal = spec.corner("tt", 27)
+    cold = spec.corner("ss", min(spec.temperatures))
+    settings = {
+        nominal: {
+            "c0": Setting(0, trim), "c1": Setting(1, trim), "ctrim": Setting(code, trim), "c15": Setting(15, trim),
+            "c0lo": Setting(0, trim, low), "c0hi": Setting(0, trim, high),
+            "ctrimlo": Setting(code, trim, low), "ctrimhi": Setting(code, trim, high),
+            "c15lo": Setting(15, trim, low), "c15hi": Setting(15, trim, high),
+        },
+        slowest: {"c0": Setting(0, 0.0), "c1": Setting(1, trim)},
+        fastest: {"c15": Setting(15, trim), "wide": Setting(15, vdd)},
+        cold: {"c0lo": Setting(0, trim, low), "c0hi": Setting(0, trim, high),
+               "ctrimlo": Setting(code, trim, low), "ctrimhi": Setting(code, trim, high)},
+    }
+    runs = {}
+    for corner, group in settings.items():
+        for tag, setting in group.items():
+            runs[(corner, tag)] = setting
+    return runs
+
+
+def objectives(spec, results, slowest, fastest):
+    """Each objective of the refinement, in ns or as a supply coefficient, from one evaluation."""
+    budget = spec.budgets()
+    low, high = spec.vdd * (1 - spec.vdd_shift), spec.vdd * (1 + spec.vdd_shift)
+    nominal = spec.corner("tt", 27)
+    cold = spec.corner("ss", min(spec.temperatures))
+
+    def width(corner, tag):
+        return results[(corner, tag)]["width"]
+
+    def k(corner, code):
+        return supply_coefficient(width(corner, code + "lo"), width(corner, code + "hi"), low, high)
+
+    figures = {
+        "trim width at tt, 27 C (ns)": (width(nominal, "ctrim") * 1e9, budget["trim"] * 1e9, "equal"),
+        f"narrowest at {slowest.name} (ns)": (width(slowest, "c0") * 1e9, budget["narrowest"] * 1e9, "max"),
+        f"first trim step at {slowest.name} (ns)": (
+            (width(slowest, "c1") - width(slowest, "c0")) * 1e9, STEP_AIM * budget["step"] * 1e9, "max"),
+        f"code 15 at {fastest.name} (ns)": (width(fastest, "c15") * 1e9, budget["trim_high"] * 1e9, "min"),
+        f"widest at {fastest.name} (ns)": (width(fastest, "wide") * 1e9, (budget["widest"] + WIDEST_MARGIN) * 1e9, "min"),
+    }
+    for corner, codes in ((nominal, ("c0", "ctrim", "c15")), (cold, ("c0", "ctrim"))):
+        for code in codes:
+            label = {"c0": "code 0", "ctrim": f"code {spec.design['trim_code']}", "c15": "code 15"}[code]
+            aim, sense = (K_AIM, "abs") if code == "ctrim" else (K_EDGE, "edge")
+            figures[f"k_W at {label}, {corner.name}"] = (k(corner, code), aim, sense)
+    return figures
+
+
+def cost(figures):
+    """Squared shortfalls, each over its tolerance: widths to 10 or 20 ps, the supply coefficient at
+    the trim code to 0.05 beyond K_AIM and at codes 0 and 15, which the extra inverters pull apart,
+    to 0.1 beyond K_EDGE."""
+    total = 0.0
+    for label, (value, target, sense) in figures.items():
+        if sense == "equal":
+            total += ((value - target) / 0.02) ** 2
+        elif sense == "max":
+            total += (max(0.0, value - target) / 0.01) ** 2
+        elif sense == "min":
+            total += (max(0.0, target - value) / 0.01) ** 2
+        elif sense == "abs":
+            total += (max(0.0, abs(value) - target) / 0.05) ** 2 + (value / 0.5) ** 2
+        else:
+            total += (max(0.0, abs(value) - target) / 0.1) ** 2
+    return total
+
+
+def evaluate(spec, sizing, runs_dir, name, slowest, fastest):
+    runs_dir = Path(runs_dir)
+    runs = refine_runs(spec, slowest, fastest)
+    jobs = []
+    keys = list(runs)
+    for index, (corner, tag) in enumerate(keys):
+        jobs.append(pair.job(f"{name}_{index:02d}_{corner.tag}_{tag}", sizing, corner, {tag: runs[(corner, tag)]},
+                             spec.vdd, WIRING))
+    run_many(jobs, runs_dir)
+    results = {}
+    for job, (corner, tag) in zip(jobs, keys):
+        results[(corner, tag)] = pair.widths(runs_dir / job.name, {tag: runs[(corner, tag)]}, spec.vdd)[tag]
+    return objectives(spec, results, slowest, fastest)
+
+
+def refine(spec, start, runs_dir, slowest, fastest):
+    """Nelder-Mead on the free sizes, with a fixed count of transient evaluations and a seeded
+    first simplex. A candidate without an impulse scores badly instead of stopping the search."""
+    count = spec.refine["evaluations"]
+    seed = spec.refine["seed"]
+    x0 = np.log(free_values(start))
+    history = []
+
+    def score(point):
+        candidate = apply(start, np.exp(point))
+        name = f"refine{len(history):02d}"
+        try:
+            figures = evaluate(spec, candidate, runs_dir, name, slowest, fastest)
+        except MeasureError as error:
+            history.append((candidate, None, float("inf"), str(error)))
+            return 1e9
+        value = cost(figures)
+        history.append((candidate, figures, value, ""))
+        return value
+
+    before = evaluate(spec, start, runs_dir, "start", slowest, fastest)
+    if count > 0:
+        rng = np.random.default_rng(seed)
+        simplex = x0 + np.vstack([np.zeros(len(x0)), rng.uniform(-SIMPLEX, SIMPLEX, size=(len(x0), len(x0)))])
+        minimize(score, x0, method="Nelder-Mead",
+                 options={"maxfev": count, "initial_simplex": simplex, "xatol": 1e-4, "fatol": 1e-6})
+    scored = [entry for entry in history if entry[1] is not None]
+    best = min(scored, key=lambda entry: entry[2]) if scored else None
+    if best is None or best[2] >= cost(before):
+        return start, {"count": len(history), "seed": seed, "before": before, "after": before,
+                       "cost_before": cost(before), "cost_after": cost(before), "kept": "start",
+                       "failed": sum(1 for entry in history if entry[1] is None)}
+    return best[0], {"count": len(history), "seed": seed, "before": before, "after": best[1],
+                     "cost_before": cost(before), "cost_after": best[2], "kept": "refined",
+                     "failed": sum(1 for entry in history if entry[1] is None)}
+
+
+# predictions from DC runs of the sized cells
+
+def predict(spec, sizing, legs_at):
+    """First-order widths and supply coefficients at every corner, from the measured leg currents."""
+    vdd = spec.vdd
+    delay = sizing["cells"]["pulsegen_delay"]["devices"]
+    ref = sizing["cells"]["pulsegen_ref"]["devices"]
+    extra = sizing["plan"]["extra_inverters_ns"] * 1e-9
+    nominal = legs_at[spec.corner("tt", 27)]
     rows = {}
     for corner, leg in legs_at.items():
+        unit = leg["i_unit_nominal"]
+        base = leg["i_base"]
+        legs_b = leg["i_legs"]
+        trim = leg["i_trim"]
+        c_s = leg["c_s"] + WIRING["pulsegen_delay"]["s"]
+        c_b = c_s
+        inverter_scale = (leg["i_inv2_n"] / nominal["i_inv2_n"]) ** -1
+
+        def t_a(code, vctrl_current=0.0):
+            return starved_delay(c_s, vdd / 2, base + code * trim + vctrl_current)
+
+        t_b = starved_delay(c_b, vdd / 2, legs_b)
         volts = np.linspace(0, vdd, len(leg["i_vctrl"]))
-        vctrl_at = {v: float(np.interp(v, volts, leg["i_vctrl"])) for v in (0.0, vdd / 2, vdd, trim_vctrl)}
-        unit_device = leg["i_base"] / devices["base"]["count"]
-        inverters = (
-            starved_delay(leg["c_n1"], vdd / 2, leg["i_inv1_p"])
-            + starved_delay(leg["c_a"], vdd / 2, leg["i_inv2_n"])
-        )
-
-        def t_a(code, vctrl):
-            total = leg["i_base"] + code * leg["i_unit"] + vctrl_at[vctrl]
-            return starved_delay(leg["c_s"], vdd / 2, total) + inverters
-
-        t_b = starved_delay(leg["c_s"], vdd / 2, reference_units * unit_device) + inverters * REFERENCE_INVERTERS / 2
+        full = float(np.interp(vdd, volts, leg["i_vctrl"]))
         row = {
-            "ta_c0_v0": t_a(0, 0.0),
-            "ta_c15_v0": t_a(15, 0.0),
-            "ta_c0_vdd": t_a(0, vdd),
-            "ta_c15_vdd": t_a(15, vdd),
-            "ta_c8_vhalf": t_a(8, vdd / 2),
-            "ta_trim": t_a(sizing["plan"]["trim_code"], trim_vctrl),
-            "tb_planned": t_b,
-            "starved_base": starved_delay(leg["c_s"], vdd / 2, leg["i_base"]),
-            "i_base": leg["i_base"],
-            "i_unit": leg["i_unit"],
-            "i_vctrl_0": vctrl_at[0.0],
-            "i_vctrl_half": vctrl_at[vdd / 2],
-            "i_vctrl_vdd": vctrl_at[vdd],
-            "c_s": leg["c_s"],
+            "i_unit": unit,
+            "v_bias": leg["v_bias_nominal"],
+            "k_unit": supply_coefficient(leg["i_unit_low"], leg["i_unit_high"], vdd * (1 - spec.vdd_shift),
+                                         vdd * (1 + spec.vdd_shift)),
+            "c_s": c_s,
+            "t_b": t_b,
+            "extra": extra * inverter_scale,
         }
-        row["w_narrowest"] = t_b - row["ta_c0_v0"]
-        row["w_widest"] = t_b - row["ta_c15_vdd"]
-        row["w_trim"] = t_b - row["ta_trim"]
-        step_left = t_a(sizing["plan"]["trim_code"] - 1, trim_vctrl) - row["ta_trim"]
-        row["trim_step"] = step_left
+        for code in range(16):
+            row[f"w{code}"] = t_b - t_a(code) + row["extra"]
+        row["widest"] = t_b - t_a(15, full) + row["extra"]
         rows[corner] = row
     return rows
 
 
-def ratio_check(rows):
-    """Design-review R1: widest over narrowest at least 3 s at every corner."""
-    base = {corner: row["starved_base"] for corner, row in rows.items()}
-    spread = max(base.values()) / min(base.values())
-    checks = {}
-    for corner, row in rows.items():
-        if row["w_narrowest"] <= 0:
-            checks[corner] = (float("inf"), False)
-            continue
-        ratio = row["w_widest"] / row["w_narrowest"]
-        checks[corner] = (ratio, ratio >= 3 * spread)
-    return spread, checks
+def ratio_check(spec, rows):
+    """Design-review R13: the narrowest at the slowest corner and the widest at the fastest,
+    taken directly, and s, the slow-to-fast ratio of the starved delay over the corners."""
+    paired = {corner: row for corner, row in rows.items() if not corner.crossing}
+    t_b = {corner: row["t_b"] for corner, row in paired.items()}
+    spread = max(t_b.values()) / min(t_b.values())
+    budget = spec.budgets()
+    narrowest = max(row["w0"] for row in paired.values())
+    widest = min(row["widest"] for row in paired.values())
+    return spread, {
+        "narrowest": (narrowest, narrowest <= budget["narrowest"]),
+        "widest": (widest, widest >= budget["widest"]),
+    }
 
 
 def size(spec, runs_dir):
-    """Sizing, leg figures and predictions, all in memory; nothing is written here."""
+    """Sizing, refinement and the leg figures, all in memory; nothing is written here."""
     vdd = spec.vdd
     corners = spec.corners()
-    probe_jobs = [
-        legs.probe_job(f"probe_{process}_{temp:g}", process, temp, vdd, probes()) for process, temp in corners
-    ]
+    nominal_corner = spec.corner("tt", 27)
+    probe_jobs = [legs.probe_job(f"probe_{corner.tag}", corner, vdd, probes(spec)) for corner in corners]
     probe_at = dict(zip(corners, map(probe_results, run_many(probe_jobs, runs_dir))))
-    if ("tt", 27.0) not in probe_at:
-        raise SimulationError("sizing needs the tt corner at 27 C")
-    devices, nor, plan = choose(spec, probe_at[("tt", 27.0)])
+    cells, plan, scales = choose(spec, probe_at[nominal_corner], probe_at)
+    start = sizing_file(spec, cells)
+    start["plan"] = plan
 
-    sizing = {
-        "generator": "imatun size",
-        "vdd": vdd,
-        "plan": plan,
-        "bench": {
-            "current_ua": round(DIODE_COUNT * UNIT_CURRENT * 1e6, 4),
-            "diode": fet(UNIT["model"], UNIT["w"], UNIT["l"], DIODE_COUNT),
-            "driver_input": DRIVER_INPUT,
-        },
-        "cells": {
-            "pulsegen_delay": {
-                "ports": ["clk", "vctrl", "vbias", "trim0", "trim1", "trim2", "trim3", "a", "vdd", "vss"],
-                "devices": devices,
-            },
-            "pulsegen_nor": {"ports": ["a", "b", "c", "vdd", "vss"], "devices": nor},
-        },
-    }
+    paired = [corner for corner in corners if not corner.crossing]
+    slowest = max(paired, key=lambda corner: scales[corner]["starved"])
+    fastest = min(paired, key=lambda corner: scales[corner]["starved"])
+    sizing, record = refine(spec, start, runs_dir, slowest, fastest)
+    record["slowest"], record["fastest"] = slowest.name, fastest.name
+    record["free"] = {name: (value, after) for (name, _, _), value, after in
+                      zip(FREE, free_values(start), free_values(sizing))}
 
-    # the parasitic estimate is rough, so the load is corrected from the measured node
-    load = devices["load"]
-    cox = probe_at[("tt", 27.0)]["c_load_per_um2"]
-    needed = plan["starved_capacitance_ff"] * 1e-15 - STARVED_WIRING
-    for attempt in range(LOAD_PASSES + 1):
-        leg_jobs = [
-            legs.leg_job(f"legs_{process}_{temp:g}", process, temp, vdd, sizing) for process, temp in corners
-        ]
-        legs_at = dict(zip(corners, map(probe_results, run_many(leg_jobs, runs_dir))))
-        nominal = legs_at[("tt", 27.0)]
-        error = nominal["c_s"] - needed
-        if abs(error) <= LOAD_TOLERANCE * needed or attempt == LOAD_PASSES:
-            break
-        area = load["w"] * load["l"] * load["count"] - error / cox
-        if area <= NFET_MIN_W * LOAD_L:
-            raise ValueError("the starved node is already heavier than the reference delay allows")
-        load.update(fet("nfet_01v8_lvt", area / LOAD_L, LOAD_L))
-    plan["load_passes"] = attempt
-    trim_current = VCTRL_SHARE * (
-        nominal["i_base"] + TRIM_CODE * nominal["i_unit"]
-    ) / (1 - VCTRL_SHARE)
-    sizing["vctrl_trim"] = round(interpolate_vctrl(nominal["i_vctrl"], vdd, trim_current), 4)
-
+    bias_text = netlist.spice("pulsegen_bias", sizing)
+    leg_jobs = [legs.leg_job(f"legs_{corner.tag}", corner, vdd, sizing, bias_text) for corner in corners]
+    legs_at = dict(zip(corners, map(probe_results, run_many(leg_jobs, runs_dir))))
     rows = predict(spec, sizing, legs_at)
-    spread, checks = ratio_check(rows)
-    resistor = {corner: probe_at[corner]["i_rbias"] for corner in corners}
-    return sizing, rows, spread, checks, resistor
+    spread, checks = ratio_check(spec, rows)
+    return sizing, rows, spread, checks, scales, record

@@ -7,6 +7,7 @@ from quantiphy import Quantity, InvalidNumber
 from .errors import SpecError
 
 KNOWN_PROCESSES = ("tt", "ss", "ff")
+PASSIVE_CORNERS = ("nom", "high", "low")
 
 # (table, key, kind) of every entry that sizing reads
 REQUIRED = [
@@ -19,16 +20,31 @@ REQUIRED = [
     ("load", "capacitance", float),
     ("corners", "process", list),
     ("corners", "temperatures", list),
+    ("corners", "passives", dict),
+    ("corners", "crossing", dict),
     ("width", "narrowest_max", float),
     ("width", "widest_min", float),
-    ("width", "narrowest_budget", float),
     ("width", "widest_budget", float),
     ("width", "trim_target", float),
     ("width", "trim_min", float),
     ("width", "trim_max", float),
     ("width", "trim_step_max", float),
+    ("width", "trim_window_low", float),
+    ("width", "trim_window_high", float),
+    ("width", "narrowest_margin", float),
+    ("mismatch", "sigma_narrowest", float),
+    ("mismatch", "sigma_trim", float),
     ("peak", "min", float),
     ("current", "average_max", float),
+    ("design", "unit_w", float),
+    ("design", "unit_l", float),
+    ("design", "unit_current", float),
+    ("design", "diode_units", int),
+    ("design", "trim_code", int),
+    ("design", "vctrl_trim", float),
+    ("design", "shift_budget", float),
+    ("refine", "evaluations", int),
+    ("refine", "seed", int),
 ]
 
 
@@ -48,6 +64,23 @@ def number(text, where):
     raise SpecError(f"{where}: expected a number, got {text!r}")
 
 
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    passives: str
+    temp: float
+    crossing: bool = False
+
+    @property
+    def name(self):
+        label = f"{self.process} {self.temp:g} C"
+        return label if self.passives == "nom" else f"{label}, R and C {self.passives}"
+
+    @property
+    def tag(self):
+        return f"{self.process}_{self.passives}_{self.temp:g}".replace("-", "m")
+
+
 @dataclass
 class Spec:
     path: Path
@@ -60,13 +93,44 @@ class Spec:
     load_f: float
     processes: list
     temperatures: list
+    passives: dict
+    crossing: dict
     width: dict
+    mismatch: dict
     peak_min: float
     current_max: float
+    design: dict
+    refine: dict
 
     def corners(self):
-        """Every (process, temperature) pair, processes outermost."""
-        return [(p, t) for p in self.processes for t in self.temperatures]
+        """Sizing corners: every process at every temperature with its paired passives, then the
+        crossing pairs at the extreme temperatures."""
+        paired = [Corner(p, self.passives[p], t) for p in self.processes for t in self.temperatures]
+        extremes = [min(self.temperatures), max(self.temperatures)] if len(self.temperatures) > 1 else []
+        crossing = [
+            Corner(p, self.crossing[p], t, True) for p in self.processes if p in self.crossing for t in extremes
+        ]
+        return paired + crossing
+
+    def corner(self, process, temp, passives=None):
+        """The sizing corner of a process and temperature, paired as at sign-off unless told."""
+        passives = self.passives[process] if passives is None else passives
+        for corner in self.corners():
+            if (corner.process, corner.temp, corner.passives) == (process, float(temp), passives):
+                return corner
+        raise SpecError(f"no sizing corner {process} at {temp} C with {passives} passives")
+
+    def budgets(self):
+        """Width budgets in s, each with its mismatch allowance taken off."""
+        width, sigma = self.width, self.mismatch
+        return {
+            "narrowest": width["narrowest_max"] - 3 * sigma["sigma_narrowest"] - width["narrowest_margin"],
+            "widest": width["widest_budget"],
+            "trim": width["trim_target"],
+            "trim_low": width["trim_window_low"] - 3 * sigma["sigma_trim"],
+            "trim_high": width["trim_window_high"] + 3 * sigma["sigma_trim"],
+            "step": width["trim_step_max"],
+        }
 
 
 def load(path, vdd=None, processes=None):
@@ -87,6 +151,10 @@ def load(path, vdd=None, processes=None):
         raw = section[key]
         if kind is float:
             values[(table, key)] = number(raw, where)
+        elif kind is int:
+            if isinstance(raw, bool) or not isinstance(raw, int):
+                raise SpecError(f"{where}: expected a whole number, got {raw!r}")
+            values[(table, key)] = raw
         elif not isinstance(raw, kind):
             raise SpecError(f"{where}: expected {kind.__name__}, got {raw!r}")
         else:
@@ -108,6 +176,15 @@ def load(path, vdd=None, processes=None):
     temperatures = [number(t, f"{path.name}: [corners] temperatures") for t in values[("corners", "temperatures")]]
     if not temperatures:
         raise SpecError(f"{path.name}: [corners] temperatures is empty")
+    passives = values[("corners", "passives")]
+    crossing = values[("corners", "crossing")]
+    for table, pairs in (("passives", passives), ("crossing", crossing)):
+        for process, value in pairs.items():
+            if process not in KNOWN_PROCESSES or value not in PASSIVE_CORNERS:
+                raise SpecError(f"{path.name}: [corners] {table} pairs {process!r} with {value!r}")
+    for process in chosen:
+        if process not in passives:
+            raise SpecError(f"{path.name}: [corners] passives names no resistor corner for {process}")
 
     width = {key: values[("width", key)] for table, key, _ in REQUIRED if table == "width"}
     for key, value in width.items():
@@ -115,12 +192,19 @@ def load(path, vdd=None, processes=None):
             raise SpecError(f"{path.name}: [width] {key} = {value} s is not a width in the ns range")
     if not width["trim_min"] < width["trim_target"] < width["trim_max"]:
         raise SpecError(f"{path.name}: trim target lies outside its window")
-    if not width["narrowest_budget"] <= width["narrowest_max"]:
-        raise SpecError(f"{path.name}: narrowest budget is looser than its limit")
     if not width["widest_budget"] >= width["widest_min"]:
         raise SpecError(f"{path.name}: widest budget is looser than its limit")
+    mismatch = {key: values[("mismatch", key)] for table, key, _ in REQUIRED if table == "mismatch"}
+    design = {key: values[("design", key)] for table, key, _ in REQUIRED if table == "design"}
+    if not 0 <= design["trim_code"] <= 15:
+        raise SpecError(f"{path.name}: [design] trim_code {design['trim_code']} is not a 4-bit code")
+    if not 0 <= design["vctrl_trim"] <= supply:
+        raise SpecError(f"{path.name}: [design] vctrl_trim {design['vctrl_trim']} V lies outside 0 to VDD")
+    refine = {key: values[("refine", key)] for table, key, _ in REQUIRED if table == "refine"}
+    if refine["evaluations"] < 0:
+        raise SpecError(f"{path.name}: [refine] evaluations must not be negative")
 
-    return Spec(
+    block = Spec(
         path=path,
         name=values[("block", "name")],
         kit=values[("block", "kit")],
@@ -131,7 +215,15 @@ def load(path, vdd=None, processes=None):
         load_f=values[("load", "capacitance")],
         processes=list(chosen),
         temperatures=temperatures,
+        passives=passives,
+        crossing=crossing,
         width=width,
+        mismatch=mismatch,
         peak_min=values[("peak", "min")],
         current_max=values[("current", "average_max")],
+        design=design,
+        refine=refine,
     )
+    if block.budgets()["narrowest"] <= 0:
+        raise SpecError(f"{path.name}: the mismatch allowance leaves no narrowest width")
+    return block
