@@ -7,22 +7,17 @@ if {[catch {
     set pg::root [file dirname $here]
 
     set cell pulsegen_bias
-    set ports {vbias vdd vss}
+    set ports {vbias vbp vdd vss}
     set sizing [file join $pg::root sizing pulsegen.json]
 
     # role -> nets and kind: d g s and polarity, or plus minus for a resistor chain
     set nets {
-        r_supply     {vdd vbias res}
-        r_share      {r vss res}
-        diode        {vbias vbias vss n}
-        compare      {g r vss n}
-        reference    {h vbias vss n}
-        decap        {vss vbias vss n}
-        compare_load {g g vdd p}
-        mirror       {h g vdd p}
-        drive        {r h vdd p}
-        share        {vbias h vdd p}
-        hold         {vdd h vdd p}
+        r_supply {vdd vbias res}
+        diode    {vbias vbias vss n}
+        decap    {vss vbias vss n}
+        mirror   {vbp vbias vss n}
+        pdiode   {vbp vbp vdd p}
+        pdecap   {vdd vbp vdd p}
     }
     set sz [pg::read_sizing $sizing $cell [dict keys $nets]]
 
@@ -67,8 +62,8 @@ if {[catch {
         }
     }
 
-    # Spread compare and reference evenly through the diode fingers, so the
-    # three see the same gradients.
+    # Spread the mirror evenly through the diode fingers, so that both see
+    # the same gradients.
     proc interleave {items} {
         set units {}
         set rank 0
@@ -149,11 +144,10 @@ if {[catch {
 
     pg::begin $cell
 
-    set matched [interleave [list $dev(diode) $dev(compare) $dev(reference)]]
+    set matched [interleave [list $dev(diode) $dev(mirror)]]
     set nitems [concat $matched [list $dev(decap)]]
-    set pitems {}
-    foreach role {compare_load mirror drive share hold} {lappend pitems $dev($role)}
-    set chains [list $dev(r_supply) $dev(r_share)]
+    set pitems [list $dev(pdiode) $dev(pdecap)]
+    set chains [list $dev(r_supply)]
 
     # widths from the resistor row's up to one row of everything
     set floor [pg::res_row_width $chains]
