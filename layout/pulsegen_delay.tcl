@@ -6,13 +6,13 @@ if {[catch {
     set pg::root [file dirname $here]
 
     set cell pulsegen_delay
-    set ports {clk vctrl vbias trim0 trim1 trim2 trim3 a vdd vss}
+    set ports {clk vctrl vbias vbp trim0 trim1 trim2 trim3 a vdd vss}
     set roles {pullup switch keeper clamp load decap vctrl base trim_unit
-               trim_switch inv1_p inv1_n inv2_p inv2_n}
+               trim_switch sense sense_load inv2_p inv2_n}
     set sz [pg::read_sizing [file join $pg::root sizing pulsegen.json] $cell $roles]
 
     foreach role $roles {
-        set want [expr {[string match *_p $role] || $role in {pullup keeper} ? "p" : "n"}]
+        set want [expr {[string match *_p $role] || $role in {pullup keeper sense_load} ? "p" : "n"}]
         set model [dict get $sz $role model]
         if {[pg::polarity $model] ne $want} {
             pg::fail "$cell device '$role' must be a ${want}fet, sizing says $model"
@@ -42,7 +42,7 @@ if {[catch {
     set col1 [max [width clamp $count(clamp) top] [width keeper $count(keeper) bottom]]
     set col2 [max [width switch $count(switch) top] [width pullup $count(pullup) bottom]]
     set col3 [width load $count(load) top]
-    set col4 [max [width inv1_n $count(inv1_n) top] [width inv1_p $count(inv1_p) bottom]]
+    set col4 [max [width sense $count(sense) top] [width sense_load $count(sense_load) bottom]]
     set col5 [max [width inv2_n $count(inv2_n) top] [width inv2_p $count(inv2_p) bottom]]
     set trims 0
     foreach k {3 2 1 0} {
@@ -97,13 +97,13 @@ if {[catch {
     set mid [expr {$spine + [um 0.56]}]
     set prow [expr {$spine + [um 1.25]}]
     set load [pg::place $dev(load) $count(load) $col3x $spine top top]
-    set inv1_n [pg::place $dev(inv1_n) $count(inv1_n) [expr {$col4x + $channel}] $spine top top]
+    set sense [pg::place $dev(sense) $count(sense) $col4x $spine top top]
     set inv2_n [pg::place $dev(inv2_n) $count(inv2_n) [expr {$col5x + $channel}] $spine top top]
     set keeper [pg::place $dev(keeper) $count(keeper) $col1x $prow bottom bottom]
     set pullup [pg::place $dev(pullup) $count(pullup) $col2x $prow bottom bottom]
-    set inv1_p [pg::place $dev(inv1_p) $count(inv1_p) [expr {$col4x + $channel}] $prow bottom bottom]
+    set sense_load [pg::place $dev(sense_load) $count(sense_load) $col4x $prow bottom bottom]
     set inv2_p [pg::place $dev(inv2_p) $count(inv2_p) [expr {$col5x + $channel}] $prow bottom bottom]
-    set pgroups [list $keeper $pullup $inv1_p $inv2_p]
+    set pgroups [list $keeper $pullup $sense_load $inv2_p]
 
     # trim switches under the tk bars
     set tk_y [expr {[lindex [dict get $unit(3) poly] 1] - [um 0.25]}]
@@ -119,11 +119,11 @@ if {[catch {
     set bottoms [list [lindex [dict get $base_down poly] 1]]
     foreach k {3 2 1 0} {lappend bottoms [lindex [dict get $tswitch($k) poly] 1]}
     set vss_y [expr {[min {*}$bottoms] - [um 0.42]}]
-    foreach grp [list $load $inv1_n $inv2_n] {
+    foreach grp [list $load $sense $inv2_n] {
         set vss_y [min $vss_y [expr {[pg::bottom $grp] - [um 0.5]}]]
     }
-    set right [max [pg::x2 $load] [pg::x2 $inv1_n] [pg::x2 $inv2_n] [pg::x2 $inv2_p] \
-        [pg::x2 $inv1_p]]
+    set right [max [pg::x2 $load] [pg::x2 $sense] [pg::x2 $inv2_n] [pg::x2 $inv2_p] \
+        [pg::x2 $sense_load]]
 
     # x bar
     set ends {}
@@ -178,10 +178,10 @@ if {[catch {
     pg::mcon $clk_x $pin_y
     pg::pinc clk metal1 $clk_x $pin_y $ports
 
-    # s: switch and pullup drains, load and inv1 gates
+    # s: switch and pullup drains, load and sense gates
     pg::reach $switch B $mid
     pg::reach $pullup B $mid
-    lassign [pg::grow [dict get $load heads] [dict get $inv1_n heads]] hx1 hy1 hx2 hy2
+    lassign [pg::grow [dict get $load heads] [dict get $sense heads]] hx1 hy1 hx2 hy2
     pg::paintbox locali $hx1 $hy1 $hx2 $hy2
     set gate_x [lindex [dict get $load hx] 0]
     pg::lirise $gate_x $hy1 [expr {$mid + [um 0.085]}]
@@ -189,22 +189,27 @@ if {[catch {
     set xs [list [expr {$gate_x + [um 0.145]}]]
     lappend xs {*}[pg::span $switch B] {*}[pg::span $pullup B]
     pg::hbar metal1 [min {*}$xs] [max {*}$xs] $mid [um 0.30]
-    set link_x [expr {$col4x + $channel / 2}]
-    pg::headbar $inv1_p $link_x
-    pg::lirise $link_x $hy1 [lindex [dict get $inv1_p heads] 3]
     pg::reach $load A $vss_y
     pg::reach $load B $vss_y
 
-    # n1: inv1 drains, inv2 gates
-    pg::reach $inv1_n B $mid
-    pg::reach $inv1_p B $mid
+    # vbp: sense load gates, pin over the load
+    # The pad sits in the free gate row over the load rather than in a channel
+    # of its own, so that the sense gates butt onto the s head bar.
+    set vbp_x [expr {$col3x + $col3 - [um 0.2]}]
+    pg::headbar $sense_load $vbp_x
+    pg::mcon $vbp_x [pg::head_y $sense_load]
+    pg::pinc vbp metal1 $vbp_x [pg::head_y $sense_load] $ports
+
+    # n1: sense and sense load drains, inv2 gates
+    pg::reach $sense B $mid
+    pg::reach $sense_load B $mid
     set link_x [expr {$col5x + $channel / 2}]
     pg::headbar $inv2_n $link_x
     pg::headbar $inv2_p $link_x
     pg::lirise $link_x [lindex [dict get $inv2_n heads] 1] [lindex [dict get $inv2_p heads] 3]
     pg::mcon $link_x $mid 0
     set xs [list [expr {$link_x + [um 0.145]}]]
-    lappend xs {*}[pg::span $inv1_n B] {*}[pg::span $inv1_p B]
+    lappend xs {*}[pg::span $sense B] {*}[pg::span $sense_load B]
     pg::hbar metal1 [min {*}$xs] [max {*}$xs] $mid [um 0.30]
 
     # a: inv2 drains
@@ -214,7 +219,7 @@ if {[catch {
     set ax2 [max {*}[pg::span $inv2_n B] {*}[pg::span $inv2_p B]]
     pg::hbar metal1 $ax1 $ax2 $mid [um 0.30]
     pg::pin a metal1 $ax1 [expr {$mid - [um 0.15]}] $ax2 [expr {$mid + [um 0.15]}] $ports
-    pg::reach $inv1_n A $vss_y
+    pg::reach $sense A $vss_y
     pg::reach $inv2_n A $vss_y
 
     # vdd bar and well

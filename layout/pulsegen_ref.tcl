@@ -6,15 +6,21 @@ if {[catch {
     set pg::root [file dirname $here]
 
     set cell pulsegen_ref
-    set ports {clk vbias clkb b vdd vss}
-    set chain {inv1 inv2 inv3 inv4 inv5}
-    set roles {buffer1_p buffer1_n buffer2_p buffer2_n pullup switch keeper clamp load
-               legs dummy_unit dummy_switch}
-    foreach stage $chain {lappend roles ${stage}_p ${stage}_n}
+    set ports {clk vbias vbp clkb b vdd vss}
+    set chain {sense inv2 inv3 inv4 inv5}
+    set stages [concat $chain {buffer1 buffer2}]
+    foreach stage $stages {
+        set nrole($stage) ${stage}_n
+        set prole($stage) ${stage}_p
+    }
+    set nrole(sense) sense
+    set prole(sense) sense_load
+    set roles {pullup switch keeper clamp load legs dummy_unit dummy_switch}
+    foreach stage $stages {lappend roles $prole($stage) $nrole($stage)}
     set sz [pg::read_sizing [file join $pg::root sizing pulsegen.json] $cell $roles]
 
     foreach role $roles {
-        set want [expr {[string match *_p $role] || $role in {pullup keeper} ? "p" : "n"}]
+        set want [expr {[string match *_p $role] || $role in {pullup keeper sense_load} ? "p" : "n"}]
         set model [dict get $sz $role model]
         if {[pg::polarity $model] ne $want} {
             pg::fail "$cell device '$role' must be a ${want}fet, sizing says $model"
@@ -42,9 +48,9 @@ if {[catch {
         return [pg::span_width $dev($role) $k $heads]
     }
     proc stage_width {stage} {
-        upvar dev dev count count
-        return [max [width ${stage}_n $count(${stage}_n) top] \
-            [width ${stage}_p $count(${stage}_p) bottom]]
+        upvar dev dev count count nrole nrole prole prole
+        return [max [width $nrole($stage) $count($nrole($stage)) top] \
+            [width $prole($stage) $count($prole($stage)) bottom]]
     }
     set col1 [max [width clamp $count(clamp) top] [width keeper $count(keeper) bottom]]
     set col2 [max [width switch $count(switch) top] [width pullup $count(pullup) bottom]]
@@ -90,18 +96,17 @@ if {[catch {
     set keeper [pg::place $dev(keeper) $count(keeper) $col1x $prow bottom bottom]
     set pullup [pg::place $dev(pullup) $count(pullup) $col2x $prow bottom bottom]
 
-    # inverter chain, then the clock buffer
-    # The buffer starts one channel further out, so that the clk pad at its
-    # input keeps clear of the b bar.
-    set stages [concat $chain {buffer1 buffer2}]
+    # sense stage, inverter chain, then the clock buffer
+    # As in the delay cell, the sense stage has no input channel and its gates
+    # butt onto the s head bar. The buffer starts one channel further out, so
+    # that the clk pad at its input keeps clear of the b bar.
     set x [expr {$col3x + $col3 + $gap}]
     foreach stage $stages {
         if {$stage eq "buffer1"} {incr x $channel}
         set colx($stage) $x
-        set n($stage) [pg::place $dev(${stage}_n) $count(${stage}_n) [expr {$x + $channel}] \
-            $spine top top]
-        set p($stage) [pg::place $dev(${stage}_p) $count(${stage}_p) [expr {$x + $channel}] \
-            $prow bottom bottom]
+        set x1 [expr {$stage eq "sense" ? $x : $x + $channel}]
+        set n($stage) [pg::place $dev($nrole($stage)) $count($nrole($stage)) $x1 $spine top top]
+        set p($stage) [pg::place $dev($prole($stage)) $count($prole($stage)) $x1 $prow bottom bottom]
         set x [expr {$x + [stage_width $stage] + $gap}]
     }
     set pgroups [list $keeper $pullup]
@@ -168,10 +173,10 @@ if {[catch {
     pg::mcon $clkb_x $clkb_y
     pg::via1 $clkb_x $clkb_y
 
-    # s: switch and pullup drains, load and inv1 gates
+    # s: switch and pullup drains, load and sense gates
     pg::reach $switch B $mid
     pg::reach $pullup B $mid
-    lassign [pg::grow [dict get $load heads] [dict get $n(inv1) heads]] hx1 hy1 hx2 hy2
+    lassign [pg::grow [dict get $load heads] [dict get $n(sense) heads]] hx1 hy1 hx2 hy2
     pg::paintbox locali $hx1 $hy1 $hx2 $hy2
     set gate_x [lindex [dict get $load hx] 0]
     pg::lirise $gate_x $hy1 [expr {$mid + [um 0.085]}]
@@ -179,11 +184,14 @@ if {[catch {
     set xs [list [expr {$gate_x + [um 0.145]}]]
     lappend xs {*}[pg::span $switch B] {*}[pg::span $pullup B]
     pg::hbar metal1 [min {*}$xs] [max {*}$xs] $mid [um 0.30]
-    set link_x [expr {$colx(inv1) + $channel / 2}]
-    pg::headbar $p(inv1) $link_x
-    pg::lirise $link_x $hy1 [lindex [dict get $p(inv1) heads] 3]
     pg::reach $load A $vss_y
     pg::reach $load B $vss_y
+
+    # vbp: sense load gates, pin over the load
+    set vbp_x [expr {$col3x + $col3 - [um 0.2]}]
+    pg::headbar $p(sense) $vbp_x
+    pg::mcon $vbp_x [pg::head_y $p(sense)]
+    pg::pinc vbp metal1 $vbp_x [pg::head_y $p(sense)] $ports
 
     # stage inputs: gate link in the channel on the left
     foreach stage [lrange $stages 1 end] {
@@ -198,7 +206,7 @@ if {[catch {
     pg::pinc clk metal1 $link(buffer1) $mid $ports
 
     # stage outputs: drains joined at the spine, on to the next input
-    set next [dict create inv1 inv2 inv2 inv3 inv3 inv4 inv4 inv5 buffer1 buffer2]
+    set next [dict create sense inv2 inv2 inv3 inv3 inv4 inv4 inv5 buffer1 buffer2]
     foreach stage $stages {
         pg::reach $n($stage) B $mid
         pg::reach $p($stage) B $mid
