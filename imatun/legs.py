@@ -27,11 +27,13 @@ def header(title, corner, vdd):
     ]
 
 
-def vctrl_sweep(vdd, source):
+def vctrl_sweep(vdd, source, extra=()):
+    """A gate sweep from 0 to VDD; each (name, source) pair is printed at every step."""
     lines = [f"dc vgv 0 {vdd:g} {vdd / VCTRL_STEPS:g}"]
-    for step in range(VCTRL_STEPS + 1):
-        lines.append(f"let i_v{step} = -i({source})[{step}]")
-        lines.append(f"echo RESULT i_vctrl_{step} $&i_v{step}")
+    for name, current in (("i_vctrl", source), *extra):
+        for step in range(VCTRL_STEPS + 1):
+            lines.append(f"let {name}_v{step} = -i({current})[{step}]")
+            lines.append(f"echo RESULT {name}_{step} $&{name}_v{step}")
     return lines
 
 
@@ -53,6 +55,8 @@ def probe_job(name, corner, vdd, probes):
         "vgv gv 0 0",
         "vdv dv 0 {supply/4}",
         *fet("vctrl", {"model": "nfet_01v8_lvt", "w": 1.0, "l": probes["vctrl_l"], "count": 1}, "dv", "gv", "0"),
+        "vds ds 0 {supply/2}",
+        *fet("sense", {"model": "nfet_01v8_lvt", "w": 1.0, "l": probes["sense_l"], "count": 1}, "ds", "gv", "0"),
         "vdn dn 0 {supply/2}",
         *fet("ndrive", {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.15, "count": 1}, "dn", "vdd", "0"),
         "vdnl dnl 0 {supply/2}",
@@ -77,7 +81,7 @@ def probe_job(name, corner, vdd, probes):
         "echo RESULT i_pdrive $&i_pdrive",
         "echo RESULT v_bias $&v_bias",
         "echo RESULT g_resistor $&g_resistor",
-        *vctrl_sweep(vdd, "vdv"),
+        *vctrl_sweep(vdd, "vdv", (("i_sense", "vds"),)),
         "ac lin 1 10meg 10meg",
         "let c_per_area = imag(-i(vcap)) / (2*pi*10e6) / (4 * " + f"{probes['load_l']:g}" + ")",
         "echo RESULT c_load_per_um2 $&c_per_area",
@@ -85,7 +89,7 @@ def probe_job(name, corner, vdd, probes):
         ".end",
     ]
     expect = ["g_resistor", "i_unit", "i_ndrive", "i_nlong", "i_pdrive", "v_bias", "c_load_per_um2"]
-    expect += [f"i_vctrl_{step}" for step in range(VCTRL_STEPS + 1)]
+    expect += [f"{name}_{step}" for name in ("i_vctrl", "i_sense") for step in range(VCTRL_STEPS + 1)]
     return Job(name, "\n".join(lines) + "\n", expect)
 
 
@@ -101,7 +105,7 @@ def leg_job(name, corner, vdd, sizing, bias_netlist):
     lines = header("bias and legs", corner, vdd)
     lines += [
         bias_netlist,
-        "xbias vbias vdd 0 pulsegen_bias",
+        "xbias vbias vbp vdd 0 pulsegen_bias",
         "vdunit du 0 {supply/2}",
         *fet("unit", delay["trim_unit"], "du", "vbias", "0"),
         "vdbase xb 0 {supply/4}",
@@ -115,7 +119,7 @@ def leg_job(name, corner, vdd, sizing, bias_netlist):
         "vdv xv 0 {supply/4}",
         *fet("vctrl", delay["vctrl"], "xv", "gv", "0"),
         "vdp1 dp1 0 {supply/2}",
-        *fet("inv1p", delay["inv1_p"], "dp1", "0", "vdd"),
+        *fet("senseload", delay["sense_load"], "dp1", "vbp", "vdd"),
         "vdn2 dn2 0 {supply/2}",
         *fet("inv2n", delay["inv2_n"], "dn2", "vdd", "0"),
         # starved node at mid-swing, switch on
@@ -125,8 +129,7 @@ def leg_job(name, corner, vdd, sizing, bias_netlist):
         "vx x 0 {supply/2}",
         *fet("load", delay["load"], "0", "s", "0"),
         "vn1 n1 0 {supply/2}",
-        *fet("inv1p_c", delay["inv1_p"], "n1", "s", "vdd"),
-        *fet("inv1n_c", delay["inv1_n"], "n1", "s", "0"),
+        *fet("sense_c", delay["sense"], "n1", "s", "0"),
         ".control",
     ]
     for label, scale in SHIFTS:
@@ -136,7 +139,8 @@ def leg_job(name, corner, vdd, sizing, bias_netlist):
             "op",
             f"let i_unit_{label} = -i(vdunit)",
             f"echo RESULT i_unit_{label} $&i_unit_{label}",
-            f"echo RESULT v_bias_{label} $&v(vbias)",
+            f"let v_bias_{label} = v(vbias)",
+            f"echo RESULT v_bias_{label} $&v_bias_{label}",
         ]
     lines += [
         f"alter vdd dc = {vdd:g}",
@@ -145,13 +149,13 @@ def leg_job(name, corner, vdd, sizing, bias_netlist):
         "let i_base = -i(vdbase)",
         "let i_legs = -i(vdlegs)",
         "let i_trim = -i(vdtrim)",
-        "let i_inv1_p = i(vdp1)",
+        "let i_sense_load = i(vdp1)",
         "let i_inv2_n = -i(vdn2)",
         "let i_supply = -i(vdd)",
         "echo RESULT i_base $&i_base",
         "echo RESULT i_legs $&i_legs",
         "echo RESULT i_trim $&i_trim",
-        "echo RESULT i_inv1_p $&i_inv1_p",
+        "echo RESULT i_sense_load $&i_sense_load",
         "echo RESULT i_inv2_n $&i_inv2_n",
         "ac lin 1 10meg 10meg",
         "let c_s = imag(-i(vs)) / (2*pi*10e6)",
@@ -161,6 +165,6 @@ def leg_job(name, corner, vdd, sizing, bias_netlist):
         ".end",
     ]
     expect = [f"{name}_{label}" for name in ("i_unit", "v_bias") for label, _ in SHIFTS]
-    expect += ["i_base", "i_legs", "i_trim", "i_inv1_p", "i_inv2_n", "c_s"]
+    expect += ["i_base", "i_legs", "i_trim", "i_sense_load", "i_inv2_n", "c_s"]
     expect += [f"i_vctrl_{step}" for step in range(VCTRL_STEPS + 1)]
     return Job(name, "\n".join(lines) + "\n", expect)

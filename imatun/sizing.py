@@ -41,12 +41,18 @@ REFERENCE_DELAY_MAX = 2.6e-9
 DECAP_W = 5.0
 DECAP_FINGERS = 4
 
-# bias cell: the comparator pair sits on the unit leg, its mirrors are long pfets
+# bias cell: the comparator pair sits on the unit leg and its mirrors are long pfets; the diode's
+# copy into a pfet diode biases the sense stages' loads
 COMPARE_UNITS = 2
 BIAS_MIRROR = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 1.0, "count": 1}
 BIAS_DRIVE = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.5, "count": 1}
 BIAS_HOLD = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 10.0, "count": 1}
+MIRROR_UNITS = 10
+SENSE_PFET = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.5, "count": 1}
+SENSE_LOAD_FINGERS = 2
+SENSE_L = 0.5
 BIAS_DECAP = {"model": "nfet_01v8_lvt", "w": 5.0, "l": 5.0, "count": 4}
+BIAS_PDECAP = {"model": "pfet_01v8_lvt", "w": 5.0, "l": 5.0, "count": 2}
 
 # representative input of the first pre-driver inverter, a bench load
 DRIVER_INPUT = {
@@ -57,14 +63,13 @@ NOR_RISE = 40e-12
 NOR_FALL = 25e-12
 NOR_PFET_FINGER = 4.0
 INVERTER_DELAY = 50e-12
-FIRST_INVERTER_DELAY = 20e-12
 JUNCTION_F_PER_UM = 1.0e-15
 
 # Wiring of the laid-out cells on the starved and tail nodes, from signoff's extraction. The
 # schematic sizing adds it as bench capacitance so that it sizes what the extracted cell will do.
 WIRING = {
-    "pulsegen_delay": {"s": 5.8e-15, "x": 16.3e-15},
-    "pulsegen_ref": {"s": 5.8e-15, "x": 14.5e-15},
+    "pulsegen_delay": {"s": 3.8e-15, "x": 16.9e-15},
+    "pulsegen_ref": {"s": 3.9e-15, "x": 16.1e-15},
 }
 
 COUNT_RANGE = range(8, 41)
@@ -76,12 +81,13 @@ SIMPLEX = 0.1
 STEP_AIM = 0.95
 MARGIN_AIM = 0.05
 # An inverter's switching current is about this share of the saturation current the probe gives.
-# The starved delay moves with VDD as the swing to inv1's switching point over the leg current, and
-# the swing goes as VDD to the power SWING_COEFFICIENT; an inverter delay goes as VDD to the power
-# INVERTER_COEFFICIENT. Both are read off transients of the schematic pair at tt, 27 C.
+# An inverter delay goes as VDD to the power INVERTER_COEFFICIENT, and the swing of a starved node
+# down to its sense stage's switching point as VDD to the power SWING_COEFFICIENT (both from
+# transients of the schematic pair at tt, 27 C, the latter with the bias resistor alone).
 SWITCHING_SHARE = 0.45
-SWING_COEFFICIENT = 1.15
 INVERTER_COEFFICIENT = -2.0
+SWING_COEFFICIENT = 2.3
+SWITCH_OFFSET = 0.1
 
 
 def grid(value, step=0.01):
@@ -137,6 +143,7 @@ def probes(spec):
         "diode_count": PROBE_DIODES,
         "bias_a": PROBE_DIODES * PROBE_CURRENT,
         "vctrl_l": VCTRL_PROBE_L,
+        "sense_l": SENSE_L,
         "load_l": LOAD_L,
         "resistor": dict(RESISTOR, l=RESISTOR_PROBE_L),
     }
@@ -148,8 +155,10 @@ def sheet(probe):
 
 
 def probe_results(values):
-    out = {k: v for k, v in values.items() if not k.startswith("i_vctrl_")}
-    out["i_vctrl"] = [values[f"i_vctrl_{step}"] for step in range(VCTRL_STEPS + 1)]
+    out = {k: v for k, v in values.items() if not k.startswith(("i_vctrl_", "i_sense_"))}
+    for name in ("i_vctrl", "i_sense"):
+        if f"{name}_0" in values:
+            out[name] = [values[f"{name}_{step}"] for step in range(VCTRL_STEPS + 1)]
     return out
 
 
@@ -235,24 +244,23 @@ def choose(spec, nominal, probe_at):
         "nb": split("nfet_01v8_lvt", nfet_w, 0.35),
     }
 
-    # inverters behind each starved node: inv2 drives a NOR input, inv1 is large so that its
-    # output switches crisply on the slow ramp
+    # inv2 drives a NOR input from the sense stage's output
     nor_input = cox * (gate_area(nor["pa"]) + gate_area(nor["na"]))
     inv2_n, inv2_p = inverter(nor_input, n_per_um, p_per_um, vdd, INVERTER_DELAY)
-    n1_load = cox * (gate_area(inv2_n) + gate_area(inv2_p))
-    inv1_n, inv1_p = inverter(n1_load, n_per_um, p_per_um, vdd, FIRST_INVERTER_DELAY)
 
-    # the reference's three extra inverters: inv3 copies a NOR input so that inv2 sees the same
-    # load in both paths, inv4 and inv5 are skewed for a fast rising edge at B
+    # The reference's three extra inverters are skewed for a fast rising edge at B, each driving
+    # the next in half an inverter delay, because their delay moves with VDD as an inverter's does
+    # and the width must not.
+    fast = INVERTER_DELAY / 2
     nor_b = cox * (gate_area(nor["pb"]) + gate_area(nor["nb"]))
-    inv5_p = split("pfet_01v8_lvt", nor_b * (vdd / 2) / INVERTER_DELAY / p_per_um, 0.35)
-    inv5_n = split("nfet_01v8_lvt", max(NFET_MIN_W, inv5_p["w"] * inv5_p["count"] / 4), 0.15)
+    inv5_p = split("pfet_01v8_lvt", nor_b * (vdd / 2) / fast / p_per_um, 0.35)
+    inv5_n = split("nfet_01v8_lvt", max(NFET_MIN_W, inv5_p["w"] * inv5_p["count"] / 6), 0.15)
     n4_load = cox * (gate_area(inv5_n) + gate_area(inv5_p))
-    inv4_n = split("nfet_01v8_lvt", n4_load * (vdd / 2) / (INVERTER_DELAY / 2) / n_per_um, 0.15)
+    inv4_n = split("nfet_01v8_lvt", n4_load * (vdd / 2) / fast / n_per_um, 0.15)
     inv4_p = fet("pfet_01v8_lvt", 0.6, 0.35)
     n3_load = cox * (gate_area(inv4_n) + gate_area(inv4_p))
-    inv3_p = dict(nor["pa"])
-    inv3_n = dict(nor["na"])
+    inv3_p = split("pfet_01v8_lvt", n3_load * (vdd / 2) / fast / p_per_um, 0.35)
+    inv3_n = fet("nfet_01v8_lvt", NFET_MIN_W, 0.15)
     extra = sum(
         load * (vdd / 2) / (device["w"] * device["count"] * per_um * SWITCHING_SHARE)
         for load, device, per_um in (
@@ -284,7 +292,17 @@ def choose(spec, nominal, probe_at):
     # starved node: what the reference delay needs, less what is there already
     needed = t_b * counts["legs"] * i_unit / (vdd / 2)
     wiring = WIRING["pulsegen_delay"]["s"]
-    parasitic = cox * (gate_area(inv1_n) + gate_area(inv1_p)) + JUNCTION_F_PER_UM * (
+    # Sense stage: it switches where the sense nfet carries the load current, SWITCH_OFFSET above
+    # the bias diode's gate voltage, so the swing down to it follows the diode over the corners.
+    v_gs = nominal["v_bias"]
+    offset = SWITCH_OFFSET
+    load_current = MIRROR_UNITS * i_unit * SENSE_LOAD_FINGERS
+    volts = np.linspace(0, vdd, len(nominal["i_vctrl"]))
+    per_um = float(np.interp(v_gs + offset, volts, nominal["i_sense"]))
+    sense = fet("nfet_01v8_lvt", max(NFET_MIN_W, load_current / per_um), SENSE_L)
+    sense_load = dict(SENSE_PFET, count=SENSE_LOAD_FINGERS)
+
+    parasitic = cox * gate_area(sense) + JUNCTION_F_PER_UM * (
         starved["pullup"]["w"] + starved["switch"]["w"]
     )
     area = needed - wiring - parasitic
@@ -306,29 +324,32 @@ def choose(spec, nominal, probe_at):
     decap = fet("nfet_01v8_lvt", DECAP_W, round(legs_area / DECAP_W / DECAP_FINGERS, 2), DECAP_FINGERS)
 
     # Bias: (VDD - VGS)/R1 through R1 and VGS/R2 through the share mirror into the diode. The
-    # leg current's supply coefficient k_I is chosen so that the starved delays rise with VDD just
+    # leg current's supply coefficient k_I is set so that the starved delays rise with VDD just
     # enough to cancel the reference's extra inverters at the trim width.
     diodes = spec.design["diode_units"]
-    width_share = spec.budgets()["trim"] - extra
-    k_current = SWING_COEFFICIENT + INVERTER_COEFFICIENT * extra / width_share
-    v_gs = nominal["v_bias"]
+    k_starved = -INVERTER_COEFFICIENT * extra / (spec.budgets()["trim"] - extra)
+    k_current = SWING_COEFFICIENT - k_starved
+    if not 1 < k_current < vdd / (vdd - v_gs):
+        raise ValueError(f"a leg current supply coefficient of {k_current:.2f} cannot be made with a share")
     ohms = vdd / (k_current * diodes * i_unit)
     share_ohms = ohms * v_gs / (vdd / k_current - vdd + v_gs)
     per_um_ohms = sheet(nominal)
     r_supply = resistor(ohms, per_um_ohms)
-    r_share = resistor(share_ohms, per_um_ohms)
     bias = {
         "r_supply": r_supply,
         "diode": dict(unit, count=diodes),
+        "decap": dict(BIAS_DECAP),
         "compare": dict(unit, count=COMPARE_UNITS),
         "compare_load": dict(BIAS_MIRROR),
         "mirror": dict(BIAS_MIRROR),
         "reference": dict(unit, count=COMPARE_UNITS),
         "drive": dict(BIAS_DRIVE),
         "share": dict(BIAS_DRIVE),
-        "r_share": r_share,
+        "r_share": resistor(share_ohms, per_um_ohms),
         "hold": dict(BIAS_HOLD),
-        "decap": dict(BIAS_DECAP),
+        "copy": dict(unit, count=MIRROR_UNITS),
+        "pdiode": dict(SENSE_PFET),
+        "pdecap": dict(BIAS_PDECAP),
     }
 
     delay = {
@@ -339,8 +360,8 @@ def choose(spec, nominal, probe_at):
         "base": dict(unit, count=counts["base"]),
         "trim_unit": dict(unit),
         "trim_switch": dict(TRIM_SWITCH),
-        "inv1_p": inv1_p,
-        "inv1_n": inv1_n,
+        "sense": sense,
+        "sense_load": sense_load,
         "inv2_p": inv2_p,
         "inv2_n": inv2_n,
     }
@@ -358,8 +379,8 @@ def choose(spec, nominal, probe_at):
         "legs": dict(unit, count=counts["legs"]),
         "dummy_unit": dict(unit, count=15),
         "dummy_switch": dict(TRIM_SWITCH, count=15),
-        "inv1_p": dict(inv1_p),
-        "inv1_n": dict(inv1_n),
+        "sense": dict(sense),
+        "sense_load": dict(sense_load),
         "inv2_p": dict(inv2_p),
         "inv2_n": dict(inv2_n),
         "inv3_p": inv3_p,
@@ -376,8 +397,9 @@ def choose(spec, nominal, probe_at):
         "extra_inverters_ns": extra * 1e9,
         "starved_capacitance_ff": needed * 1e15,
         "bias_ohms": resistor_ohms(r_supply, per_um_ohms),
-        "share_ohms": resistor_ohms(r_share, per_um_ohms),
+        "share_ohms": resistor_ohms(bias["r_share"], per_um_ohms),
         "current_coefficient": k_current,
+        "starved_coefficient": k_starved,
         "counts": {key: counts[key] for key in ("base", "legs")},
         "planned_ns": {key: counts[key] * 1e9 for key in ("narrowest", "reach", "step")},
         "fastest_corner": fastest.name,
@@ -422,7 +444,8 @@ def apply(sizing, values):
             cells[cell]["devices"][role][key] = max(lowest, int(round(value)))
         else:
             cells[cell]["devices"][role][key] = max(lowest, grid(value))
-    cells["pulsegen_ref"]["devices"]["load"] = dict(cells["pulsegen_delay"]["devices"]["load"])
+    for role in ("load", "sense"):
+        cells["pulsegen_ref"]["devices"][role] = dict(cells["pulsegen_delay"]["devices"][role])
     return out
 
 
