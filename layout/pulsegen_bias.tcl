@@ -12,12 +12,20 @@ if {[catch {
 
     # role -> nets and kind: d g s and polarity, or plus minus for a resistor chain
     set nets {
-        r_supply {vdd vbias res}
-        diode    {vbias vbias vss n}
-        decap    {vss vbias vss n}
-        mirror   {vbp vbias vss n}
-        pdiode   {vbp vbp vdd p}
-        pdecap   {vdd vbp vdd p}
+        r_supply     {vdd vbias res}
+        r_share      {r vss res}
+        diode        {vbias vbias vss n}
+        compare      {g r vss n}
+        reference    {h vbias vss n}
+        copy         {vbp vbias vss n}
+        decap        {vss vbias vss n}
+        compare_load {g g vdd p}
+        mirror       {h g vdd p}
+        drive        {r h vdd p}
+        share        {vbias h vdd p}
+        hold         {vdd h vdd p}
+        pdiode       {vbp vbp vdd p}
+        pdecap       {vdd vbp vdd p}
     }
     set sz [pg::read_sizing $sizing $cell [dict keys $nets]]
 
@@ -62,8 +70,8 @@ if {[catch {
         }
     }
 
-    # Spread the mirror evenly through the diode fingers, so that both see
-    # the same gradients.
+    # Spread the groups of a matched set evenly through one another, so that
+    # all of them see the same gradients.
     proc interleave {items} {
         set units {}
         set rank 0
@@ -144,10 +152,13 @@ if {[catch {
 
     pg::begin $cell
 
-    set matched [interleave [list $dev(diode) $dev(mirror)]]
+    set matched [interleave [list $dev(diode) $dev(compare) $dev(reference) $dev(copy)]]
     set nitems [concat $matched [list $dev(decap)]]
-    set pitems [list $dev(pdiode) $dev(pdecap)]
-    set chains [list $dev(r_supply)]
+    set pitems [concat \
+        [interleave [list $dev(compare_load) $dev(mirror)]] \
+        [interleave [list $dev(drive) $dev(share)]] \
+        [list $dev(hold) $dev(pdiode) $dev(pdecap)]]
+    set chains [list $dev(r_supply) $dev(r_share)]
 
     # widths from the resistor row's up to one row of everything
     set floor [pg::res_row_width $chains]
