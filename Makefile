@@ -25,7 +25,7 @@ demo: install
 netlist: install
 	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff --root build/resized
 	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
-	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches/cells.sp
+	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches
 
 gds: $(CELLS:%=build/gds/%.gds)
 

@@ -1,62 +1,43 @@
-* cells bench: pulsegen_delay and pulsegen_nor
+* cells bench: pulsegen_delay and pulsegen_nor, biased by pulsegen_bias
 * written by imatun.benches from sizing/pulsegen.json, do not edit
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2e-09 5e-11 5e-11 20n 40n)
+vclk clk 0 pulse(0 {vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
+xbias vbias vbp vdd 0 pulsegen_bias
 
 * delay cell at code 0, vctrl v0, into a NOR input
-ibias_c0_v0 vdd vbias_c0_v0 2u
-Xdiode_c0_v0_0 vbias_c0_v0 vbias_c0_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c0_v0_1 vbias_c0_v0 vbias_c0_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c0_v0_2 vbias_c0_v0 vbias_c0_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c0_v0_3 vbias_c0_v0 vbias_c0_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
 vvctrl_c0_v0 vctrl_c0_v0 0 {0*vdd}
 vtrim0_c0_v0 trim0_c0_v0 0 {0*vdd}
 vtrim1_c0_v0 trim1_c0_v0 0 {0*vdd}
 vtrim2_c0_v0 trim2_c0_v0 0 {0*vdd}
 vtrim3_c0_v0 trim3_c0_v0 0 {0*vdd}
-xdelay_c0_v0 clk vctrl_c0_v0 vbias_c0_v0 trim0_c0_v0 trim1_c0_v0 trim2_c0_v0 trim3_c0_v0 a_c0_v0 vdd 0 pulsegen_delay
+xdelay_c0_v0 clk vctrl_c0_v0 vbias vbp trim0_c0_v0 trim1_c0_v0 trim2_c0_v0 trim3_c0_v0 a_c0_v0 vdd 0 pulsegen_delay
 xload_c0_v0 a_c0_v0 0 c_c0_v0 vdd 0 pulsegen_nor
 
 * delay cell at code 0, vctrl vdd, into a NOR input
-ibias_c0_vdd vdd vbias_c0_vdd 2u
-Xdiode_c0_vdd_0 vbias_c0_vdd vbias_c0_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c0_vdd_1 vbias_c0_vdd vbias_c0_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c0_vdd_2 vbias_c0_vdd vbias_c0_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c0_vdd_3 vbias_c0_vdd vbias_c0_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
 vvctrl_c0_vdd vctrl_c0_vdd 0 {1*vdd}
 vtrim0_c0_vdd trim0_c0_vdd 0 {0*vdd}
 vtrim1_c0_vdd trim1_c0_vdd 0 {0*vdd}
 vtrim2_c0_vdd trim2_c0_vdd 0 {0*vdd}
 vtrim3_c0_vdd trim3_c0_vdd 0 {0*vdd}
-xdelay_c0_vdd clk vctrl_c0_vdd vbias_c0_vdd trim0_c0_vdd trim1_c0_vdd trim2_c0_vdd trim3_c0_vdd a_c0_vdd vdd 0 pulsegen_delay
+xdelay_c0_vdd clk vctrl_c0_vdd vbias vbp trim0_c0_vdd trim1_c0_vdd trim2_c0_vdd trim3_c0_vdd a_c0_vdd vdd 0 pulsegen_delay
 xload_c0_vdd a_c0_vdd 0 c_c0_vdd vdd 0 pulsegen_nor
 
 * delay cell at code 15, vctrl v0, into a NOR input
-ibias_c15_v0 vdd vbias_c15_v0 2u
-Xdiode_c15_v0_0 vbias_c15_v0 vbias_c15_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c15_v0_1 vbias_c15_v0 vbias_c15_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c15_v0_2 vbias_c15_v0 vbias_c15_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c15_v0_3 vbias_c15_v0 vbias_c15_v0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
 vvctrl_c15_v0 vctrl_c15_v0 0 {0*vdd}
 vtrim0_c15_v0 trim0_c15_v0 0 {1*vdd}
 vtrim1_c15_v0 trim1_c15_v0 0 {1*vdd}
 vtrim2_c15_v0 trim2_c15_v0 0 {1*vdd}
 vtrim3_c15_v0 trim3_c15_v0 0 {1*vdd}
-xdelay_c15_v0 clk vctrl_c15_v0 vbias_c15_v0 trim0_c15_v0 trim1_c15_v0 trim2_c15_v0 trim3_c15_v0 a_c15_v0 vdd 0 pulsegen_delay
+xdelay_c15_v0 clk vctrl_c15_v0 vbias vbp trim0_c15_v0 trim1_c15_v0 trim2_c15_v0 trim3_c15_v0 a_c15_v0 vdd 0 pulsegen_delay
 xload_c15_v0 a_c15_v0 0 c_c15_v0 vdd 0 pulsegen_nor
 
 * delay cell at code 15, vctrl vdd, into a NOR input
-ibias_c15_vdd vdd vbias_c15_vdd 2u
-Xdiode_c15_vdd_0 vbias_c15_vdd vbias_c15_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c15_vdd_1 vbias_c15_vdd vbias_c15_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c15_vdd_2 vbias_c15_vdd vbias_c15_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
-Xdiode_c15_vdd_3 vbias_c15_vdd vbias_c15_vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
 vvctrl_c15_vdd vctrl_c15_vdd 0 {1*vdd}
 vtrim0_c15_vdd trim0_c15_vdd 0 {1*vdd}
 vtrim1_c15_vdd trim1_c15_vdd 0 {1*vdd}
 vtrim2_c15_vdd trim2_c15_vdd 0 {1*vdd}
 vtrim3_c15_vdd trim3_c15_vdd 0 {1*vdd}
-xdelay_c15_vdd clk vctrl_c15_vdd vbias_c15_vdd trim0_c15_vdd trim1_c15_vdd trim2_c15_vdd trim3_c15_vdd a_c15_vdd vdd 0 pulsegen_delay
+xdelay_c15_vdd clk vctrl_c15_vdd vbias vbp trim0_c15_vdd trim1_c15_vdd trim2_c15_vdd trim3_c15_vdd a_c15_vdd vdd 0 pulsegen_delay
 xload_c15_vdd a_c15_vdd 0 c_c15_vdd vdd 0 pulsegen_nor
 
 * NOR alone: a falls with b low, then b rises, into a pre-driver input

@@ -8,6 +8,10 @@ SETTINGS = [(0, "v0", 0.0), (0, "vdd", 1.0), (15, "v0", 0.0), (15, "vdd", 1.0)]
 START = 2e-9
 EDGE = 50e-12
 INPUT_EDGE = 80e-12
+PERIOD = 100e-9
+WINDOW = 9e-9
+RAMPS = (("fast", 10e-9), ("slow", 10e-6))
+RAMP_SETTLE = 5e-6
 
 
 def devices(name, device, drain, gate, source, body):
@@ -18,14 +22,20 @@ def devices(name, device, drain, gate, source, body):
     ]
 
 
+def clock(name, node, supply, high="{vdd}"):
+    return f"v{name} {node} 0 pulse(0 {high} {START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})"
+
+
+def header(title):
+    return [f"* {title}", "* written by imatun.benches from sizing/pulsegen.json, do not edit"]
+
+
 def cells_deck(sizing):
     """The cells bench: tA at codes 0 and 15 with vctrl at 0 and VDD, and the NOR's edges."""
-    bench = sizing["bench"]
-    lines = [
-        "* cells bench: pulsegen_delay and pulsegen_nor",
-        f"* written by imatun.benches from sizing/pulsegen.json, do not edit",
+    lines = header("cells bench: pulsegen_delay and pulsegen_nor, biased by pulsegen_bias") + [
         "vdd vdd 0 {vdd}",
-        f"vclk clk 0 pulse(0 {{vdd}} {START:g} {EDGE:g} {EDGE:g} 20n 40n)",
+        clock("clk", "clk", "vdd"),
+        "xbias vbias vbp vdd 0 pulsegen_bias",
     ]
     for code, label, fraction in SETTINGS:
         tag = f"c{code}_{label}"
@@ -33,16 +43,14 @@ def cells_deck(sizing):
         lines += [
             "",
             f"* delay cell at code {code}, vctrl {label}, into a NOR input",
-            f"ibias_{tag} vdd vbias_{tag} {bench['current_ua']:g}u",
-            *devices(f"diode_{tag}", bench["diode"], f"vbias_{tag}", f"vbias_{tag}", "0", "0"),
             f"vvctrl_{tag} vctrl_{tag} 0 {{{fraction:g}*vdd}}",
             *[f"vtrim{bit}_{tag} trim{bit}_{tag} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)],
-            f"xdelay_{tag} clk vctrl_{tag} vbias_{tag} "
+            f"xdelay_{tag} clk vctrl_{tag} vbias vbp "
             + " ".join(f"trim{bit}_{tag}" for bit in range(4))
             + f" a_{tag} vdd 0 pulsegen_delay",
             f"xload_{tag} a_{tag} 0 c_{tag} vdd 0 pulsegen_nor",
         ]
-    driver = bench["driver_input"]
+    driver = sizing["bench"]["driver_input"]
     lines += [
         "",
         "* NOR alone: a falls with b low, then b rises, into a pre-driver input",
@@ -78,13 +86,103 @@ def cells_deck(sizing):
     return "\n".join(lines) + "\n"
 
 
+def pair_chain(tag, sizing, code, vctrl, note):
+    """One clock split on its own supply: bias, reference, delay cell and NOR into a driver input."""
+    supply = f"sup_{tag}"
+    trims = " ".join(supply if (code >> bit) & 1 else "0" for bit in range(4))
+    driver = sizing["bench"]["driver_input"]
+    return [
+        "",
+        f"* {note}",
+        f"vsup_{tag} {supply} 0 {{vdd}}",
+        clock(f"clk_{tag}", f"clk_{tag}", supply),
+        f"xbias_{tag} vbias_{tag} vbp_{tag} {supply} 0 pulsegen_bias",
+        f"xref_{tag} clk_{tag} vbias_{tag} vbp_{tag} clkb_{tag} b_{tag} {supply} 0 pulsegen_ref",
+        f"xdelay_{tag} clkb_{tag} {vctrl} vbias_{tag} vbp_{tag} {trims} a_{tag} {supply} 0 pulsegen_delay",
+        f"xnor_{tag} a_{tag} b_{tag} c_{tag} {supply} 0 pulsegen_nor",
+        *devices(f"drvn_{tag}", driver["n"], f"d_{tag}", f"c_{tag}", "0", "0"),
+        *devices(f"drvp_{tag}", driver["p"], f"d_{tag}", f"c_{tag}", supply, supply),
+    ]
+
+
+def pair_deck(sizing):
+    """The pair bench: slowest, fastest and trim settings over a whole clock period, then the trim
+    setting again at 0.95 and 1.05 times VDD in the same run, vctrl held at its absolute value."""
+    code = sizing["plan"]["trim_code"]
+    trim = sizing["vctrl_trim"]
+    lines = header("pair bench: pulsegen_bias, pulsegen_ref, pulsegen_delay and pulsegen_nor")
+    lines += [f"vvctrl_t vctrl_t 0 {trim:g}"]
+    lines += pair_chain("s", sizing, 0, "0", "slowest: code 0, vctrl 0")
+    lines += pair_chain("f", sizing, 15, "sup_f", "fastest: code 15, vctrl at VDD")
+    lines += pair_chain("t", sizing, code, "vctrl_t", f"trim point: code {code}, vctrl {trim:g} V")
+    stop = START + PERIOD + 1e-9
+    lines += [
+        "",
+        ".control",
+        f"tran 2p {stop:g} 0 10p",
+        "wrdata pair_period.txt v(c_s) v(c_f) v(c_t)",
+        "let nominal = v(sup_t)[0]",
+        "set nominal = $&nominal",
+    ]
+    for label, scale in (("low", 0.95), ("high", 1.05)):
+        lines += [
+            f"let supply = {scale} * $nominal",
+            "alter vsup_t dc = $&supply",
+            f"alter @vclk_t[pulse] = [ 0 $&supply {START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g} ]",
+            f"tran 2p {START + WINDOW:g} 0 10p",
+            f"wrdata pair_{label}.txt v(c_t) v(sup_t)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_deck(sizing):
+    """The start-up bench: the bias cell from a supply ramped in 10 ns and in 10 us, beside one
+    started from its operating point."""
+    lines = header("startup bench: pulsegen_bias from a ramped supply")
+    lines += ["vsup_dc sup_dc 0 {vdd}", "xbias_dc vbias_dc vbp_dc sup_dc 0 pulsegen_bias"]
+    for label, ramp in RAMPS:
+        lines += [
+            f"vsup_{label} sup_{label} 0 pwl(0 0 {ramp:g} {{vdd}})",
+            f"xbias_{label} vbias_{label} vbp_{label} sup_{label} 0 pulsegen_bias",
+        ]
+    stop = max(ramp for _, ramp in RAMPS) + RAMP_SETTLE
+    lines += [
+        ".control",
+        "op",
+        "let bias_current_ua = -i(vsup_dc) * 1e6",
+        "print bias_current_ua",
+        "let vbias_op = v(vbias_dc)",
+        "let vbp_op = v(vbp_dc)",
+        f"tran 1n {stop:g}",
+    ]
+    for label, ramp in RAMPS:
+        for node in ("vbias", "vbp"):
+            lines += [
+                f"meas tran {node}_end_{label} find v({node}_{label}) at={ramp + RAMP_SETTLE:g}",
+                f"let {node}_{label}_pct = 100 * abs({node}_end_{label} / {node}_op - 1)",
+                f"print {node}_{label}_pct",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {"cells": cells_deck, "pair": pair_deck, "startup": startup_deck}
+
+
+def write(sizing, folder):
+    return {Path(folder) / f"{name}.sp": deck(sizing) for name, deck in DECKS.items()}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     source = Path(argv[0] if argv else "sizing/pulsegen.json")
-    target = Path(argv[1] if len(argv) > 1 else "benches/cells.sp")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(cells_deck(json.loads(source.read_text())))
-    print(f"wrote {target}")
+    folder = Path(argv[1] if len(argv) > 1 else "benches")
+    sizing = json.loads(source.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, text in write(sizing, folder).items():
+        path.write_text(text)
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":

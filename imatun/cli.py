@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import netlist, sizing, spec as specification
+from . import benches, netlist, sizing, spec as specification
 from .errors import ImatunError
 from .pdk import model_library
 from .report import sizing_report
@@ -37,13 +37,15 @@ def size(arguments):
     block = specification.load(arguments.spec, vdd=arguments.vdd, processes=processes)
     model_library()
     runs = Path(arguments.root) / "build" / "runs"
-    result, rows, spread, checks, resistor = sizing.size(block, runs)
+    result, rows, spread, checks, scales, record = sizing.size(block, runs)
     command = f"imatun size {arguments.block} --spec {arguments.spec} --vdd {block.vdd:g} --corners {','.join(block.processes)}"
     root = Path(arguments.root)
     files = {root / "sizing" / "pulsegen.json": json.dumps(result, indent=2) + "\n"}
     for path, text in netlist.write(result, root / "netlist").items():
         files[path] = text
-    files[root / "reports" / "pulsegen_sizing.md"] = sizing_report(block, result, rows, spread, checks, resistor, command)
+    for path, text in benches.write(result, root / "benches").items():
+        files[path] = text
+    files[root / "reports" / "pulsegen_sizing.md"] = sizing_report(block, result, rows, spread, checks, record, command)
     write_all(files)
     for path in files:
         print(f"wrote {Path(path).relative_to(root)}")

@@ -6,104 +6,96 @@ def ua(value):
     return f"{value * 1e6:.2f}"
 
 
-def corner_name(corner):
-    process, temp = corner
-    return f"{process} {temp:g} C"
-
-
-def sizing_report(spec, sizing, rows, spread, checks, resistor, command):
-    plan = sizing["plan"]
-    delay = sizing["cells"]["pulsegen_delay"]["devices"]
-    nor = sizing["cells"]["pulsegen_nor"]["devices"]
-    lines = [
-        "# pulsegen sizing",
-        "",
-        f"Made by `{command}`. The sizes are from equations only: the starved-delay equation",
-        "tS = CL (VDD/2) / I with leg currents and node capacitances from DC and 10 MHz AC ngspice runs",
-        "on the schematic devices. No optimiser has refined them and no transient was run to set them.",
-        "The starved node's load is made smaller by the wiring that extraction of the laid-out cell",
-        "puts on the starved, tail and keeper nodes, so CL below is the schematic's share alone, and the",
-        "predicted tA and planned widths are the schematic's. Extraction adds about a tenth to tA, as the",
-        "characterisation of the central cells after extraction shows.",
-        f"The delay cell's bias pin is fed, as in the benches, by {sizing['bench']['current_ua']:g} uA into a diode of",
-        f"{sizing['bench']['diode']['count']} unit devices. The reference path is not built yet, so tB and every width below",
-        f"are a plan: a replica starved stage of {plan['reference_units']} unit devices on the same node capacitance,",
-        "and five inverters instead of two.",
-        "",
-        "## Devices",
-        "",
-        "| cell | device | model | w (um) | l (um) | count |",
-        "|---|---|---|---|---|---|",
-    ]
-    for cell, devices in (("pulsegen_delay", delay), ("pulsegen_nor", nor)):
-        for role, device in devices.items():
+def devices_table(sizing):
+    lines = ["| cell | device | model | w (um) | l (um) | count |", "|---|---|---|---|---|---|"]
+    for cell, data in sizing["cells"].items():
+        for role, device in data["devices"].items():
             lines.append(
                 f"| {cell} | {role} | {device['model']} | {device['w']:g} | {device['l']:g} | {device['count']} |"
             )
+    return lines
+
+
+def objective_rows(record):
+    lines = ["| objective | aim | before | after |", "|---|---|---|---|"]
+    senses = {"equal": "=", "max": "at most", "min": "at least", "abs": "within +-", "edge": "within +-"}
+    for label, (before, target, sense) in record["before"].items():
+        after = record["after"][label][0]
+        lines.append(f"| {label} | {senses[sense]} {target:.3g} | {before:.3f} | {after:.3f} |")
+    return lines
+
+
+def sizing_report(spec, sizing, rows, spread, checks, record, command):
+    plan = sizing["plan"]
+    counts = plan["counts"]
+    budget = spec.budgets()
+    lines = [
+        "# pulsegen sizing",
+        "",
+        f"Made by `{command}`. The equations size every cell from DC and 10 MHz AC ngspice runs of",
+        "the schematic devices at each sizing corner. A Nelder-Mead search then refines the free sizes",
+        "against transients of the schematic clock split (bias, reference, delay cell and NOR into a",
+        "pre-driver input), with the extracted cells' wiring on the starved and tail nodes added as",
+        "bench capacitance.",
+        "",
+        "## Plan",
+        "",
+        f"The reference delay is {plan['reference_delay_ns']:.3f} ns at tt, 27 C, over {counts['legs']} unit legs",
+        f"against the delay cell's {counts['base']} base legs, and the reference's three extra inverters add",
+        f"about {plan['extra_inverters_ns']:.3f} ns. The bias resistor is {plan['bias_ohms'] / 1e3:.1f} kohm and the share",
+        f"resistor {plan['share_ohms'] / 1e3:.1f} kohm, so the leg current goes as VDD to the power",
+        f"{plan['current_coefficient']:.2f} and the starved delays as VDD to the power {plan['starved_coefficient']:.2f}.",
+        f"The equations planned a narrowest width of {plan['planned_ns']['narrowest']:.3f} ns at the slowest corner, a",
+        f"code 15 width of {plan['planned_ns']['reach']:.3f} ns at the fastest and a largest first trim step of",
+        f"{plan['planned_ns']['step']:.3f} ns.",
+        "",
+        "## Refinement",
+        "",
+        f"{record['count']} evaluations with seed {record['seed']}, each a transient of every setting below in its own",
+        f"run ({record['failed']} gave no impulse and scored as failed). The slowest corner is {record['slowest']}",
+        f"and the fastest {record['fastest']}. The {record['kept']} sizes were kept; the weighted",
+        f"shortfall went from {record['cost_before']:.1f} to {record['cost_after']:.1f}.",
+        "",
+        *objective_rows(record),
+        "",
+        "| free size | start | kept |",
+        "|---|---|---|",
+    ]
+    for name, (start, kept) in record["free"].items():
+        lines.append(f"| {name} | {start:g} | {kept:g} |")
     lines += [
+        "",
+        "## Devices",
+        "",
+        *devices_table(sizing),
         "",
         "Each trim leg k holds 2^k unit devices and 2^k unit switches.",
         f"The trim point is vctrl = {sizing['vctrl_trim']:.3f} V at code {plan['trim_code']}.",
         "",
-        "## Leg currents",
+        "## Bias and predicted widths",
         "",
-        "Legs drain at VDD/4. The unit leg is trim0 alone, switch included.",
+        "From DC and AC runs of the sized bias cell and legs at each corner. k_I is the unit leg's",
+        "supply coefficient, d ln I / d ln VDD, from runs at 0.95 and 1.05 times VDD. The widths are",
+        "first order: the reference's starved delay less the delay cell's, both C (VDD/2) / I with",
+        "the measured currents and starved-node capacitance, plus the extra inverters. The",
+        "transients above and the study report hold the simulated widths.",
         "",
-        "| corner | base (uA) | unit (uA) | vctrl 0 (uA) | vctrl VDD/2 (uA) | vctrl VDD (uA) | CL (fF) |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | unit leg (uA) | k_I | vbias (V) | tB starved (ns) | code 0 (ns) | code 1 (ns) | code 7 (ns) | code 15 (ns) | widest (ns) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, row in rows.items():
         lines.append(
-            f"| {corner_name(corner)} | {ua(row['i_base'])} | {ua(row['i_unit'])} | {ua(row['i_vctrl_0'])} | "
-            f"{ua(row['i_vctrl_half'])} | {ua(row['i_vctrl_vdd'])} | {row['c_s'] * 1e15:.1f} |"
+            f"| {corner.name} | {ua(row['i_unit'])} | {row['k_unit']:.2f} | {row['v_bias']:.3f} | {ns(row['t_b'])} | "
+            f"{ns(row['w0'])} | {ns(row['w1'])} | {ns(row['w7'])} | {ns(row['w15'])} | {ns(row['widest'])} |"
         )
+    narrowest, narrow_good = checks["narrowest"]
+    widest, wide_good = checks["widest"]
     lines += [
         "",
-        "## Predicted tA",
+        f"s, the slow-to-fast ratio of the reference's starved delay over the paired corners, is {spread:.3f}.",
+        f"Taken directly (design-review R13), the first-order narrowest width is {ns(narrowest)} ns against a",
+        f"budget of {ns(budget['narrowest'])} ns ({'met' if narrow_good else 'not met'}) and the widest {ns(widest)} ns against",
+        f"{ns(budget['widest'])} ns ({'met' if wide_good else 'not met'}).",
         "",
-        "tA runs from the clock's rising edge to A falling, the starved delay plus two inverters.",
-        "",
-        "| corner | code 0, vctrl 0 (ns) | code 15, vctrl 0 (ns) | code 0, vctrl VDD (ns) | code 15, vctrl VDD (ns) | trim point (ns) |",
-        "|---|---|---|---|---|---|",
     ]
-    for corner, row in rows.items():
-        lines.append(
-            f"| {corner_name(corner)} | {ns(row['ta_c0_v0'])} | {ns(row['ta_c15_v0'])} | {ns(row['ta_c0_vdd'])} | "
-            f"{ns(row['ta_c15_vdd'])} | {ns(row['ta_trim'])} |"
-        )
-    lines += [
-        "",
-        "## Planned widths and the tuning ratio",
-        "",
-        f"s, the slow-to-fast ratio of the base leg's starved delay over these corners, is {spread:.3f}.",
-        "Design-review R1 asks that widest over narrowest be at least 3 s at every corner.",
-        "",
-        "| corner | tB planned (ns) | narrowest (ns) | widest (ns) | at trim point (ns) | trim step (ns) | ratio | R1 |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    failing = []
-    for corner, row in rows.items():
-        ratio, good = checks[corner]
-        if not good:
-            failing.append(corner_name(corner))
-        lines.append(
-            f"| {corner_name(corner)} | {ns(row['tb_planned'])} | {ns(row['w_narrowest'])} | {ns(row['w_widest'])} | "
-            f"{ns(row['w_trim'])} | {ns(row['trim_step'])} | {ratio:.2f} | {'met' if good else 'not met'} |"
-        )
-    lines += [
-        "",
-        "R1 is met at every corner." if not failing else f"R1 is not met at {', '.join(failing)}.",
-        "",
-        "## Planned resistor bias",
-        "",
-        "The bias cell is not built. For the plan's res_high_po into a diode of unit devices, the probe run gives",
-        "these currents, with the kit's nominal resistor at each process corner.",
-        "",
-        "| corner | current (uA) |",
-        "|---|---|",
-    ]
-    for corner, value in resistor.items():
-        lines.append(f"| {corner_name(corner)} | {ua(value)} |")
-    values = list(resistor.values())
-    lines += ["", f"The spread is {max(values) / min(values):.2f} from least to most.", ""]
     return "\n".join(lines)

@@ -20,8 +20,9 @@ def test_committed_netlists_are_the_generated_ones(root, sizing):
         assert path.read_text() == text, f"{path.name} is stale; run make demo"
 
 
-def test_committed_cells_bench_is_the_generated_one(root, sizing):
-    assert (root / "benches" / "cells.sp").read_text() == benches.cells_deck(sizing)
+def test_committed_benches_are_the_generated_ones(root, sizing):
+    for path, text in benches.write(sizing, root / "benches").items():
+        assert path.read_text() == text, f"{path.name} is stale; run make demo"
 
 
 def test_trim_legs_are_binary(sizing):
@@ -43,7 +44,34 @@ def test_ports_and_plain_sizes(sizing):
         assert sizes
         for _, value in sizes:
             float(value)
-        assert " m='1'" in text and "m='2'" not in text
+        assert "m='2'" not in text
+
+
+def blocks(text):
+    return {block.splitlines()[0]: block.splitlines()[1].split()[1:] for block in text.split("\n\n") if block.startswith("x")}
+
+
+def test_reference_nodes(sizing):
+    nodes = blocks(netlist.spice("pulsegen_ref", sizing))
+    assert nodes["xsense"] == ["n1", "s", "vss", "vss"]
+    assert nodes["xsense_load_0"] == ["n1", "vbp", "vdd", "vdd"]
+    assert nodes["xinv5_p"] == ["b", "n4", "vdd", "vdd"]
+    assert nodes["xdummy_switch_0"] == ["t", "vss", "vss", "vss"]
+    assert nodes["xlegs_0"] == ["x", "vbias", "vss", "vss"]
+
+
+def test_bias_nodes_and_resistor_chains(sizing):
+    text = netlist.spice("pulsegen_bias", sizing)
+    nodes = blocks(text)
+    segments = sizing["cells"]["pulsegen_bias"]["devices"]["r_supply"]["count"]
+    chain = [nodes[f"xr_supply_{index}"] if segments > 1 else nodes["xr_supply"] for index in range(segments)]
+    assert chain[0][0] == "vdd" and chain[-1][1] == "vbias"
+    for before, after in zip(chain, chain[1:]):
+        assert before[1] == after[0]
+    assert all(link[2] == "vss" for link in chain)
+    assert "sky130_fd_pr__res_high_po_0p69" in text
+    assert nodes["xcompare_0"] == ["g", "r", "vss", "vss"]
+    assert nodes["xshare"] == ["vbias", "h", "vdd", "vdd"]
 
 
 def test_trim_leg_nodes(sizing):
@@ -64,3 +92,9 @@ def test_missing_device_entry_fails(sizing):
     del sizing["cells"]["pulsegen_delay"]["devices"]["keeper"]
     with pytest.raises(KeyError):
         netlist.spice("pulsegen_delay", sizing)
+
+
+def test_resistor_width_must_be_the_drawn_one(sizing):
+    sizing["cells"]["pulsegen_bias"]["devices"]["r_supply"]["w"] = 0.35
+    with pytest.raises(ValueError):
+        netlist.spice("pulsegen_bias", sizing)

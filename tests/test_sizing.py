@@ -1,22 +1,28 @@
+import json
+import re
+
 import pytest
 
-from imatun import sizing
-from imatun.errors import MeasureError
+from imatun import sizing, spec
 
 
-def test_vctrl_lookup():
-    # a leg that rises as 1e-5 v^2 A reaches 2.025 uA at 0.45 V
-    currents = [1e-5 * v**2 for v in (0.0, 0.3, 0.6, 0.9, 1.2)]
-    currents[0] = 1e-12
-    assert sizing.interpolate_vctrl(currents, 1.2, 2.025e-6) == pytest.approx(0.45, abs=0.01)
-    assert sizing.interpolate_vctrl(currents, 1.2, 14.4e-6) == pytest.approx(1.2)
-    assert sizing.interpolate_vctrl(currents, 1.2, 1e-12) == pytest.approx(0.0, abs=1e-5)
-    with pytest.raises(MeasureError):
-        sizing.interpolate_vctrl(currents, 1.2, 14.5e-6)
-    with pytest.raises(MeasureError):
-        sizing.interpolate_vctrl(currents, 1.2, -1e-9)
-    with pytest.raises(MeasureError):
-        sizing.interpolate_vctrl([0.0, 2e-6, 1e-6], 1.2, 0.5e-6)
+@pytest.fixture
+def block(root):
+    return spec.load(root / "specs" / "pulsegen.toml")
+
+
+def probe(scale=1.0):
+    """Probe figures near those of tt, 27 C; scale slows the starved delay by that factor."""
+    return {
+        "c_load_per_um2": 8.3e-15,
+        "i_ndrive": 190e-6,
+        "i_pdrive": 50e-6,
+        "i_nlong": 117e-6,
+        "v_bias": 0.71,
+        "g_resistor": 1 / 8000.0 / scale,
+        "i_vctrl": [i * 10e-6 for i in range(25)],
+        "i_sense": [i * 2e-6 for i in range(25)],
+    }
 
 
 def test_model_bins_just_inside_and_outside():
@@ -35,30 +41,67 @@ def test_wide_devices_split_into_fingers():
     assert sizing.split("pfet_01v8_lvt", 4.01, 0.35)["count"] == 2
 
 
-def row(narrow, wide, base):
-    return {"w_narrowest": narrow, "w_widest": wide, "starved_base": base}
+def test_resistor_segments_by_hand():
+    # 472 ohm per um: 30 kohm is 63.6 um, four segments of 15.9 um less a head and the body's extension
+    device = sizing.resistor(30e3, 472.0)
+    assert device["count"] == 4
+    assert device["l"] == pytest.approx(30e3 / 472.0 / 4 - sizing.RESISTOR_HEAD_UM - sizing.RESISTOR_BODY_EXTRA, abs=0.01)
+    assert sizing.resistor_ohms(device, 472.0) == pytest.approx(30e3, rel=1e-3)
+    with pytest.raises(ValueError):
+        sizing.resistor(900.0, 472.0)
 
 
-def test_ratio_check_in_both_orders():
-    # s = 2.2 / 2.0 = 1.1, so the bar is 3.3
-    fast, slow = row(0.3e-9, 1.0e-9, 2.0e-9), row(0.3e-9, 0.98e-9, 2.2e-9)
-    for rows in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
-        spread, checks = sizing.ratio_check(rows)
-        assert spread == pytest.approx(1.1)
-        assert checks["fast"][1] is True
-        assert checks["slow"][1] is False
+def test_counts_give_the_trim_width(block):
+    scales = {"tt": {"starved": 1.0, "inverter": 1.0}}
+    extra = 0.15e-9
+    counts = sizing.choose_counts(block, scales, extra)
+    width = sizing.plan_widths((counts["base"], counts["legs"]), counts["t_b"], extra, scales["tt"], 7)
+    assert width == pytest.approx(0.8e-9)
+    assert counts["base"] > counts["legs"]
+    assert counts["margin"] >= sizing.MARGIN_AIM
 
 
-def test_ratio_check_without_an_impulse():
-    spread, checks = sizing.ratio_check({"tt": row(-0.1e-9, 1.0e-9, 2e-9)})
-    assert checks["tt"][1] is False
+def test_counts_take_the_worst_corner_in_both_orders(block):
+    extra = 0.15e-9
+    slow, fast = {"starved": 1.2, "inverter": 1.1}, {"starved": 0.85, "inverter": 0.9}
+    first = sizing.choose_counts(block, {"slow": slow, "fast": fast}, extra)
+    second = sizing.choose_counts(block, {"fast": fast, "slow": slow}, extra)
+    assert first == second
+    assert first["narrowest"] == pytest.approx(
+        sizing.plan_widths((first["base"], first["legs"]), first["t_b"], extra, slow, 0))
+    assert first["reach"] == pytest.approx(
+        sizing.plan_widths((first["base"], first["legs"]), first["t_b"], extra, fast, 15))
 
 
-def test_width_equation_refuses_impossible_targets(root):
-    from imatun import spec
+def test_error_quotes_the_reference_delay(block):
+    # a widest budget that no reference reaches stops the sizing with the reference's delay in ns
+    block.width["widest_budget"] = 5e-9
+    corner = block.corner("tt", 27)
+    with pytest.raises(ValueError, match="cannot be made") as error:
+        sizing.choose(block, probe(), {corner: probe()})
+    quoted = float(re.search(r"a ([0-9.]+) ns reference", str(error.value)).group(1))
+    block.width["widest_budget"] = 1.35e-9
+    _, plan, _ = sizing.choose(block, probe(), {corner: probe()})
+    assert quoted == pytest.approx(plan["reference_delay_ns"], abs=1e-3)
 
-    block = spec.load(root / "specs" / "pulsegen.toml")
-    block.width["widest_budget"] = 2.0e-9
-    nominal = {"c_load_per_um2": 7.6e-15, "i_unit": 0.5e-6, "i_pdrive": 50e-6, "i_nlong": 117e-6, "i_ndrive": 190e-6, "i_vctrl": [92e-6]}
-    with pytest.raises(ValueError, match="cannot be made"):
-        sizing.choose(block, nominal)
+
+def test_cost_counts_each_shortfall():
+    assert sizing.cost({"w": (0.8, 0.8, "equal")}) == 0
+    assert sizing.cost({"w": (0.82, 0.8, "equal")}) == pytest.approx(1.0)
+    assert sizing.cost({"n": (0.37, 0.38, "max")}) == 0
+    assert sizing.cost({"n": (0.39, 0.38, "max")}) == pytest.approx(1.0)
+    assert sizing.cost({"r": (0.86, 0.87, "min")}) == pytest.approx(1.0)
+    assert sizing.cost({"k": (0.4, 0.35, "abs")}) > sizing.cost({"k": (0.3, 0.35, "abs")})
+    assert sizing.cost({"k": (-0.4, 0.35, "abs")}) == pytest.approx(sizing.cost({"k": (0.4, 0.35, "abs")}))
+
+
+def test_free_sizes_are_applied_on_the_grid(root):
+    start = json.loads((root / "sizing" / "pulsegen.json").read_text())
+    values = sizing.free_values(start)
+    moved = sizing.apply(start, [values[0] + 0.004, values[1], values[2], values[3] + 0.6])
+    delay = moved["cells"]["pulsegen_delay"]["devices"]
+    ref = moved["cells"]["pulsegen_ref"]["devices"]
+    assert delay["load"]["l"] == pytest.approx(round(values[0] + 0.01, 2))
+    assert ref["load"] == delay["load"] and ref["sense"] == delay["sense"]
+    assert ref["legs"]["count"] == values[3] + 1
+    assert start["cells"]["pulsegen_ref"]["devices"]["legs"]["count"] == values[3]

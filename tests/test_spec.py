@@ -10,13 +10,28 @@ def test_default_specification_reads(root):
     assert block.vdd == 1.2
     assert block.width["trim_target"] == pytest.approx(0.8e-9)
     assert block.load_f == pytest.approx(1e-12)
-    assert block.corners()[0] == ("tt", -40.0)
-    assert len(block.corners()) == 9
+    corners = block.corners()
+    assert corners[0] == spec.Corner("tt", "nom", -40.0)
+    assert len(corners) == 13
+    assert spec.Corner("ss", "low", 85.0, True) in corners
+    assert spec.Corner("ff", "high", -40.0, True) in corners
+    assert not any(corner.crossing and corner.temp == 27 for corner in corners)
+    assert block.corner("ss", -40) == spec.Corner("ss", "high", -40.0)
+
+
+def test_budgets_take_the_mismatch_off(root):
+    budget = spec.load(root / "specs" / "pulsegen.toml").budgets()
+    # 0.5 ns less 3 x 0.03 ns less 0.03 ns; 0.85 ns less 3 x 0.04 ns; 0.75 ns plus 3 x 0.04 ns
+    assert budget["narrowest"] == pytest.approx(0.38e-9)
+    assert budget["trim_low"] == pytest.approx(0.73e-9)
+    assert budget["trim_high"] == pytest.approx(0.87e-9)
+    assert budget["step"] == pytest.approx(0.1e-9)
 
 
 def test_command_line_overrides():
     block = spec.load(CASES / "spec_good.toml", vdd=1.14, processes=["ss"])
     assert block.vdd == 1.14 and block.processes == ["ss"]
+    assert {corner.process for corner in block.corners()} == {"ss"}
 
 
 @pytest.mark.parametrize(
@@ -45,3 +60,9 @@ def test_supply_just_inside_and_outside():
     assert spec.load(CASES / "spec_good.toml", vdd=1.95).vdd == 1.95
     with pytest.raises(SpecError):
         spec.load(CASES / "spec_good.toml", vdd=1.96)
+
+
+def test_unknown_sizing_corner():
+    block = spec.load(CASES / "spec_good.toml")
+    with pytest.raises(SpecError):
+        block.corner("tt", 100)

@@ -1,0 +1,65 @@
+"""Figures of the pair bench from the waveforms its deck writes, printed as signoff reads them."""
+
+import os
+import sys
+from pathlib import Path
+
+from .benches import PERIOD, START
+from .errors import ImatunError, MeasureError
+from .measure import count_pulses, peak, pulse, read_wrdata, shift_percent
+
+# the impulse count looks at one whole period, opening half a nanosecond before the first edge
+COUNT_OPEN = 0.5e-9
+PEAK_MARGIN = 0.2e-9
+
+
+def first_width(time, wave, level):
+    start, end = pulse(time, wave, level, after=START)
+    return start, end, end - start
+
+
+def shifted(folder, name):
+    """Width of the trim setting's first impulse at the supply that the file records."""
+    time, (wave, supply) = read_wrdata(Path(folder) / name, 2)
+    level = float(supply[-1]) / 2
+    return first_width(time, wave, level)[2]
+
+
+def figures(folder, vdd):
+    folder = Path(folder)
+    time, (slowest, fastest, trim) = read_wrdata(folder / "pair_period.txt", 3)
+    level = vdd / 2
+    start, end, narrowest = first_width(time, slowest, level)
+    window = (START - COUNT_OPEN, START - COUNT_OPEN + PERIOD)
+    nominal = first_width(time, trim, level)[2]
+    return {
+        "width_slowest_ns": narrowest * 1e9,
+        "width_fastest_ns": first_width(time, fastest, level)[2] * 1e9,
+        "width_trim_ns": nominal * 1e9,
+        "shift_trim_pct": shift_percent(nominal, shifted(folder, "pair_low.txt"), shifted(folder, "pair_high.txt")),
+        "swing_narrowest_v": peak(time, slowest, start - PEAK_MARGIN, end + PEAK_MARGIN),
+        "impulse_count": max(count_pulses(time, wave, level, *window) for wave in (slowest, fastest)),
+    }
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        supply = os.environ.get("SIGNOFF_VDD")
+        if not folder or not supply:
+            raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
+        try:
+            vdd = float(supply)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None
+        values = figures(folder, vdd)
+    except ImatunError as error:
+        print(f"pairpost: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
