@@ -64,11 +64,18 @@ def chain_lines(tag, setting, vdd, sizing):
     ]
 
 
-def job(name, sizing, corner, settings, vdd, wiring=None, stop=START + WIDTH_WINDOW):
-    """One ngspice run of every setting side by side, each chain with its own bias and supply."""
-    texts = []
-    for cell in ("pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor"):
-        texts.append(with_wiring(netlist.spice(cell, sizing), (wiring or {}).get(cell)))
+CELLS = ("pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor")
+
+
+def job(name, sizing, corner, settings, vdd, wiring=None, stop=START + WIDTH_WINDOW, texts=None):
+    """One ngspice run of every setting side by side, each chain with its own bias and supply.
+
+    texts may give a cell's netlist in place of the sized one, for studies of other topologies.
+    """
+    texts = [
+        with_wiring((texts or {}).get(cell) or netlist.spice(cell, sizing), (wiring or {}).get(cell))
+        for cell in CELLS
+    ]
     lines = [f"* clock split at {corner.name}", *corner_lines(corner.process, corner.passives, corner.passives)]
     lines += [f".temp {corner.temp:g}", *texts]
     tags = list(settings)

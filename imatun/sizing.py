@@ -48,9 +48,11 @@ BIAS_MIRROR = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 1.0, "count": 1}
 BIAS_DRIVE = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.5, "count": 1}
 BIAS_HOLD = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 10.0, "count": 1}
 MIRROR_UNITS = 10
-SENSE_PFET = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.5, "count": 1}
+# The sense stage's switching point mismatch moves both delays by T sigma_V / swing, so its nfet
+# and load pfet are long: at 0.5 um the sense stage alone gave 0.05 ns of width sigma per path.
+SENSE_PFET = {"model": "pfet_01v8_lvt", "w": 5.0, "l": 2.0, "count": 1}
 SENSE_LOAD_FINGERS = 2
-SENSE_L = 0.5
+SENSE_L = 2.0
 BIAS_DECAP = {"model": "nfet_01v8_lvt", "w": 5.0, "l": 5.0, "count": 4}
 BIAS_PDECAP = {"model": "pfet_01v8_lvt", "w": 5.0, "l": 5.0, "count": 2}
 
@@ -75,6 +77,8 @@ WIRING = {
 COUNT_RANGE = range(8, 41)
 VCTRL_STEPS = legs.VCTRL_STEPS
 WIDEST_MARGIN = 0.05e-9
+# the equations' vctrl leg comes out short of the transients' widest width, so it is planned wider
+WIDEST_PLAN_MARGIN = 0.2e-9
 K_AIM = 0.35
 K_EDGE = 0.5
 SIMPLEX = 0.1
@@ -296,7 +300,7 @@ def choose(spec, nominal, probe_at):
     # the bias diode's gate voltage, so the swing down to it follows the diode over the corners.
     v_gs = nominal["v_bias"]
     offset = SWITCH_OFFSET
-    load_current = MIRROR_UNITS * i_unit * SENSE_LOAD_FINGERS
+    load_current = MIRROR_UNITS * i_unit
     volts = np.linspace(0, vdd, len(nominal["i_vctrl"]))
     per_um = float(np.interp(v_gs + offset, volts, nominal["i_sense"]))
     sense = fet("nfet_01v8_lvt", max(NFET_MIN_W, load_current / per_um), SENSE_L)
@@ -312,7 +316,7 @@ def choose(spec, nominal, probe_at):
 
     # vctrl leg: at VDD it must carry the delay cell to the widest width at the fastest corner
     scale = paired[fastest]
-    t_a = scale["starved"] * t_b + scale["inverter"] * extra - (spec.budgets()["widest"] + WIDEST_MARGIN)
+    t_a = scale["starved"] * t_b + scale["inverter"] * extra - (spec.budgets()["widest"] + WIDEST_PLAN_MARGIN)
     if t_a <= 0:
         raise ValueError(f"the widest width cannot be made with a {t_b * 1e9:.3f} ns reference")
     current = needed * (fast["c_load_per_um2"] / cox) * (vdd / 2) / t_a
@@ -348,7 +352,7 @@ def choose(spec, nominal, probe_at):
         "r_share": resistor(share_ohms, per_um_ohms),
         "hold": dict(BIAS_HOLD),
         "copy": dict(unit, count=MIRROR_UNITS),
-        "pdiode": dict(SENSE_PFET),
+        "pdiode": dict(SENSE_PFET, count=SENSE_LOAD_FINGERS),
         "pdecap": dict(BIAS_PDECAP),
     }
 

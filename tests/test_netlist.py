@@ -54,8 +54,9 @@ def blocks(text):
 def test_reference_nodes(sizing):
     nodes = blocks(netlist.spice("pulsegen_ref", sizing))
     assert nodes["xsense"] == ["n1", "s", "vss", "vss"]
-    assert nodes["xsense_load_0"] == ["n1", "vbp", "vdd", "vdd"]
-    assert nodes["xinv5_p"] == ["b", "n4", "vdd", "vdd"]
+    first = {name.rsplit("_", 1)[0] if name[-1].isdigit() else name: value for name, value in nodes.items()}
+    assert first["xsense_load"] == ["n1", "vbp", "vdd", "vdd"]
+    assert first["xinv5_p"] == ["b", "n4", "vdd", "vdd"]
     assert nodes["xdummy_switch_0"] == ["t", "vss", "vss", "vss"]
     assert nodes["xlegs_0"] == ["x", "vbias", "vss", "vss"]
 

@@ -1,38 +1,49 @@
 # imatun
 
-imatun sizes and trims a tunable carrier-less UWB impulse generator, `pulsegen`, on SKY130 low-threshold devices at 1.2 V. The generator follows the carrier-less transmitter of *Design of CMOS RFIC UWB Carrier-less and Carrier-based Transmitters* (Section 3, Figures 7 to 9). A 10 MHz clock is split into a reference path (node B) and a tunable path through a current-starved inverter (node A), and a NOR of A and B gives an impulse from A's falling edge to B's rising edge. The width is set by an analog control `vctrl` and a 4-bit trim code.
+imatun sizes and trims a tunable carrier-less UWB impulse generator, `pulsegen`, on SKY130 low-threshold devices at 1.2 V. The generator follows the carrier-less transmitter of *Design of CMOS RFIC UWB Carrier-less and Carrier-based Transmitters* (Section 3, Figures 7 to 9). A 10 MHz clock is buffered and split into a reference path (node B) and a tunable path through a current-starved inverter (node A), and a NOR of A and B gives an impulse from A's falling edge to B's rising edge. The width is set by an analog control `vctrl` and a 4-bit trim code.
 
-This release carries the two central cells through the whole flow:
+This release carries the clock split through the whole flow:
 
 | cell | what it is |
 |---|---|
-| `pulsegen_delay` | the current-starved inverter with its clock switch, a vctrl leg, a base leg and binary trim legs (1, 2, 4, 8 units), followed by two inverters to node A |
+| `pulsegen_bias` | the leg bias: a res_high_po from VDD into a diode of unit legs, plus a share that does not grow with VDD (the diode's VGS forced across a second res_high_po and mirrored into the diode); it also gives `vbp`, which biases the sense stages' loads |
+| `pulsegen_ref` | the clock buffer that feeds both paths, the reference starved inverter with legs copied from `vbias`, and five stages behind its starved node to node B |
+| `pulsegen_delay` | the current-starved inverter with its clock switch, a vctrl leg, base legs and binary trim legs (1, 2, 4, 8 units), followed by two stages to node A |
 | `pulsegen_nor` | the impulse former, a two-input NOR with its pfet stack at L = 0.35 um |
 
-The delay cell takes its leg bias from a pin, `vbias`, because the bias cell comes later. The benches feed that pin with a current into a diode-connected nfet_01v8_lvt, at the current the sizing chooses. The top-level generator, its reference path, driver and shaper are not built yet, so every specification row is still listed in `signoff/pending`.
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. The driver, the shaper and the top cell are not built yet, so every row of the specification is still listed in `signoff/pending`.
 
 ## How the sizes are made
 
-`imatun size pulsegen` runs DC and 10 MHz AC ngspice decks on the schematic devices at tt, ss and ff and at -40, 27 and 85 C. From the leg currents and node capacitances it sizes the delay cell and the NOR with the first-order starved-delay equation, tS = CL (VDD/2) / I, and writes:
+`imatun size pulsegen` runs DC and 10 MHz AC ngspice decks on the schematic devices at tt, ss and ff and at -40, 27 and 85 C, each paired with resistor and capacitor corners as at sign-off, and at the crossing pairs (ss with low, ff with high passives) at -40 and 85 C. From the leg currents, node capacitances and the starved-delay equation, tS = CL (VSWING) / I, it chooses the leg counts, the starved-node load, the bias resistors and the vctrl leg. A Nelder-Mead search then refines the load, the share resistor, the vctrl leg and the reference's leg count against transients of the schematic clock split, with the evaluation count and seed of `specs/pulsegen.toml`. It writes:
 
 | file | holds |
 |---|---|
-| `sizing/pulsegen.json` | every device size, the trim point and the bench bias, the single source of sizes |
-| `netlist/pulsegen_delay.spice`, `netlist/pulsegen_nor.spice` | schematic netlists, written through Hdl21 and sky130-hdl21 |
-| `reports/pulsegen_sizing.md` | leg currents, predicted tA and the planned widths at each corner |
+| `sizing/pulsegen.json` | every device size and the trim point, the single source of sizes |
+| `netlist/*.spice` | schematic netlists of the four cells, written through Hdl21 and sky130-hdl21 |
+| `benches/*.sp` | the sign-off decks `cells`, `pair` and `startup` |
+| `reports/pulsegen_sizing.md` | the plan, the refinement's objectives before and after, the devices and the bias at each corner |
 
-Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. There is no optimiser yet. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together.
+Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and takes about 15 minutes on 8 cores.
 
 ## Sign-off and characterisation
 
-`signoff/pulsegen.toml` lists both cells with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Both must be clean in DRC, match in LVS and extract. The `cells` bench, written from the sizing into `benches/cells.sp`, runs on the extracted netlists at the five sign-off corners. It gives tA at codes 0 and 15 with vctrl at 0 and VDD, and the NOR's output edges into a pre-driver input. Its figures stand in stretch rows of our own configuration, so they are printed on every run and gate nothing. `python -m imatun.characterise` puts them beside the schematic's in `reports/central_cells.md`.
+`signoff/pulsegen.toml` lists the four cells with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. Three benches run on the extracted netlists at the five sign-off corners:
+
+| bench | prints | rows |
+|---|---|---|
+| `cells` | tA of the delay cell at codes 0 and 15, vctrl at 0 and VDD, and the NOR's edges | stretch rows of our own |
+| `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 %, the swing at the narrowest setting and the impulse count in a whole period | stretch rows of our own |
+| `startup` | vbias and vbp 5 us after VDD is ramped from 0 V in 10 ns and in 10 us, off their operating point, and the bias cell's current | the settling rows gate at 1 %; the current is a stretch row |
+
+The `pair` bench's figures come from `imatun.pairpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`.
 
 ## Setting up
 
 On a fresh machine with the tools below, from the project folder:
 
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
-    make test     # pytest, rebuilt netlists and GDS, then signoff run on signoff/pulsegen.toml
+    make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
 `make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`.
 
