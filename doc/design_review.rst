@@ -25,23 +25,31 @@ First review
      - serious
      - Narrowest budgeted at 0.45 ns at ss_hot, widest at 1.35 ns at ff_cold, so widest over
        narrowest must be at least 3 s at every corner.
-     - The ratio check in ``reports/pulsegen_sizing.md`` (planned widths, from the DC leg runs)
-       and ``tests/test_sizing.py``. The range bench comes with the top level and is not built yet.
+     - Replaced by R13's direct checks: the narrowest width at the slowest corner and the widest at
+       the fastest are objectives of the sizing's refinement (``reports/pulsegen_sizing.md``) and
+       rows of the width table at every sizing corner in ``reports/pulsegen_reference.md``. The
+       range bench comes with the top level and is not built yet.
    * - R2
      - Equal supply coefficients of the two paths still shift the width by k times 5 %, and the
        sketch's k of -1.14 gives 5.7 %.
      - serious
      - Base, trim and reference legs biased from one VDD-proportional bias, with the vctrl leg's
        share at the trim point bounded.
-     - Not built yet. The bias cell and the vddshift bench come with the reference study. The
-       delay cell already takes its legs' bias from the ``vbias`` pin.
+     - ``pulsegen_bias`` adds a share that does not grow with VDD, and a sense stage behind each
+       starved node makes both delays follow the bias diode. The ``pair`` bench prints the trim
+       width's shift for VDD +-5 % at the five sign-off corners, ``reports/pulsegen_reference.md``
+       gives k_W at codes 0, 7 and 15 at every sizing corner, and ``tests/test_simulated.py``
+       holds the tool's k_W to a plain ngspice deck. The vddshift bench comes with the trim work.
    * - R3
      - With one inverter behind the reference, B falls before A rises and a second impulse forms
        every period.
      - serious
      - Three inverters behind the reference's starved node and the locked row ``single_impulse``.
-     - Not built yet. The reference path, the range bench and its impulse counter come with the
-       top level.
+     - ``pulsegen_ref`` has five stages behind its starved node (second review, case 4). The
+       ``pair`` bench counts NOR output pulses over a whole period at the slowest and fastest
+       settings at five corners and in the 20-sample mismatch runs of the study; the counter is
+       tested on a two-impulse waveform in ``tests/test_measure.py`` and ``tests/test_pairpost.py``.
+       The range bench comes with the top level.
    * - R4
      - Tap 1 driven by a sharp edge and tap 8 lightly loaded come out short of 2.375 ns.
      - serious
@@ -59,7 +67,9 @@ First review
      - serious
      - Benches run the tool with ``PYTHONPATH=$ROOT``.
      - ``tests/test_tree.py`` runs a copy of the tree with ``PYTHONPATH`` on it and checks that
-       it imports its own ``imatun``. The fault ``trim_lookup_reversed`` comes with the trim lookup.
+       it imports its own ``imatun``. The ``pair`` bench's post script runs through
+       ``benches/post.sh``, which sets ``PYTHONPATH`` to the tree signoff started in. The fault
+       ``trim_lookup_reversed`` comes with the trim lookup.
    * - R7
      - The CI budget left out the longest benches and the fault runs.
      - serious
@@ -119,6 +129,21 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        test repeats code 0 after code 15 in one sample.
      - Not built yet. The rule stands in the pending row of ``fwhm_trimmed_mc`` until the trim
        bench comes.
+   * - 2
+     - The trim budget took its bias spread from a sketch with a VDD-gated leg. The planned
+       resistor bias spreads with the device corners and temperature, and the resistor's own
+       +-15 % at res high and low comes on top, while tA and tB both scale with 1/I, so four bits
+       must cover that spread and the mismatch.
+     - serious
+     - The trim budget asks for a step of at most 0.1 ns between neighbouring codes at every
+       corner and a range that covers the spread plus +-3 sigma_W, met by the bias, the unit leg
+       and sigma_W. The trim keeps four bits, because the specification fixes four.
+     - Measured in ``reports/pulsegen_reference.md`` (``python -m imatun.study`` at commit
+       {COMMIT}): at code 7 the width spreads by {SPREAD_PAIRED} over the corners paired as at
+       sign-off and by {SPREAD_ALL} with the crossing corners (ss with low, ff with high
+       passives); s, the reference's starved delay from slow to fast, is {S_PAIRED} and {S_ALL}.
+       The largest step is {STEP} ns ({STEP_VERDICT}), and code 15 reaches {REACH} ns at the
+       fastest corner.
    * - 3
      - The narrowest width is a small difference of two long delays, and neither its budget nor
        the peak's holds any mismatch, while the range bench runs nominal devices only. Twenty
@@ -139,3 +164,58 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - Five inverters behind the reference's starved node, and ``imatun mc`` counts impulses over
        a whole period at ff_cold.
      - Not built yet. The rule stands in the pending row of ``single_impulse``.
+
+Review of the changed plan
+--------------------------
+
+One reviewer read the sections changed after the second review and worked its cases by hand from
+the project's measured leg currents and extracted delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The tuning-ratio rule of 3 s came from 1.35/0.45; with the narrowest budgeted at about
+       0.35 ns it no longer guarantees the widest width, and s was taken from the bias current
+       alone.
+     - serious
+     - The narrowest width is checked at the slowest corner and the widest at the fastest,
+       directly.
+     - Both are objectives of the sizing's refinement (``reports/pulsegen_sizing.md``) and rows of
+       the width table in ``reports/pulsegen_reference.md``; the ``pair`` bench prints the
+       extracted widths at five corners. Narrowest {NARROWEST}; widest {WIDEST}.
+   * - R14
+     - A resistor into a diode alone gives a leg current that rises as VDD/(VDD - VGS), so the
+       starved delay falls with VDD whatever R is.
+     - serious
+     - ``pulsegen_bias`` adds a share VGS/R2 that does not grow with VDD, and a sense stage behind
+       each starved node switches where its nfet carries a copy of the bias, so both swings follow
+       the diode; the share is set so that the delays grow with VDD just enough to cancel the
+       reference's extra inverters.
+     - The topology table and the k_W table at every sizing corner in
+       ``reports/pulsegen_reference.md``; the ``pair`` bench's shift_trim_pct at five corners;
+       ``tests/test_simulated.py`` holds the tool's k_W to a plain ngspice deck. k_W at the trim
+       code lies within {K_TRIM}; code 0 reaches {K_ZERO}.
+   * - R15
+     - No single VCTRL_TRIM covered ss and ff at the first sizing's bias, because the vctrl leg's
+       current at a fixed voltage does not follow the bias.
+     - serious
+     - VCTRL_TRIM is 0 V, so the trim point's width spreads with the bias alone; the leg counts and
+       the starved-node load are chosen against the windows (code 0 at the slowest corner at most
+       0.85 ns less 3 sigma_W, code 15 at the fastest at least 0.75 ns plus 3 sigma_W).
+     - The trim-window rows of ``reports/pulsegen_reference.md``: {WINDOWS}.
+   * - R16
+     - The narrowest impulse at ff_cold is shorter than the NOR's own rise, so node C stops near
+       half swing and the peak collapses.
+     - serious
+     - sigma_W at the narrowest setting is held small with long unit legs and a long sense stage,
+       and the NOR keeps its pfet stack.
+     - The ``pair`` bench's swing_narrowest_v at five corners ({SWING}) and sigma_W at the
+       narrowest setting from 20 samples at tt and ss_hot ({SIGMA_NARROW}).
+

@@ -146,21 +146,21 @@ def startup_deck(sizing):
             f"vsup_{label} sup_{label} 0 pwl(0 0 {ramp:g} {{vdd}})",
             f"xbias_{label} vbias_{label} vbp_{label} sup_{label} 0 pulsegen_bias",
         ]
-    stop = max(ramp for _, ramp in RAMPS) + RAMP_SETTLE
+    stop = max(ramp for _, ramp in RAMPS) + RAMP_SETTLE + 0.1e-6
     lines += [
         ".control",
         "op",
         "let bias_current_ua = -i(vsup_dc) * 1e6",
         "print bias_current_ua",
-        "let vbias_op = v(vbias_dc)",
-        "let vbp_op = v(vbp_dc)",
         f"tran 1n {stop:g}",
     ]
     for label, ramp in RAMPS:
+        at = ramp + RAMP_SETTLE
         for node in ("vbias", "vbp"):
             lines += [
-                f"meas tran {node}_end_{label} find v({node}_{label}) at={ramp + RAMP_SETTLE:g}",
-                f"let {node}_{label}_pct = 100 * abs({node}_end_{label} / {node}_op - 1)",
+                f"meas tran {node}_end_{label} find v({node}_{label}) at={at:g}",
+                f"meas tran {node}_op_{label} find v({node}_dc) at={at:g}",
+                f"let {node}_{label}_pct = 100 * abs({node}_end_{label} / {node}_op_{label} - 1)",
                 f"print {node}_{label}_pct",
             ]
     lines += [".endc", ".end"]

@@ -41,12 +41,14 @@ REFERENCE_DELAY_MAX = 2.6e-9
 DECAP_W = 5.0
 DECAP_FINGERS = 4
 
-# bias cell: the comparator pair sits on the unit leg and its mirrors are long pfets; the diode's
-# copy into a pfet diode biases the sense stages' loads
+# Bias cell: the comparator pair sits on the unit leg and its mirrors are long pfets; the diode's
+# copy into a pfet diode biases the sense stages' loads. The hold capacitor makes h the loop's
+# dominant pole; with one 10 x 10 um unit the extracted cell oscillated at ss, -40 C, because the
+# wiring couples g into h, and three units hold it with margin.
 COMPARE_UNITS = 2
 BIAS_MIRROR = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 1.0, "count": 1}
 BIAS_DRIVE = {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.5, "count": 1}
-BIAS_HOLD = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 10.0, "count": 1}
+BIAS_HOLD = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 10.0, "count": 3}
 MIRROR_UNITS = 10
 # The sense stage's switching point mismatch moves both delays by T sigma_V / swing, so its nfet
 # and load pfet are long: at 0.5 um the sense stage alone gave 0.05 ns of width sigma per path.

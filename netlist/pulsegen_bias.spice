@@ -224,7 +224,17 @@ xr_share_16
 + sky130_fd_pr__res_high_po_0p69
 + l='13.09' mult='1' m='1' 
 
-xhold
+xhold_0
++ vdd h vdd vdd 
++ sky130_fd_pr__pfet_01v8_lvt
++ w='10' l='10' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
+
+xhold_1
++ vdd h vdd vdd 
++ sky130_fd_pr__pfet_01v8_lvt
++ w='10' l='10' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
+
+xhold_2
 + vdd h vdd vdd 
 + sky130_fd_pr__pfet_01v8_lvt
 + w='10' l='10' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 

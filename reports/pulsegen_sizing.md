@@ -76,7 +76,7 @@ shortfall went from 313.4 to 6.4.
 | pulsegen_bias | drive | pfet_01v8_lvt | 8 | 0.5 | 1 |
 | pulsegen_bias | share | pfet_01v8_lvt | 8 | 0.5 | 1 |
 | pulsegen_bias | r_share | res_high_po_0p69 | 0.69 | 13.09 | 17 |
-| pulsegen_bias | hold | pfet_01v8_lvt | 10 | 10 | 1 |
+| pulsegen_bias | hold | pfet_01v8_lvt | 10 | 10 | 3 |
 | pulsegen_bias | copy | nfet_01v8_lvt | 1 | 4 | 10 |
 | pulsegen_bias | pdiode | pfet_01v8_lvt | 5 | 2 | 2 |
 | pulsegen_bias | pdecap | pfet_01v8_lvt | 5 | 5 | 2 |
