@@ -35,6 +35,7 @@ Xdrvp_t_0 d_t c_t sup_t sup_t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 .control
 tran 2p 1.03e-07 0 10p
 wrdata pair_period.txt v(c_s) v(c_f) v(c_t)
+wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)
 let nominal = v(sup_t)[0]
 set nominal = $&nominal
 let supply = 0.95 * $nominal

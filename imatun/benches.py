@@ -121,6 +121,7 @@ def pair_deck(sizing):
         ".control",
         f"tran 2p {stop:g} 0 10p",
         "wrdata pair_period.txt v(c_s) v(c_f) v(c_t)",
+        "wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)",
         "let nominal = v(sup_t)[0]",
         "set nominal = $&nominal",
     ]
