@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from . import legs, netlist, pair
-from .errors import MeasureError, SimulationError
+from .errors import MeasureError
 from .measure import starved_delay, supply_coefficient
 from .pair import Setting
 from .runner import run_many

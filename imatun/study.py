@@ -72,7 +72,8 @@ def settings_for(block, wide=True):
     return out
 
 
-def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None):
+def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None, missing=False):
+    """Widths by (corner, setting); with missing, a setting without an impulse gives None."""
     jobs, keys = [], []
     for corner in corners:
         for tag, setting in settings.items():
@@ -82,14 +83,27 @@ def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None):
     run_many(jobs, runs_dir)
     out = {}
     for job, (corner, tag) in zip(jobs, keys):
-        out[(corner, tag)] = pair.widths(Path(runs_dir) / job.name, {tag: settings[tag]}, block.vdd)[tag]["width"]
+        try:
+            out[(corner, tag)] = pair.widths(Path(runs_dir) / job.name, {tag: settings[tag]}, block.vdd)[tag]["width"]
+        except MeasureError:
+            if not missing:
+                raise
+            out[(corner, tag)] = None
     return out
 
 
 def coefficients(block, widths, corner):
+    """k_W at codes 0, trim and 15; None where a setting gave no impulse."""
     low, high = block.vdd * (1 - block.vdd_shift), block.vdd * (1 + block.vdd_shift)
-    return {code: supply_coefficient(widths[(corner, code + "lo")], widths[(corner, code + "hi")], low, high)
-            for code in ("c0", "ctrim", "c15")}
+    out = {}
+    for code in ("c0", "ctrim", "c15"):
+        pair_widths = (widths[(corner, code + "lo")], widths[(corner, code + "hi")])
+        out[code] = None if None in pair_widths else supply_coefficient(*pair_widths, low, high)
+    return out
+
+
+def signed(value):
+    return "no impulse" if value is None else f"{value:+.2f}"
 
 
 def parse_spread(text, corner, names):
@@ -261,7 +275,7 @@ def report(block, sizing, data, commit):
     for name, table in data["topologies"].items():
         for label, (process, temp) in SIGNOFF_CORNERS.items():
             k = table[block.corner(process, temp)]
-            lines.append(f"| {name} | {label} | {k['c0']:+.2f} | {k['ctrim']:+.2f} | {k['c15']:+.2f} |")
+            lines.append(f"| {name} | {label} | {signed(k['c0'])} | {signed(k['ctrim'])} | {signed(k['c15'])} |")
     lines += [
         "",
         "With the resistor alone the leg current rises as VDD to the power 2.4, much faster than the",
@@ -419,7 +433,8 @@ def collect(block, sizing, runs_dir):
     }
     signoff = [block.corner(*place) for place in SIGNOFF_CORNERS.values()]
     for index, (name, texts) in enumerate(topologies(sizing).items()):
-        found = transients(block, sizing, signoff, settings_for(block, wide=False), runs_dir, f"topology{index}", texts)
+        found = transients(block, sizing, signoff, settings_for(block, wide=False), runs_dir, f"topology{index}", texts,
+                           missing=True)
         data["topologies"][name] = {c: coefficients(block, found, c) for c in signoff}
     data["draws"], data["sigma"] = {}, {}
     for label in MC_CORNERS:

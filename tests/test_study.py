@@ -59,3 +59,17 @@ def test_hand_estimate_by_hand(sizing, root):
     sigma, t_a, t_b = study.pelgrom(block, sizing, leg, draw, 0)
     assert t_a == t_b
     assert sigma == pytest.approx(2**0.5 * t_a * 0.02 / 5, rel=1e-6)
+
+
+def test_a_setting_without_an_impulse_shows_in_the_table(root):
+    from imatun import spec
+
+    block = spec.load(root / "specs" / "pulsegen.toml")
+    corner = block.corner("tt", 27)
+    widths = {(corner, tag): 0.8e-9 for tag in ("c0lo", "c0hi", "ctrimlo", "ctrimhi", "c15lo", "c15hi")}
+    widths[(corner, "c0hi")] = None
+    widths[(corner, "c15hi")] = 0.8e-9 * (1.26 / 1.14) ** 0.5
+    k = study.coefficients(block, widths, corner)
+    assert k["c0"] is None and study.signed(k["c0"]) == "no impulse"
+    assert k["ctrim"] == pytest.approx(0.0)
+    assert k["c15"] == pytest.approx(0.5)
