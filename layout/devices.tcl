@@ -515,25 +515,32 @@ proc pg::build {cell items ports} {
     }
     set target [pg::row_target $nitems]
     set rows {}
-    foreach r [pg::plan_rows $nitems $target] {lappend rows [list n $r]}
-    foreach r [pg::plan_rows $pitems $target] {lappend rows [list p $r]}
+    foreach r [pg::plan_rows $nitems $target] {lappend rows [list mos n $r]}
+    foreach r [pg::plan_rows $pitems $target] {lappend rows [list mos p $r]}
+    pg::build_rows $cell $rows $ports
+}
 
-    # rows and channels, bottom up
+# Rows go bottom up, each {mos n|p ROW} from pg::plan_rows or {res n ITEMS}
+# for pg::draw_res_row in resistors.tcl, into a cell already begun.
+proc pg::build_rows {cell rows ports} {
+    # rows and channels
     set chans {}
-    set ybase 0
     set tp [pg::r track_p]
     set tw [pg::r track_w]
     set maxright 0
+    set ctop 0
     set first 1
     foreach r $rows {
-        lassign $r pol row
+        lassign $r kind pol row
         set tapnet [expr {$pol eq "n" ? "vss" : "vdd"}]
-        if {$first} {
-            set res [pg::draw_row $row $pol $ybase $tapnet]
-            set first 0
+        if {$kind eq "res"} {
+            set res [pg::draw_res_row $row $ctop $tapnet]
+        } elseif {$first} {
+            set res [pg::draw_row $row $pol 0 $tapnet]
         } else {
             set res [pg::draw_row_at $row $pol $ctop $tapnet]
         }
+        set first 0
         set stubs [dict get $res stubs]
         set maxright [expr {max($maxright, [dict get $res right])}]
         set nets {}
