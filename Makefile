@@ -35,6 +35,7 @@ build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 	test -s $@
 
 build/gds/pulsegen_bias.gds: layout/resistors.tcl
+build/gds/pulsegen_delay.gds build/gds/pulsegen_ref.gds: layout/starved.tcl
 
 signoff: netlist gds
 	signoff run signoff/pulsegen.toml
