@@ -32,9 +32,13 @@ RESISTOR_PROBE_L = 16.0
 # level, so the legs stay saturated and little charge moves from s to x at the edge. They are
 # sized for the largest trim current: the keeper and switch drop SWITCH_DROP, the clamp runs at
 # CLAMP_SHARE of the drive current per um that the probe gives at full gate voltage.
+# The keeper's drop sets where the tail is held, and with it how much charge moves at the edge,
+# so its mismatch moves the delay: at the shortest length it gave the width about twice the sigma
+# it has at KEEPER_L (24 schematic samples at tt, 27 C).
 PULLUP = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "count": 1}
 SWITCH_DROP = 0.1
 CLAMP_SHARE = 0.14
+KEEPER_L = 0.7
 TRIM_SWITCH = {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.15, "count": 1}
 # the width's supply coefficient and mismatch both grow with the reference delay
 REFERENCE_DELAY_MAX = 2.6e-9
@@ -291,7 +295,7 @@ def choose(spec, nominal, probe_at):
     starved = {
         "pullup": dict(PULLUP),
         "switch": fet("nfet_01v8_lvt", largest / (SWITCH_DROP * triode * n_per_um / p_per_um), 0.15),
-        "keeper": fet("pfet_01v8_lvt", largest / (SWITCH_DROP * triode), 0.35),
+        "keeper": split("pfet_01v8_lvt", largest / (SWITCH_DROP * triode) * KEEPER_L / 0.35, KEEPER_L),
         "clamp": fet("nfet_01v8_lvt", largest / (CLAMP_SHARE * n_per_um), 0.15),
     }
 

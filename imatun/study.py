@@ -22,6 +22,8 @@ SAMPLES = 20
 MC_CORNERS = ("tt", "ss_hot")
 DRAWS = 40
 COMMAND = "python -m imatun.study"
+# the other topologies run slower with the kept sizes, so their window is longer
+TOPOLOGY_STOP = 25e-9
 
 
 def without_share(text):
@@ -72,13 +74,14 @@ def settings_for(block, wide=True):
     return out
 
 
-def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None, missing=False):
+def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None, missing=False,
+               stop=pair.START + pair.WIDTH_WINDOW):
     """Widths by (corner, setting); with missing, a setting without an impulse gives None."""
     jobs, keys = [], []
     for corner in corners:
         for tag, setting in settings.items():
             jobs.append(pair.job(f"{prefix}_{corner.tag}_{tag}", sizing, corner, {tag: setting}, block.vdd,
-                                 sizer.WIRING, texts=texts))
+                                 sizer.WIRING, stop=stop, texts=texts))
             keys.append((corner, tag))
     run_many(jobs, runs_dir)
     out = {}
@@ -137,6 +140,37 @@ def mismatch(corner):
     if done.returncode != 0:
         raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
     return parse_spread(done.stdout, corner, ["width_trim_ns", "width_slowest_ns", "impulse_count"])
+
+
+SENSITIVITY_SAMPLES = 24
+
+
+def enlarged(sizing, roles, factor=2):
+    """The sizing with the delay cell's and reference's given roles factor times as wide and long."""
+    out = json.loads(json.dumps(sizing))
+    for cell in ("pulsegen_delay", "pulsegen_ref"):
+        devices = out["cells"][cell]["devices"]
+        for role in roles:
+            devices[role] = dict(devices[role], w=round(devices[role]["w"] * factor, 2), l=round(devices[role]["l"] * factor, 2))
+    if "sense_load" in roles:
+        bias = out["cells"]["pulsegen_bias"]["devices"]
+        bias["pdiode"] = dict(bias["pdiode"], w=round(bias["pdiode"]["w"] * factor, 2), l=round(bias["pdiode"]["l"] * factor, 2))
+    return out
+
+
+def schematic_spread(block, sizing, corner, runs_dir, prefix):
+    """sigma_W at the trim code over independent mismatch draws of the schematic pair."""
+    setting = {"trim": Setting(block.design["trim_code"], block.design["vctrl_trim"])}
+    jobs = []
+    for seed in range(1, SENSITIVITY_SAMPLES + 1):
+        job = pair.job(f"{prefix}_{seed}", sizing, corner, setting, block.vdd, sizer.WIRING, stop=TOPOLOGY_STOP)
+        job.deck = job.deck.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH=1\n.option seed={seed}")
+        jobs.append(job)
+    run_many(jobs, runs_dir)
+    widths = [pair.widths(Path(runs_dir) / job.name, setting, block.vdd)["trim"]["width"] for job in jobs]
+    if len(set(widths)) < 2:
+        raise MeasureError("the mismatch draws gave one width; the seed did not reach the models")
+    return float(np.std(widths)), float(np.mean(widths))
 
 
 def bias_point_job(block, sizing, corner):
@@ -276,13 +310,21 @@ def report(block, sizing, data, commit):
         for label, (process, temp) in SIGNOFF_CORNERS.items():
             k = table[block.corner(process, temp)]
             lines.append(f"| {name} | {label} | {signed(k['c0'])} | {signed(k['ctrim'])} | {signed(k['c15'])} |")
+    worst_trim = {}
+    for name, table in data["topologies"].items():
+        values = [k["ctrim"] for k in table.values()]
+        worst_trim[name] = None if None in values else max(abs(v) for v in values)
+    ranked = sorted((value, name) for name, value in worst_trim.items() if value is not None)
     lines += [
         "",
-        "With the resistor alone the leg current rises as VDD to the power 2.4, much faster than the",
-        "swing, and every width falls with VDD. With a plain first inverter the switching point sits",
-        "near VDD less the pfet threshold at ss and -40 C, so the swing barely grows with VDD there and",
-        "that corner stands apart from the others. The sense stage with the share keeps k_W at the",
-        "trim code near zero at every corner and is kept.",
+        "Over the five sign-off corners the largest |k_W| at the trim code is "
+        + ", ".join(f"{value:.2f} for {name}" for value, name in ranked)
+        + (", and " + ", ".join(name for name, value in worst_trim.items() if value is None) + " gave no impulse at some corner"
+           if any(value is None for value in worst_trim.values()) else "")
+        + ". Without the share the leg current rises as VDD/(VDD - VGS), faster than the swing,",
+        "so the width falls with VDD. A plain first inverter switches where its pfet and nfet balance,",
+        "which at ss and -40 C sits near VDD less the pfet threshold, so its swing follows neither VDD",
+        "nor the diode. The kept topology is the sense stage with the share.",
         "",
         "## Supply coefficient of the kept design",
         "",
@@ -388,11 +430,23 @@ def report(block, sizing, data, commit):
     ]
     disagree = [label for label, entry in sigma.items() for key in ("trim", "narrowest")
                 if not 1 / 1.5 <= entry[key] / entry[key + "_estimate"] <= 1.5]
+    lines += [
+        f"To see where the rest comes from, {SENSITIVITY_SAMPLES} mismatch draws of the schematic pair at tt,",
+        f"27 C give sigma_W at code {code} with parts of the starved stage enlarged:",
+        "",
+        "| starved stage | sigma_W (ns) | mean width (ns) |",
+        "|---|---|---|",
+    ]
+    for name, (spread, mean) in data["sensitivity"].items():
+        lines.append(f"| {name} | {ns(spread)} | {ns(mean)} |")
+    lines.append("")
     if disagree:
         lines += [
             "The hand estimate and the samples differ by more than a factor of 1.5 at "
-            + ", ".join(sorted(set(disagree))) + ". The estimate leaves out the first stage's load pfet",
-            "and the inverters behind it, whose switching points also move with mismatch.",
+            + ", ".join(sorted(set(disagree))) + ". The estimate holds only the legs and the sense",
+            "stage. The keeper, clamp and switch set the level at which the tail is held while the",
+            "clock is low, and with it the charge that moves from the starved node at the edge; their",
+            "mismatch moves the delay too, as the table above shows, and the estimate leaves it out.",
             "",
         ]
     lines += ["## Targets missed", ""]
@@ -404,10 +458,11 @@ def report(block, sizing, data, commit):
         lines += [
             "At code 0 the width is at its narrowest, and the reference's three extra inverters make",
             "up a third of it; their delay falls with VDD twice as fast as the width may move, and a",
-            "share that cancels them there would overshoot at code 15. The trim code, which the",
-            "specification's supply-shift row measures, stays within the budget.",
-            "",
+            "share that cancels them there would overshoot at code 15.",
         ]
+        if not any(label == "ctrim" for _, label, _ in misses):
+            lines.append("The trim code, which the specification's supply-shift row measures, stays within the budget.")
+        lines.append("")
     failed = [name for name, _, _, good in rows if good is False]
     if failed:
         lines.append("Width targets not met: " + "; ".join(failed) + ". The figures above are the best the sizing found.")
@@ -434,8 +489,16 @@ def collect(block, sizing, runs_dir):
     signoff = [block.corner(*place) for place in SIGNOFF_CORNERS.values()]
     for index, (name, texts) in enumerate(topologies(sizing).items()):
         found = transients(block, sizing, signoff, settings_for(block, wide=False), runs_dir, f"topology{index}", texts,
-                           missing=True)
+                           missing=True, stop=TOPOLOGY_STOP)
         data["topologies"][name] = {c: coefficients(block, found, c) for c in signoff}
+    nominal = block.corner("tt", 27)
+    variants = {
+        "as sized": sizing,
+        "keeper, clamp and switch at four times the area": enlarged(sizing, ("keeper", "clamp", "switch")),
+        "sense stage at four times the area": enlarged(sizing, ("sense", "sense_load")),
+    }
+    data["sensitivity"] = {name: schematic_spread(block, variant, nominal, runs_dir, f"spread{index}")
+                           for index, (name, variant) in enumerate(variants.items())}
     data["draws"], data["sigma"] = {}, {}
     for label in MC_CORNERS:
         corner = block.corner(*SIGNOFF_CORNERS[label])

@@ -142,87 +142,87 @@ xshare
 xr_share_0
 + r r_share_1 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_1
 + r_share_1 r_share_2 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_2
 + r_share_2 r_share_3 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_3
 + r_share_3 r_share_4 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_4
 + r_share_4 r_share_5 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_5
 + r_share_5 r_share_6 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_6
 + r_share_6 r_share_7 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_7
 + r_share_7 r_share_8 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_8
 + r_share_8 r_share_9 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_9
 + r_share_9 r_share_10 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_10
 + r_share_10 r_share_11 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_11
 + r_share_11 r_share_12 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_12
 + r_share_12 r_share_13 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_13
 + r_share_13 r_share_14 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_14
 + r_share_14 r_share_15 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_15
 + r_share_15 r_share_16 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xr_share_16
 + r_share_16 vss vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='13.09' mult='1' m='1' 
++ l='15.05' mult='1' m='1' 
 
 xhold_0
 + vdd h vdd vdd 

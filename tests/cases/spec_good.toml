@@ -57,5 +57,5 @@ vctrl_trim = 0.0
 shift_budget = 0.5
 
 [refine]
-evaluations = 20
+evaluations = 30
 seed = 7
