@@ -48,7 +48,7 @@ Xdrvn_0 nd nc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_0 nd nc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
 .control
-tran 2p 7e-09
+tran 2p 1.1e-08
 let vhalf = 0.5 * v(vdd)[0]
 meas tran ta_c0_v0 trig v(clk) val=$&vhalf rise=1 targ v(a_c0_v0) val=$&vhalf fall=1
 let ta_c0_v0_ns = ta_c0_v0 * 1e9

@@ -10,6 +10,8 @@ EDGE = 50e-12
 INPUT_EDGE = 80e-12
 PERIOD = 100e-9
 WINDOW = 9e-9
+# tA at code 0 and vctrl 0 reaches about 5 ns at ss_hot
+CELLS_WINDOW = 9e-9
 RAMPS = (("fast", 10e-9), ("slow", 10e-6))
 RAMP_SETTLE = 5e-6
 
@@ -61,7 +63,7 @@ def cells_deck(sizing):
         *devices("drvp", driver["p"], "nd", "nc", "vdd", "vdd"),
         "",
         ".control",
-        f"tran 2p {START + 5e-9:g}",
+        f"tran 2p {START + CELLS_WINDOW:g}",
         "let vhalf = 0.5 * v(vdd)[0]",
     ]
     for code, label, _ in SETTINGS:

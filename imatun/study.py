@@ -441,12 +441,15 @@ def report(block, sizing, data, commit):
         lines.append(f"| {name} | {ns(spread)} | {ns(mean)} |")
     lines.append("")
     if disagree:
+        sized = data["sensitivity"]["as sized"][0]
+        changes = [(name, 100 * (spread / sized - 1)) for name, (spread, _) in data["sensitivity"].items()
+                   if name != "as sized"]
         lines += [
             "The hand estimate and the samples differ by more than a factor of 1.5 at "
             + ", ".join(sorted(set(disagree))) + ". The estimate holds only the legs and the sense",
-            "stage. The keeper, clamp and switch set the level at which the tail is held while the",
-            "clock is low, and with it the charge that moves from the starved node at the edge; their",
-            "mismatch moves the delay too, as the table above shows, and the estimate leaves it out.",
+            "stage. Enlarging parts of the starved stage moves the schematic's sigma_W by "
+            + " and ".join(f"{change:+.0f} % ({name})" for name, change in changes) + ",",
+            "so none of them closes the gap, and the source of the rest has not been found.",
             "",
         ]
     lines += ["## Targets missed", ""]
