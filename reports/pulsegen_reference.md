@@ -24,7 +24,7 @@ pair takes its reference current from the diode, so there is no start-up circuit
 `startup` bench ramps VDD from 0 V in 10 ns and in 10 us at every sign-off corner and finds
 vbias and vbp at their operating points 5 us later.
 
-Every figure below comes from `python -m imatun.study` at commit 50c5b5b. Widths are from transients of
+Every figure below comes from `python -m imatun.study` at commit 679c1d8. Widths are from transients of
 the schematic cells with the extracted wiring on the starved and tail nodes added (the
 sizing's WIRING), at VCTRL_TRIM = 0 V unless a row says otherwise. The mismatch figures are from
 `signoff sim signoff/pulsegen.toml pair --samples 20` on the extracted cells.
@@ -38,32 +38,31 @@ The table gives k_W = d ln W / d ln VDD from widths at 0.95 and 1.05 times VDD.
 
 | topology | corner | k_W code 0 | k_W code 7 | k_W code 15 |
 |---|---|---|---|---|
-| resistor alone, plain first inverter | tt | no impulse | no impulse | no impulse |
-| resistor alone, plain first inverter | ss_cold | no impulse | no impulse | no impulse |
-| resistor alone, plain first inverter | ss_hot | no impulse | no impulse | no impulse |
-| resistor alone, plain first inverter | ff_cold | no impulse | no impulse | no impulse |
-| resistor alone, plain first inverter | ff_hot | no impulse | no impulse | no impulse |
-| resistor and share, plain first inverter | tt | no impulse | no impulse | no impulse |
-| resistor and share, plain first inverter | ss_cold | no impulse | no impulse | no impulse |
-| resistor and share, plain first inverter | ss_hot | no impulse | no impulse | no impulse |
-| resistor and share, plain first inverter | ff_cold | -1.20 | -1.02 | -0.94 |
-| resistor and share, plain first inverter | ff_hot | -1.00 | -0.60 | -0.52 |
-| resistor alone, sense stage | tt | -0.77 | -0.39 | -0.29 |
-| resistor alone, sense stage | ss_cold | no impulse | no impulse | no impulse |
-| resistor alone, sense stage | ss_hot | no impulse | no impulse | no impulse |
-| resistor alone, sense stage | ff_cold | -1.02 | -0.59 | -0.42 |
-| resistor alone, sense stage | ff_hot | -1.32 | -0.71 | -0.45 |
-| resistor and share, sense stage (kept) | tt | -0.61 | -0.14 | +0.02 |
-| resistor and share, sense stage (kept) | ss_cold | -0.56 | -0.15 | +0.00 |
-| resistor and share, sense stage (kept) | ss_hot | -0.59 | -0.15 | +0.01 |
-| resistor and share, sense stage (kept) | ff_cold | -0.66 | -0.08 | +0.08 |
-| resistor and share, sense stage (kept) | ff_hot | -0.72 | +0.01 | +0.17 |
+| resistor alone, plain first inverter | tt | -1.29 | -1.14 | -1.09 |
+| resistor alone, plain first inverter | ss_cold | -1.43 | -1.34 | -1.30 |
+| resistor alone, plain first inverter | ss_hot | -1.21 | -1.02 | -0.97 |
+| resistor alone, plain first inverter | ff_cold | -1.52 | -1.47 | -1.40 |
+| resistor alone, plain first inverter | ff_hot | -1.36 | -1.10 | -0.98 |
+| resistor and share, plain first inverter | tt | -1.07 | -0.81 | -0.74 |
+| resistor and share, plain first inverter | ss_cold | -1.13 | -0.88 | -0.83 |
+| resistor and share, plain first inverter | ss_hot | -1.03 | -0.73 | -0.66 |
+| resistor and share, plain first inverter | ff_cold | -1.22 | -1.03 | -0.94 |
+| resistor and share, plain first inverter | ff_hot | -1.08 | -0.67 | -0.57 |
+| resistor alone, sense stage | tt | -0.84 | -0.45 | -0.33 |
+| resistor alone, sense stage | ss_cold | -0.84 | -0.47 | -0.36 |
+| resistor alone, sense stage | ss_hot | -0.82 | -0.47 | -0.37 |
+| resistor alone, sense stage | ff_cold | -1.06 | -0.60 | -0.43 |
+| resistor alone, sense stage | ff_hot | -1.44 | -0.80 | -0.56 |
+| resistor and share, sense stage (kept) | tt | -0.75 | -0.24 | -0.08 |
+| resistor and share, sense stage (kept) | ss_cold | -0.69 | -0.21 | -0.06 |
+| resistor and share, sense stage (kept) | ss_hot | -0.69 | -0.25 | -0.11 |
+| resistor and share, sense stage (kept) | ff_cold | -0.78 | -0.17 | -0.00 |
+| resistor and share, sense stage (kept) | ff_hot | -0.98 | -0.20 | -0.02 |
 
-With the resistor alone the leg current rises as VDD to the power 2.4, much faster than the
-swing, and every width falls with VDD. With a plain first inverter the switching point sits
-near VDD less the pfet threshold at ss and -40 C, so the swing barely grows with VDD there and
-that corner stands apart from the others. The sense stage with the share keeps k_W at the
-trim code near zero at every corner and is kept.
+Over the five sign-off corners the largest |k_W| at the trim code is 0.25 for resistor and share, sense stage (kept), 0.80 for resistor alone, sense stage, 1.03 for resistor and share, plain first inverter, 1.47 for resistor alone, plain first inverter. Without the share the leg current rises as VDD/(VDD - VGS), faster than the swing,
+so the width falls with VDD. A plain first inverter switches where its pfet and nfet balance,
+which at ss and -40 C sits near VDD less the pfet threshold, so its swing follows neither VDD
+nor the diode. The kept topology is the sense stage with the share.
 
 ## Supply coefficient of the kept design
 
@@ -71,21 +70,21 @@ k_W at codes 0, 7 and 15, with budget |k_W| <= 0.5.
 
 | corner | code 0 | code 7 | code 15 |
 |---|---|---|---|
-| tt -40 C | -0.45 | -0.08 | +0.06 |
-| tt 27 C | -0.61 | -0.14 | +0.02 |
-| tt 85 C | -0.63 | -0.10 | +0.05 |
-| ss -40 C, R and C high | -0.56 | -0.15 | +0.00 |
-| ss 27 C, R and C high | -0.53 | -0.16 | -0.01 |
-| ss 85 C, R and C high | -0.59 | -0.15 | +0.01 |
-| ff -40 C, R and C low | -0.66 | -0.08 | +0.08 |
-| ff 27 C, R and C low | -0.69 | -0.07 | +0.09 |
-| ff 85 C, R and C low | -0.72 | +0.01 | +0.17 |
-| ss -40 C, R and C low | -0.82 | -0.33 | -0.06 |
-| ss 85 C, R and C low | -0.62 | -0.21 | +0.03 |
-| ff -40 C, R and C high | -0.67 | -0.14 | +0.04 |
-| ff 85 C, R and C high | -1.06 | -0.33 | -0.05 |
+| tt -40 C | -0.58 | -0.14 | +0.01 |
+| tt 27 C | -0.75 | -0.24 | -0.08 |
+| tt 85 C | -0.80 | -0.23 | -0.07 |
+| ss -40 C, R and C high | -0.69 | -0.21 | -0.06 |
+| ss 27 C, R and C high | -0.68 | -0.25 | -0.09 |
+| ss 85 C, R and C high | -0.69 | -0.25 | -0.11 |
+| ff -40 C, R and C low | -0.78 | -0.17 | -0.00 |
+| ff 27 C, R and C low | -0.86 | -0.20 | -0.04 |
+| ff 85 C, R and C low | -0.98 | -0.20 | -0.02 |
+| ss -40 C, R and C low | -0.99 | -0.47 | -0.12 |
+| ss 85 C, R and C low | -0.86 | -0.35 | -0.08 |
+| ff -40 C, R and C high | -0.76 | -0.22 | -0.03 |
+| ff 85 C, R and C high | -1.22 | -0.53 | -0.26 |
 
-The largest |k_W| is 1.06 at code 0 (ff 85 C, R and C high), 0.33 at code 7 (ss -40 C, R and C low), 0.17 at code 15 (ff 85 C, R and C low).
+The largest |k_W| is 1.22 at code 0 (ff 85 C, R and C high), 0.53 at code 7 (ff 85 C, R and C high), 0.26 at code 15 (ff 85 C, R and C high).
 
 ## Widths, trim step and range
 
@@ -94,35 +93,35 @@ largest between neighbouring codes, which is the first one because the delay goe
 
 | corner | narrowest (ns) | code 7 (ns) | code 15 (ns) | widest (ns) | largest step (ns) |
 |---|---|---|---|---|---|
-| tt -40 C | 0.263 | 0.743 | 1.076 | 1.579 | 0.090 |
-| tt 27 C | 0.288 | 0.787 | 1.125 | 1.579 | 0.096 |
-| tt 85 C | 0.310 | 0.837 | 1.185 | 1.616 | 0.103 |
-| ss -40 C, R and C high | 0.288 | 0.831 | 1.205 | 1.720 | 0.102 |
-| ss 27 C, R and C high | 0.317 | 0.881 | 1.262 | 1.733 | 0.107 |
-| ss 85 C, R and C high | 0.344 | 0.935 | 1.326 | 1.778 | 0.114 |
-| ff -40 C, R and C low | 0.235 | 0.649 | 0.934 | 1.392 | 0.078 |
-| ff 27 C, R and C low | 0.251 | 0.685 | 0.975 | 1.384 | 0.084 |
-| ff 85 C, R and C low | 0.269 | 0.738 | 1.040 | 1.426 | 0.093 |
-| ss -40 C, R and C low | 0.235 | 0.645 | 0.917 | 1.194 | 0.079 |
-| ss 85 C, R and C low | 0.283 | 0.726 | 1.005 | 1.252 | 0.089 |
-| ff -40 C, R and C high | 0.290 | 0.849 | 1.244 | 2.048 | 0.102 |
-| ff 85 C, R and C high | 0.329 | 0.968 | 1.394 | 2.071 | 0.121 |
+| tt -40 C | 0.272 | 0.773 | 1.118 | 1.735 | 0.093 |
+| tt 27 C | 0.302 | 0.831 | 1.190 | 1.766 | 0.100 |
+| tt 85 C | 0.327 | 0.892 | 1.269 | 1.831 | 0.109 |
+| ss -40 C, R and C high | 0.297 | 0.856 | 1.240 | 1.861 | 0.104 |
+| ss 27 C, R and C high | 0.330 | 0.922 | 1.323 | 1.918 | 0.112 |
+| ss 85 C, R and C high | 0.363 | 0.990 | 1.410 | 1.998 | 0.120 |
+| ff -40 C, R and C low | 0.244 | 0.681 | 0.982 | 1.550 | 0.082 |
+| ff 27 C, R and C low | 0.264 | 0.727 | 1.040 | 1.563 | 0.089 |
+| ff 85 C, R and C low | 0.282 | 0.785 | 1.112 | 1.616 | 0.098 |
+| ss -40 C, R and C low | 0.246 | 0.672 | 0.956 | 1.288 | 0.082 |
+| ss 85 C, R and C low | 0.303 | 0.781 | 1.087 | 1.415 | 0.094 |
+| ff -40 C, R and C high | 0.299 | 0.884 | 1.298 | 2.268 | 0.106 |
+| ff 85 C, R and C high | 0.336 | 1.007 | 1.459 | 2.309 | 0.126 |
 
-At code 7 the width spreads from 0.649 to 0.935 ns over the corners paired
-as at sign-off, a ratio of 1.44, and from 0.645 to
-0.968 ns (1.50) with the crossing corners, where the
+At code 7 the width spreads from 0.681 to 0.990 ns over the corners paired
+as at sign-off, a ratio of 1.46, and from 0.672 to
+1.007 ns (1.50) with the crossing corners, where the
 resistors and capacitors go the other way from the transistors (second review, case 2).
 s, the slow-to-fast ratio of the reference's starved delay from the DC leg currents, is 1.36
 over the paired corners and 1.36 with the crossings.
 
 | target | figure | budget | |
 |---|---|---|---|
-| narrowest at the slowest corner (R13) | 0.344 ns at ss 85 C, R and C high | at most 0.5 ns less 3 sigma_W less 0.03 ns = 0.179 ns (measured sigma_W) | not met |
-| widest at the fastest corner (R13) | 1.384 ns at ff 27 C, R and C low | at least 1.350 ns | met |
-| code 0 at the slowest corner (R15) | 0.344 ns at ss 85 C, R and C high | at most 0.85 ns less 3 sigma_W = 0.555 ns | met |
-| code 15 at the fastest corner (R15) | 0.934 ns at ff -40 C, R and C low | at least 0.75 ns plus 3 sigma_W = 1.045 ns | not met |
-| largest trim step (R15) | 0.114 ns at ss 85 C, R and C high | at most 0.100 ns | not met |
-| code 7 width at tt, 27 C | 0.787 ns | 0.800 ns |  |
+| narrowest at the slowest corner (R13) | 0.363 ns at ss 85 C, R and C high | at most 0.5 ns less 3 sigma_W less 0.03 ns = 0.181 ns (measured sigma_W) | not met |
+| widest at the fastest corner (R13) | 1.550 ns at ff -40 C, R and C low | at least 1.350 ns | met |
+| code 0 at the slowest corner (R15) | 0.363 ns at ss 85 C, R and C high | at most 0.85 ns less 3 sigma_W = 0.583 ns | met |
+| code 15 at the fastest corner (R15) | 0.982 ns at ff -40 C, R and C low | at least 0.75 ns plus 3 sigma_W = 1.017 ns | not met |
+| largest trim step (R15) | 0.120 ns at ss 85 C, R and C high | at most 0.100 ns | not met |
+| code 7 width at tt, 27 C | 0.831 ns | 0.800 ns |  |
 
 ## Mismatch
 
@@ -133,24 +132,33 @@ switching-point mismatch over the swing; the shared diode scales both delays tog
 
 | corner | setting | sigma_W, samples (ns) | hand estimate (ns) | ratio | samples' range (ns) |
 |---|---|---|---|---|---|
-| tt | trim point | 0.077 | 0.016 | 4.72 | 0.660 to 0.927 |
-| tt | narrowest | 0.074 | 0.018 | 4.19 | 0.089 to 0.371 |
-| ss_hot | trim point | 0.098 | 0.019 | 5.22 | 0.766 to 1.113 |
-| ss_hot | narrowest | 0.097 | 0.021 | 4.70 | 0.077 to 0.460 |
+| tt | trim point | 0.069 | 0.013 | 5.16 | 0.724 to 0.948 |
+| tt | narrowest | 0.073 | 0.015 | 4.97 | 0.122 to 0.372 |
+| ss_hot | trim point | 0.089 | 0.019 | 4.65 | 0.847 to 1.138 |
+| ss_hot | narrowest | 0.097 | 0.021 | 4.61 | 0.114 to 0.447 |
 
 Every sample gave 1 impulse in a whole period at most. The
-unit leg's current varies by 1.61 % (one sigma) and the sense stage's
-switching point by 2.7 mV at tt.
+unit leg's current varies by 1.93 % (one sigma) and the sense stage's
+switching point by 2.1 mV at tt.
 
-The hand estimate and the samples differ by more than a factor of 1.5 at ss_hot, tt. The estimate leaves out the first stage's load pfet
-and the inverters behind it, whose switching points also move with mismatch.
+To see where the rest comes from, 24 mismatch draws of the schematic pair at tt,
+27 C give sigma_W at code 7 with parts of the starved stage enlarged:
+
+| starved stage | sigma_W (ns) | mean width (ns) |
+|---|---|---|
+| as sized | 0.055 | 0.841 |
+| keeper, clamp and switch at four times the area | 0.047 | 1.060 |
+| sense stage at four times the area | 0.060 | 1.155 |
+
+The hand estimate and the samples differ by more than a factor of 1.5 at ss_hot, tt. The estimate holds only the legs and the sense
+stage. Enlarging parts of the starved stage moves the schematic's sigma_W by -14 % (keeper, clamp and switch at four times the area) and +8 % (sense stage at four times the area),
+so none of them closes the gap, and the source of the rest has not been found.
 
 ## Targets missed
 
-The supply coefficient misses |k_W| <= 0.5 at code 0 at tt 27 C (-0.61), code 0 at tt 85 C (-0.63), code 0 at ss -40 C, R and C high (-0.56), code 0 at ss 27 C, R and C high (-0.53), code 0 at ss 85 C, R and C high (-0.59), code 0 at ff -40 C, R and C low (-0.66), code 0 at ff 27 C, R and C low (-0.69), code 0 at ff 85 C, R and C low (-0.72), code 0 at ss -40 C, R and C low (-0.82), code 0 at ss 85 C, R and C low (-0.62), code 0 at ff -40 C, R and C high (-0.67), code 0 at ff 85 C, R and C high (-1.06).
+The supply coefficient misses |k_W| <= 0.5 at code 0 at tt -40 C (-0.58), code 0 at tt 27 C (-0.75), code 0 at tt 85 C (-0.80), code 0 at ss -40 C, R and C high (-0.69), code 0 at ss 27 C, R and C high (-0.68), code 0 at ss 85 C, R and C high (-0.69), code 0 at ff -40 C, R and C low (-0.78), code 0 at ff 27 C, R and C low (-0.86), code 0 at ff 85 C, R and C low (-0.98), code 0 at ss -40 C, R and C low (-0.99), code 0 at ss 85 C, R and C low (-0.86), code 0 at ff -40 C, R and C high (-0.76), code 0 at ff 85 C, R and C high (-1.22), code 7 at ff 85 C, R and C high (-0.53).
 At code 0 the width is at its narrowest, and the reference's three extra inverters make
 up a third of it; their delay falls with VDD twice as fast as the width may move, and a
-share that cancels them there would overshoot at code 15. The trim code, which the
-specification's supply-shift row measures, stays within the budget.
+share that cancels them there would overshoot at code 15.
 
 Width targets not met: narrowest at the slowest corner (R13); code 15 at the fastest corner (R15); largest trim step (R15). The figures above are the best the sizing found.
