@@ -139,11 +139,11 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        corner and a range that covers the spread plus +-3 sigma_W, met by the bias, the unit leg
        and sigma_W. The trim keeps four bits, because the specification fixes four.
      - Measured in ``reports/pulsegen_reference.md`` (``python -m imatun.study`` at commit
-       {COMMIT}): at code 7 the width spreads by {SPREAD_PAIRED} over the corners paired as at
-       sign-off and by {SPREAD_ALL} with the crossing corners (ss with low, ff with high
-       passives); s, the reference's starved delay from slow to fast, is {S_PAIRED} and {S_ALL}.
-       The largest step is {STEP} ns ({STEP_VERDICT}), and code 15 reaches {REACH} ns at the
-       fastest corner.
+       679c1d8): at code 7 the width spreads by a ratio of 1.46 (0.681 to 0.990 ns) over the corners paired as at
+       sign-off and by 1.50 (0.672 to 1.007 ns) with the crossing corners (ss with low, ff with high
+       passives); s, the reference's starved delay from slow to fast, is 1.36 and 1.36 with the crossings.
+       The largest step is 0.120 ns (at ss, 85 C with high passives, over the 0.1 ns budget), and code 15 reaches 0.982 ns at the
+       fastest corner. Both trim rows of the specification stay in ``signoff/pending``.
    * - 3
      - The narrowest width is a small difference of two long delays, and neither its budget nor
        the peak's holds any mismatch, while the range bench runs nominal devices only. Twenty
@@ -189,7 +189,7 @@ the project's measured leg currents and extracted delays.
        directly.
      - Both are objectives of the sizing's refinement (``reports/pulsegen_sizing.md``) and rows of
        the width table in ``reports/pulsegen_reference.md``; the ``pair`` bench prints the
-       extracted widths at five corners. Narrowest {NARROWEST}; widest {WIDEST}.
+       extracted widths at five corners. Narrowest the narrowest is 0.363 ns at ss, 85 C with high passives, against 0.181 ns once the measured sigma_W is taken off (not met); widest the widest is 1.550 ns at ff, -40 C, against 1.35 ns (met).
    * - R14
      - A resistor into a diode alone gives a leg current that rises as VDD/(VDD - VGS), so the
        starved delay falls with VDD whatever R is.
@@ -201,7 +201,7 @@ the project's measured leg currents and extracted delays.
      - The topology table and the k_W table at every sizing corner in
        ``reports/pulsegen_reference.md``; the ``pair`` bench's shift_trim_pct at five corners;
        ``tests/test_simulated.py`` holds the tool's k_W to a plain ngspice deck. k_W at the trim
-       code lies within {K_TRIM}; code 0 reaches {K_ZERO}.
+       code lies within -0.25 to -0.14 over the corners paired as at sign-off and reaches -0.53 at ff, 85 C with high passives; code 0 reaches -0.58 to -0.99 over the paired corners, beyond the budget of 0.5.
    * - R15
      - No single VCTRL_TRIM covered ss and ff at the first sizing's bias, because the vctrl leg's
        current at a fixed voltage does not follow the bias.
@@ -209,13 +209,13 @@ the project's measured leg currents and extracted delays.
      - VCTRL_TRIM is 0 V, so the trim point's width spreads with the bias alone; the leg counts and
        the starved-node load are chosen against the windows (code 0 at the slowest corner at most
        0.85 ns less 3 sigma_W, code 15 at the fastest at least 0.75 ns plus 3 sigma_W).
-     - The trim-window rows of ``reports/pulsegen_reference.md``: {WINDOWS}.
+     - The trim-window rows of ``reports/pulsegen_reference.md``: code 0 at the slowest corner is 0.363 ns against 0.583 ns (met), code 15 at the fastest is 0.982 ns against 1.017 ns (not met) with the measured sigma_W of up to 0.089 ns at the trim point.
    * - R16
      - The narrowest impulse at ff_cold is shorter than the NOR's own rise, so node C stops near
        half swing and the peak collapses.
      - serious
      - sigma_W at the narrowest setting is held small with long unit legs and a long sense stage,
        and the NOR keeps its pfet stack.
-     - The ``pair`` bench's swing_narrowest_v at five corners ({SWING}) and sigma_W at the
-       narrowest setting from 20 samples at tt and ss_hot ({SIGMA_NARROW}).
+     - The ``pair`` bench's swing_narrowest_v at five corners (1.148 to 1.232 V in CI's sign-off run) and sigma_W at the
+       narrowest setting from 20 samples at tt and ss_hot (0.073 ns at tt and 0.097 ns at ss_hot, about three times the 0.02 to 0.03 ns that R16 asks for; the study could not trace the rest of the spread).
 

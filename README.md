@@ -33,7 +33,7 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 | bench | prints | rows |
 |---|---|---|
 | `cells` | tA of the delay cell at codes 0 and 15, vctrl at 0 and VDD, and the NOR's edges | stretch rows of our own |
-| `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 %, the swing at the narrowest setting and the impulse count in a whole period | stretch rows of our own |
+| `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 %, the swing at the narrowest setting, the impulse count in a whole period and, on the clock's falling edge, the time from A rising to B falling | stretch rows of our own |
 | `startup` | vbias and vbp 5 us after VDD is ramped from 0 V in 10 ns and in 10 us, off their operating point, and the bias cell's current | the settling rows gate at 1 %; the current is a stretch row |
 
 The `pair` bench's figures come from `imatun.pairpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`.
@@ -45,7 +45,7 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`.
+`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`; on two cores it took 24.5 minutes, 19 of them in the sizing's rebuild with its 30 refinement evaluations (`.ci/run` on a clean clone at commit 679c1d8, limited to two cores).
 
 ## Tools
 

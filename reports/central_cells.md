@@ -2,52 +2,52 @@
 
 The delay cell and the NOR are characterised by the `cells` bench at the five sign-off corners, on
 signoff's extracted netlists (wiring capacitance only) and on the schematic. In the bench each delay
-cell drives a NOR input, as in the generator, and its vbias pin is fed by the sizing's bench current
-into a diode of unit devices. The lone NOR sees an 80 ps fall on a and then an 80 ps rise on b, into a
-pre-driver input (nfet 4/0.15, pfet 8/0.35). tA runs from the clock's rising edge to A falling.
+cell drives a NOR input, as in the generator, and takes vbias and vbp from one `pulsegen_bias`. The
+lone NOR sees an 80 ps fall on a and then an 80 ps rise on b, into a pre-driver input (nfet 4/0.15,
+pfet 8/0.35). tA runs from the clock's rising edge, applied to the delay cell's own clock pin, to A falling.
 
 Made by `python -m imatun.characterise`, which runs `signoff sim signoff/pulsegen.toml cells --corner C` with and
-without `--schematic` for each corner, at commit 658f7ce.
+without `--schematic` for each corner, at commit 98e4720.
 
 ## tA, code 0, vctrl 0 (ns)
 
 | corner | schematic | extracted | change |
 |---|---|---|---|
-| tt | 1.808 | 1.992 | +10 % |
-| ss_cold | 1.978 | 2.203 | +11 % |
-| ss_hot | 1.789 | 1.981 | +11 % |
-| ff_cold | 1.806 | 1.990 | +10 % |
-| ff_hot | 1.898 | 2.071 | +9 % |
+| tt | 4.407 | 4.617 | +5 % |
+| ss_cold | 4.541 | 4.796 | +6 % |
+| ss_hot | 5.169 | 5.410 | +5 % |
+| ff_cold | 3.667 | 3.849 | +5 % |
+| ff_hot | 4.020 | 4.198 | +4 % |
 
 ## tA, code 15, vctrl 0 (ns)
 
 | corner | schematic | extracted | change |
 |---|---|---|---|
-| tt | 1.288 | 1.416 | +10 % |
-| ss_cold | 1.358 | 1.518 | +12 % |
-| ss_hot | 1.260 | 1.402 | +11 % |
-| ff_cold | 1.281 | 1.406 | +10 % |
-| ff_hot | 1.321 | 1.435 | +9 % |
+| tt | 3.552 | 3.723 | +5 % |
+| ss_cold | 3.630 | 3.837 | +6 % |
+| ss_hot | 4.165 | 4.362 | +5 % |
+| ff_cold | 2.946 | 3.092 | +5 % |
+| ff_hot | 3.238 | 3.380 | +4 % |
 
 ## tA, code 0, vctrl VDD (ns)
 
 | corner | schematic | extracted | change |
 |---|---|---|---|
-| tt | 0.828 | 0.898 | +8 % |
-| ss_cold | 0.897 | 0.989 | +10 % |
-| ss_hot | 0.980 | 1.080 | +10 % |
-| ff_cold | 0.659 | 0.701 | +6 % |
-| ff_hot | 0.786 | 0.837 | +7 % |
+| tt | 3.199 | 3.337 | +4 % |
+| ss_cold | 3.224 | 3.388 | +5 % |
+| ss_hot | 3.856 | 4.024 | +4 % |
+| ff_cold | 2.571 | 2.681 | +4 % |
+| ff_hot | 2.943 | 3.057 | +4 % |
 
 ## tA, code 15, vctrl VDD (ns)
 
 | corner | schematic | extracted | change |
 |---|---|---|---|
-| tt | 0.737 | 0.801 | +9 % |
-| ss_cold | 0.790 | 0.873 | +10 % |
-| ss_hot | 0.852 | 0.939 | +10 % |
-| ff_cold | 0.604 | 0.645 | +7 % |
-| ff_hot | 0.706 | 0.753 | +7 % |
+| tt | 3.016 | 3.155 | +5 % |
+| ss_cold | 3.049 | 3.215 | +5 % |
+| ss_hot | 3.596 | 3.761 | +5 % |
+| ff_cold | 2.451 | 2.564 | +5 % |
+| ff_hot | 2.764 | 2.879 | +4 % |
 
 ## NOR rise, 10 to 90 % (ns)
 
