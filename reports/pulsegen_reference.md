@@ -13,10 +13,10 @@ Three things set how that law moves with VDD. The legs carry the diode's current
 that does not grow with VDD, VGS/R2, which a small loop (the compare pair against a copy of
 the diode, and a pfet into R2) forces across the share resistor and mirrors into the diode.
 The first stage behind each starved node is a sense stage, an nfet against a pfet current
-source biased from vbp, so it switches where the nfet carries that current, about 0.1 V above
-the diode's VGS at every corner; a plain inverter there switches at a point that the pfet sets
-at ss and -40 C and the nfet elsewhere. And the reference's three extra inverters add about
-0.15 ns that shrinks with VDD as an inverter delay does. The share is sized so that the
+source biased from vbp, so it switches where the nfet carries that current, which the sizing
+places 0.1 V above the diode's VGS at every corner; a plain inverter there switches at a point that the pfet sets
+at ss and -40 C and the nfet elsewhere. And the reference's three extra inverters add what the
+sizing estimates at 0.17 ns, which shrinks with VDD as an inverter delay does. The share is sized so that the
 starved delays grow with VDD just enough to cancel those inverters at the trim width.
 
 The bias has no second operating point: R1 always feeds the diode, and the loop's compare
