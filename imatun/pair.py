@@ -4,11 +4,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist
+from .benches import devices
 from .errors import MeasureError
-from .legs import KIT
 from .measure import peak, pulse, read_wrdata
 from .pdk import corner_lines
-from .runner import Job, run_many
+from .runner import Job
 
 PERIOD = 100e-9
 EDGE = 50e-12
@@ -35,14 +35,6 @@ def with_wiring(text, wiring):
     if text.count(".ENDS") != 1:
         raise ValueError("a wiring estimate needs a netlist of one subcircuit")
     return text.replace(".ENDS", "\n".join(lines) + "\n.ENDS")
-
-
-def devices(name, device, drain, gate, source, body):
-    model = KIT[device["model"]]
-    return [
-        f"X{name}_{index} {drain} {gate} {source} {body} {model} w={device['w']:g} l={device['l']:g}"
-        for index in range(device["count"])
-    ]
 
 
 def chain_lines(tag, setting, vdd, sizing):
@@ -105,10 +97,3 @@ def widths(folder, settings, vdd):
             raise MeasureError(f"{tag}: {error}") from None
         out[tag] = {"width": end - start, "peak": peak(time, wave, start - 0.2e-9, end + 0.2e-9)}
     return out
-
-
-def simulate(runs_dir, runs, sizing, vdd, wiring=None):
-    """runs: {name: (corner, settings)}; the results by run name and setting tag."""
-    jobs = [job(name, sizing, corner, settings, vdd, wiring) for name, (corner, settings) in runs.items()]
-    run_many(jobs, runs_dir)
-    return {name: widths(Path(runs_dir) / name, settings, vdd) for name, (corner, settings) in runs.items()}
