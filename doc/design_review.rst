@@ -216,6 +216,6 @@ the project's measured leg currents and extracted delays.
      - serious
      - sigma_W at the narrowest setting is held small with long unit legs and a long sense stage,
        and the NOR keeps its pfet stack.
-     - The ``pair`` bench's swing_narrowest_v at five corners (1.148 to 1.232 V in CI's sign-off run) and sigma_W at the
+     - The ``pair`` bench's swing_narrowest_v at five corners (1.148 to 1.232 V in the sign-off run of ``.ci/run`` at commit 679c1d8) and sigma_W at the
        narrowest setting from 20 samples at tt and ss_hot (0.073 ns at tt and 0.097 ns at ss_hot, about three times the 0.02 to 0.03 ns that R16 asks for; the study could not trace the rest of the spread).
 

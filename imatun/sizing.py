@@ -33,8 +33,7 @@ RESISTOR_PROBE_L = 16.0
 # sized for the largest trim current: the keeper and switch drop SWITCH_DROP, the clamp runs at
 # CLAMP_SHARE of the drive current per um that the probe gives at full gate voltage.
 # The keeper's drop sets where the tail is held, and with it how much charge moves at the edge,
-# so its mismatch moves the delay: at the shortest length it gave the width about twice the sigma
-# it has at KEEPER_L (24 schematic samples at tt, 27 C).
+# so its mismatch moves the delay; it is drawn at twice the shortest length to reduce that.
 PULLUP = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "count": 1}
 SWITCH_DROP = 0.1
 CLAMP_SHARE = 0.14
