@@ -11,13 +11,28 @@ DEVICES = {
     "pfet_01v8_lvt": sky130.xtors[("PMOS_1p8V_LOW", sky130.MosType.PMOS, sky130.MosVth.LOW, sky130.MosFamily.CORE)],
 }
 RESISTORS = {"res_high_po_0p69": (sky130.ress["PP_PREC_0p69"], 0.69)}
+CAPACITORS = {"cap_mim_m3_1": sky130.caps["MIM_M3"]}
 
 PORTS = {
     "pulsegen_delay": ["clk", "vctrl", "vbias", "vbp", "trim0", "trim1", "trim2", "trim3", "a", "vdd", "vss"],
     "pulsegen_nor": ["a", "b", "c", "vdd", "vss"],
     "pulsegen_bias": ["vbias", "vbp", "vdd", "vss"],
     "pulsegen_ref": ["clk", "vbias", "vbp", "clkb", "b", "vdd", "vss"],
+    "pulsegen_driver": ["c", "out", "vdd", "vss"],
+    "pulsegen_shaper": ["out", "mono", "vss"],
 }
+
+# The top cell places the six cells and holds no device of its own.
+TOP = "pulsegen"
+TOP_PORTS = ["clk", "vctrl", "trim0", "trim1", "trim2", "trim3", "out", "mono", "vdd", "vss"]
+TOP_INSTANCES = [
+    ("xbias", "pulsegen_bias", ["vbias", "vbp", "vdd", "vss"]),
+    ("xref", "pulsegen_ref", ["clk", "vbias", "vbp", "clkb", "b", "vdd", "vss"]),
+    ("xdelay", "pulsegen_delay", ["clkb", "vctrl", "vbias", "vbp", "trim0", "trim1", "trim2", "trim3", "a", "vdd", "vss"]),
+    ("xnor", "pulsegen_nor", ["a", "b", "c", "vdd", "vss"]),
+    ("xdriver", "pulsegen_driver", ["c", "out", "vdd", "vss"]),
+    ("xshaper", "pulsegen_shaper", ["out", "mono", "vss"]),
+]
 
 
 def starved(clock):
@@ -95,6 +110,23 @@ def connections(cell, devices):
             ("pdiode", 1, "vbp", "vbp", "vdd"),
             ("pdecap", 1, "vdd", "vbp", "vdd"),
         ]
+    elif cell == "pulsegen_driver":
+        # two inverters make the follower's gate follow node c; the follower pulls out up from VDD
+        # and the load pulls it back to zero
+        groups = [
+            ("pre1_n", 1, "d1", "c", "vss"),
+            ("pre1_p", 1, "d1", "c", "vdd"),
+            ("pre2_n", 1, "g", "d1", "vss"),
+            ("pre2_p", 1, "g", "d1", "vdd"),
+            ("follower", 1, "vdd", "g", "out"),
+        ]
+    elif cell == "pulsegen_shaper":
+        # a capacitor group reads (role, entry, units, top plate, None, bottom plate); the bottom
+        # plate, with the larger capacitance to the substrate, sits on the driven node
+        groups = [
+            ("cs", 1, "mono", None, "out"),
+            ("r_hold", 1, "mono", None, "vss"),
+        ]
     else:
         raise KeyError(f"no topology for cell {cell!r}")
 
@@ -124,6 +156,12 @@ def module(cell, sizing):
 
     for role, entry, count, drain, gate, source in connections(cell, devices):
         device = devices[entry]
+        if device["model"] in CAPACITORS:
+            params = sky130.Sky130MimParams(w=float(device["w"]), l=float(device["l"]))
+            for index in range(count):
+                name = role if count == 1 else f"{role}_{index}"
+                top.add(CAPACITORS[device["model"]](params)(p=net(drain), n=net(source)), name=name)
+            continue
         if device["model"] in RESISTORS:
             primitive, width = RESISTORS[device["model"]]
             if float(device["w"]) != width:
@@ -158,9 +196,33 @@ def spice(cell, sizing, source="sizing/pulsegen.json"):
     return "\n".join(header + body).rstrip() + "\n"
 
 
+def top_spice(sizing, source="sizing/pulsegen.json"):
+    """The top cell as plain SPICE: instances of the six cells, whose subcircuits live in their own files."""
+    missing = [cell for _, cell, _ in TOP_INSTANCES if cell not in sizing["cells"]]
+    if missing:
+        raise ValueError(f"{TOP}: the sizing has no {', '.join(missing)}")
+    for name, cell, nets in TOP_INSTANCES:
+        if len(nets) != len(PORTS[cell]):
+            raise ValueError(f"{TOP}: {name} has {len(nets)} nets for the {len(PORTS[cell])} ports of {cell}")
+    lines = [
+        f"* {TOP}: written by imatun.netlist from {source}, do not edit",
+        "* the top cell; each cell's subcircuit is in its own netlist",
+        "",
+        f".SUBCKT {TOP}",
+        "+ " + " ".join(TOP_PORTS),
+    ]
+    for name, cell, nets in TOP_INSTANCES:
+        lines += [f"{name}", "+ " + " ".join(nets), f"+ {cell}"]
+    lines += [".ENDS"]
+    return "\n".join(lines) + "\n"
+
+
 def write(sizing, folder, source="sizing/pulsegen.json"):
-    """Netlists of every sized cell as {path: text}, not yet written."""
-    return {Path(folder) / f"{cell}.spice": spice(cell, sizing, source) for cell in sizing["cells"]}
+    """Netlists of every sized cell, and of the top cell once every cell is sized, as {path: text}."""
+    files = {Path(folder) / f"{cell}.spice": spice(cell, sizing, source) for cell in sizing["cells"]}
+    if all(cell in sizing["cells"] for _, cell, _ in TOP_INSTANCES):
+        files[Path(folder) / f"{TOP}.spice"] = top_spice(sizing, source)
+    return files
 
 
 def main(argv=None):
