@@ -37,7 +37,7 @@ def with_wiring(text, wiring):
     return text.replace(".ENDS", "\n".join(lines) + "\n.ENDS")
 
 
-def chain_lines(tag, setting, vdd, sizing):
+def chain_lines(tag, setting, vdd, sizing, load=True):
     supply = vdd * setting.scale
     bits = [(setting.code >> bit) & 1 for bit in range(4)]
     driver = sizing["bench"]["driver_input"]
@@ -51,9 +51,10 @@ def chain_lines(tag, setting, vdd, sizing):
         f"xref_{tag} clk_{tag} vbias_{tag} vbp_{tag} clkb_{tag} b_{tag} sup_{tag} 0 pulsegen_ref",
         f"xdelay_{tag} clkb_{tag} vctrl_{tag} vbias_{tag} vbp_{tag} {trims} a_{tag} sup_{tag} 0 pulsegen_delay",
         f"xnor_{tag} a_{tag} b_{tag} c_{tag} sup_{tag} 0 pulsegen_nor",
+    ] + ([
         *devices(f"drvn_{tag}", driver["n"], f"d_{tag}", f"c_{tag}", "0", "0"),
         *devices(f"drvp_{tag}", driver["p"], f"d_{tag}", f"c_{tag}", f"sup_{tag}", f"sup_{tag}"),
-    ]
+    ] if load else [])
 
 
 CELLS = ("pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor")

@@ -1,4 +1,4 @@
-"""Equation sizing of the clock split from DC-measured device currents, refined against transients."""
+"""Equation sizing of the generator from DC-measured device currents, refined against transients."""
 
 import math
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from . import legs, netlist, pair
+from . import driver, legs, netlist, pair
 from .errors import MeasureError
 from .measure import starved_delay, supply_coefficient
 from .pair import Setting
@@ -663,6 +663,14 @@ def size(spec, runs_dir):
     record["slowest"], record["fastest"] = slowest.name, fastest.name
     record["free"] = {name: (value, after) for (name, _, _), value, after in
                       zip(FREE, free_values(start), free_values(sizing))}
+
+    # driver and shaper, sized into the bench loads with the clock split as refined
+    extremes = [corner for corner in paired if corner.process in ("ss", "ff")
+                and corner.temp in (min(spec.temperatures), max(spec.temperatures))]
+    extremes.sort(key=lambda corner: corner != slowest)
+    per_um_ohms = sheet(probe_at[nominal_corner])
+    sizing, record["driver"] = driver.size(spec, sizing, runs_dir, lambda ohms: resistor(ohms, per_um_ohms),
+                                           slowest, extremes, WIRING)
 
     bias_text = netlist.spice("pulsegen_bias", sizing)
     leg_jobs = [legs.leg_job(f"legs_{corner.tag}", corner, vdd, sizing, bias_text) for corner in corners]

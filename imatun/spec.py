@@ -43,6 +43,10 @@ REQUIRED = [
     ("design", "trim_code", int),
     ("design", "vctrl_trim", float),
     ("design", "shift_budget", float),
+    ("driver", "peak_aim", float),
+    ("driver", "follower_finger", float),
+    ("shaper", "tau", float),
+    ("shaper", "hold_ratio", float),
     ("refine", "evaluations", int),
     ("refine", "seed", int),
 ]
@@ -100,6 +104,8 @@ class Spec:
     peak_min: float
     current_max: float
     design: dict
+    driver: dict
+    shaper: dict
     refine: dict
 
     def corners(self):
@@ -200,6 +206,12 @@ def load(path, vdd=None, processes=None):
         raise SpecError(f"{path.name}: [design] trim_code {design['trim_code']} is not a 4-bit code")
     if not 0 <= design["vctrl_trim"] <= supply:
         raise SpecError(f"{path.name}: [design] vctrl_trim {design['vctrl_trim']} V lies outside 0 to VDD")
+    driver = {key: values[("driver", key)] for table, key, _ in REQUIRED if table == "driver"}
+    if not values[("peak", "min")] <= driver["peak_aim"] < supply:
+        raise SpecError(f"{path.name}: [driver] peak_aim {driver['peak_aim']} V lies outside the peak limit to VDD")
+    shaper = {key: values[("shaper", key)] for table, key, _ in REQUIRED if table == "shaper"}
+    if not shaper["tau"] > values[("load", "resistance")] * values[("load", "capacitance")]:
+        raise SpecError(f"{path.name}: [shaper] tau {shaper['tau']} s is not above the load's own time constant")
     refine = {key: values[("refine", key)] for table, key, _ in REQUIRED if table == "refine"}
     if refine["evaluations"] < 0:
         raise SpecError(f"{path.name}: [refine] evaluations must not be negative")
@@ -222,6 +234,8 @@ def load(path, vdd=None, processes=None):
         peak_min=values[("peak", "min")],
         current_max=values[("current", "average_max")],
         design=design,
+        driver=driver,
+        shaper=shaper,
         refine=refine,
     )
     if block.budgets()["narrowest"] <= 0:

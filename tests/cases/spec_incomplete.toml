@@ -55,6 +55,16 @@ trim_code = 7
 vctrl_trim = 0.0
 shift_budget = 0.5
 
+# the follower's peak at the narrowest setting, with room for the width's mismatch
+[driver]
+peak_aim = 0.30
+follower_finger = 5.0
+
+# tau = R_load (Cs + C_load); the hold resistor is this many times the load resistor
+[shaper]
+tau = "100p"
+hold_ratio = 200
+
 [refine]
 evaluations = 30
 seed = 7
