@@ -170,7 +170,79 @@ def startup_deck(sizing):
     return "\n".join(lines) + "\n"
 
 
-DECKS = {"cells": cells_deck, "pair": pair_deck, "startup": startup_deck}
+# the range bench's settings, (tag, code, vctrl as a fraction of VDD)
+RANGE = [(f"c{code}_{label}", code, fraction)
+         for code in (0, 15) for label, fraction in (("v0", 0.0), ("vhalf", 0.5), ("vdd", 1.0))]
+SUPPLY = [("c15_vdd", 15, 1.0), ("c0_v0", 0, 0.0)]
+MONO = [("mono", 0, 0.0)]
+# every load window opens half a nanosecond before the clock's first rising edge
+OPEN = START - 0.5e-9
+STEP_CEILING = 50e-12
+
+
+def generator(title, sizing):
+    """The top cell on its supply and clock, trim and vctrl sources that the control block alters,
+    and the bench loads on out and mono."""
+    load = sizing["bench"]["load"]
+    lines = header(title) + [
+        "* a tight reltol keeps the impulse's edges fine while the quiet half periods take long steps",
+        ".option reltol=1e-4",
+        "vsupply vdd 0 {vdd}",
+        clock("clk", "clk", "vdd"),
+        "vvctrl vctrl 0 0",
+        *[f"vtrim{bit} trim{bit} 0 0" for bit in range(4)],
+        "xdut clk vctrl trim0 trim1 trim2 trim3 out mono vdd 0 pulsegen",
+    ]
+    for node in ("out", "mono"):
+        lines += [f"r{node} {node} 0 {load['ohm']:g}", f"c{node} {node} 0 {load['farad']:g}"]
+    return lines
+
+
+def stepped(settings, stop, tmax, write):
+    """Control lines that run each setting from its own operating point, stepping the sources with
+    alter; write(tag) gives the lines that save a setting's waveforms."""
+    lines = [
+        ".control",
+        "op",
+        "let supply = v(vdd)",
+        "set supply = $&supply",
+    ]
+    for tag, code, fraction in settings:
+        lines += [
+            f"let level = {fraction:g} * $supply",
+            "alter vvctrl dc = $&level",
+        ]
+        for bit in range(4):
+            lines.append(f"alter vtrim{bit} dc = {'$supply' if (code >> bit) & 1 else '0'}")
+        lines += [f"tran 2p {stop:g} 0 {tmax:g}", *write(tag)]
+    return lines + [".endc", ".end"]
+
+
+def range_deck(sizing):
+    """The range bench: codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over a whole period."""
+    lines = generator("range bench: pulsegen at the ends of its range, into 50 ohm and 1 pF", sizing)
+    lines += stepped(RANGE, OPEN + PERIOD + 0.5e-9, STEP_CEILING,
+                     lambda tag: [f"wrdata range_{tag}.txt v(out) v(mono)"])
+    return "\n".join(lines) + "\n"
+
+
+def supply_deck(sizing):
+    """The supply bench: VDD current over two whole periods at the widest setting and the narrowest."""
+    lines = generator("supply bench: pulsegen's VDD current at 10 MHz, into 50 ohm and 1 pF", sizing)
+    lines += stepped(SUPPLY, OPEN + 2 * PERIOD + 0.5e-9, STEP_CEILING,
+                     lambda tag: ["let idd = -i(vsupply)", f"wrdata supply_{tag}.txt idd"])
+    return "\n".join(lines) + "\n"
+
+
+def mono_deck(sizing):
+    """The mono bench: the monocycle at the narrowest setting, code 0 and vctrl 0."""
+    lines = generator("mono bench: pulsegen's monocycle at the narrowest setting, into 50 ohm and 1 pF", sizing)
+    lines += stepped(MONO, OPEN + PERIOD + 0.5e-9, STEP_CEILING, lambda tag: ["wrdata mono.txt v(mono) v(out)"])
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {"cells": cells_deck, "pair": pair_deck, "startup": startup_deck,
+         "range": range_deck, "supply": supply_deck, "mono": mono_deck}
 
 
 def write(sizing, folder):

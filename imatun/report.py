@@ -25,6 +25,28 @@ def objective_rows(record):
     return lines
 
 
+def driver_section(spec, record):
+    equation, kept = record["equation"], record["kept"]
+    lines = [
+        "## Driver and shaper",
+        "",
+        f"The shaper's series MIM is {record['cs_pf']:.3f} pF, for tau = {spec.load_ohm:g} ohm (Cs + {spec.load_f * 1e12:g} pF)",
+        f"= {record['tau_ps']:.0f} ps. One follower finger of {spec.driver['follower_finger']:g} um carries",
+        f"{equation['finger_ma']:.3f} mA with its source at the aimed {spec.driver['peak_aim']:.2f} V at {equation['corner']},",
+        f"so the follower law into {spec.load_ohm:g} ohm asks for {equation['fingers']} fingers, and an equal gate-area taper",
+        f"from the first pre-driver inverter for {equation['pre2']} pre2 units. Each candidate below ran the narrowest",
+        "setting (code 0, vctrl 0) of the schematic generator, shaper and loads included, at the extreme paired",
+        "corners. The least follower whose lowest peak reaches the aim is kept, and among equal followers the",
+        f"fewest pre2 units; the kept one has {kept['fingers']} fingers and {kept['pre2']} pre2 units.",
+        "",
+        "| follower fingers | pre2 units | lowest peak (V) | at | FWHM there (ns) |",
+        "|---|---|---|---|---|",
+    ]
+    for row in record["candidates"]:
+        lines.append(f"| {row['fingers']} | {row['pre2']} | {row['lowest_peak']:.3f} | {row['corner']} | {row['fwhm_ns']:.3f} |")
+    return lines
+
+
 def sizing_report(spec, sizing, rows, spread, checks, record, command):
     plan = sizing["plan"]
     counts = plan["counts"]
@@ -63,6 +85,7 @@ def sizing_report(spec, sizing, rows, spread, checks, record, command):
     ]
     for name, (start, kept) in record["free"].items():
         lines.append(f"| {name} | {start:g} | {kept:g} |")
+    lines += ["", *driver_section(spec, record["driver"])]
     lines += [
         "",
         "## Devices",

@@ -426,7 +426,7 @@ def sizing_file(spec, cells):
     return {
         "generator": "imatun size",
         "vdd": spec.vdd,
-        "bench": {"driver_input": DRIVER_INPUT},
+        "bench": {"driver_input": DRIVER_INPUT, "load": {"ohm": spec.load_ohm, "farad": spec.load_f}},
         "cells": {cell: {"ports": netlist.PORTS[cell], "devices": devices} for cell, devices in cells.items()},
         "vctrl_trim": spec.design["vctrl_trim"],
     }
