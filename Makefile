@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref
+CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref pulsegen_driver pulsegen_shaper
 
 .PHONY: install demo netlist gds signoff test clean
 
@@ -34,7 +34,7 @@ build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 	$(MAGIC) layout/$*.tcl > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
 	test -s $@
 
-build/gds/pulsegen_bias.gds: layout/resistors.tcl
+build/gds/pulsegen_bias.gds build/gds/pulsegen_shaper.gds: layout/resistors.tcl
 build/gds/pulsegen_delay.gds build/gds/pulsegen_ref.gds: layout/starved.tcl
 
 signoff: netlist gds
