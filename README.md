@@ -28,7 +28,7 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 
 ## Sign-off and characterisation
 
-`signoff/pulsegen.toml` lists the four cells with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. Three benches run on the extracted netlists at the five sign-off corners:
+`signoff/pulsegen.toml` lists the six cells with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. Three benches run on the extracted netlists at the five sign-off corners:
 
 | bench | prints | rows |
 |---|---|---|
