@@ -17,8 +17,9 @@ FIGURES = [
 CONFIG = "signoff/pulsegen.toml"
 
 
-def parse_summary(text, bench, corner):
+def parse_summary(text, bench, corner, names=None):
     """The figures of one corner from signoff sim's summary line, 'BENCH CORNER: name=value, ...'."""
+    names = [name for name, _ in FIGURES] if names is None else names
     prefix = f"{bench} {corner}:"
     lines = [line for line in text.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
@@ -29,7 +30,7 @@ def parse_summary(text, bench, corner):
         if not match:
             raise MeasureError(f"{prefix} cannot read {item.strip()!r}")
         figures[match.group(1)] = float(match.group(2))
-    missing = [name for name, _ in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise MeasureError(f"{prefix} has no {', '.join(missing)}")
     return figures

@@ -6,7 +6,8 @@ from pathlib import Path
 from . import netlist, pair
 from .errors import MeasureError
 from .legs import fet as fet_lines, header
-from .measure import peak, pulse, read_wrdata
+from .loadpost import impulse_figures
+from .measure import read_wrdata
 from .pair import Setting
 from .pdk import corner_lines
 from .runner import Job, run_many
@@ -49,7 +50,7 @@ def follower_count(aim, load_ohm, finger_current):
     """Fingers that carry the aimed peak into the load resistor at DC, the follower law."""
     if finger_current <= 0:
         raise MeasureError(f"a follower finger carries {finger_current} A at the aimed peak")
-    return max(1, math.ceil(aim / load_ohm / finger_current))
+    return max(1, math.ceil(aim / load_ohm / finger_current - 1e-9))
 
 
 def pre2_count(follower, unit_n, unit_p):
@@ -121,13 +122,9 @@ def job(name, spec, sizing, corner, setting, wiring):
 
 
 def impulse(folder):
-    """Peak and FWHM of the first impulse at out."""
+    """Peak and FWHM of the first impulse at out, measured as the range bench measures them."""
     time, (out, _) = read_wrdata(Path(folder) / "waves.txt", 2)
-    top = peak(time, out, pair.START, STOP)
-    if top <= 0:
-        raise MeasureError(f"{folder}: no impulse at out")
-    start, end = pulse(time, out, top / 2, after=pair.START)
-    return {"peak": top, "fwhm": end - start}
+    return impulse_figures(time, out, pair.START - 0.5e-9, STOP)
 
 
 def refine(spec, sizing, runs_dir, corners, equation, wiring):
@@ -162,12 +159,18 @@ def refine(spec, sizing, runs_dir, corners, equation, wiring):
         worst = min(corners, key=lambda corner: figures[(index, corner)]["peak"])
         rows.append({"fingers": fingers, "pre2": pre2, "lowest_peak": lowest, "corner": worst.name,
                      "fwhm_ns": figures[(index, worst)]["fwhm"] * 1e9})
-    reaching = [row for row in rows if row["lowest_peak"] >= spec.driver["peak_aim"]]
+    return choose(rows, spec.driver["peak_aim"]), rows
+
+
+def choose(rows, aim):
+    """The least follower whose lowest peak reaches the aim, then the fewest pre2 units; the highest
+    lowest peak when none reaches it."""
+    if not rows:
+        raise MeasureError("no driver candidate to choose from")
+    reaching = [row for row in rows if row["lowest_peak"] >= aim]
     if reaching:
-        kept = min(reaching, key=lambda row: (row["fingers"], row["pre2"], -row["lowest_peak"]))
-    else:
-        kept = max(rows, key=lambda row: row["lowest_peak"])
-    return kept, rows
+        return min(reaching, key=lambda row: (row["fingers"], row["pre2"], -row["lowest_peak"]))
+    return max(rows, key=lambda row: row["lowest_peak"])
 
 
 def size(spec, sizing, runs_dir, resistor, slowest, corners, wiring):

@@ -99,3 +99,46 @@ def test_resistor_width_must_be_the_drawn_one(sizing):
     sizing["cells"]["pulsegen_bias"]["devices"]["r_supply"]["w"] = 0.35
     with pytest.raises(ValueError):
         netlist.spice("pulsegen_bias", sizing)
+
+
+def connections_of(text, name):
+    """Nets of one instance in Hdl21's three-line form."""
+    lines = text.splitlines()
+    index = lines.index(name)
+    return lines[index + 1].lstrip("+ ").split(), lines[index + 2].lstrip("+ ").strip()
+
+
+def test_follower_pulls_out_up_from_vdd(sizing):
+    text = netlist.spice("pulsegen_driver", sizing)
+    count = sizing["cells"]["pulsegen_driver"]["devices"]["follower"]["count"]
+    fingers = [line for line in instances(text) if line.startswith("xfollower")]
+    assert len(fingers) == count
+    nets, model = connections_of(text, fingers[0])
+    assert nets == ["vdd", "g", "out", "vss"] and model.endswith("nfet_01v8_lvt")
+    assert connections_of(text, "xpre1_n")[0] == ["d1", "c", "vss", "vss"]
+    assert connections_of(text, [x for x in instances(text) if x.startswith("xpre2_p")][0])[0] == ["g", "d1", "vdd", "vdd"]
+
+
+def test_shaper_top_plate_on_mono(sizing):
+    text = netlist.spice("pulsegen_shaper", sizing)
+    units = [line for line in instances(text) if line.startswith("xcs")]
+    assert len(units) == sizing["cells"]["pulsegen_shaper"]["devices"]["cs"]["count"]
+    assert connections_of(text, units[0]) == (["mono", "out"], "sky130_fd_pr__cap_mim_m3_1")
+    first = [line for line in instances(text) if line.startswith("xr_hold")][0]
+    assert connections_of(text, first)[0][0] == "mono"
+
+
+def test_top_cell_wires_every_instance_by_its_ports(sizing):
+    text = netlist.top_spice(sizing)
+    assert ".SUBCKT pulsegen" in text
+    for name, cell, nets in netlist.TOP_INSTANCES:
+        assert connections_of(text, name) == (nets, cell)
+        assert len(nets) == len(netlist.PORTS[cell])
+    assert connections_of(text, ".SUBCKT pulsegen")[0] == netlist.TOP_PORTS
+
+
+def test_top_cell_needs_every_cell(sizing):
+    partial = {**sizing, "cells": {k: v for k, v in sizing["cells"].items() if k != "pulsegen_driver"}}
+    with pytest.raises(ValueError):
+        netlist.top_spice(partial)
+    assert not any(path.name == "pulsegen.spice" for path in netlist.write(partial, "netlist"))

@@ -1,0 +1,118 @@
+"""The generator's range, peak, impulse count, supply current and area at the five sign-off corners."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from .characterise import CONFIG, CORNERS, parse_summary, revision
+from .errors import MeasureError
+
+# (figure, heading, format, least, greatest); the limits are the specification's
+BENCHES = {
+    "range": [
+        ("fwhm_narrowest_ns", "narrowest FWHM (ns)", "{:.3f}", None, 0.5),
+        ("fwhm_widest_ns", "widest FWHM (ns)", "{:.3f}", 1.2, None),
+        ("peak_lowest_v", "lowest peak (V)", "{:.3f}", 0.25, None),
+        ("impulse_count", "impulse count", "{:.0f}", 1, 1),
+    ],
+    "supply": [("idd_avg_ma", "average VDD current (mA)", "{:.3f}", None, 0.6)],
+    "mono": [
+        ("net_area_pct", "monocycle net area (%)", "{:.2g}", None, 10),
+        ("bw10db_ghz", "monocycle 10 dB bandwidth (GHz)", "{:.2f}", None, None),
+    ],
+}
+
+
+def limit_text(least, greatest):
+    if least is not None and least == greatest:
+        return f"exactly {least:g}"
+    parts = ([f"at least {least:g}"] if least is not None else []) + ([f"at most {greatest:g}"] if greatest is not None else [])
+    return " and ".join(parts) or "none"
+
+
+def holds(value, least, greatest):
+    return (least is None or value >= least) and (greatest is None or value <= greatest)
+CELLS = ["pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor", "pulsegen_driver",
+         "pulsegen_shaper", "pulsegen"]
+OUT = Path("build/report")
+
+
+def simulate(schematic, cores):
+    """Every bench at every corner in one signoff sim call, its summary lines parsed."""
+    folder = OUT / ("schematic" if schematic else "extracted")
+    command = ["signoff", "sim", CONFIG, *BENCHES, "-j", str(cores), "--out", str(folder)]
+    if schematic:
+        command.append("--schematic")
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    results = {}
+    for corner in CORNERS:
+        figures = {}
+        for bench, rows in BENCHES.items():
+            figures.update(parse_summary(done.stdout, bench, corner, [row[0] for row in rows]))
+        results[corner] = figures
+    return results
+
+
+def areas(path):
+    """Cell areas from a signoff run's report."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no signoff report {path}; run signoff run {CONFIG} first")
+    figures = json.loads(path.read_text()).get("figures", {})
+    missing = [cell for cell in CELLS if f"{cell}.area_um2" not in figures]
+    if missing:
+        raise MeasureError(f"{path} has no area for {', '.join(missing)}")
+    return {cell: figures[f"{cell}.area_um2"] for cell in CELLS}
+
+
+def report(schematic, extracted, area, commit):
+    lines = [
+        "# pulsegen at the load",
+        "",
+        "The whole generator drives 50 ohm in parallel with 1 pF at `out` and at `mono`. The `range` bench",
+        "runs codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over one whole clock period from its",
+        "operating point, and gives the narrowest and widest FWHM at `out`, the lowest peak and the largest",
+        "impulse count of the six settings. The `supply` bench averages the VDD current over two whole periods",
+        "at the widest setting and at the narrowest and gives the larger. The `mono` bench takes the",
+        "monocycle at `mono` at the narrowest setting over one whole period.",
+        "",
+        f"Made by `python -m imatun.rangereport`, which runs `signoff sim {CONFIG} {' '.join(BENCHES)}` on the",
+        f"extracted cells and with `--schematic`, at commit {commit}. The areas are from the last",
+        f"`signoff run {CONFIG}`.",
+        "",
+    ]
+    for bench, rows in BENCHES.items():
+        for name, label, form, least, greatest in rows:
+            lines += [f"## {label}", "", f"Limit: {limit_text(least, greatest)}.", "",
+                      "| corner | schematic | extracted | extracted holds |", "|---|---|---|---|"]
+            for corner in CORNERS:
+                value = extracted[corner][name]
+                verdict = "yes" if holds(value, least, greatest) else "no"
+                lines.append(f"| {corner} | {form.format(schematic[corner][name])} | {form.format(value)} | {verdict} |")
+            lines.append("")
+    lines += ["## Area", "", "| cell | area (um2) |", "|---|---|"]
+    lines += [f"| {cell} | {area[cell]:.0f} |" for cell in CELLS]
+    lines += ["", f"The top cell's area limit is 20000 um2 ({'met' if area['pulsegen'] <= 20000 else 'not met'})."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    target = Path(argv[0] if argv else "reports/pulsegen_range.md")
+    try:
+        area = areas(Path("build/signoff/pulsegen/report.json"))
+        schematic = simulate(True, 4)
+        extracted = simulate(False, 4)
+    except MeasureError as error:
+        print(f"rangereport: {error}", file=sys.stderr)
+        return 1
+    target.write_text(report(schematic, extracted, area, revision()))
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

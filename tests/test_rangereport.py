@@ -1,0 +1,44 @@
+import json
+
+import pytest
+
+from imatun import rangereport
+from imatun.characterise import CORNERS
+from imatun.errors import MeasureError
+
+
+def figures(value):
+    return {row[0]: value for rows in rangereport.BENCHES.values() for row in rows}
+
+
+def test_report_puts_extracted_beside_schematic_with_a_verdict():
+    schematic = {corner: figures(0.3) for corner in CORNERS}
+    extracted = {corner: figures(0.3) for corner in CORNERS}
+    extracted["ss_hot"]["peak_lowest_v"] = 0.249
+    area = {cell: 1000.0 for cell in rangereport.CELLS}
+    text = rangereport.report(schematic, extracted, area, "abc1234")
+    assert "| ss_hot | 0.300 | 0.249 | no |" in text
+    assert "| tt | 0.300 | 0.300 | yes |" in text
+    assert "abc1234" in text and "(met)" in text
+
+
+@pytest.mark.parametrize("value, least, greatest, good", [
+    (0.501, None, 0.5, False), (0.5, None, 0.5, True),
+    (1.199, 1.2, None, False), (0.249, 0.25, None, False),
+    (2, 1, 1, False), (1, 1, 1, True), (0, 1, 1, False),
+])
+def test_limits_just_past_each_side(value, least, greatest, good):
+    assert rangereport.holds(value, least, greatest) is good
+
+
+def test_areas_need_every_cell(tmp_path):
+    path = tmp_path / "report.json"
+    with pytest.raises(MeasureError):
+        rangereport.areas(path)
+    cells = {f"{cell}.area_um2": 10.0 for cell in rangereport.CELLS}
+    path.write_text(json.dumps({"figures": cells}))
+    assert rangereport.areas(path)["pulsegen"] == 10.0
+    del cells["pulsegen.area_um2"]
+    path.write_text(json.dumps({"figures": cells}))
+    with pytest.raises(MeasureError):
+        rangereport.areas(path)
