@@ -44,6 +44,29 @@ shortfall went from 123.5 to 18.8.
 | vctrl_w | 0.72 | 0.8 |
 | reference_legs | 24 | 23 |
 
+## Driver and shaper
+
+The shaper's series MIM is 1.000 pF, for tau = 50 ohm (Cs + 1 pF)
+= 100 ps. One follower finger of 5 um carries
+0.288 mA with its source at the aimed 0.30 V at ss 85 C, R and C high,
+so the follower law into 50 ohm asks for 21 fingers, and an equal gate-area taper
+from the first pre-driver inverter for 2 pre2 units. Each candidate below ran the narrowest
+setting (code 0, vctrl 0) of the schematic generator, shaper and loads included, at the extreme paired
+corners. The least follower whose lowest peak reaches the aim is kept, and among equal followers the
+fewest pre2 units; the kept one has 21 fingers and 3 pre2 units.
+
+| follower fingers | pre2 units | lowest peak (V) | at | FWHM there (ns) |
+|---|---|---|---|---|
+| 21 | 2 | 0.285 | ss -40 C, R and C high | 0.182 |
+| 21 | 3 | 0.325 | ss -40 C, R and C high | 0.227 |
+| 21 | 4 | 0.330 | ss -40 C, R and C high | 0.257 |
+| 27 | 2 | 0.246 | ss -40 C, R and C high | 0.164 |
+| 27 | 3 | 0.329 | ss -40 C, R and C high | 0.210 |
+| 27 | 4 | 0.346 | ss -40 C, R and C high | 0.242 |
+| 34 | 2 | 0.169 | ss -40 C, R and C high | 0.148 |
+| 34 | 3 | 0.307 | ss -40 C, R and C high | 0.193 |
+| 34 | 4 | 0.347 | ss -40 C, R and C high | 0.227 |
+
 ## Devices
 
 | cell | device | model | w (um) | l (um) | count |
@@ -102,6 +125,13 @@ shortfall went from 123.5 to 18.8.
 | pulsegen_ref | inv4_n | nfet_01v8_lvt | 3.22 | 0.15 | 3 |
 | pulsegen_ref | inv5_p | pfet_01v8_lvt | 3.83 | 0.35 | 7 |
 | pulsegen_ref | inv5_n | nfet_01v8_lvt | 2.24 | 0.15 | 2 |
+| pulsegen_driver | pre1_n | nfet_01v8_lvt | 4 | 0.15 | 1 |
+| pulsegen_driver | pre1_p | pfet_01v8_lvt | 8 | 0.35 | 1 |
+| pulsegen_driver | pre2_n | nfet_01v8_lvt | 4 | 0.15 | 3 |
+| pulsegen_driver | pre2_p | pfet_01v8_lvt | 8 | 0.35 | 3 |
+| pulsegen_driver | follower | nfet_01v8_lvt | 5 | 0.15 | 21 |
+| pulsegen_shaper | cs | cap_mim_m3_1 | 22.21 | 22.21 | 1 |
+| pulsegen_shaper | r_hold | res_high_po_0p69 | 0.69 | 9.5 | 2 |
 
 Each trim leg k holds 2^k unit devices and 2^k unit switches.
 The trim point is vctrl = 0.000 V at code 7.
