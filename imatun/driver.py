@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import netlist, pair
 from .errors import MeasureError
-from .legs import fet as fet_lines, header
+from .legs import KIT, fet as fet_lines, header
 from .loadpost import impulse_figures
 from .measure import read_wrdata
 from .pair import Setting
@@ -100,15 +100,37 @@ def load_lines(tag, spec):
     return lines
 
 
-def job(name, spec, sizing, corner, setting, wiring):
-    """One transient of the schematic generator, clock split through shaper, into the bench loads."""
+def pullup_lines(fingers, stages):
+    """A pfet pull-up of (finger width, count) at L = 0.35 um, behind an odd chain of inverters of
+    the given unit counts, the plan's other output stage."""
+    if len(stages) % 2 == 0:
+        raise ValueError("a pfet pull-up needs an odd number of inverters before its gate")
+    nodes = ["c_g"] + [f"p{index}_g" for index in range(1, len(stages))] + ["gp_g"]
+    n, p = PRE1["n"], PRE1["p"]
+    lines = []
+    for index, units in enumerate(stages):
+        for unit in range(units):
+            lines += [
+                f"Xpre{index}n{unit} {nodes[index + 1]} {nodes[index]} 0 0 {KIT[n['model']]} w={n['w']:g} l={n['l']:g}",
+                f"Xpre{index}p{unit} {nodes[index + 1]} {nodes[index]} sup_g sup_g {KIT[p['model']]} w={p['w']:g} l={p['l']:g}",
+            ]
+    width, count = fingers
+    lines += [f"Xpullup{index} out_g gp_g sup_g sup_g {KIT['pfet_01v8_lvt']} w={width:g} l=0.35" for index in range(count)]
+    return lines
+
+
+def job(name, spec, sizing, corner, setting, wiring, stage=None):
+    """One transient of the schematic generator, clock split through shaper, into the bench loads.
+
+    stage gives other output-stage lines in place of pulsegen_driver.
+    """
     cells = (*pair.CELLS, "pulsegen_driver", "pulsegen_shaper")
     lines = [f"* generator at {corner.name}", *corner_lines(corner.process, corner.passives, corner.passives)]
     lines += [f".temp {corner.temp:g}"]
     lines += [pair.with_wiring(netlist.spice(cell, sizing), wiring.get(cell)) for cell in cells]
     lines += pair.chain_lines("g", setting, spec.vdd, sizing, load=False)
+    lines += stage if stage is not None else ["xdriver_g c_g out_g sup_g 0 pulsegen_driver"]
     lines += [
-        "xdriver_g c_g out_g sup_g 0 pulsegen_driver",
         "xshaper_g out_g mono_g 0 pulsegen_shaper",
         *load_lines("g", spec),
         ".control",

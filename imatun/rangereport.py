@@ -5,8 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import driver, spec as specification
 from .characterise import CONFIG, CORNERS, parse_summary, revision
 from .errors import MeasureError
+from .pair import Setting
+from .runner import run_many
+from .sizing import WIRING
 
 # (figure, heading, format, least, greatest); the limits are the specification's
 BENCHES = {
@@ -56,6 +60,60 @@ def simulate(schematic, cores):
     return results
 
 
+# the pfet pull-up tried against the follower: (label, (finger width, fingers), inverter units)
+PULLUPS = [("pfet pull-up, as many fingers", 1, (1, 3, 6)), ("pfet pull-up, twice the fingers", 2, (1, 3, 9))]
+STAGE_CORNERS = [("ss", -40), ("ss", 85), ("ff", -40)]
+
+
+def compare_stages(block, sizing, runs):
+    """The narrowest setting's peak and FWHM with the sized follower and with pfet pull-ups."""
+    follower = sizing["cells"]["pulsegen_driver"]["devices"]["follower"]
+    corners = [block.corner(process, temp) for process, temp in STAGE_CORNERS]
+    stages = [("follower, as sized", None, follower["w"] * follower["l"] * follower["count"])]
+    for label, scale, chain in PULLUPS:
+        fingers = (follower["w"], scale * follower["count"])
+        stages.append((label, driver.pullup_lines(fingers, chain), fingers[0] * 0.35 * fingers[1]))
+    jobs = []
+    for index, (_, lines, _) in enumerate(stages):
+        for corner in corners:
+            jobs.append(driver.job(f"stage{index}_{corner.tag}", block, sizing, corner, Setting(0, 0.0), WIRING, lines))
+    run_many(jobs, runs)
+    rows = []
+    for index, (label, _, area) in enumerate(stages):
+        figures = [driver.impulse(runs / f"stage{index}_{corner.tag}") for corner in corners]
+        rows.append((label, area, [(corner.name, item["peak"], item["fwhm"]) for corner, item in zip(corners, figures)]))
+    return rows
+
+
+def stage_lines(rows, aim):
+    """The comparison table, and why the follower is kept or not, from the figures themselves."""
+    follower_label, follower_area, follower_figures = rows[0]
+    follower_lowest = min(peak for _, peak, _ in follower_figures)
+    lines = [
+        "## Output stage",
+        "",
+        "The follower was tried against pfet pull-ups at L = 0.35 um with fingers of the follower's width,",
+        "each behind three inverters (the pfet needs an odd chain), on the schematic generator with the",
+        "shaper and loads, at the narrowest setting.",
+        "",
+        "| output stage | output gate area (um2) | " + " | ".join(f"peak at {name} (V)" for name, _, _ in follower_figures) + " |",
+        "|---|---|" + "---|" * len(follower_figures),
+    ]
+    for label, area, figures in rows:
+        lines.append(f"| {label} | {area:.1f} | " + " | ".join(f"{peak:.3f}" for _, peak, _ in figures) + " |")
+    better = [(label, area) for label, area, figures in rows[1:]
+              if min(peak for _, peak, _ in figures) > follower_lowest]
+    verdict = (f"The follower's lowest peak is {follower_lowest:.3f} V against the aimed {aim:.2f} V"
+               f" ({'reached' if follower_lowest >= aim else 'not reached'}).")
+    if better:
+        verdict += " " + " ".join(f"The {label} gives a higher lowest peak, at {area / follower_area:.1f} times the"
+                                  f" follower's gate area." for label, area in better)
+    verdict += (" The follower is kept, because it reaches the aim with the smallest output gate, and a larger"
+                " gate only loads the pre-driver and adds to the supply current." if follower_lowest >= aim else
+                " The follower does not reach the aim here, so the pull-up must be weighed again.")
+    return lines + ["", verdict, ""]
+
+
 def areas(path):
     """Cell areas from a signoff run's report."""
     path = Path(path)
@@ -68,7 +126,7 @@ def areas(path):
     return {cell: figures[f"{cell}.area_um2"] for cell in CELLS}
 
 
-def report(schematic, extracted, area, commit):
+def report(schematic, extracted, area, commit, stages=None, aim=None):
     lines = [
         "# pulsegen at the load",
         "",
@@ -95,7 +153,9 @@ def report(schematic, extracted, area, commit):
             lines.append("")
     lines += ["## Area", "", "| cell | area (um2) |", "|---|---|"]
     lines += [f"| {cell} | {area[cell]:.0f} |" for cell in CELLS]
-    lines += ["", f"The top cell's area limit is 20000 um2 ({'met' if area['pulsegen'] <= 20000 else 'not met'})."]
+    lines += ["", f"The top cell's area limit is 20000 um2 ({'met' if area['pulsegen'] <= 20000 else 'not met'}).", ""]
+    if stages is not None:
+        lines += stage_lines(stages, aim)
     return "\n".join(lines) + "\n"
 
 
@@ -104,12 +164,17 @@ def main(argv=None):
     target = Path(argv[0] if argv else "reports/pulsegen_range.md")
     try:
         area = areas(Path("build/signoff/pulsegen/report.json"))
+        block = specification.load("specs/pulsegen.toml")
+        sizing = json.loads(Path("sizing/pulsegen.json").read_text())
+        runs = OUT / "stages"
+        runs.mkdir(parents=True, exist_ok=True)
+        stages = compare_stages(block, sizing, runs)
         schematic = simulate(True, 4)
         extracted = simulate(False, 4)
     except MeasureError as error:
         print(f"rangereport: {error}", file=sys.stderr)
         return 1
-    target.write_text(report(schematic, extracted, area, revision()))
+    target.write_text(report(schematic, extracted, area, revision(), stages, block.driver["peak_aim"]))
     print(f"wrote {target}")
     return 0
 

@@ -42,3 +42,19 @@ def test_areas_need_every_cell(tmp_path):
     path.write_text(json.dumps({"figures": cells}))
     with pytest.raises(MeasureError):
         rangereport.areas(path)
+
+
+def stage_rows(follower, pullup):
+    corners = ["ss -40 C", "ff -40 C"]
+    return [("follower, as sized", 15.8, [(c, p, 0.2) for c, p in zip(corners, follower)]),
+            ("pfet pull-up", 73.5, [(c, p, 0.2) for c, p in zip(corners, pullup)])]
+
+
+def test_stage_verdict_follows_the_figures():
+    text = "\n".join(rangereport.stage_lines(stage_rows((0.33, 0.40), (0.40, 0.59)), 0.30))
+    assert "0.330 V against the aimed 0.30 V (reached)" in text
+    assert "pfet pull-up gives a higher lowest peak, at 4.7 times" in text
+    text = "\n".join(rangereport.stage_lines(stage_rows((0.40, 0.33), (0.29, 0.59)), 0.30))
+    assert "higher lowest peak" not in text
+    text = "\n".join(rangereport.stage_lines(stage_rows((0.299, 0.40), (0.20, 0.59)), 0.30))
+    assert "(not reached)" in text and "weighed again" in text
