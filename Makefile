@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref pulsegen_driver pulsegen_shaper
 
-.PHONY: install demo netlist gds signoff test clean
+.PHONY: install demo netlist views gds signoff test clean
 
 install: $(VENV)/installed
 
@@ -26,6 +26,11 @@ netlist: install
 	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff --root build/resized
 	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
 	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches
+
+# netlists and GDS again from the sizing file as it stands, for a planted fault that patches it
+views: install
+	PYTHONPATH=. $(BIN)/python -m imatun.netlist sizing/pulsegen.json netlist
+	$(MAKE) --no-print-directory gds
 
 gds: $(CELLS:%=build/gds/%.gds)
 
