@@ -27,7 +27,7 @@ netlist: install
 	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
 	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/gds/pulsegen.gds
 
 build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 	mkdir -p build/layout
@@ -36,6 +36,9 @@ build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 
 build/gds/pulsegen_bias.gds: layout/resistors.tcl
 build/gds/pulsegen_delay.gds build/gds/pulsegen_ref.gds: layout/starved.tcl
+
+# the top cell places the subcells as their scripts saved them in build/layout
+build/gds/pulsegen.gds: $(CELLS:%=build/gds/%.gds) layout/starved.tcl
 
 signoff: netlist gds
 	signoff run signoff/pulsegen.toml

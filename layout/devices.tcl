@@ -521,8 +521,9 @@ proc pg::build {cell items ports} {
 }
 
 # Rows go bottom up, each {mos n|p ROW} from pg::plan_rows or {res n ITEMS}
-# for pg::draw_res_row in resistors.tcl, into a cell already begun.
-proc pg::build_rows {cell rows ports} {
+# for pg::draw_res_row in resistors.tcl, into a cell already begun.  Ports
+# are labelled on their first channel, those in last on their last one.
+proc pg::build_rows {cell rows ports {last {}}} {
     # rows and channels
     set chans {}
     set tp [pg::r track_p]
@@ -592,7 +593,16 @@ proc pg::build_rows {cell rows ports} {
     }
 
     # tracks and pins
+    set pinchan [dict create]
+    set n 0
+    foreach c $chans {
+        foreach net [dict keys [dict get $c tracks]] {
+            if {$net in $last || ![dict exists $pinchan $net]} {dict set pinchan $net $n}
+        }
+        incr n
+    }
     set labelled {}
+    set n 0
     foreach c $chans {
         dict for {net yt} [dict get $c tracks] {
             set xs {}
@@ -606,13 +616,14 @@ proc pg::build_rows {cell rows ports} {
             set y1 [expr {$yt - $tw / 2}]
             pg::paintbox metal3 $xl $y1 $xr [expr {$y1 + $tw}]
             set idx [lsearch -exact $ports $net]
-            if {$idx >= 0 && $net ni $labelled} {
+            if {$idx >= 0 && [dict get $pinchan $net] == $n} {
                 box values ${xl}i ${y1}i ${xr}i [expr {$y1 + $tw}]i
                 label $net c metal3
                 port $net make [expr {$idx + 1}]
                 lappend labelled $net
             }
         }
+        incr n
     }
     foreach p $ports {
         if {$p ni $labelled} {pg::fail "port $p of $cell has no wire to label"}

@@ -181,7 +181,9 @@ if {[catch {
     foreach row [pg::plan_rows $nitems $target] {lappend rows [list mos n $row]}
     foreach row [pg::plan_rows $pitems $target] {lappend rows [list mos p $row]}
 
-    pg::build_rows $cell $rows $ports
+    # vbp is labelled on the top channel, whose track runs along the cell's
+    # edge next to the sense stages in the top cell
+    pg::build_rows $cell $rows $ports {vbp}
 } err]} {
     puts stderr "ERROR: pulsegen_bias layout failed: $err"
     puts stderr $::errorInfo
