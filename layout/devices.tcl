@@ -501,7 +501,7 @@ proc pg::finish {cell} {
         [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
 }
 
-proc pg::build {cell items ports} {
+proc pg::build {cell items ports {last {}}} {
     pg::begin $cell
 
     set nitems {}
@@ -517,7 +517,7 @@ proc pg::build {cell items ports} {
     set rows {}
     foreach r [pg::plan_rows $nitems $target] {lappend rows [list mos n $r]}
     foreach r [pg::plan_rows $pitems $target] {lappend rows [list mos p $r]}
-    pg::build_rows $cell $rows $ports
+    pg::build_rows $cell $rows $ports $last
 }
 
 # Rows go bottom up, each {mos n|p ROW} from pg::plan_rows or {res n ITEMS}

@@ -181,9 +181,9 @@ if {[catch {
     foreach row [pg::plan_rows $nitems $target] {lappend rows [list mos n $row]}
     foreach row [pg::plan_rows $pitems $target] {lappend rows [list mos p $row]}
 
-    # vbp is labelled on the top channel, whose track runs along the cell's
-    # edge next to the sense stages in the top cell
-    pg::build_rows $cell $rows $ports {vbp}
+    # vbp and vdd are labelled on the top channel, whose tracks reach the
+    # edge that faces the sense stages in the top cell
+    pg::build_rows $cell $rows $ports {vbp vdd}
 } err]} {
     puts stderr "ERROR: pulsegen_bias layout failed: $err"
     puts stderr $::errorInfo

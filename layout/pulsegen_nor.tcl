@@ -29,7 +29,9 @@ if {[catch {
             g $g d $d s $s]
     }
 
-    pg::build $cell $items $ports
+    # c is labelled on the p row's channel, whose track ends at the cell's
+    # edge where the top cell takes it to the driver
+    pg::build $cell $items $ports {c}
 } err]} {
     puts stderr "ERROR: pulsegen_nor layout failed: $err"
     puts stderr $::errorInfo
