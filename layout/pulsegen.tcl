@@ -227,6 +227,65 @@ if {[catch {
         }
     }
 
+    # x positions from x1 to x2 at a step, clear of every x in busy
+    proc top::spots {x1 x2 step busy} {
+        set out {}
+        for {set x [expr {$x1 + 0.8}]} {$x <= $x2 - 0.8} {set x [expr {$x + $step}]} {
+            set free 1
+            foreach b $busy {
+                if {abs($x - $b) < 1.6} {set free 0}
+            }
+            if {$free} {lappend out $x}
+        }
+        return $out
+    }
+
+    # bar at y up to a strap at ys
+    proc top::drop {x y ys lo {bare 0}} {
+        stack $x $y $lo 4 $bare
+        if {abs($ys - $y) > 1e-6} {wire metal4 $x $y $x $ys 0.5}
+        stack $x $ys 4 5
+    }
+
+    # Cuts of one kind in rows and columns over a box, leaving out any that
+    # would overlap a box in avoid.
+    proc top::cuts {layer size pitch x1 y1 x2 y2 {avoid {}}} {
+        set nx [expr {max(1, int(($x2 - $x1 - $size) / $pitch) + 1)}]
+        set ny [expr {max(1, int(($y2 - $y1 - $size) / $pitch) + 1)}]
+        set sx [expr {($x1 + $x2 - ($nx - 1) * $pitch) / 2.0}]
+        set sy [expr {($y1 + $y2 - ($ny - 1) * $pitch) / 2.0}]
+        for {set i 0} {$i < $nx} {incr i} {
+            for {set j 0} {$j < $ny} {incr j} {
+                set x [expr {$sx + $i * $pitch}]
+                set y [expr {$sy + $j * $pitch}]
+                set h [expr {$size / 2.0}]
+                set clear 1
+                foreach r $avoid {
+                    lassign $r a1 b1 a2 b2
+                    if {$x + $h > $a1 && $x - $h < $a2 && $y + $h > $b1 && $y - $h < $b2} {set clear 0}
+                }
+                if {$clear} {square $layer $x $y $size}
+            }
+        }
+    }
+
+    # Metal3 pin up to a metal5 strap over x1 y1 x2 y2.  Every via3 sits
+    # wholly inside a via4, since Magic splits a via3 that a via4 edge
+    # crosses into slivers.
+    proc top::tie {x1 y1 x2 y2} {
+        rect metal4 $x1 $y1 $x2 $y2
+        set n [expr {max(1, int(($y2 - $y1 - 1.18) / 1.6) + 1)}]
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y0 [expr {($y1 + $y2 - ($n - 1) * 1.6) / 2.0}]
+        for {set k 0} {$k < $n} {incr k} {
+            set y [expr {$y0 + $k * 1.6}]
+            square via4 $x $y 1.18
+            foreach dx {-0.3 0.3} {
+                foreach dy {-0.3 0.3} {square via3 [expr {$x + $dx}] [expr {$y + $dy}] 0.32}
+            }
+        }
+    }
+
     set cell pulsegen
     set ports {clk vctrl trim0 trim1 trim2 trim3 out mono vdd vss}
     pg::begin $cell
@@ -309,63 +368,6 @@ if {[catch {
     set busy [list $vctrl_x $vbp_x [lindex $at(ref,clk) 0] [lindex $at(delay,clk) 0]]
     foreach net {vss vdd vbias} {lappend busy [lindex [top::centre [top::pin xbias $net]] 0]}
     foreach k {0 1 2 3} {lappend busy [lindex $at(delay,trim$k) 0]}
-    proc top::spots {x1 x2 step busy} {
-        set out {}
-        for {set x [expr {$x1 + 0.8}]} {$x <= $x2 - 0.8} {set x [expr {$x + $step}]} {
-            set free 1
-            foreach b $busy {
-                if {abs($x - $b) < 1.6} {set free 0}
-            }
-            if {$free} {lappend out $x}
-        }
-        return $out
-    }
-
-    # bar at y up to a strap at ys
-    proc top::drop {x y ys lo {bare 0}} {
-        stack $x $y $lo 4 $bare
-        if {abs($ys - $y) > 1e-6} {wire metal4 $x $y $x $ys 0.5}
-        stack $x $ys 4 5
-    }
-
-    # Cuts of one kind in rows and columns over a box, leaving out any that
-    # would overlap a box in avoid.
-    proc top::cuts {layer size pitch x1 y1 x2 y2 {avoid {}}} {
-        set nx [expr {max(1, int(($x2 - $x1 - $size) / $pitch) + 1)}]
-        set ny [expr {max(1, int(($y2 - $y1 - $size) / $pitch) + 1)}]
-        set sx [expr {($x1 + $x2 - ($nx - 1) * $pitch) / 2.0}]
-        set sy [expr {($y1 + $y2 - ($ny - 1) * $pitch) / 2.0}]
-        for {set i 0} {$i < $nx} {incr i} {
-            for {set j 0} {$j < $ny} {incr j} {
-                set x [expr {$sx + $i * $pitch}]
-                set y [expr {$sy + $j * $pitch}]
-                set h [expr {$size / 2.0}]
-                set clear 1
-                foreach r $avoid {
-                    lassign $r a1 b1 a2 b2
-                    if {$x + $h > $a1 && $x - $h < $a2 && $y + $h > $b1 && $y - $h < $b2} {set clear 0}
-                }
-                if {$clear} {square $layer $x $y $size}
-            }
-        }
-    }
-
-    # Metal3 pin up to a metal5 strap over x1 y1 x2 y2.  Every via3 sits
-    # wholly inside a via4, since Magic splits a via3 that a via4 edge
-    # crosses into slivers.
-    proc top::tie {x1 y1 x2 y2} {
-        rect metal4 $x1 $y1 $x2 $y2
-        set n [expr {max(1, int(($y2 - $y1 - 1.18) / 1.6) + 1)}]
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y0 [expr {($y1 + $y2 - ($n - 1) * 1.6) / 2.0}]
-        for {set k 0} {$k < $n} {incr k} {
-            set y [expr {$y0 + $k * 1.6}]
-            square via4 $x $y 1.18
-            foreach dx {-0.3 0.3} {
-                foreach dy {-0.3 0.3} {square via3 [expr {$x + $dx}] [expr {$y + $dy}] 0.32}
-            }
-        }
-    }
 
     # vss of the delay cell and the reference
     foreach x [top::spots $vss_x1 $vss_x2 6.0 $busy] {
@@ -430,11 +432,11 @@ if {[catch {
 
     # out
     # The driver's and the shaper's out pins meet, and a metal4 bar over
-    # both carries the pulse current on to the port on the right edge.
+    # both carries the pulse current on to the port on the right edge.  The
+    # bar keeps the wide metal4 spacing from the capacitor's plates, and its
+    # via3s keep off the driver's via2s.
     lassign [top::pin xdriver out] - dout_x1 dout_y1 dout_x2 dout_y2
     lassign [top::pin xshaper out] - sout_x1 sout_y1 sout_x2 sout_y2
-    # The bar keeps the wide metal4 spacing from the capacitor's plates,
-    # and its via3s keep off the driver's via2s.
     set bar_y1 $sout_y1
     foreach r [top::shapes xshaper metal4] {
         set bar_y1 [expr {max($bar_y1, [lindex $r 3] + 0.4)}]

@@ -11,7 +11,7 @@ This release carries the clock split through the whole flow:
 | `pulsegen_delay` | the current-starved inverter with its clock switch, a vctrl leg, base legs and binary trim legs (1, 2, 4, 8 units), followed by two stages to node A |
 | `pulsegen_nor` | the impulse former, a two-input NOR with its pfet stack at L = 0.35 um |
 
-The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. The driver, the shaper and the top cell are not built yet, so every row of the specification is still listed in `signoff/pending`.
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. The driver, the shaper and the top cell are laid out, but no bench runs on them yet, so the specification's rows are still listed in `signoff/pending`.
 
 ## How the sizes are made
 
@@ -26,9 +26,21 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 
 Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and takes about 15 minutes on 8 cores.
 
+## Top cell
+
+`layout/pulsegen.tcl` places the six cells as instances and wires them in metal3 to metal5. The reference lies upside down on the delay cell, so that the two share their vdd bars and their sense stages line up. The NOR sits in the corner that the shorter delay cell leaves, with the driver beside it, and the shaper hangs upside down under the driver so that their out pins meet. The bias lies on its side under the delay cell. Nets a and b reach the NOR over 12.6 um of wire each, c reaches the driver over 7.7 um, and out runs on a metal4 bar 5.6 um wide. The supplies are metal5 straps. vss runs along the reference's top and under the delay cell out to the right edge, joined on the left edge. vdd runs between the delay cell and the reference and down the right edge. The driver's supply pins each lie under a 4 um strap. The outline is 148.7 by 70.1 um.
+
+| port | edge | layer |
+|---|---|---|
+| `clk` | top, over the reference's clock buffer | metal4 |
+| `vctrl` | bottom, by the bias | metal4 |
+| `trim0` to `trim3` | left, trim3 lowest | metal4 |
+| `out`, `mono` | right, by the driver and the shaper | metal4 |
+| `vdd`, `vss` | right, by the driver | metal5 |
+
 ## Sign-off and characterisation
 
-`signoff/pulsegen.toml` lists the six cells with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. Three benches run on the extracted netlists at the five sign-off corners:
+`signoff/pulsegen.toml` lists the six cells and the top cell with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. The top cell is extracted with wire resistance (`parasitics = "rc"`). Three benches run on the extracted netlists at the five sign-off corners:
 
 | bench | prints | rows |
 |---|---|---|
