@@ -32,7 +32,7 @@ views: install
 	PYTHONPATH=. $(BIN)/python -m imatun.netlist sizing/pulsegen.json netlist
 	$(MAKE) --no-print-directory gds
 
-gds: $(CELLS:%=build/gds/%.gds)
+gds: $(CELLS:%=build/gds/%.gds) build/gds/pulsegen.gds
 
 build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 	mkdir -p build/layout
@@ -41,6 +41,9 @@ build/gds/%.gds: layout/%.tcl layout/devices.tcl sizing/pulsegen.json
 
 build/gds/pulsegen_bias.gds build/gds/pulsegen_shaper.gds: layout/resistors.tcl
 build/gds/pulsegen_delay.gds build/gds/pulsegen_ref.gds: layout/starved.tcl
+
+# the top cell places the subcells as their scripts saved them in build/layout
+build/gds/pulsegen.gds: $(CELLS:%=build/gds/%.gds) layout/starved.tcl
 
 signoff: netlist gds
 	signoff run signoff/pulsegen.toml
