@@ -13,20 +13,33 @@ from .pdk import corner_lines
 from .runner import Job, run_many
 
 FOLLOWER_L = 0.15
-# the first pre-driver inverter is the NOR's load that the clock split was sized into
+# the bench's driver input, which the clock split was sized into, and the pre-driver's units
 PRE1 = {
     "n": {"model": "nfet_01v8_lvt", "w": 4.0, "l": 0.15, "count": 1},
     "p": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.35, "count": 1},
 }
+PRE2_P_W = 8.0
 # Kit values of cap_mim_m3_1: area capacitance and the growth of each side (sw_cap_mim_ca and
 # sw_cap_mim_dw at nominal); the side may not pass 30 um in Magic's generator.
 MIM_F_PER_UM2 = 2.0e-15
 MIM_GROWTH_UM = 0.15
 MIM_SIDE_MAX = 30.0
-# candidates of the refinement, as multiples of the follower law's count and extra pre2 units
-FOLLOWER_STEPS = (1.0, 1.3, 1.6)
-PRE2_EXTRA = (0, 1, 2)
+# Candidates of the refinement: the follower as multiples of its law's count, the first inverter's
+# (nfet, pfet) widths, whose switching point sets how much of a narrow, slow-edged impulse at c
+# reaches the follower, and the second inverter's (nfet, pfet) unit counts.
+FOLLOWER_STEPS = (1.0, 1.3)
+PRE1_WIDTHS = ((4.0, 8.0), (5.0, 7.0), (6.0, 6.0), (7.0, 5.0))
+PRE2_UNITS = ((2, 3), (1, 4))
 STOP = 9e-9
+
+# Wiring of the laid-out top cell on the nets between the cells, each net's whole capacitance to
+# every other net taken to ground, from signoff extract of pulsegen with parasitics "c". Counting
+# the coupling between switching nets as grounded overstates it, which the driver can bear.
+TOP_WIRING = {
+    "pulsegen_nor": {"a": 12.9e-15, "b": 16.7e-15, "c": 20.8e-15},
+    "pulsegen_driver": {"d1": 7.3e-15, "g": 22.4e-15, "out": 94.1e-15},
+    "pulsegen_shaper": {"mono": 53.1e-15},
+}
 
 
 def follower_probe_job(name, corner, vdd, finger, aim):
@@ -53,20 +66,14 @@ def follower_count(aim, load_ohm, finger_current):
     return max(1, math.ceil(aim / load_ohm / finger_current - 1e-9))
 
 
-def pre2_count(follower, unit_n, unit_p):
-    """Pre2 units for an equal gate-area taper from the first inverter to the follower."""
-    first = PRE1["n"]["w"] * PRE1["n"]["l"] + PRE1["p"]["w"] * PRE1["p"]["l"]
-    last = follower["w"] * follower["l"] * follower["count"]
-    unit = unit_n["w"] * unit_n["l"] + unit_p["w"] * unit_p["l"]
-    return max(1, round(math.sqrt(first * last) / unit))
-
-
-def driver_devices(finger, fingers, pre2):
+def driver_devices(finger, fingers, pre1, pre2):
+    """pre1 gives the first inverter's (nfet, pfet) widths; pre2 the second's (nfet, pfet) units,
+    whose nfet fingers are as wide as the first inverter's, as the layout stacks them."""
     return {
-        "pre1_n": dict(PRE1["n"]),
-        "pre1_p": dict(PRE1["p"]),
-        "pre2_n": dict(PRE1["n"], count=pre2),
-        "pre2_p": dict(PRE1["p"], count=pre2),
+        "pre1_n": dict(PRE1["n"], w=pre1[0]),
+        "pre1_p": dict(PRE1["p"], w=pre1[1]),
+        "pre2_n": dict(PRE1["n"], w=pre1[0], count=pre2[0]),
+        "pre2_p": dict(PRE1["p"], w=max(PRE2_P_W, pre1[1]), count=pre2[1]),
         "follower": {"model": "nfet_01v8_lvt", "w": finger, "l": FOLLOWER_L, "count": fingers},
     }
 
@@ -150,22 +157,19 @@ def impulse(folder):
 
 
 def refine(spec, sizing, runs_dir, corners, equation, wiring):
-    """The follower and pre2 counts from a fixed grid around the follower law.
+    """The follower and the pre-driver from a fixed grid around the follower law.
 
-    Every candidate runs the narrowest setting at each corner given. The least follower whose
-    lowest peak reaches the aim is kept; if none does, the one with the highest lowest peak.
+    Every candidate runs the narrowest setting at each corner given, with the top cell's wiring.
     """
     finger = spec.driver["follower_finger"]
-    candidates = []
-    for step in FOLLOWER_STEPS:
-        for extra in PRE2_EXTRA:
-            fingers = max(1, round(equation["fingers"] * step))
-            candidates.append((fingers, equation["pre2"] + extra))
+    wiring = {**wiring, **TOP_WIRING}
+    candidates = [(max(1, round(equation["fingers"] * step)), pre1, pre2)
+                  for step in FOLLOWER_STEPS for pre1 in PRE1_WIDTHS for pre2 in PRE2_UNITS]
     jobs, keys = [], []
-    for index, (fingers, pre2) in enumerate(candidates):
+    for index, (fingers, pre1, pre2) in enumerate(candidates):
         cells = dict(sizing["cells"])
         cells["pulsegen_driver"] = {"ports": netlist.PORTS["pulsegen_driver"],
-                                    "devices": driver_devices(finger, fingers, pre2)}
+                                    "devices": driver_devices(finger, fingers, pre1, pre2)}
         candidate = {**sizing, "cells": cells}
         for corner in corners:
             jobs.append(job(f"driver{index:02d}_{corner.tag}", spec, candidate, corner, Setting(0, 0.0), wiring))
@@ -176,23 +180,28 @@ def refine(spec, sizing, runs_dir, corners, equation, wiring):
         figures[key] = impulse(Path(runs_dir) / item.name)
 
     rows = []
-    for index, (fingers, pre2) in enumerate(candidates):
-        lowest = min(figures[(index, corner)]["peak"] for corner in corners)
-        worst = min(corners, key=lambda corner: figures[(index, corner)]["peak"])
-        rows.append({"fingers": fingers, "pre2": pre2, "lowest_peak": lowest, "corner": worst.name,
-                     "fwhm_ns": figures[(index, worst)]["fwhm"] * 1e9})
-    return choose(rows, spec.driver["peak_aim"]), rows
+    for index, (fingers, pre1, pre2) in enumerate(candidates):
+        low = min(corners, key=lambda corner: figures[(index, corner)]["peak"])
+        wide = max(corners, key=lambda corner: figures[(index, corner)]["fwhm"])
+        rows.append({"fingers": fingers, "pre1": list(pre1), "pre2": list(pre2),
+                     "lowest_peak": figures[(index, low)]["peak"], "peak_corner": low.name,
+                     "fwhm_ns": figures[(index, wide)]["fwhm"] * 1e9, "fwhm_corner": wide.name})
+    return choose(rows, spec.driver["peak_aim"], spec.budgets()["narrowest"] * 1e9), rows
 
 
-def choose(rows, aim):
-    """The least follower whose lowest peak reaches the aim, then the fewest pre2 units; the highest
-    lowest peak when none reaches it."""
+def choose(rows, aim, budget_ns):
+    """Of the candidates whose narrowest FWHM stays within its budget at every corner, the least
+    follower whose lowest peak reaches the aim, then the narrowest; when none reaches it, the
+    highest lowest peak, and when none stays within the budget, the narrowest FWHM."""
     if not rows:
         raise MeasureError("no driver candidate to choose from")
-    reaching = [row for row in rows if row["lowest_peak"] >= aim]
+    within = [row for row in rows if row["fwhm_ns"] <= budget_ns]
+    reaching = [row for row in within if row["lowest_peak"] >= aim]
     if reaching:
-        return min(reaching, key=lambda row: (row["fingers"], row["pre2"], -row["lowest_peak"]))
-    return max(rows, key=lambda row: row["lowest_peak"])
+        return min(reaching, key=lambda row: (row["fingers"], row["fwhm_ns"]))
+    if within:
+        return max(within, key=lambda row: row["lowest_peak"])
+    return min(rows, key=lambda row: row["fwhm_ns"])
 
 
 def size(spec, sizing, runs_dir, resistor, slowest, corners, wiring):
@@ -204,9 +213,7 @@ def size(spec, sizing, runs_dir, resistor, slowest, corners, wiring):
     aim = spec.driver["peak_aim"]
     probe = run_many([follower_probe_job(f"follower_{slowest.tag}", slowest, spec.vdd, finger, aim)], runs_dir)[0]
     fingers = follower_count(aim, spec.load_ohm, probe["i_follower"])
-    follower = {"model": "nfet_01v8_lvt", "w": finger, "l": FOLLOWER_L, "count": fingers}
-    equation = {"fingers": fingers, "pre2": pre2_count(follower, PRE1["n"], PRE1["p"]),
-                "finger_ma": probe["i_follower"] * 1e3, "corner": slowest.name}
+    equation = {"fingers": fingers, "finger_ma": probe["i_follower"] * 1e3, "corner": slowest.name}
 
     shaper = shaper_devices(spec, resistor)
     staged = {**sizing, "cells": {**sizing["cells"],
@@ -214,7 +221,7 @@ def size(spec, sizing, runs_dir, resistor, slowest, corners, wiring):
     kept, rows = refine(spec, staged, runs_dir, corners, equation, wiring)
     cells = dict(sizing["cells"])
     cells["pulsegen_driver"] = {"ports": netlist.PORTS["pulsegen_driver"],
-                                "devices": driver_devices(finger, kept["fingers"], kept["pre2"])}
+                                "devices": driver_devices(finger, kept["fingers"], kept["pre1"], kept["pre2"])}
     cells["pulsegen_shaper"] = staged["cells"]["pulsegen_shaper"]
     record = {"equation": equation, "candidates": rows, "kept": kept,
               "cs_pf": mim_farads(shaper["cs"]) * 1e12, "tau_ps": spec.shaper["tau"] * 1e12}

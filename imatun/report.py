@@ -27,23 +27,29 @@ def objective_rows(record):
 
 def driver_section(spec, record):
     equation, kept = record["equation"], record["kept"]
+    budget = spec.budgets()["narrowest"] * 1e9
     lines = [
         "## Driver and shaper",
         "",
         f"The shaper's series MIM is {record['cs_pf']:.3f} pF, for tau = {spec.load_ohm:g} ohm (Cs + {spec.load_f * 1e12:g} pF)",
         f"= {record['tau_ps']:.0f} ps. One follower finger of {spec.driver['follower_finger']:g} um carries",
         f"{equation['finger_ma']:.3f} mA with its source at the aimed {spec.driver['peak_aim']:.2f} V at {equation['corner']},",
-        f"so the follower law into {spec.load_ohm:g} ohm asks for {equation['fingers']} fingers, and an equal gate-area taper",
-        f"from the first pre-driver inverter for {equation['pre2']} pre2 units. Each candidate below ran the narrowest",
-        "setting (code 0, vctrl 0) of the schematic generator, shaper and loads included, at the extreme paired",
-        "corners. The least follower whose lowest peak reaches the aim is kept, and among equal followers the",
-        f"fewest pre2 units; the kept one has {kept['fingers']} fingers and {kept['pre2']} pre2 units.",
+        f"so the follower law into {spec.load_ohm:g} ohm asks for {equation['fingers']} fingers.",
         "",
-        "| follower fingers | pre2 units | lowest peak (V) | at | FWHM there (ns) |",
-        "|---|---|---|---|---|",
+        "At the narrowest setting the impulse at c is short and its edges are slow, so how much of it",
+        "reaches the follower depends on the first pre-driver inverter's switching point. Each candidate",
+        "below ran the narrowest setting (code 0, vctrl 0) of the schematic generator, shaper and loads",
+        "included, with the top cell's wiring on the nets between the cells. Of those whose narrowest",
+        f"FWHM stays within its {budget:.3f} ns budget, the least follower whose lowest peak reaches the",
+        f"aim is kept, then the narrowest. The kept driver has {kept['fingers']} fingers, a first inverter of",
+        f"{kept['pre1'][0]:g} and {kept['pre1'][1]:g} um, and {kept['pre2'][0]} and {kept['pre2'][1]} units in the second.",
+        "",
+        "| follower fingers | pre1 nfet, pfet (um) | pre2 nfet, pfet units | lowest peak (V) | at | widest narrowest FWHM (ns) | at |",
+        "|---|---|---|---|---|---|---|",
     ]
     for row in record["candidates"]:
-        lines.append(f"| {row['fingers']} | {row['pre2']} | {row['lowest_peak']:.3f} | {row['corner']} | {row['fwhm_ns']:.3f} |")
+        lines.append(f"| {row['fingers']} | {row['pre1'][0]:g}, {row['pre1'][1]:g} | {row['pre2'][0]}, {row['pre2'][1]} | "
+                     f"{row['lowest_peak']:.3f} | {row['peak_corner']} | {row['fwhm_ns']:.3f} | {row['fwhm_corner']} |")
     return lines
 
 

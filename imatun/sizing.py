@@ -665,9 +665,8 @@ def size(spec, runs_dir):
                       zip(FREE, free_values(start), free_values(sizing))}
 
     # driver and shaper, sized into the bench loads with the clock split as refined
-    extremes = [corner for corner in paired if corner.process in ("ss", "ff")
-                and corner.temp in (min(spec.temperatures), max(spec.temperatures))]
-    extremes.sort(key=lambda corner: corner != slowest)
+    cold = min(spec.temperatures)
+    extremes = [slowest] + [spec.corner(process, cold) for process in ("ss", "ff") if spec.corner(process, cold) != slowest]
     per_um_ohms = sheet(probe_at[nominal_corner])
     sizing, record["driver"] = driver.size(spec, sizing, runs_dir, lambda ohms: resistor(ohms, per_um_ohms),
                                            slowest, extremes, WIRING)

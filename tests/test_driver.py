@@ -19,10 +19,13 @@ def test_follower_count_refuses_a_dead_finger():
         driver.follower_count(0.3, 50, 0.0)
 
 
-def test_pre2_taper_is_the_geometric_mean():
-    follower = {"model": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "count": 20}
-    # sqrt(3.4 * 15) / 3.4 = 2.1 units
-    assert driver.pre2_count(follower, driver.PRE1["n"], driver.PRE1["p"]) == 2
+def test_second_inverter_fingers_stack_on_the_first():
+    devices = driver.driver_devices(5.0, 21, (6.0, 6.0), (1, 4))
+    assert devices["pre2_n"]["w"] == devices["pre1_n"]["w"] == 6.0
+    assert devices["pre2_p"]["w"] >= devices["pre1_p"]["w"]
+    assert (devices["pre2_n"]["count"], devices["pre2_p"]["count"]) == (1, 4)
+    assert devices["follower"]["count"] == 21
+    assert driver.driver_devices(5.0, 21, (4.0, 9.0), (2, 3))["pre2_p"]["w"] == 9.0
 
 
 # series capacitor
@@ -52,34 +55,49 @@ def test_mim_refuses_no_capacitance():
 
 # choice among the candidates
 
-def row(fingers, pre2, lowest):
-    return {"fingers": fingers, "pre2": pre2, "lowest_peak": lowest, "corner": "ss", "fwhm_ns": 0.2}
+BUDGET = 0.38
+
+
+def row(fingers, lowest, fwhm=0.3):
+    return {"fingers": fingers, "pre1": [4.0, 8.0], "pre2": [2, 3], "lowest_peak": lowest,
+            "peak_corner": "ss", "fwhm_ns": fwhm, "fwhm_corner": "ss"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_keeps_the_least_follower_that_reaches_the_aim(order):
-    rows = [row(21, 3, 0.32), row(27, 3, 0.33), row(21, 2, 0.28)][::order]
-    assert driver.choose(rows, 0.30) == row(21, 3, 0.32)
+    rows = [row(21, 0.32), row(27, 0.33), row(21, 0.28)][::order]
+    assert driver.choose(rows, 0.30, BUDGET) == row(21, 0.32)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_choose_takes_fewer_pre2_units_between_equal_followers(order):
-    rows = [row(21, 4, 0.35), row(21, 3, 0.31)][::order]
-    assert driver.choose(rows, 0.30) == row(21, 3, 0.31)
+def test_choose_takes_the_narrower_between_equal_followers(order):
+    rows = [row(21, 0.35, 0.35), row(21, 0.31, 0.25)][::order]
+    assert driver.choose(rows, 0.30, BUDGET) == row(21, 0.31, 0.25)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_choose_takes_the_highest_peak_when_none_reaches(order):
-    rows = [row(21, 3, 0.26), row(34, 3, 0.29)][::order]
-    assert driver.choose(rows, 0.30) == row(34, 3, 0.29)
+    rows = [row(21, 0.26), row(34, 0.29)][::order]
+    assert driver.choose(rows, 0.30, BUDGET) == row(34, 0.29)
 
 
 def test_choose_just_under_the_aim_does_not_reach_it():
-    rows = [row(21, 3, 0.2999), row(34, 3, 0.2998)]
-    assert driver.choose(rows, 0.30) == row(21, 3, 0.2999)
-    assert driver.choose([row(34, 3, 0.30), row(21, 3, 0.2999)], 0.30) == row(34, 3, 0.30)
+    assert driver.choose([row(21, 0.2999), row(34, 0.2998)], 0.30, BUDGET) == row(21, 0.2999)
+    assert driver.choose([row(34, 0.30), row(21, 0.2999)], 0.30, BUDGET) == row(34, 0.30)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_drops_a_candidate_just_past_the_width_budget(order):
+    rows = [row(21, 0.33, BUDGET + 0.001), row(27, 0.31, BUDGET)][::order]
+    assert driver.choose(rows, 0.30, BUDGET) == row(27, 0.31, BUDGET)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_narrowest_when_none_is_within_the_budget(order):
+    rows = [row(21, 0.33, 0.45), row(27, 0.31, 0.40)][::order]
+    assert driver.choose(rows, 0.30, BUDGET) == row(27, 0.31, 0.40)
 
 
 def test_choose_refuses_no_candidates():
     with pytest.raises(MeasureError):
-        driver.choose([], 0.30)
+        driver.choose([], 0.30, BUDGET)
