@@ -19,6 +19,9 @@ PRE1 = {
     "p": {"model": "pfet_01v8_lvt", "w": 8.0, "l": 0.35, "count": 1},
 }
 PRE2_P_W = 8.0
+# the most follower fingers that the top cell's corner beside the NOR takes; a wider follower is
+# drawn with wider fingers
+FOLLOWER_FINGERS_MAX = 21
 # Kit values of cap_mim_m3_1: area capacitance and the growth of each side (sw_cap_mim_ca and
 # sw_cap_mim_dw at nominal); the side may not pass 30 um in Magic's generator.
 MIM_F_PER_UM2 = 2.0e-15
@@ -74,8 +77,15 @@ def driver_devices(finger, fingers, pre1, pre2):
         "pre1_p": dict(PRE1["p"], w=pre1[1]),
         "pre2_n": dict(PRE1["n"], w=pre1[0], count=pre2[0]),
         "pre2_p": dict(PRE1["p"], w=max(PRE2_P_W, pre1[1]), count=pre2[1]),
-        "follower": {"model": "nfet_01v8_lvt", "w": finger, "l": FOLLOWER_L, "count": fingers},
+        "follower": follower(finger, fingers),
     }
+
+
+def follower(finger, fingers):
+    """fingers of finger um, drawn as at most FOLLOWER_FINGERS_MAX fingers of the same total width."""
+    drawn = min(fingers, FOLLOWER_FINGERS_MAX)
+    width = math.ceil(finger * fingers / drawn * 100 - 1e-6) / 100
+    return {"model": "nfet_01v8_lvt", "w": width, "l": FOLLOWER_L, "count": drawn}
 
 
 def mim(capacitance):

@@ -1,3 +1,6 @@
+from . import driver
+
+
 def ns(value):
     return f"{value * 1e9:.3f}"
 
@@ -34,7 +37,9 @@ def driver_section(spec, record):
         f"The shaper's series MIM is {record['cs_pf']:.3f} pF, for tau = {spec.load_ohm:g} ohm (Cs + {spec.load_f * 1e12:g} pF)",
         f"= {record['tau_ps']:.0f} ps. One follower finger of {spec.driver['follower_finger']:g} um carries",
         f"{equation['finger_ma']:.3f} mA with its source at the aimed {spec.driver['peak_aim']:.2f} V at {equation['corner']},",
-        f"so the follower law into {spec.load_ohm:g} ohm asks for {equation['fingers']} fingers.",
+        f"so the follower law into {spec.load_ohm:g} ohm asks for {equation['fingers']} fingers. A follower of more",
+        f"than {driver.FOLLOWER_FINGERS_MAX} fingers is drawn as {driver.FOLLOWER_FINGERS_MAX} wider ones, which is what the top cell's corner",
+        "beside the NOR takes.",
         "",
         "At the narrowest setting the impulse at c is short and its edges are slow, so how much of it",
         "reaches the follower depends on the first pre-driver inverter's switching point. Each candidate",
@@ -44,7 +49,7 @@ def driver_section(spec, record):
         f"aim is kept, then the narrowest. The kept driver has {kept['fingers']} fingers, a first inverter of",
         f"{kept['pre1'][0]:g} and {kept['pre1'][1]:g} um, and {kept['pre2'][0]} and {kept['pre2'][1]} units in the second.",
         "",
-        "| follower fingers | pre1 nfet, pfet (um) | pre2 nfet, pfet units | lowest peak (V) | at | widest narrowest FWHM (ns) | at |",
+        f"| follower fingers of {spec.driver['follower_finger']:g} um | pre1 nfet, pfet (um) | pre2 nfet, pfet units | lowest peak (V) | at | widest narrowest FWHM (ns) | at |",
         "|---|---|---|---|---|---|---|",
     ]
     for row in record["candidates"]:

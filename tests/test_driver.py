@@ -28,6 +28,15 @@ def test_second_inverter_fingers_stack_on_the_first():
     assert driver.driver_devices(5.0, 21, (4.0, 9.0), (2, 3))["pre2_p"]["w"] == 9.0
 
 
+def test_a_wide_follower_keeps_its_width_in_fewer_fingers():
+    most = driver.FOLLOWER_FINGERS_MAX
+    assert driver.follower(5.0, most) == {"model": "nfet_01v8_lvt", "w": 5.0, "l": 0.15, "count": most}
+    wide = driver.follower(5.0, most + 1)
+    assert wide["count"] == most
+    assert wide["w"] * wide["count"] == pytest.approx(5.0 * (most + 1), rel=1e-3)
+    assert wide["w"] * wide["count"] >= 5.0 * (most + 1)
+
+
 # series capacitor
 
 def test_mim_of_one_unit_gives_the_asked_capacitance():

@@ -49,23 +49,34 @@ shortfall went from 123.5 to 18.8.
 The shaper's series MIM is 1.000 pF, for tau = 50 ohm (Cs + 1 pF)
 = 100 ps. One follower finger of 5 um carries
 0.288 mA with its source at the aimed 0.30 V at ss 85 C, R and C high,
-so the follower law into 50 ohm asks for 21 fingers, and an equal gate-area taper
-from the first pre-driver inverter for 2 pre2 units. Each candidate below ran the narrowest
-setting (code 0, vctrl 0) of the schematic generator, shaper and loads included, at the extreme paired
-corners. The least follower whose lowest peak reaches the aim is kept, and among equal followers the
-fewest pre2 units; the kept one has 21 fingers and 3 pre2 units.
+so the follower law into 50 ohm asks for 21 fingers.
 
-| follower fingers | pre2 units | lowest peak (V) | at | FWHM there (ns) |
-|---|---|---|---|---|
-| 21 | 2 | 0.285 | ss -40 C, R and C high | 0.182 |
-| 21 | 3 | 0.325 | ss -40 C, R and C high | 0.227 |
-| 21 | 4 | 0.330 | ss -40 C, R and C high | 0.257 |
-| 27 | 2 | 0.246 | ss -40 C, R and C high | 0.164 |
-| 27 | 3 | 0.329 | ss -40 C, R and C high | 0.210 |
-| 27 | 4 | 0.346 | ss -40 C, R and C high | 0.242 |
-| 34 | 2 | 0.169 | ss -40 C, R and C high | 0.148 |
-| 34 | 3 | 0.307 | ss -40 C, R and C high | 0.193 |
-| 34 | 4 | 0.347 | ss -40 C, R and C high | 0.227 |
+At the narrowest setting the impulse at c is short and its edges are slow, so how much of it
+reaches the follower depends on the first pre-driver inverter's switching point. Each candidate
+below ran the narrowest setting (code 0, vctrl 0) of the schematic generator, shaper and loads
+included, with the top cell's wiring on the nets between the cells. Of those whose narrowest
+FWHM stays within its 0.380 ns budget, the least follower whose lowest peak reaches the
+aim is kept, then the narrowest. The kept driver has 27 fingers, a first inverter of
+6 and 6 um, and 1 and 4 units in the second.
+
+| follower fingers | pre1 nfet, pfet (um) | pre2 nfet, pfet units | lowest peak (V) | at | widest narrowest FWHM (ns) | at |
+|---|---|---|---|---|---|---|
+| 21 | 4, 8 | 2, 3 | 0.004 | ss -40 C, R and C high | 0.171 | ss 85 C, R and C high |
+| 21 | 4, 8 | 1, 4 | 0.005 | ss -40 C, R and C high | 0.227 | ss 85 C, R and C high |
+| 21 | 5, 7 | 2, 3 | 0.099 | ss -40 C, R and C high | 0.240 | ss 85 C, R and C high |
+| 21 | 5, 7 | 1, 4 | 0.192 | ss -40 C, R and C high | 0.317 | ss 85 C, R and C high |
+| 21 | 6, 6 | 2, 3 | 0.243 | ss -40 C, R and C high | 0.297 | ss 85 C, R and C high |
+| 21 | 6, 6 | 1, 4 | 0.306 | ss -40 C, R and C high | 0.388 | ss 85 C, R and C high |
+| 21 | 7, 5 | 2, 3 | 0.291 | ss -40 C, R and C high | 0.360 | ss 85 C, R and C high |
+| 21 | 7, 5 | 1, 4 | 0.316 | ss -40 C, R and C high | 0.463 | ss 85 C, R and C high |
+| 27 | 4, 8 | 2, 3 | 0.004 | ss -40 C, R and C high | 0.170 | ss -40 C, R and C high |
+| 27 | 4, 8 | 1, 4 | 0.005 | ss -40 C, R and C high | 0.214 | ss 85 C, R and C high |
+| 27 | 5, 7 | 2, 3 | 0.048 | ss -40 C, R and C high | 0.226 | ss 85 C, R and C high |
+| 27 | 5, 7 | 1, 4 | 0.131 | ss -40 C, R and C high | 0.307 | ss 85 C, R and C high |
+| 27 | 6, 6 | 2, 3 | 0.196 | ss -40 C, R and C high | 0.284 | ss 85 C, R and C high |
+| 27 | 6, 6 | 1, 4 | 0.306 | ss -40 C, R and C high | 0.379 | ss 85 C, R and C high |
+| 27 | 7, 5 | 2, 3 | 0.277 | ss -40 C, R and C high | 0.346 | ss 85 C, R and C high |
+| 27 | 7, 5 | 1, 4 | 0.333 | ss -40 C, R and C high | 0.454 | ss 85 C, R and C high |
 
 ## Devices
 
@@ -125,11 +136,11 @@ fewest pre2 units; the kept one has 21 fingers and 3 pre2 units.
 | pulsegen_ref | inv4_n | nfet_01v8_lvt | 3.22 | 0.15 | 3 |
 | pulsegen_ref | inv5_p | pfet_01v8_lvt | 3.83 | 0.35 | 7 |
 | pulsegen_ref | inv5_n | nfet_01v8_lvt | 2.24 | 0.15 | 2 |
-| pulsegen_driver | pre1_n | nfet_01v8_lvt | 4 | 0.15 | 1 |
-| pulsegen_driver | pre1_p | pfet_01v8_lvt | 8 | 0.35 | 1 |
-| pulsegen_driver | pre2_n | nfet_01v8_lvt | 4 | 0.15 | 3 |
-| pulsegen_driver | pre2_p | pfet_01v8_lvt | 8 | 0.35 | 3 |
-| pulsegen_driver | follower | nfet_01v8_lvt | 5 | 0.15 | 21 |
+| pulsegen_driver | pre1_n | nfet_01v8_lvt | 6 | 0.15 | 1 |
+| pulsegen_driver | pre1_p | pfet_01v8_lvt | 6 | 0.35 | 1 |
+| pulsegen_driver | pre2_n | nfet_01v8_lvt | 6 | 0.15 | 1 |
+| pulsegen_driver | pre2_p | pfet_01v8_lvt | 8 | 0.35 | 4 |
+| pulsegen_driver | follower | nfet_01v8_lvt | 5 | 0.15 | 27 |
 | pulsegen_shaper | cs | cap_mim_m3_1 | 22.21 | 22.21 | 1 |
 | pulsegen_shaper | r_hold | res_high_po_0p69 | 0.69 | 9.5 | 2 |
 
