@@ -2,7 +2,7 @@
 
 imatun sizes and trims a tunable carrier-less UWB impulse generator, `pulsegen`, on SKY130 low-threshold devices at 1.2 V. The generator follows the carrier-less transmitter of *Design of CMOS RFIC UWB Carrier-less and Carrier-based Transmitters* (Section 3, Figures 7 to 9). A 10 MHz clock is buffered and split into a reference path (node B) and a tunable path through a current-starved inverter (node A), and a NOR of A and B gives an impulse from A's falling edge to B's rising edge. The width is set by an analog control `vctrl` and a 4-bit trim code.
 
-This release carries the clock split through the whole flow:
+This release carries the whole generator through the flow:
 
 | cell | what it is |
 |---|---|
@@ -10,8 +10,13 @@ This release carries the clock split through the whole flow:
 | `pulsegen_ref` | the clock buffer that feeds both paths, the reference starved inverter with legs copied from `vbias`, and five stages behind its starved node to node B |
 | `pulsegen_delay` | the current-starved inverter with its clock switch, a vctrl leg, base legs and binary trim legs (1, 2, 4, 8 units), followed by two stages to node A |
 | `pulsegen_nor` | the impulse former, a two-input NOR with its pfet stack at L = 0.35 um |
+| `pulsegen_driver` | two pre-driver inverters and an nfet_01v8_lvt source follower from VDD into `out`; the load returns `out` to 0 V |
+| `pulsegen_shaper` | a series cap_mim_m3_1 from `out` to `mono`, tau = 50 ohm (Cs + 1 pF), and a res_high_po that holds `mono` at 0 V |
+| `pulsegen` | the top cell, which places and wires the six cells |
 
-The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. The driver, the shaper and the top cell are laid out, but no bench runs on them yet, so the specification's rows are still listed in `signoff/pending`.
+The top cell's ports are `clk`, `vctrl`, `trim0` to `trim3`, `out`, `mono`, `vdd` and `vss`. Both outputs are specified into 50 ohm in parallel with 1 pF, which the benches provide.
+
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up. The trim and supply-shift rows have no bench yet, so they stand in `signoff/pending` with the other parts still to come.
 
 ## How the sizes are made
 
@@ -20,9 +25,11 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 | file | holds |
 |---|---|
 | `sizing/pulsegen.json` | every device size and the trim point, the single source of sizes |
-| `netlist/*.spice` | schematic netlists of the four cells, written through Hdl21 and sky130-hdl21 |
-| `benches/*.sp` | the sign-off decks `cells`, `pair` and `startup` |
+| `netlist/*.spice` | schematic netlists of the six cells, written through Hdl21 and sky130-hdl21, and the top cell `netlist/pulsegen.spice`, written as plain SPICE because it holds only instances |
+| `benches/*.sp` | the sign-off decks `cells`, `pair`, `startup`, `range`, `supply` and `mono` |
 | `reports/pulsegen_sizing.md` | the plan, the refinement's objectives before and after, the devices and the bias at each corner |
+
+The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law (the follower's current at VDD less the aimed 0.30 V, into 50 ohm, at ss and 85 C) gives the follower's width. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C, with the top cell's extracted wiring added on the nets between the cells. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
 
 Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and takes about 15 minutes on 8 cores.
 
@@ -40,15 +47,28 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 
 ## Sign-off and characterisation
 
-`signoff/pulsegen.toml` lists the six cells and the top cell with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. The top cell is extracted with wire resistance (`parasitics = "rc"`). Three benches run on the extracted netlists at the five sign-off corners:
+`signoff/pulsegen.toml` lists the six cells and the top cell with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. Six benches run on the extracted netlists at the five sign-off corners:
 
 | bench | prints | rows |
 |---|---|---|
 | `cells` | tA of the delay cell at codes 0 and 15, vctrl at 0 and VDD, and the NOR's edges | stretch rows of our own |
 | `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 %, the swing at the narrowest setting, the impulse count in a whole period and, on the clock's falling edge, the time from A rising to B falling | stretch rows of our own |
 | `startup` | vbias and vbp 5 us after VDD is ramped from 0 V in 10 ns and in 10 us, off their operating point, and the bias cell's current | the settling rows gate at 1 %; the current is a stretch row |
+| `range` | the top cell at codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over one whole period from its operating point: the narrowest and widest FWHM at `out`, the lowest peak and the largest impulse count | fwhm_narrowest, fwhm_widest, peak_lowest, single_impulse |
+| `supply` | the VDD current averaged over two whole periods at the widest setting and at the narrowest, the larger | supply_current |
+| `mono` | the monocycle at `mono` at the narrowest setting: its net area as a share of its absolute area, and its 10 dB bandwidth from an FFT | the stretch rows mono_net_area and mono_bandwidth |
 
-The `pair` bench's figures come from `imatun.pairpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`.
+The `pair` bench's figures come from `imatun.pairpost` and those of `range`, `supply` and `mono` from `imatun.loadpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`.
+
+The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well.
+
+Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
+
+| fault | patch | must fail |
+|---|---|---|
+| driver_quarter_w | the output follower at a quarter of its width, in the sizing file | spec:peak_lowest |
+| nor_input_short | input a of the NOR shorted to vss by a metal3 strap | lvs |
+| metal_spacing_cut | a metal3 spacing in the NOR cut to 0.26 um | drc |
 
 ## Setting up
 

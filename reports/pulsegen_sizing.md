@@ -49,7 +49,9 @@ shortfall went from 123.5 to 18.8.
 The shaper's series MIM is 1.000 pF, for tau = 50 ohm (Cs + 1 pF)
 = 100 ps. One follower finger of 5 um carries
 0.288 mA with its source at the aimed 0.30 V at ss 85 C, R and C high,
-so the follower law into 50 ohm asks for 21 fingers.
+so the follower law into 50 ohm asks for 21 fingers. A follower of more
+than 21 fingers is drawn as 21 wider ones, which is what the top cell's corner
+beside the NOR takes.
 
 At the narrowest setting the impulse at c is short and its edges are slow, so how much of it
 reaches the follower depends on the first pre-driver inverter's switching point. Each candidate
@@ -59,7 +61,7 @@ FWHM stays within its 0.380 ns budget, the least follower whose lowest peak reac
 aim is kept, then the narrowest. The kept driver has 27 fingers, a first inverter of
 6 and 6 um, and 1 and 4 units in the second.
 
-| follower fingers | pre1 nfet, pfet (um) | pre2 nfet, pfet units | lowest peak (V) | at | widest narrowest FWHM (ns) | at |
+| follower fingers of 5 um | pre1 nfet, pfet (um) | pre2 nfet, pfet units | lowest peak (V) | at | widest narrowest FWHM (ns) | at |
 |---|---|---|---|---|---|---|
 | 21 | 4, 8 | 2, 3 | 0.004 | ss -40 C, R and C high | 0.171 | ss 85 C, R and C high |
 | 21 | 4, 8 | 1, 4 | 0.005 | ss -40 C, R and C high | 0.227 | ss 85 C, R and C high |
@@ -69,14 +71,14 @@ aim is kept, then the narrowest. The kept driver has 27 fingers, a first inverte
 | 21 | 6, 6 | 1, 4 | 0.306 | ss -40 C, R and C high | 0.388 | ss 85 C, R and C high |
 | 21 | 7, 5 | 2, 3 | 0.291 | ss -40 C, R and C high | 0.360 | ss 85 C, R and C high |
 | 21 | 7, 5 | 1, 4 | 0.316 | ss -40 C, R and C high | 0.463 | ss 85 C, R and C high |
-| 27 | 4, 8 | 2, 3 | 0.004 | ss -40 C, R and C high | 0.170 | ss -40 C, R and C high |
-| 27 | 4, 8 | 1, 4 | 0.005 | ss -40 C, R and C high | 0.214 | ss 85 C, R and C high |
-| 27 | 5, 7 | 2, 3 | 0.048 | ss -40 C, R and C high | 0.226 | ss 85 C, R and C high |
-| 27 | 5, 7 | 1, 4 | 0.131 | ss -40 C, R and C high | 0.307 | ss 85 C, R and C high |
-| 27 | 6, 6 | 2, 3 | 0.196 | ss -40 C, R and C high | 0.284 | ss 85 C, R and C high |
-| 27 | 6, 6 | 1, 4 | 0.306 | ss -40 C, R and C high | 0.379 | ss 85 C, R and C high |
-| 27 | 7, 5 | 2, 3 | 0.277 | ss -40 C, R and C high | 0.346 | ss 85 C, R and C high |
-| 27 | 7, 5 | 1, 4 | 0.333 | ss -40 C, R and C high | 0.454 | ss 85 C, R and C high |
+| 27 | 4, 8 | 2, 3 | 0.005 | ss -40 C, R and C high | 0.169 | ss -40 C, R and C high |
+| 27 | 4, 8 | 1, 4 | 0.005 | ss -40 C, R and C high | 0.213 | ss 85 C, R and C high |
+| 27 | 5, 7 | 2, 3 | 0.049 | ss -40 C, R and C high | 0.225 | ss 85 C, R and C high |
+| 27 | 5, 7 | 1, 4 | 0.137 | ss -40 C, R and C high | 0.307 | ss 85 C, R and C high |
+| 27 | 6, 6 | 2, 3 | 0.203 | ss -40 C, R and C high | 0.283 | ss 85 C, R and C high |
+| 27 | 6, 6 | 1, 4 | 0.314 | ss -40 C, R and C high | 0.379 | ss 85 C, R and C high |
+| 27 | 7, 5 | 2, 3 | 0.285 | ss -40 C, R and C high | 0.345 | ss 85 C, R and C high |
+| 27 | 7, 5 | 1, 4 | 0.341 | ss -40 C, R and C high | 0.454 | ss 85 C, R and C high |
 
 ## Devices
 
@@ -140,7 +142,7 @@ aim is kept, then the narrowest. The kept driver has 27 fingers, a first inverte
 | pulsegen_driver | pre1_p | pfet_01v8_lvt | 6 | 0.35 | 1 |
 | pulsegen_driver | pre2_n | nfet_01v8_lvt | 6 | 0.15 | 1 |
 | pulsegen_driver | pre2_p | pfet_01v8_lvt | 8 | 0.35 | 4 |
-| pulsegen_driver | follower | nfet_01v8_lvt | 5 | 0.15 | 27 |
+| pulsegen_driver | follower | nfet_01v8_lvt | 6.43 | 0.15 | 21 |
 | pulsegen_shaper | cs | cap_mim_m3_1 | 22.21 | 22.21 | 1 |
 | pulsegen_shaper | r_hold | res_high_po_0p69 | 0.69 | 9.5 | 2 |
 
