@@ -86,23 +86,36 @@ First review
        output rises.
      - minor
      - Twice the sketch's width, sized with the follower law at ss_hot.
-     - Not built yet. The driver and the range bench come with the top level.
+     - The follower law at ss, 85 C, then a grid of followers and pre-driver switching points at
+       ss -40 C, ss 85 C and ff -40 C with the shaper, its cap_high MIM and the top cell's wiring in
+       place (``reports/pulsegen_sizing.md``). The ``range`` bench's peak_lowest on the extracted
+       top cell is 0.353 to 0.448 V at the five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). The fault driver_quarter_w
+       must fail that row.
    * - R10
      - The supply budget took the load charge of a 1.2 ns pulse, not the 2 ns of the widest pulse
        at the slowest corner.
      - minor
      - 14 pC of load charge plus the bias current.
-     - Not built yet. The supply bench comes with the top level.
+     - The ``supply`` bench at the widest setting and at the narrowest: 0.289 to 0.391 mA at the
+       five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). While the clock is low the keeper and clamp hold every leg of the
+       delay cell on, so the widest setting draws a static current in that half period.
+       ``tests/test_load_by_hand.py`` holds the average to both clock phases' static currents plus
+       the load charge V W / R, within 10 %.
    * - R11
      - The shaper's time constant left out the 1 pF across the 50 ohm.
      - minor
      - tau = 50 ohm (Cs + 1 pF), and Cs sized with the 1 pF in place.
-     - Not built yet. The shaper and the mono bench come with the top level.
+     - Cs is 1.000 pF for tau = 100 ps (``reports/pulsegen_sizing.md``). The ``mono`` bench's
+       stretch rows at the narrowest setting give a 10 dB bandwidth of 1.83 to 2.55 GHz and a net
+       area under 1e-7 % in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1); over a whole period the series capacitor passes no charge, so
+       the net area is near zero whatever the shape.
    * - R12
      - Magic's MIM generator clamps w and l to 30 um, so a 2 pF square comes out at 1.8 pF.
      - minor
      - Cs drawn as repeated units of at most 30 um.
-     - Not built yet. LVS of ``pulsegen_shaper`` comes with the shaper.
+     - Cs is drawn by Magic's generator as equal units of at most 30 um a side (one unit of
+       22.21 um for 1 pF), and LVS of ``pulsegen_shaper`` and of the top cell passes in
+       ``signoff run``.
 
 Second review
 -------------
@@ -155,15 +168,21 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - serious
      - The narrowest and peak budgets hold 3 sigma of width mismatch, and ``imatun mc`` runs the
        range figures at ss_hot and ff_cold against the same limits.
-     - Not built yet. The rule stands in the pending rows of ``fwhm_narrowest`` and
-       ``peak_lowest``.
+     - The corner rows are met on the extracted top cell: the narrowest FWHM is 0.302 to 0.419 ns
+       and the lowest peak 0.353 to 0.448 V in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). No mismatch allowance is measured yet.
+       The clock split's sigma_W at the narrowest setting is 0.073 to 0.097 ns
+       (``reports/pulsegen_reference.md``), so 3 sigma_W is more than the narrowest row's 0.081 ns
+       of margin at ss_hot. ``imatun mc``, which runs the range figures in every sample, comes
+       with the trim and mismatch work.
    * - 4
      - Three inverters behind the reference against two behind A give one inverter delay of
        falling-edge margin, not the two the plan asks for.
      - serious
      - Five inverters behind the reference's starved node, and ``imatun mc`` counts impulses over
        a whole period at ff_cold.
-     - Not built yet. The rule stands in the pending row of ``single_impulse``.
+     - The reference has five inverters behind its starved node, and the ``range`` bench counts
+       one impulse over a whole period at every setting and corner in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). The count in
+       every mismatch sample comes with ``imatun mc``.
 
 Review of the changed plan
 --------------------------
@@ -218,4 +237,7 @@ the project's measured leg currents and extracted delays.
        and the NOR keeps its pfet stack.
      - The ``pair`` bench's swing_narrowest_v at five corners (1.148 to 1.232 V in the sign-off run of ``.ci/run`` at commit 679c1d8) and sigma_W at the
        narrowest setting from 20 samples at tt and ss_hot (0.073 ns at tt and 0.097 ns at ss_hot, about three times the 0.02 to 0.03 ns that R16 asks for; the study could not trace the rest of the spread).
+       At the load, the ``range`` bench's lowest peak is 0.448 V at ff_cold and 0.353 V at ss_cold,
+       where the narrowest impulse at node C is shortest against its edges, in
+       ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1).
 

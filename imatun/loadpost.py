@@ -6,14 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import PERIOD, START
+from .benches import OPEN, PERIOD, RANGE, SUPPLY
 from .errors import ImatunError, MeasureError
 from .measure import count_pulses, crossing, crossings, peak, pulse, read_wrdata, worst
 
-# every window opens half a nanosecond before the clock's first rising edge
-OPEN = START - 0.5e-9
-RANGE_SETTINGS = [f"c{code}_{vctrl}" for code in (0, 15) for vctrl in ("v0", "vhalf", "vdd")]
-SUPPLY_SETTINGS = ["c15_vdd", "c0_v0"]
+RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
+SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]
 STEP = 1e-12
 PAD = 8
 BAND_DB = 10

@@ -61,7 +61,7 @@ def simulate(schematic, cores):
 
 
 # the pfet pull-up tried against the follower: (label, (finger width, fingers), inverter units)
-PULLUPS = [("pfet pull-up, as many fingers", 1, (1, 3, 6)), ("pfet pull-up, twice the fingers", 2, (1, 3, 9))]
+PULLUPS = [("pfet pull-up of as many fingers", 1, (1, 3, 6)), ("pfet pull-up of twice the fingers", 2, (1, 3, 9))]
 STAGE_CORNERS = [("ss", -40), ("ss", 85), ("ff", -40)]
 
 
@@ -109,7 +109,7 @@ def stage_lines(rows, aim):
         verdict += " " + " ".join(f"The {label} gives a higher lowest peak, at {area / follower_area:.1f} times the"
                                   f" follower's gate area." for label, area in better)
     verdict += (" The follower is kept, because it reaches the aim with the smallest output gate, and a larger"
-                " gate only loads the pre-driver and adds to the supply current." if follower_lowest >= aim else
+                " output gate loads the pre-driver more." if follower_lowest >= aim else
                 " The follower does not reach the aim here, so the pull-up must be weighed again.")
     return lines + ["", verdict, ""]
 
