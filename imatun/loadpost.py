@@ -1,6 +1,5 @@
 """Figures of the range, supply and monocycle benches at the 50 ohm load, printed as signoff reads them."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from .benches import OPEN, PERIOD, RANGE, SUPPLY
 from .errors import ImatunError, MeasureError
-from .measure import count_pulses, crossing, crossings, peak, pulse, read_wrdata, worst
+from .measure import count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run, worst
 
 RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
 SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]
@@ -196,14 +195,7 @@ def main(arguments=None):
     try:
         if len(arguments) != 1 or arguments[0] not in BENCHES:
             raise MeasureError(f"the bench must be one of {', '.join(BENCHES)}, not {' '.join(arguments)!r}")
-        folder = os.environ.get("SIGNOFF_DIR")
-        supply = os.environ.get("SIGNOFF_VDD")
-        if not folder or not supply:
-            raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
-        try:
-            float(supply)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None
+        folder, _ = signoff_run()
         values = BENCHES[arguments[0]](folder)
         for name, value in values.items():
             if not np.isfinite(value):

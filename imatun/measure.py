@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -157,3 +158,15 @@ def trim_steps(widths):
         if step <= 0:
             raise MeasureError(f"width does not rise from code {code} to code {code + 1}")
     return steps
+
+
+def signoff_run():
+    """The run folder and supply that signoff gives a post script."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply:
+        raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
+    try:
+        return folder, float(supply)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None

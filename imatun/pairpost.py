@@ -1,12 +1,11 @@
 """Figures of the pair bench from the waveforms its deck writes, printed as signoff reads them."""
 
-import os
 import sys
 from pathlib import Path
 
 from .benches import PERIOD, START
-from .errors import ImatunError, MeasureError
-from .measure import count_pulses, crossing, peak, pulse, read_wrdata, shift_percent
+from .errors import ImatunError
+from .measure import count_pulses, crossing, peak, pulse, read_wrdata, shift_percent, signoff_run
 
 # the impulse count looks at one whole period, opening half a nanosecond before the first edge
 COUNT_OPEN = 0.5e-9
@@ -53,15 +52,7 @@ def figures(folder, vdd):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        supply = os.environ.get("SIGNOFF_VDD")
-        if not folder or not supply:
-            raise MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
-        try:
-            vdd = float(supply)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None
-        values = figures(folder, vdd)
+        values = figures(*signoff_run())
     except ImatunError as error:
         print(f"pairpost: {error}", file=sys.stderr)
         return 1

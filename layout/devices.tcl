@@ -172,13 +172,13 @@ proc pg::covering {rects ref} {
 }
 
 # geometry of a saved device cell
-proc pg::parse_device {path} {
+proc pg::read_rects {path} {
     set fh [open $path r]
     set lines [split [read $fh] "\n"]
     close $fh
     set layer ""
     set scale 2
-    array set byl {}
+    set out [dict create]
     foreach line $lines {
         # Magic drops magscale when every edge is on the 0.01 um grid, and the
         # rects are then in lambda rather than our 0.005 um units.
@@ -188,9 +188,15 @@ proc pg::parse_device {path} {
         }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend byl($layer) [lmap v [list $a $b $c $d] {expr {$v * $scale}}]
+            dict lappend out $layer [lmap v [list $a $b $c $d] {expr {$v * $scale}}]
         }
     }
+    return $out
+}
+
+# rects by layer of a saved cell, in 0.005 um units
+proc pg::parse_device {path} {
+    array set byl [pg::read_rects $path]
     set all {}
     set diff {}
     foreach {layer rects} [array get byl] {
@@ -783,6 +789,18 @@ proc pg::via1 {x y} {
     pg::paintc via1 $x $y [pg::r via1] [pg::r via1]
     pg::paintc metal1 $x $y [pg::i 0.34] [pg::i 0.34]
     pg::paintc metal2 $x $y [pg::r stub_w] [pg::i 0.38]
+}
+
+proc pg::via2 {x y} {
+    pg::paintc metal2 $x $y [pg::i 0.40] [pg::i 0.40]
+    pg::paintc via2 $x $y [pg::r via2] [pg::r via2]
+    pg::paintc metal3 $x $y [pg::i 0.44] [pg::i 0.44]
+}
+
+# metal1 to metal3
+proc pg::stack {x y} {
+    pg::via1 $x $y
+    pg::via2 $x $y
 }
 
 proc pg::strap {x y1 y2} {

@@ -38,18 +38,6 @@ if {[catch {
     proc max {args} {return [tcl::mathfunc::max {*}$args]}
     proc min {args} {return [tcl::mathfunc::min {*}$args]}
 
-    proc via2 {x y} {
-        pg::paintc metal2 $x $y [um 0.40] [um 0.40]
-        pg::paintc via2 $x $y [pg::r via2] [pg::r via2]
-        pg::paintc metal3 $x $y [um 0.44] [um 0.44]
-    }
-
-    # metal1 to metal3
-    proc stack {x y} {
-        pg::via1 $x $y
-        via2 $x $y
-    }
-
     pg::begin $cell
 
     # follower
@@ -235,17 +223,17 @@ if {[catch {
 
     pg::paintbox metal3 $sx1 [lindex $band_hi 0] $right [lindex $band_hi 1]
     pg::paintbox metal3 [expr {$right - $strap}] [lindex $band_hi 0] $right $top
-    stack [expr {$right - [um 1.0]}] $vdd_y
+    pg::stack [expr {$right - [um 1.0]}] $vdd_y
     pg::pin vdd metal3 [expr {$right - $strap}] [lindex $band_hi 0] $right $top $ports
 
     pg::paintbox metal3 $edge $vss_lo $strap $top
-    stack $tap_x $vss_y
-    stack $tap_x [expr {($vss_lo + $vss_y) / 2}]
+    pg::stack $tap_x $vss_y
+    pg::stack $tap_x [expr {($vss_lo + $vss_y) / 2}]
     pg::pin vss metal3 $edge $vss_lo $strap $top $ports
 
     set pin_y [expr {$top - [um 1.0]}]
     pg::strap $cx $cy $pin_y
-    via2 $cx $pin_y
+    pg::via2 $cx $pin_y
     pg::paintbox metal3 $pin_x1 [expr {$top - $strap}] $pin_x2 $top
     pg::pin c metal3 $pin_x1 [expr {$top - $strap}] $pin_x2 $top $ports
 

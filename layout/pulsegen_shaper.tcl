@@ -50,39 +50,6 @@ if {[catch {
     proc max {args} {return [tcl::mathfunc::max {*}$args]}
     proc min {args} {return [tcl::mathfunc::min {*}$args]}
 
-    # rects by layer of a saved cell, in 0.005 um units
-    proc rects {path} {
-        set fh [open $path r]
-        set lines [split [read $fh] "\n"]
-        close $fh
-        set layer ""
-        set scale 2
-        set out [dict create]
-        foreach line $lines {
-            if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-                set scale [expr {2 * $num / $den}]
-                continue
-            }
-            if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-            if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-                dict lappend out $layer [lmap v [list $a $b $c $d] {expr {$v * $scale}}]
-            }
-        }
-        return $out
-    }
-
-    proc via2 {x y} {
-        pg::paintc metal2 $x $y [um 0.40] [um 0.40]
-        pg::paintc via2 $x $y [pg::r via2] [pg::r via2]
-        pg::paintc metal3 $x $y [um 0.44] [um 0.44]
-    }
-
-    # metal1 to metal3
-    proc stack {x y} {
-        pg::via1 $x $y
-        via2 $x $y
-    }
-
     pg::begin $cell
 
     # capacitor units, as near a square array as the count allows
@@ -98,7 +65,7 @@ if {[catch {
     load $capdef
     save $capdef
     load $cell
-    set capgeo [rects [file join $pg::scratch $capdef.mag]]
+    set capgeo [pg::read_rects [file join $pg::scratch $capdef.mag]]
     foreach layer {metal3 mimcapcontact} {
         if {![dict exists $capgeo $layer]} {
             pg::fail "generated capacitor $capdef has no $layer"
@@ -173,8 +140,8 @@ if {[catch {
     if {$vss_hi > $mono_lo - [um 0.4]} {pg::fail "$cell: the resistor row is too short for the vss pin"}
     set edge [um -0.125]
     pg::paintbox metal3 $edge $vss_lo [um 2.0] $vss_hi
-    stack $tap_x [expr {$vss_lo + [um 1.0]}]
-    stack $tap_x [expr {$vss_hi - [um 1.0]}]
+    pg::stack $tap_x [expr {$vss_lo + [um 1.0]}]
+    pg::stack $tap_x [expr {$vss_hi - [um 1.0]}]
     pg::pin vss metal3 $edge $vss_lo [um 2.0] $vss_hi $ports
 
     pg::finish $cell

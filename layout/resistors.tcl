@@ -14,24 +14,7 @@ namespace eval pg {
 
 # segments of a saved resistor cell, left to right, each with its two ends
 proc pg::parse_res {path nx} {
-    set fh [open $path r]
-    set lines [split [read $fh] "\n"]
-    close $fh
-    set layer ""
-    set scale 2
-    array set byl {}
-    foreach line $lines {
-        # Magic drops magscale when every edge is on the 0.01 um grid, and the
-        # rects are then in lambda rather than our 0.005 um units.
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set scale [expr {2 * $num / $den}]
-            continue
-        }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend byl($layer) [lmap v [list $a $b $c $d] {expr {$v * $scale}}]
-        }
-    }
+    array set byl [pg::read_rects $path]
     if {![info exists byl(xpolycontact)] || ![info exists byl(metal1)]} {
         pg::fail "generated resistor $path has no end contacts"
     }
