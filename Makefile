@@ -28,7 +28,7 @@ netlist: install
 	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches
 
 # netlists and GDS again from the sizing file as it stands, for a planted fault that patches it
-views: install
+views:
 	PYTHONPATH=. $(BIN)/python -m imatun.netlist sizing/pulsegen.json netlist
 	$(MAKE) --no-print-directory gds
 
