@@ -356,7 +356,8 @@ if {[catch {
     set l1 [list $left [lindex $s2 1] [expr {$left + 1.7}] $top]
     set dvss_x [expr {($dvss_x1 + $dvss_x2) / 2.0}]
     set s3 [list [expr {$dvss_x - 2.0}] [lindex $s2 1] [expr {$dvss_x + 2.0}] [expr {[lindex $d1 1] - 1.6}]]
-    set r1 [list [expr {$right - 4.0}] [expr {[lindex $s2 3] + 1.6}] $right [lindex $d1 3]]
+    set r1 [list [expr {min($right - 4.0, $dvdd2_x1)}] [expr {[lindex $s2 3] + 1.6}] $right [lindex $d1 3]]
+    if {[lindex $r1 0] < [lindex $s3 2] + 1.6} {pg::fail "the driver's vdd and vss straps come too close"}
     foreach strap [list $s1 $s2 $s3 $d1 $l1 $r1] {top::rect metal5 {*}$strap}
     set s1_y [expr {([lindex $s1 1] + [lindex $s1 3]) / 2.0}]
     set s2_y [expr {([lindex $s2 1] + [lindex $s2 3]) / 2.0}]
