@@ -89,8 +89,11 @@ First review
      - The follower law at ss, 85 C, then a grid of followers and pre-driver switching points at
        ss -40 C, ss 85 C and ff -40 C with the shaper, its cap_high MIM and the top cell's wiring in
        place (``reports/pulsegen_sizing.md``). The ``range`` bench's peak_lowest on the extracted
-       top cell is 0.353 to 0.448 V at the five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). The fault driver_quarter_w
-       must fail that row.
+       top cell is 0.353 to 0.448 V at the five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). With the fault
+       driver_quarter_w planted (``tests/faults/driver_quarter_w.patch`` and ``make views`` on a
+       copy at commit ff8311a, then ``signoff sim signoff/pulsegen.toml range``) the lowest peak is
+       0.198 to 0.267 V, under the limit at tt, ss_cold and ss_hot, so the row fails, though not as
+       far down as the 0.1 V that the review expected.
    * - R10
      - The supply budget took the load charge of a 1.2 ns pulse, not the 2 ns of the widest pulse
        at the slowest corner.
