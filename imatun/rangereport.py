@@ -5,9 +5,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import driver, spec as specification
+from . import benches, driver, spec as specification
 from .characterise import CONFIG, CORNERS, parse_summary, revision
 from .errors import MeasureError
+from .loadpost import impulse_figures
+from .measure import read_wrdata
 from .pair import Setting
 from .runner import run_many
 from .sizing import WIRING
@@ -114,6 +116,63 @@ def stage_lines(rows, aim):
     return lines + ["", verdict, ""]
 
 
+# wire resistance, tried on the narrowest setting alone because the whole benches take too long
+RC_CORNERS = ["tt", "ss_cold"]
+RC_BENCH = "narrowest"
+
+
+def resistance_config(parasitics):
+    """A copy of the sign-off configuration with the top cell at the given parasitics and one bench,
+    the range bench's narrowest setting."""
+    text = Path(CONFIG).read_text()
+    top = 'name = "pulsegen"\nschematic = "netlist/pulsegen.spice"'
+    if text.count(top) != 1 or text.count('parasitics = "c"') != 1:
+        raise MeasureError(f"{CONFIG} no longer has one top cell with parasitics = \"c\"")
+    text = text.replace('parasitics = "c"', f'parasitics = "{parasitics}"')
+    deck = OUT / f"{RC_BENCH}.sp"
+    lines = benches.generator("narrowest setting of the range bench, into 50 ohm and 1 pF", json.loads(Path("sizing/pulsegen.json").read_text()))
+    lines += benches.stepped(benches.RANGE[:1], benches.OPEN + benches.PERIOD + 0.5e-9, benches.STEP_CEILING,
+                             lambda tag: [f"wrdata range_{tag}.txt v(out) v(mono)"])
+    deck.write_text("\n".join(lines) + "\n")
+    text += f'\n[[bench]]\nname = "{RC_BENCH}"\ndeck = "{deck}"\n'
+    config = OUT / f"resistance_{parasitics}.toml"
+    config.write_text(text)
+    return config
+
+
+def compare_resistance(cores):
+    """Narrowest FWHM and peak at RC_CORNERS on the top cell extracted with and without wire resistance."""
+    results = {}
+    for parasitics in ("c", "rc"):
+        config = resistance_config(parasitics)
+        folder = OUT / f"resistance_{parasitics}"
+        command = ["signoff", "sim", str(config), RC_BENCH, "--corner", ",".join(RC_CORNERS), "-j", str(cores),
+                   "--out", str(folder)]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+        for corner in RC_CORNERS:
+            time, (out, _) = read_wrdata(folder / "spec" / RC_BENCH / corner / "range_c0_v0.txt", 2)
+            results[(parasitics, corner)] = impulse_figures(time, out, benches.OPEN, benches.OPEN + benches.PERIOD)
+    return results
+
+
+def resistance_lines(results):
+    lines = [
+        "## Wire resistance",
+        "",
+        "The sign-off benches run on the top cell extracted with capacitance only. The narrowest setting",
+        "alone was run on both extractions of the top cell, the second with Magic's wire resistance.",
+        "",
+        "| corner | FWHM, C only (ns) | FWHM, R and C (ns) | peak, C only (V) | peak, R and C (V) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in RC_CORNERS:
+        c, rc = results[("c", corner)], results[("rc", corner)]
+        lines.append(f"| {corner} | {c['fwhm'] * 1e9:.3f} | {rc['fwhm'] * 1e9:.3f} | {c['peak']:.3f} | {rc['peak']:.3f} |")
+    return lines + [""]
+
+
 def areas(path):
     """Cell areas from a signoff run's report."""
     path = Path(path)
@@ -126,7 +185,7 @@ def areas(path):
     return {cell: figures[f"{cell}.area_um2"] for cell in CELLS}
 
 
-def report(schematic, extracted, area, commit, stages=None, aim=None):
+def report(schematic, extracted, area, commit, stages=None, aim=None, resistance=None):
     lines = [
         "# pulsegen at the load",
         "",
@@ -156,6 +215,8 @@ def report(schematic, extracted, area, commit, stages=None, aim=None):
     lines += ["", f"The top cell's area limit is 20000 um2 ({'met' if area['pulsegen'] <= 20000 else 'not met'}).", ""]
     if stages is not None:
         lines += stage_lines(stages, aim)
+    if resistance is not None:
+        lines += resistance_lines(resistance)
     return "\n".join(lines) + "\n"
 
 
@@ -171,10 +232,11 @@ def main(argv=None):
         stages = compare_stages(block, sizing, runs)
         schematic = simulate(True, 4)
         extracted = simulate(False, 4)
+        resistance = compare_resistance(len(RC_CORNERS))
     except MeasureError as error:
         print(f"rangereport: {error}", file=sys.stderr)
         return 1
-    target.write_text(report(schematic, extracted, area, revision(), stages, block.driver["peak_aim"]))
+    target.write_text(report(schematic, extracted, area, revision(), stages, block.driver["peak_aim"], resistance))
     print(f"wrote {target}")
     return 0
 

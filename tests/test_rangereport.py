@@ -58,3 +58,18 @@ def test_stage_verdict_follows_the_figures():
     assert "higher lowest peak" not in text
     text = "\n".join(rangereport.stage_lines(stage_rows((0.299, 0.40), (0.20, 0.59)), 0.30))
     assert "(not reached)" in text and "weighed again" in text
+
+
+def test_resistance_table_puts_both_extractions_side_by_side():
+    results = {(kind, corner): {"fwhm": fwhm * 1e-9, "peak": peak}
+               for kind, fwhm, peak in (("c", 0.36, 0.40), ("rc", 0.38, 0.39)) for corner in rangereport.RC_CORNERS}
+    text = "\n".join(rangereport.resistance_lines(results))
+    assert "| tt | 0.360 | 0.380 | 0.400 | 0.390 |" in text
+
+
+def test_resistance_config_needs_one_top_cell_at_c(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pulsegen.toml").write_text('[[cell]]\nname = "pulsegen"\nparasitics = "rc"\n')
+    with pytest.raises(MeasureError):
+        rangereport.resistance_config("rc")
