@@ -77,7 +77,7 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`; on two cores it took 24.5 minutes, 19 of them in the sizing's rebuild with its 30 refinement evaluations (`.ci/run` on a clean clone at commit 679c1d8, limited to two cores).
+`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`. On two cores it took 33 minutes (`.ci/run` on a clean clone at commit 627c2e1, limited to two cores): 22 of them in the sizing's rebuild with its 30 refinement evaluations and the driver's 48 candidate runs, and 9.6 in `signoff run`. With two workers, `signoff run signoff/pulsegen.toml -j 2` took 528 s (8.8 minutes) at commit 93ed78c, of which the spec benches took 401 s and the three planted faults 125 s.
 
 ## Tools
 
