@@ -7,7 +7,7 @@ import numpy as np
 
 from .benches import OPEN, PERIOD, RANGE, SUPPLY
 from .errors import ImatunError, MeasureError
-from .measure import count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run, worst
+from .measure import count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run, waveform, worst
 
 RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
 SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]
@@ -17,12 +17,7 @@ BAND_DB = 10
 
 
 def covered(time, value, start, stop):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal arrays of two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
+    time, value = waveform(time, value)
     if not stop > start:
         raise MeasureError("the window must end after it starts")
     if time[0] > start or time[-1] < stop:

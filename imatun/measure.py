@@ -31,16 +31,22 @@ def read_wrdata(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def crossings(time, value, level, edge):
-    """Every time the waveform passes level on a rising or falling edge, interpolated."""
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+def waveform(time, value):
+    """Time and value as float arrays, equal in length, of two samples or more and all finite."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 2:
         raise MeasureError("time and value must be equal arrays of two samples or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasureError("waveform holds a value that is not finite")
+    return time, value
+
+
+def crossings(time, value, level, edge):
+    """Every time the waveform passes level on a rising or falling edge, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, value = waveform(time, value)
     above = value >= level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
