@@ -93,7 +93,9 @@ First review
        driver_quarter_w planted (``tests/faults/driver_quarter_w.patch`` and ``make views`` on a
        copy at commit ff8311a, then ``signoff sim signoff/pulsegen.toml range``) the lowest peak is
        0.198 to 0.267 V, under the limit at tt, ss_cold and ss_hot, so the row fails, though not as
-       far down as the 0.1 V that the review expected.
+       far down as the 0.1 V that the review expected. The sign-off extracts the top cell without wire
+       resistance; with it, the narrowest setting's peak at ss_cold falls from 0.353 to 0.279 V
+       (``reports/pulsegen_range.md`` at commit a507c0c).
    * - R10
      - The supply budget took the load charge of a 1.2 ns pulse, not the 2 ns of the widest pulse
        at the slowest corner.

@@ -60,7 +60,7 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 
 The `pair` bench's figures come from `imatun.pairpost` and those of `range`, `supply` and `mono` from `imatun.loadpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`.
 
-The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well.
+The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs both extractions (at commit a507c0c), and with resistance the narrowest FWHM shrinks from 0.359 to 0.311 ns at tt and from 0.329 to 0.262 ns at ss_cold, while the lowest peak falls from 0.400 to 0.361 V and from 0.353 to 0.279 V. That is still above the 0.25 V limit, but the sign-off on capacitance only overstates the peak by up to 0.074 V. The other corners were not run with resistance.
 
 Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 

@@ -8,7 +8,7 @@ at the widest setting and at the narrowest and gives the larger. The `mono` benc
 monocycle at `mono` at the narrowest setting over one whole period.
 
 Made by `python -m imatun.rangereport`, which runs `signoff sim signoff/pulsegen.toml range supply mono` on the
-extracted cells and with `--schematic`, at commit 627c2e1. The areas are from the last
+extracted cells and with `--schematic`, at commit a507c0c. The areas are from the last
 `signoff run signoff/pulsegen.toml`.
 
 ## narrowest FWHM (ns)
@@ -118,8 +118,18 @@ shaper and loads, at the narrowest setting.
 | output stage | output gate area (um2) | peak at ss -40 C, R and C high (V) | peak at ss 85 C, R and C high (V) | peak at ff -40 C, R and C low (V) |
 |---|---|---|---|---|
 | follower, as sized | 20.3 | 0.356 | 0.364 | 0.450 |
-| pfet pull-up, as many fingers | 47.3 | 0.288 | 0.320 | 0.435 |
-| pfet pull-up, twice the fingers | 94.5 | 0.494 | 0.544 | 0.705 |
+| pfet pull-up of as many fingers | 47.3 | 0.288 | 0.320 | 0.435 |
+| pfet pull-up of twice the fingers | 94.5 | 0.494 | 0.544 | 0.705 |
 
-The follower's lowest peak is 0.356 V against the aimed 0.30 V (reached). The pfet pull-up, twice the fingers gives a higher lowest peak, at 4.7 times the follower's gate area. The follower is kept, because it reaches the aim with the smallest output gate, and a larger gate only loads the pre-driver and adds to the supply current.
+The follower's lowest peak is 0.356 V against the aimed 0.30 V (reached). The pfet pull-up of twice the fingers gives a higher lowest peak, at 4.7 times the follower's gate area. The follower is kept, because it reaches the aim with the smallest output gate, and a larger output gate loads the pre-driver more.
+
+## Wire resistance
+
+The sign-off benches run on the top cell extracted with capacitance only. The narrowest setting
+alone was run on both extractions of the top cell, the second with Magic's wire resistance.
+
+| corner | FWHM, C only (ns) | FWHM, R and C (ns) | peak, C only (V) | peak, R and C (V) |
+|---|---|---|---|---|
+| tt | 0.359 | 0.311 | 0.400 | 0.361 |
+| ss_cold | 0.329 | 0.262 | 0.353 | 0.279 |
 
