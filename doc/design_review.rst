@@ -89,7 +89,7 @@ First review
      - The follower law at ss, 85 C, then a grid of followers and pre-driver switching points at
        ss -40 C, ss 85 C and ff -40 C with the shaper, its cap_high MIM and the top cell's wiring in
        place (``reports/pulsegen_sizing.md``). The ``range`` bench's peak_lowest on the extracted
-       top cell is 0.353 to 0.448 V at the five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). With the fault
+       top cell is 0.353 to 0.448 V at the five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c). With the fault
        driver_quarter_w planted (``tests/faults/driver_quarter_w.patch`` and ``make views`` on a
        copy at commit ff8311a, then ``signoff sim signoff/pulsegen.toml range``) the lowest peak is
        0.198 to 0.267 V, under the limit at tt, ss_cold and ss_hot, so the row fails, though not as
@@ -102,7 +102,7 @@ First review
      - minor
      - 14 pC of load charge plus the bias current.
      - The ``supply`` bench at the widest setting and at the narrowest: 0.289 to 0.391 mA at the
-       five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). While the clock is low the keeper and clamp hold every leg of the
+       five corners in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c). While the clock is low the keeper and clamp hold every leg of the
        delay cell on, so the widest setting draws a static current in that half period.
        ``tests/test_load_by_hand.py`` holds the average to both clock phases' static currents plus
        the load charge V W / R, within 10 %.
@@ -112,7 +112,7 @@ First review
      - tau = 50 ohm (Cs + 1 pF), and Cs sized with the 1 pF in place.
      - Cs is 1.000 pF for tau = 100 ps (``reports/pulsegen_sizing.md``). The ``mono`` bench's
        stretch rows at the narrowest setting give a 10 dB bandwidth of 1.83 to 2.55 GHz and a net
-       area under 1e-7 % in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1); over a whole period the series capacitor passes no charge, so
+       area under 1e-7 % in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c); over a whole period the series capacitor passes no charge, so
        the net area is near zero whatever the shape.
    * - R12
      - Magic's MIM generator clamps w and l to 30 um, so a 2 pF square comes out at 1.8 pF.
@@ -174,7 +174,7 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - The narrowest and peak budgets hold 3 sigma of width mismatch, and ``imatun mc`` runs the
        range figures at ss_hot and ff_cold against the same limits.
      - The corner rows are met on the extracted top cell: the narrowest FWHM is 0.302 to 0.419 ns
-       and the lowest peak 0.353 to 0.448 V in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). No mismatch allowance is measured yet.
+       and the lowest peak 0.353 to 0.448 V in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c). No mismatch allowance is measured yet.
        The clock split's sigma_W at the narrowest setting is 0.073 to 0.097 ns
        (``reports/pulsegen_reference.md``), so 3 sigma_W is more than the narrowest row's 0.081 ns
        of margin at ss_hot. ``imatun mc``, which runs the range figures in every sample, comes
@@ -186,7 +186,7 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - Five inverters behind the reference's starved node, and ``imatun mc`` counts impulses over
        a whole period at ff_cold.
      - The reference has five inverters behind its starved node, and the ``range`` bench counts
-       one impulse over a whole period at every setting and corner in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1). The count in
+       one impulse over a whole period at every setting and corner in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c). The count in
        every mismatch sample comes with ``imatun mc``.
 
 Review of the changed plan
@@ -244,5 +244,5 @@ the project's measured leg currents and extracted delays.
        narrowest setting from 20 samples at tt and ss_hot (0.073 ns at tt and 0.097 ns at ss_hot, about three times the 0.02 to 0.03 ns that R16 asks for; the study could not trace the rest of the spread).
        At the load, the ``range`` bench's lowest peak is 0.448 V at ff_cold and 0.353 V at ss_cold,
        where the narrowest impulse at node C is shortest against its edges, in
-       ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit 627c2e1).
+       ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c).
 
