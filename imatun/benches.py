@@ -183,7 +183,6 @@ STEP_CEILING = 50e-12
 def generator(title, sizing):
     """The top cell on its supply and clock, trim and vctrl sources that the control block alters,
     and the bench loads on out and mono."""
-    load = sizing["bench"]["load"]
     lines = header(title) + [
         "* a tight reltol keeps the impulse's edges fine while the quiet half periods take long steps",
         ".option reltol=1e-4",
@@ -193,8 +192,15 @@ def generator(title, sizing):
         *[f"vtrim{bit} trim{bit} 0 0" for bit in range(4)],
         "xdut clk vctrl trim0 trim1 trim2 trim3 out mono vdd 0 pulsegen",
     ]
+    return lines + load_lines(sizing["bench"]["load"])
+
+
+def load_lines(load, suffix=""):
+    """The bench load on out and mono, a resistor in parallel with a capacitor each."""
+    lines = []
     for node in ("out", "mono"):
-        lines += [f"r{node} {node} 0 {load['ohm']:g}", f"c{node} {node} 0 {load['farad']:g}"]
+        net = node + suffix
+        lines += [f"r{net} {net} 0 {load['ohm']:g}", f"c{net} {net} 0 {load['farad']:g}"]
     return lines
 
 

@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 from . import netlist, pair
+from .benches import load_lines
 from .errors import MeasureError
 from .legs import KIT, fet as fet_lines, header
 from .loadpost import impulse_figures
@@ -36,8 +37,8 @@ PRE2_UNITS = ((2, 3), (1, 4))
 STOP = 9e-9
 
 # Wiring of the laid-out top cell on the nets between the cells, each net's whole capacitance to
-# every other net taken to ground, from signoff extract of pulsegen with parasitics "c". Counting
-# the coupling between switching nets as grounded overstates it, which the driver can bear.
+# every other net taken to ground, from signoff extract of pulsegen with parasitics "c" at commit
+# f644a06, before the driver was resized. Coupling to switching nets is taken as grounded.
 TOP_WIRING = {
     "pulsegen_nor": {"a": 12.9e-15, "b": 16.7e-15, "c": 20.8e-15},
     "pulsegen_driver": {"d1": 7.3e-15, "g": 22.4e-15, "out": 94.1e-15},
@@ -109,14 +110,6 @@ def shaper_devices(spec, resistor):
     return {"cs": mim(series), "r_hold": resistor(spec.shaper["hold_ratio"] * spec.load_ohm)}
 
 
-def load_lines(tag, spec):
-    """The bench load on out and mono, 50 ohm in parallel with 1 pF each."""
-    lines = []
-    for node in ("out", "mono"):
-        lines += [f"r{node}_{tag} {node}_{tag} 0 {spec.load_ohm:g}", f"c{node}_{tag} {node}_{tag} 0 {spec.load_f:g}"]
-    return lines
-
-
 def pullup_lines(fingers, stages):
     """A pfet pull-up of (finger width, count) at L = 0.35 um, behind an odd chain of inverters of
     the given unit counts, the plan's other output stage."""
@@ -149,7 +142,7 @@ def job(name, spec, sizing, corner, setting, wiring, stage=None):
     lines += stage if stage is not None else ["xdriver_g c_g out_g sup_g 0 pulsegen_driver"]
     lines += [
         "xshaper_g out_g mono_g 0 pulsegen_shaper",
-        *load_lines("g", spec),
+        *load_lines(sizing["bench"]["load"], "_g"),
         ".control",
         f"tran 1p {STOP:g} 0 4p",
         "wrdata waves.txt v(out_g) v(mono_g)",

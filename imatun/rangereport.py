@@ -3,6 +3,7 @@
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import benches, driver, spec as specification
@@ -14,20 +15,41 @@ from .pair import Setting
 from .runner import run_many
 from .sizing import WIRING
 
-# (figure, heading, format, least, greatest); the limits are the specification's
+# (figure, heading, format)
 BENCHES = {
     "range": [
-        ("fwhm_narrowest_ns", "narrowest FWHM (ns)", "{:.3f}", None, 0.5),
-        ("fwhm_widest_ns", "widest FWHM (ns)", "{:.3f}", 1.2, None),
-        ("peak_lowest_v", "lowest peak (V)", "{:.3f}", 0.25, None),
-        ("impulse_count", "impulse count", "{:.0f}", 1, 1),
+        ("fwhm_narrowest_ns", "narrowest FWHM (ns)", "{:.3f}"),
+        ("fwhm_widest_ns", "widest FWHM (ns)", "{:.3f}"),
+        ("peak_lowest_v", "lowest peak (V)", "{:.3f}"),
+        ("impulse_count", "impulse count", "{:.0f}"),
     ],
-    "supply": [("idd_avg_ma", "average VDD current (mA)", "{:.3f}", None, 0.6)],
+    "supply": [("idd_avg_ma", "average VDD current (mA)", "{:.3f}")],
     "mono": [
-        ("net_area_pct", "monocycle net area (%)", "{:.2g}", None, 10),
-        ("bw10db_ghz", "monocycle 10 dB bandwidth (GHz)", "{:.2f}", None, None),
+        ("net_area_pct", "monocycle net area (%)", "{:.2g}"),
+        ("bw10db_ghz", "monocycle 10 dB bandwidth (GHz)", "{:.2f}"),
     ],
 }
+LIMITS = "signoff/pulsegen.limits.toml"
+
+
+def limits(path=LIMITS):
+    """(least, greatest) of every figure that the benches print, from the specification's rows."""
+    path = Path(path)
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the limits in {path}: {error}") from None
+    bounds = {}
+    for row in rows:
+        if row.get("samples"):
+            continue
+        bench, _, name = row.get("figure", "").partition(".")
+        bounds[name] = (row.get("min"), row.get("max"))
+    missing = [name for rows in BENCHES.values() for name, _, _ in rows if name not in bounds]
+    missing += [] if "area_um2" in bounds else ["area_um2"]
+    if missing:
+        raise MeasureError(f"{path} has no row for {', '.join(missing)}")
+    return bounds
 
 
 def limit_text(least, greatest):
@@ -39,6 +61,8 @@ def limit_text(least, greatest):
 
 def holds(value, least, greatest):
     return (least is None or value >= least) and (greatest is None or value <= greatest)
+
+
 CELLS = ["pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor", "pulsegen_driver",
          "pulsegen_shaper", "pulsegen"]
 OUT = Path("build/report")
@@ -57,7 +81,7 @@ def simulate(schematic, cores):
     for corner in CORNERS:
         figures = {}
         for bench, rows in BENCHES.items():
-            figures.update(parse_summary(done.stdout, bench, corner, [row[0] for row in rows]))
+            figures.update(parse_summary(done.stdout, bench, corner, [name for name, _, _ in rows]))
         results[corner] = figures
     return results
 
@@ -185,7 +209,7 @@ def areas(path):
     return {cell: figures[f"{cell}.area_um2"] for cell in CELLS}
 
 
-def report(schematic, extracted, area, commit, stages=None, aim=None, resistance=None):
+def report(schematic, extracted, area, commit, bounds, stages=None, aim=None, resistance=None):
     lines = [
         "# pulsegen at the load",
         "",
@@ -202,7 +226,8 @@ def report(schematic, extracted, area, commit, stages=None, aim=None, resistance
         "",
     ]
     for bench, rows in BENCHES.items():
-        for name, label, form, least, greatest in rows:
+        for name, label, form in rows:
+            least, greatest = bounds[name]
             lines += [f"## {label}", "", f"Limit: {limit_text(least, greatest)}.", "",
                       "| corner | schematic | extracted | extracted holds |", "|---|---|---|---|"]
             for corner in CORNERS:
@@ -212,7 +237,8 @@ def report(schematic, extracted, area, commit, stages=None, aim=None, resistance
             lines.append("")
     lines += ["## Area", "", "| cell | area (um2) |", "|---|---|"]
     lines += [f"| {cell} | {area[cell]:.0f} |" for cell in CELLS]
-    lines += ["", f"The top cell's area limit is 20000 um2 ({'met' if area['pulsegen'] <= 20000 else 'not met'}).", ""]
+    _, most = bounds["area_um2"]
+    lines += ["", f"The top cell's area limit is {most:g} um2 ({'met' if holds(area['pulsegen'], None, most) else 'not met'}).", ""]
     if stages is not None:
         lines += stage_lines(stages, aim)
     if resistance is not None:
@@ -224,6 +250,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     target = Path(argv[0] if argv else "reports/pulsegen_range.md")
     try:
+        bounds = limits()
         area = areas(Path("build/signoff/pulsegen/report.json"))
         block = specification.load("specs/pulsegen.toml")
         sizing = json.loads(Path("sizing/pulsegen.json").read_text())
@@ -236,7 +263,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"rangereport: {error}", file=sys.stderr)
         return 1
-    target.write_text(report(schematic, extracted, area, revision(), stages, block.driver["peak_aim"], resistance))
+    target.write_text(report(schematic, extracted, area, revision(), bounds, stages, block.driver["peak_aim"], resistance))
     print(f"wrote {target}")
     return 0
 

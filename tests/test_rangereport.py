@@ -8,15 +8,15 @@ from imatun.errors import MeasureError
 
 
 def figures(value):
-    return {row[0]: value for rows in rangereport.BENCHES.values() for row in rows}
+    return {name: value for rows in rangereport.BENCHES.values() for name, _, _ in rows}
 
 
-def test_report_puts_extracted_beside_schematic_with_a_verdict():
+def test_report_puts_extracted_beside_schematic_with_a_verdict(root):
     schematic = {corner: figures(0.3) for corner in CORNERS}
     extracted = {corner: figures(0.3) for corner in CORNERS}
     extracted["ss_hot"]["peak_lowest_v"] = 0.249
     area = {cell: 1000.0 for cell in rangereport.CELLS}
-    text = rangereport.report(schematic, extracted, area, "abc1234")
+    text = rangereport.report(schematic, extracted, area, "abc1234", rangereport.limits(root / rangereport.LIMITS))
     assert "| ss_hot | 0.300 | 0.249 | no |" in text
     assert "| tt | 0.300 | 0.300 | yes |" in text
     assert "abc1234" in text and "(met)" in text
@@ -73,3 +73,24 @@ def test_resistance_config_needs_one_top_cell_at_c(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "pulsegen.toml").write_text('[[cell]]\nname = "pulsegen"\nparasitics = "rc"\n')
     with pytest.raises(MeasureError):
         rangereport.resistance_config("rc")
+
+
+def test_limits_are_the_specification_rows(root):
+    bounds = rangereport.limits(root / rangereport.LIMITS)
+    assert bounds["fwhm_narrowest_ns"] == (None, 0.5)
+    assert bounds["peak_lowest_v"] == (0.25, None)
+    assert bounds["impulse_count"] == (1, 1)
+    assert bounds["area_um2"] == (None, 20000)
+
+
+def test_limits_fail_on_a_missing_row_or_a_garbled_file(tmp_path, root):
+    text = (root / rangereport.LIMITS).read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace('figure = "supply.idd_avg_ma"', 'figure = "supply.other_ma"'))
+    with pytest.raises(MeasureError):
+        rangereport.limits(path)
+    path.write_text("[[spec]\nname =")
+    with pytest.raises(MeasureError):
+        rangereport.limits(path)
+    with pytest.raises(MeasureError):
+        rangereport.limits(tmp_path / "none.toml")

@@ -66,3 +66,27 @@ def test_unknown_sizing_corner():
     block = spec.load(CASES / "spec_good.toml")
     with pytest.raises(SpecError):
         block.corner("tt", 100)
+
+
+@pytest.mark.parametrize("aim, good", [(0.25, True), (0.2499, False), (1.19, True), (1.2, False)])
+def test_peak_aim_lies_from_the_peak_limit_to_vdd(tmp_path, aim, good):
+    text = (CASES / "spec_good.toml").read_text().replace("peak_aim = 0.30", f"peak_aim = {aim}")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    if good:
+        assert spec.load(path).driver["peak_aim"] == aim
+    else:
+        with pytest.raises(SpecError):
+            spec.load(path)
+
+
+@pytest.mark.parametrize("tau, good", [('"51p"', True), ('"50p"', False)])
+def test_tau_must_pass_the_load_time_constant(tmp_path, tau, good):
+    text = (CASES / "spec_good.toml").read_text().replace('tau = "100p"', f"tau = {tau}")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    if good:
+        assert spec.load(path).shaper["tau"] == pytest.approx(51e-12)
+    else:
+        with pytest.raises(SpecError):
+            spec.load(path)
