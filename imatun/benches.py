@@ -247,8 +247,67 @@ def mono_deck(sizing):
     return "\n".join(lines) + "\n"
 
 
+# the trim point's 16 codes, each from its own operating point; the widest impulse at the load ends
+# by 8.6 ns at code 15 and ss_hot (range bench at commit 12a0f42), so each window is 9 ns
+TRIM_STOP = OPEN + 9e-9
+SHIFTS = (("nominal", 1.0), ("low", 0.95), ("high", 1.05))
+
+
+def trim_codes(label, high):
+    """Control lines that run the 16 codes in turn, each code's trim inputs high at the named
+    supply, and save v(out) to LABEL_cNN.txt."""
+    lines = []
+    for code in range(16):
+        lines += [f"alter vtrim{bit} dc = {high if (code >> bit) & 1 else '0'}" for bit in range(4)]
+        lines += [f"tran 2p {TRIM_STOP:g} 0 {STEP_CEILING:g}", f"wrdata {label}_c{code:02d}.txt v(out)"]
+    return lines
+
+
+def trim_deck(sizing):
+    """The trim bench: the 16 codes at VCTRL_TRIM, stepped with alter so that one mismatch sample
+    sees every code; reset would draw the mismatch again."""
+    trim = sizing["vctrl_trim"]
+    lines = generator(f"trim bench: pulsegen's 16 trim codes at vctrl {trim:g} V, into 50 ohm and 1 pF", sizing)
+    lines += [
+        ".control",
+        "op",
+        "let supply = v(vdd)",
+        "set supply = $&supply",
+        f"alter vvctrl dc = {trim:g}",
+        *trim_codes("trim", "$supply"),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def vddshift_deck(sizing):
+    """The supply-shift bench: the 16 codes at VCTRL_TRIM at 1.00, 0.95 and 1.05 times VDD. The
+    clock and the trim inputs follow the supply; vctrl stays at its absolute value."""
+    trim = sizing["vctrl_trim"]
+    lines = generator(f"vddshift bench: pulsegen's 16 trim codes at three supplies, vctrl {trim:g} V", sizing)
+    lines += [
+        ".control",
+        "op",
+        "let nominal = v(vdd)",
+        "set nominal = $&nominal",
+        f"alter vvctrl dc = {trim:g}",
+    ]
+    for label, scale in SHIFTS:
+        lines += [
+            f"let level = {scale:g} * $nominal",
+            "set level = $&level",
+            "alter vsupply dc = $level",
+            f"alter @vclk[pulse] = [ 0 $level {START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g} ]",
+            *trim_codes(f"vddshift_{label}", "$level"),
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {"cells": cells_deck, "pair": pair_deck, "startup": startup_deck,
-         "range": range_deck, "supply": supply_deck, "mono": mono_deck}
+         "range": range_deck, "supply": supply_deck, "mono": mono_deck,
+         "trim": trim_deck, "vddshift": vddshift_deck}
 
 
 def write(sizing, folder):

@@ -5,8 +5,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, netlist, sizing, spec as specification
-from .errors import ImatunError
+from . import benches, mc, netlist, rangereport, sizing, spec as specification, trimtable
+from .characterise import revision
+from .errors import ImatunError, SpecError
 from .pdk import model_library
 from .report import sizing_report
 
@@ -51,6 +52,50 @@ def size(arguments):
         print(f"wrote {Path(path).relative_to(root)}")
 
 
+def trim(arguments):
+    block = specification.load(arguments.spec)
+    target = specification.number(arguments.target_fwhm, "--target-fwhm")
+    if not target > 0:
+        raise SpecError(f"--target-fwhm {arguments.target_fwhm} is not a positive width")
+    corners = trimtable.choose_corners(block, arguments.corners)
+    netlist_file = trimtable.netlist_path(arguments.netlist)
+    model_library()
+    result = json.loads(Path(arguments.sizing).read_text())
+    root = Path(arguments.root)
+    table = trimtable.run_table(block, result, corners, target, netlist_file, root / "build" / "runs")
+    command = f"imatun trim {arguments.block} --target-fwhm {arguments.target_fwhm} --corners {arguments.corners}"
+    limits = (block.width["trim_min"], block.width["trim_max"])
+    files = {
+        root / "trim" / "pulsegen.csv": trimtable.csv_text(table),
+        root / "reports" / "pulsegen_trim.md": trimtable.report(table, target, limits, command, revision()),
+    }
+    write_all(files)
+    for path in files:
+        print(f"wrote {Path(path).relative_to(root)}")
+
+
+def montecarlo(arguments):
+    block = specification.load(arguments.spec)
+    if arguments.runs < 2:
+        raise SpecError(f"--runs {arguments.runs}: a spread needs two samples or more")
+    if arguments.workers is not None and arguments.workers < 1:
+        raise SpecError(f"--workers {arguments.workers} is not a count of workers")
+    limits = rangereport.limits()
+    netlist_file = trimtable.netlist_path(arguments.netlist)
+    model_library()
+    result = json.loads(Path(arguments.sizing).read_text())
+    root = Path(arguments.root)
+    found = mc.run_samples(block, result, netlist_file, arguments.runs, arguments.seed, root / "build" / "mc",
+                           arguments.workers, arguments.benchmark)
+    command = f"imatun mc {arguments.block} --runs {arguments.runs} --seed {arguments.seed}"
+    command += " --benchmark" if arguments.benchmark else ""
+    target = root / arguments.report
+    old = target.read_text() if target.is_file() else ""
+    text = mc.report(old, mc.section(found, limits, command, revision()), arguments.runs)
+    write_all({target: text})
+    print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="imatun", description="sizing and trim of the pulsegen generator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -60,9 +105,28 @@ def main(argv=None):
     sizer.add_argument("--vdd", type=float)
     sizer.add_argument("--corners", help="process corners, comma-separated (tt,ss,ff)")
     sizer.add_argument("--root", default=".", help="project folder to write into")
+    trimmer = commands.add_parser("trim", help="trim table of the extracted generator at every corner")
+    trimmer.add_argument("block", choices=BLOCKS)
+    trimmer.add_argument("--target-fwhm", required=True, help="trimmed width, such as 0.8n")
+    trimmer.add_argument("--corners", default="all", help="all, or process corners, comma-separated")
+    trimmer.add_argument("--spec", default="specs/pulsegen.toml")
+    trimmer.add_argument("--sizing", default="sizing/pulsegen.json")
+    trimmer.add_argument("--netlist", default=trimtable.NETLIST, help="signoff's extracted top cell")
+    trimmer.add_argument("--root", default=".", help="project folder to write into")
+    sampler = commands.add_parser("mc", help="mismatch samples of the extracted generator, each trimmed on its own")
+    sampler.add_argument("block", choices=BLOCKS)
+    sampler.add_argument("--runs", type=int, default=40, help="mismatch samples")
+    sampler.add_argument("--seed", type=int, default=7, help="seed of the first sample; each next one adds 1")
+    sampler.add_argument("--workers", type=int, help="ngspice runs at once (default: every core, at most 8)")
+    sampler.add_argument("--benchmark", action="store_true", help="time the tt trim runs on one worker and on all")
+    sampler.add_argument("--spec", default="specs/pulsegen.toml")
+    sampler.add_argument("--sizing", default="sizing/pulsegen.json")
+    sampler.add_argument("--netlist", default=trimtable.NETLIST, help="signoff's extracted top cell")
+    sampler.add_argument("--report", default="reports/pulsegen_mc.md")
+    sampler.add_argument("--root", default=".", help="project folder to write into")
     arguments = parser.parse_args(argv)
     try:
-        size(arguments)
+        {"size": size, "trim": trim, "mc": montecarlo}[arguments.command](arguments)
     except (ImatunError, ValueError) as error:
         print(f"imatun: {error}", file=sys.stderr)
         return 1

@@ -5,12 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import OPEN, PERIOD, RANGE, SUPPLY
+from . import spec as specification
+from .benches import OPEN, PERIOD, RANGE, SHIFTS, SUPPLY, TRIM_STOP
 from .errors import ImatunError, MeasureError
-from .measure import count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run, waveform, worst
+from .measure import (count_pulses, crossing, crossings, peak, pulse, read_wrdata, shift_percent, signoff_run,
+                      waveform, worst)
+from .trim import CODES, lookup
 
 RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
 SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]
+SPEC = "specs/pulsegen.toml"
 STEP = 1e-12
 PAD = 8
 BAND_DB = 10
@@ -182,7 +186,48 @@ def mono_figures(folder):
     }
 
 
-BENCHES = {"range": range_figures, "supply": supply_figures, "mono": mono_figures}
+# trim
+
+def code_widths(folder, label):
+    """FWHM at the load of each of the 16 codes that a trim run saved as LABEL_cNN.txt."""
+    widths = {}
+    for code in range(CODES):
+        name = f"{label}_c{code:02d}"
+        time, (out,) = read_wrdata(Path(folder) / f"{name}.txt", 1)
+        try:
+            widths[code] = fwhm(time, out, OPEN, TRIM_STOP)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    return widths
+
+
+def trim_target():
+    """The trimmed width that the specification asks for, read from the project's own file."""
+    return specification.load(SPEC).width["trim_target"]
+
+
+def trimmed(widths, target):
+    """The chosen code and its width."""
+    code = lookup(widths, target)
+    return code, widths[code]
+
+
+def trim_figures(folder):
+    code, width = trimmed(code_widths(folder, "trim"), trim_target())
+    return {"fwhm_trimmed_ns": width * 1e9, "trim_code": code}
+
+
+def vddshift_figures(folder):
+    """The code chosen at the nominal supply, then the larger change of its width at 0.95 and 1.05
+    times the supply."""
+    widths = {label: code_widths(folder, f"vddshift_{label}") for label, _ in SHIFTS}
+    code, nominal = trimmed(widths["nominal"], trim_target())
+    return {"fwhm_shift_pct": shift_percent(nominal, widths["low"][code], widths["high"][code]),
+            "trim_code": code}
+
+
+BENCHES = {"range": range_figures, "supply": supply_figures, "mono": mono_figures, "trim": trim_figures,
+           "vddshift": vddshift_figures}
 
 
 def main(arguments=None):

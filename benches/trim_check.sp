@@ -1,0 +1,47 @@
+* trim cross-check: the 16 trim codes of the extracted pulsegen at tt, 27 C, measured by ngspice alone
+* Written by hand and kept apart from imatun: it shares no code with the tool's trim table, and each
+* width comes from this deck's own measure statements. Run it with ngspice -b from a folder that
+* holds models.sp (the kit's tt section) and pulsegen.spice (signoff's extracted top cell). Each code
+* prints a line 'RESULT fwhm_cN width', the FWHM at the load in seconds.
+.include models.sp
+.include pulsegen.spice
+.temp 27
+.param vdd=1.2
+.option reltol=1e-4
+
+vsupply vdd 0 {vdd}
+* the 10 MHz clock, first rising edge at 2 ns
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 49.95n 100n)
+* VCTRL_TRIM is 0 V in the sizing file
+vvctrl vctrl 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+xdut clk vctrl trim0 trim1 trim2 trim3 out mono vdd 0 pulsegen
+rout out 0 50
+cout out 0 1p
+rmono mono 0 50
+cmono mono 0 1p
+
+.control
+let code = 0
+while code < 16
+  let high0 = 1.2 * (code % 2)
+  let high1 = 1.2 * (floor(code / 2) % 2)
+  let high2 = 1.2 * (floor(code / 4) % 2)
+  let high3 = 1.2 * (floor(code / 8) % 2)
+  alter vtrim0 dc = $&high0
+  alter vtrim1 dc = $&high1
+  alter vtrim2 dc = $&high2
+  alter vtrim3 dc = $&high3
+  tran 2p 10.5n 0 50p
+  * the impulse's peak in the window that opens 0.5 ns before the clock edge
+  meas tran top max v(out) from=1.5n to=10.5n
+  let half = top / 2
+  meas tran width trig v(out) val=$&half rise=1 targ v(out) val=$&half fall=1
+  echo RESULT fwhm_c$&code $&width
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,134 @@
+"""imatun trim: the 16 trim codes on the extracted top cell at every process corner and temperature,
+the code that the lookup picks at each, and the width left after trim."""
+
+import csv
+import io
+from pathlib import Path
+
+from . import benches
+from .errors import MeasureError, SpecError
+from .loadpost import code_widths
+from .pdk import corner_lines
+from .runner import Job, run_many
+from .trim import CODES, lookup
+
+NETLIST = "build/extracted/pulsegen.spice"
+EXTRACT = "signoff extract signoff/pulsegen.toml pulsegen"
+FIELDS = ["process", "passives", "temp_c", "code", "fwhm_ns", "chosen_code", "trimmed_fwhm_ns", "error_ns"]
+
+
+def netlist_path(path):
+    """The extracted top cell; it must be there and hold the pulsegen subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"no extracted netlist at {path}; make it with `{EXTRACT}`")
+    if not any(line.lower().startswith(".subckt pulsegen ") for line in path.read_text().splitlines()):
+        raise SpecError(f"{path} holds no pulsegen subcircuit")
+    return path.resolve()
+
+
+def choose_corners(block, text):
+    """'all', or process names separated by commas, each at every temperature of the specification."""
+    if text == "all":
+        processes = list(block.processes)
+    else:
+        processes = [name.strip() for name in text.split(",")]
+        unknown = [name for name in processes if name not in block.processes]
+        if unknown or not processes:
+            raise SpecError(f"unknown corner {', '.join(map(repr, unknown or ['']))}; "
+                            f"give all or some of {', '.join(block.processes)}")
+    return [block.corner(process, temp) for process in processes for temp in block.temperatures]
+
+
+def deck(title, corner, vdd, netlist, bench, seed=None):
+    """A bench deck with the models of a corner, the extracted top cell and, with a seed, mismatch."""
+    lines = [f"* {title}", *corner_lines(corner.process, corner.passives, corner.passives, mismatch=seed is not None)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={vdd:g}", f".include {netlist}", bench]
+    return "\n".join(lines) + "\n"
+
+
+def trim_job(name, corner, vdd, netlist, sizing, seed=None):
+    return Job(name, deck(f"imatun trim at {corner.name}", corner, vdd, netlist, benches.trim_deck(sizing), seed))
+
+
+def trimmed(widths, target, where):
+    """The chosen code, its width and its error; a target out of reach names the corner."""
+    try:
+        code = lookup(widths, target)
+    except MeasureError as error:
+        raise MeasureError(f"at {where}: {error}") from None
+    return code, widths[code], widths[code] - target
+
+
+def run_table(block, sizing, corners, target, netlist, runs_dir):
+    """Widths of every code and the trim at each corner."""
+    jobs = [trim_job(f"trim_{corner.tag}", corner, block.vdd, netlist, sizing) for corner in corners]
+    run_many(jobs, runs_dir)
+    table = {}
+    for corner, job in zip(corners, jobs):
+        widths = code_widths(Path(runs_dir) / job.name, "trim")
+        table[corner] = (widths, *trimmed(widths, target, corner.name))
+    return table
+
+
+def csv_text(table):
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(FIELDS)
+    for corner, (widths, code, width, error) in table.items():
+        for each in range(CODES):
+            writer.writerow([corner.process, corner.passives, f"{corner.temp:g}", each, f"{widths[each] * 1e9:.4f}",
+                             code, f"{width * 1e9:.4f}", f"{error * 1e9:+.4f}"])
+    return stream.getvalue()
+
+
+def read_csv(text):
+    """Widths by (process, temperature) and code from a trim table, every code of every row there."""
+    rows = list(csv.DictReader(io.StringIO(text)))
+    if not rows or list(rows[0].keys()) != FIELDS:
+        raise MeasureError(f"a trim table starts with the heading {','.join(FIELDS)}")
+    widths = {}
+    for number, row in enumerate(rows, 2):
+        try:
+            place = (row["process"], float(row["temp_c"]))
+            widths.setdefault(place, {})[int(row["code"])] = float(row["fwhm_ns"]) * 1e-9
+        except (TypeError, ValueError):
+            raise MeasureError(f"line {number} of the trim table is garbled: {row}") from None
+    for place, codes in widths.items():
+        if sorted(codes) != list(range(CODES)):
+            raise MeasureError(f"the trim table's {place[0]} {place[1]:g} C rows do not hold the 16 codes once each")
+    return widths
+
+
+def report(table, target, limits, command, commit):
+    low, high = limits
+    lines = [
+        "# pulsegen trim",
+        "",
+        f"Made by `{command}` at commit {commit}, on signoff's extracted netlist of the top cell",
+        f"(`{EXTRACT}`, wiring capacitance only). Each corner runs the 16 codes at VCTRL_TRIM in one",
+        "ngspice process, every code from its own operating point, with the 50 ohm and 1 pF loads on",
+        f"`out` and `mono`. The lookup picks the code whose FWHM at the load is nearest {target * 1e9:g} ns,",
+        "the narrower one on a tie. `trim/pulsegen.csv` holds every code's width.",
+        "",
+        "| corner | chosen code | trimmed FWHM (ns) | error (ns) | code 0 (ns) | code 15 (ns) | largest step (ns) | least step (ns) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    worst = None
+    for corner, (widths, code, width, error) in table.items():
+        steps = [widths[c + 1] - widths[c] for c in range(CODES - 1)]
+        lines.append(f"| {corner.name} | {code} | {width * 1e9:.3f} | {error * 1e9:+.3f} | {widths[0] * 1e9:.3f} | "
+                     f"{widths[CODES - 1] * 1e9:.3f} | {max(steps) * 1e9:.3f} | {min(steps) * 1e9:.3f} |")
+        if worst is None or abs(error) > abs(worst[1]):
+            worst = (corner, error, width)
+    inside = sum(low <= width <= high for _, _, width, _ in table.values())
+    lines += [
+        "",
+        f"The largest error after trim is {worst[1] * 1e9:+.3f} ns at {worst[0].name}. {inside} of the",
+        f"{len(table)} corners trim into the specification's {low * 1e9:g} to {high * 1e9:g} ns. A least step",
+        "below zero would mean that the width does not rise with the code there.",
+        "",
+    ]
+    return "\n".join(lines)
