@@ -124,11 +124,16 @@ def report(table, target, limits, command, commit):
         if worst is None or abs(error) > abs(worst[1]):
             worst = (corner, error, width)
     inside = sum(low <= width <= high for _, _, width, _ in table.values())
+    codes = [code for _, code, _, _ in table.values()]
+    msb = [corner.name for corner, (_, code, _, _) in table.items() if code >= CODES // 2]
+    uses = f"trim3, the MSB, is high at {', '.join(msb)}" if msb else "no corner sets trim3, the MSB"
     lines += [
         "",
         f"The largest error after trim is {worst[1] * 1e9:+.3f} ns at {worst[0].name}. {inside} of the",
         f"{len(table)} corners trim into the specification's {low * 1e9:g} to {high * 1e9:g} ns. A least step",
         "below zero would mean that the width does not rise with the code there.",
+        "",
+        f"The chosen codes run from {min(codes)} to {max(codes)}, so {uses}.",
         "",
     ]
     return "\n".join(lines)
