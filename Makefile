@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref pulsegen_driver pulsegen_shaper
 
-.PHONY: install demo netlist views gds signoff test clean
+.PHONY: install demo netlist views gds extracted trim mc mc-long signoff test clean
 
 install: $(VENV)/installed
 
@@ -44,6 +44,22 @@ build/gds/pulsegen_delay.gds build/gds/pulsegen_ref.gds: layout/starved.tcl
 
 # the top cell places the subcells as their scripts saved them in build/layout
 build/gds/pulsegen.gds: $(CELLS:%=build/gds/%.gds) layout/starved.tcl
+
+# signoff's extracted top cell, which imatun trim and imatun mc simulate
+extracted: gds
+	signoff extract signoff/pulsegen.toml pulsegen
+
+# the trim table at tt, ss and ff and -40, 27 and 85 C
+trim: install extracted
+	$(BIN)/imatun trim pulsegen --target-fwhm 0.8n --corners all
+
+# 40 mismatch samples, each trimmed on its own, with the one-worker benchmark
+mc: install extracted
+	$(BIN)/imatun mc pulsegen --runs 40 --seed 7 --benchmark
+
+# 400 mismatch samples, outside CI
+mc-long: install extracted
+	$(BIN)/imatun mc pulsegen --runs 400 --seed 7
 
 signoff: netlist gds
 	signoff run signoff/pulsegen.toml

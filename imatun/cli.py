@@ -67,7 +67,8 @@ def trim(arguments):
     limits = (block.width["trim_min"], block.width["trim_max"])
     files = {
         root / "trim" / "pulsegen.csv": trimtable.csv_text(table),
-        root / "reports" / "pulsegen_trim.md": trimtable.report(table, target, limits, command, revision()),
+        root / "reports" / "pulsegen_trim.md": trimtable.report(table, target, limits, block.width["trim_step_max"],
+                                                              command, revision()),
     }
     write_all(files)
     for path in files:

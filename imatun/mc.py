@@ -40,12 +40,14 @@ def sample_jobs(block, sizing, netlist_file, seed):
 
 
 def nominal_jobs(block, sizing, netlist_file):
-    """The trim runs without mismatch, whose codes the samples' spread is taken at."""
+    """The trim runs without mismatch, whose codes the samples' spread is taken at, and the range
+    runs without mismatch that the samples are set beside."""
     jobs = {}
-    for label, process, temp in TRIMS:
-        corner = block.corner(process, temp)
-        jobs[label] = Job(f"mc_nominal_trim_{label}", deck(f"imatun mc trim at {corner.name}, no mismatch", corner,
-                                                           block.vdd, netlist_file, benches.trim_deck(sizing)))
+    for kind, runs, bench in (("trim", TRIMS, benches.trim_deck), ("range", RANGES, benches.range_deck)):
+        for label, process, temp in runs:
+            corner = block.corner(process, temp)
+            jobs[(kind, label)] = Job(f"mc_nominal_{kind}_{label}", deck(
+                f"imatun mc {kind} at {corner.name}, no mismatch", corner, block.vdd, netlist_file, bench(sizing)))
     return jobs
 
 
@@ -104,9 +106,9 @@ def run_samples(block, sizing, netlist_file, runs, seed, runs_dir, count=None, b
     target = block.width["trim_target"]
     nominal = nominal_jobs(block, sizing, netlist_file)
     run_many(list(nominal.values()), runs_dir, count)
-    nominal_codes = {}
-    for label, job in nominal.items():
-        nominal_codes[label] = trimmed(code_widths(Path(runs_dir) / job.name, "trim"), target, f"{label}, no mismatch")[0]
+    nominal_codes = {label: trimmed(code_widths(Path(runs_dir) / nominal[("trim", label)].name, "trim"), target,
+                                    f"{label}, no mismatch")[0] for label, _, _ in TRIMS}
+    nominal_range = {label: range_figures(Path(runs_dir) / nominal[("range", label)].name) for label, _, _ in RANGES}
     seeds = list(range(seed, seed + runs))
     per_sample = [sample_jobs(block, sizing, netlist_file, s) for s in seeds]
     seconds = timed([job for jobs in per_sample for job in jobs.values()], runs_dir, count)
@@ -116,7 +118,7 @@ def run_samples(block, sizing, netlist_file, runs, seed, runs_dir, count=None, b
         raise MeasureError("every sample gave the same width; the seed did not reach the models")
     result = {
         "runs": runs, "seeds": seeds, "workers": count, "seconds": seconds, "target": target,
-        "nominal_codes": nominal_codes, "samples": samples,
+        "nominal_codes": nominal_codes, "nominal_range": nominal_range, "samples": samples,
         "pelgrom": pelgrom_estimate(block, sizing, runs_dir, nominal_codes["tt"]),
     }
     if bench:
@@ -161,8 +163,8 @@ def section(result, limits, command, commit):
         f"Pelgrom estimate at that code, from the legs' and the sense stage's mismatch draws (the study's hand",
         f"estimate, which leaves out the rest of the starved stage), is {result['pelgrom'] * 1e9:.4f} ns.",
         "",
-        "| range at | figure | limit | worst (seed) | mean | samples that miss |",
-        "|---|---|---|---|---|---|",
+        "| range at | figure | limit | without mismatch | worst (seed) | mean | sigma | samples that miss |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     rows = (("fwhm_narrowest_ns", "narrowest FWHM (ns)", "greatest", "{:.3f}"),
             ("peak_lowest_v", "lowest peak (V)", "least", "{:.3f}"),
@@ -179,8 +181,19 @@ def section(result, limits, command, commit):
             if greatest is not None:
                 miss |= values > greatest
             limit = limit_text(least, greatest)
-            lines.append(f"| {label} | {heading} | {limit} | {form.format(value)} ({seed}) | "
-                         f"{form.format(values.mean())} | {int(np.count_nonzero(miss))} |")
+            nominal = result["nominal_range"][label][figure]
+            lines.append(f"| {label} | {heading} | {limit} | {form.format(nominal)} | {form.format(value)} ({seed}) | "
+                         f"{form.format(values.mean())} | {values.std():.3f} | {int(np.count_nonzero(miss))} |")
+    lines.append("")
+    for label, _, _ in RANGES:
+        key, nominal = f"range_{label}", result["nominal_range"][label]
+        narrow = 3 * np.std([sample[key]["fwhm_narrowest_ns"] for sample in samples])
+        low = 3 * np.std([sample[key]["peak_lowest_v"] for sample in samples])
+        lines.append(
+            f"At {label}, 3 sigma of the narrowest FWHM over the samples is {narrow:.3f} ns against the "
+            f"{limits['fwhm_narrowest_ns'][1] - nominal['fwhm_narrowest_ns']:.3f} ns between the limit and the figure "
+            f"without mismatch, and 3 sigma of the lowest peak is {low:.3f} V against "
+            f"{nominal['peak_lowest_v'] - limits['peak_lowest_v'][0]:.3f} V.")
     if "benchmark" in result:
         bench = result["benchmark"]
         lines += [

@@ -102,7 +102,13 @@ def read_csv(text):
     return widths
 
 
-def report(table, target, limits, command, commit):
+def beside(widths, code):
+    """The larger step from the chosen code to a neighbour, which bounds the error after trim."""
+    steps = [abs(widths[other] - widths[code]) for other in (code - 1, code + 1) if other in widths]
+    return max(steps)
+
+
+def report(table, target, limits, budget, command, commit):
     low, high = limits
     lines = [
         "# pulsegen trim",
@@ -127,6 +133,14 @@ def report(table, target, limits, command, commit):
     codes = [code for _, code, _, _ in table.values()]
     msb = [corner.name for corner, (_, code, _, _) in table.items() if code >= CODES // 2]
     uses = f"trim3, the MSB, is high at {', '.join(msb)}" if msb else "no corner sets trim3, the MSB"
+    largest = max(((corner, c, widths[c + 1] - widths[c]) for corner, (widths, _, _, _) in table.items()
+                   for c in range(CODES - 1)), key=lambda item: item[2])
+    near = max(((corner, beside(widths, code)) for corner, (widths, code, _, _) in table.items()),
+               key=lambda item: item[1])
+    shrinking = all(widths[c + 2] - widths[c + 1] <= widths[c + 1] - widths[c]
+                    for widths, _, _, _ in table.values() for c in range(CODES - 2))
+    trend = ("At every corner each step is no larger than the one before it, as the 1/I law of the delay gives."
+             if shrinking else "At some corner a step is larger than the one before it.")
     lines += [
         "",
         f"The largest error after trim is {worst[1] * 1e9:+.3f} ns at {worst[0].name}. {inside} of the",
@@ -134,6 +148,11 @@ def report(table, target, limits, command, commit):
         "below zero would mean that the width does not rise with the code there.",
         "",
         f"The chosen codes run from {min(codes)} to {max(codes)}, so {uses}.",
+        "",
+        f"The largest step between neighbouring codes is {largest[2] * 1e9:.3f} ns, from code {largest[1]} to {largest[1] + 1} at {largest[0].name},",
+        f"against the plan's step budget of {budget * 1e9:g} ns (second plan review, case 2). {trend}",
+        f"Beside the chosen code the step is at most {near[1] * 1e9:.3f} ns",
+        f"(at {near[0].name}), and half of it bounds the error after trim.",
         "",
     ]
     return "\n".join(lines)

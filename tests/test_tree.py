@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import needs
+from conftest import ROOT, needs
 
 
 def test_pythonpath_copy_imports_its_own_package(tmp_path, root):
@@ -55,3 +55,15 @@ def test_layout_refuses_bad_sizing(tmp_path, root, case):
     assert done.returncode != 0
     assert "ERROR" in done.stderr
     assert not (project / "build" / "gds" / "pulsegen_nor.gds").exists()
+
+
+def test_the_rebuilt_check_names_every_generated_deck():
+    import tomllib
+
+    from imatun.benches import DECKS
+
+    config = tomllib.loads((ROOT / "signoff" / "pulsegen.toml").read_text())
+    named = {entry["committed"] for entry in config["rebuilt"] if entry["committed"].startswith("benches/")}
+    assert named == {f"benches/{name}.sp" for name in DECKS}
+    committed = {f"benches/{path.name}" for path in (ROOT / "benches").glob("*.sp")}
+    assert committed - named == {"benches/trim_check.sp"}

@@ -1,0 +1,102 @@
+"""The tool's trim widths against a plain ngspice deck, and one mismatch sample that sees code 0 again
+after code 15; both on signoff's extracted top cell."""
+
+import json
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, needs
+from imatun import benches, trimtable
+from imatun.loadpost import OPEN, code_widths, fwhm
+from imatun.measure import read_wrdata
+from imatun.pdk import SPICEINIT, model_library
+from imatun.runner import Job, check_log, ngspice, parse_results, run
+from imatun.spec import load
+
+pytestmark = [needs("ngspice"), needs("magic"), needs("signoff")]
+
+TOLERANCE = 0.02
+SEED = 11
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted")
+    subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
+    subprocess.run(["signoff", "extract", "signoff/pulsegen.toml", "pulsegen", "--out", str(folder / "logs"),
+                    "--to", str(folder)], cwd=ROOT, check=True, capture_output=True)
+    return trimtable.netlist_path(folder / "pulsegen.spice")
+
+
+def plain_deck(folder, netlist):
+    """benches/trim_check.sp as it stands, beside the kit's tt section and the netlist."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "models.sp").write_text(f".lib {model_library()} tt\n")
+    shutil.copy(netlist, folder / "pulsegen.spice")
+    shutil.copy(ROOT / "benches" / "trim_check.sp", folder / "trim_check.sp")
+    done = subprocess.run([ngspice(), "-b", "trim_check.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=900)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    check_log(log, "trim_check.sp")
+    values = parse_results(log, [f"fwhm_c{code}" for code in range(16)], "trim_check.sp")
+    return {code: values[f"fwhm_c{code}"] for code in range(16)}
+
+
+def repeated_deck(sizing):
+    """The trim bench with code 0 run once more after code 15."""
+    text = benches.trim_deck(sizing)
+    again = [f"alter vtrim{bit} dc = 0" for bit in range(4)]
+    again += [f"tran 2p {benches.TRIM_STOP:g} 0 {benches.STEP_CEILING:g}", "wrdata again_c00.txt v(out)"]
+    assert text.count(".endc") == 1
+    return text.replace(".endc", "\n".join(again) + "\n.endc")
+
+
+@pytest.fixture(scope="module")
+def widths(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trimcheck")
+    block = load(ROOT / "specs" / "pulsegen.toml")
+    sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
+    corner = block.corner("tt", 27)
+    sample = Job("sample", trimtable.deck(f"trim bench, seed {SEED}", corner, block.vdd, extracted,
+                                          repeated_deck(sizing), SEED))
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        tool = pool.submit(trimtable.run_table, block, sizing, [corner], block.width["trim_target"], extracted,
+                           folder / "tool")
+        plain = pool.submit(plain_deck, folder / "plain", extracted)
+        drawn = pool.submit(run, sample, folder)
+        drawn.result()
+        time, (out,) = read_wrdata(folder / "sample" / "again_c00.txt", 1)
+        return {
+            "tool": tool.result()[corner][0],
+            "plain": plain.result(),
+            "sample": code_widths(folder / "sample", "trim"),
+            "again": fwhm(time, out, OPEN, benches.TRIM_STOP),
+        }
+
+
+def test_each_code_agrees_with_the_plain_deck_within_2_percent(widths):
+    tool, plain = widths["tool"], widths["plain"]
+    errors = {code: abs(tool[code] / plain[code] - 1) for code in range(16)}
+    assert max(errors.values()) <= TOLERANCE, {code: f"{error:.2%}" for code, error in errors.items()}
+
+
+def test_the_committed_trim_table_holds_at_tt_within_2_percent(widths):
+    table = trimtable.read_csv((ROOT / "trim" / "pulsegen.csv").read_text())[("tt", 27.0)]
+    errors = {code: abs(table[code] / widths["tool"][code] - 1) for code in range(16)}
+    assert max(errors.values()) <= TOLERANCE, {code: f"{error:.2%}" for code, error in errors.items()}
+
+
+def test_code_0_after_code_15_in_one_sample_gives_the_same_width(widths):
+    sample, nominal = widths["sample"], widths["tool"]
+    # the sample is a die of its own: its code 0 differs from the nominal one
+    assert abs(sample[0] / nominal[0] - 1) > 1e-3
+    assert widths["again"] == pytest.approx(sample[0], rel=1e-4)
+    assert np.all(np.diff([sample[code] for code in range(16)]) > 0)

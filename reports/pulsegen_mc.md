@@ -1,0 +1,35 @@
+# pulsegen mismatch
+
+Mismatch samples of signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`,
+wiring capacitance only), drawn by the kit's mismatch models with one fixed seed a sample, the
+same seed at every corner of a sample. Each sample runs the trim bench's 16 codes at tt, 27 C and
+at ff -40 C, R and C low and is trimmed on its own with the trim lookup, and it runs the range
+bench (codes 0 and 15 at vctrl 0, VDD/2 and VDD, each over a whole period) at ss 85 C, R and C
+high and at ff -40 C, R and C low. The limits are the specification's. One ngspice thread a run.
+
+## 40 samples, seeds 7 to 46
+
+Made by `imatun mc pulsegen --runs 40 --seed 7 --benchmark` at commit 73ef672 with uncommitted changes, 8 workers, 377 s for the samples.
+
+| trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples outside the limits |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.799 | 0.0230 | 0.765, 25 | 0.835, 14 | 3 to 6 | 0 | 0 |
+| ff_cold | 7 | 0.801 | 0.0137 | 0.776, 17 | 0.824, 23 | 6 to 9 | 16 | 0 |
+
+Untrimmed, at code 5 (the code that tt picks without mismatch), the width spreads by
+sigma_W = 0.0506 ns over the samples at tt, 27 C, about a mean of 0.830 ns. The
+Pelgrom estimate at that code, from the legs' and the sense stage's mismatch draws (the study's hand
+estimate, which leaves out the rest of the starved stage), is 0.0144 ns.
+
+| range at | figure | limit | worst (seed) | mean | samples that miss |
+|---|---|---|---|---|---|
+| ss_hot | narrowest FWHM (ns) | at most 0.5 | 0.604 (30) | 0.410 | 10 |
+| ss_hot | lowest peak (V) | at least 0.25 | 0.000 (16) | 0.310 | 6 |
+| ss_hot | impulse count in a whole period | exactly 1 | 1 (7) | 1 | 0 |
+| ff_cold | narrowest FWHM (ns) | at most 0.5 | 0.420 (27) | 0.307 | 0 |
+| ff_cold | lowest peak (V) | at least 0.25 | 0.077 (15) | 0.423 | 3 |
+| ff_cold | impulse count in a whole period | exactly 1 | 1 (7) | 1 | 0 |
+
+Speed-up, measured in this run: the 40 samples' tt trim runs took 513 s on one
+worker and 65 s on 8 workers, 7.88 times faster, with
+the same widths in both passes. This is a benchmark of this machine, not a timed test.
