@@ -1,6 +1,6 @@
 # pulsegen trim
 
-Made by `imatun trim pulsegen --target-fwhm 0.8n --corners all` at commit 5116984, on signoff's extracted netlist of the top cell
+Made by `imatun trim pulsegen --target-fwhm 0.8n --corners all` at commit 0834c3e, on signoff's extracted netlist of the top cell
 (`signoff extract signoff/pulsegen.toml pulsegen`, wiring capacitance only). Each corner runs the 16 codes at VCTRL_TRIM in one
 ngspice process, every code from its own operating point, with the 50 ohm and 1 pF loads on
 `out` and `mono`. The lookup picks the code whose FWHM at the load is nearest 0.8 ns,
@@ -23,3 +23,8 @@ The largest error after trim is +0.022 ns at tt 27 C. 9 of the
 below zero would mean that the width does not rise with the code there.
 
 The chosen codes run from 3 to 7, so no corner sets trim3, the MSB.
+
+The largest step between neighbouring codes is 0.163 ns, from code 0 to 1 at ss 85 C, R and C high,
+against the plan's step budget of 0.1 ns (second plan review, case 2). At every corner each step is no larger than the one before it, as the 1/I law of the delay gives.
+Beside the chosen code the step is at most 0.100 ns
+(at ss 85 C, R and C high), and half of it bounds the error after trim.
