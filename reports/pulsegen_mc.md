@@ -9,7 +9,7 @@ high and at ff -40 C, R and C low. The limits are the specification's. One ngspi
 
 ## 40 samples, seeds 7 to 46
 
-Made by `imatun mc pulsegen --runs 40 --seed 7 --benchmark` at commit 73ef672 with uncommitted changes, 8 workers, 377 s for the samples.
+Made by `imatun mc pulsegen --runs 40 --seed 7 --benchmark` at commit bada492 with uncommitted changes, 8 workers, 364 s for the samples.
 
 | trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples outside the limits |
 |---|---|---|---|---|---|---|---|---|
@@ -19,17 +19,20 @@ Made by `imatun mc pulsegen --runs 40 --seed 7 --benchmark` at commit 73ef672 wi
 Untrimmed, at code 5 (the code that tt picks without mismatch), the width spreads by
 sigma_W = 0.0506 ns over the samples at tt, 27 C, about a mean of 0.830 ns. The
 Pelgrom estimate at that code, from the legs' and the sense stage's mismatch draws (the study's hand
-estimate, which leaves out the rest of the starved stage), is 0.0144 ns.
+estimate, which leaves out the rest of the starved stage), is 0.0157 ns.
 
-| range at | figure | limit | worst (seed) | mean | samples that miss |
-|---|---|---|---|---|---|
-| ss_hot | narrowest FWHM (ns) | at most 0.5 | 0.604 (30) | 0.410 | 10 |
-| ss_hot | lowest peak (V) | at least 0.25 | 0.000 (16) | 0.310 | 6 |
-| ss_hot | impulse count in a whole period | exactly 1 | 1 (7) | 1 | 0 |
-| ff_cold | narrowest FWHM (ns) | at most 0.5 | 0.420 (27) | 0.307 | 0 |
-| ff_cold | lowest peak (V) | at least 0.25 | 0.077 (15) | 0.423 | 3 |
-| ff_cold | impulse count in a whole period | exactly 1 | 1 (7) | 1 | 0 |
+| range at | figure | limit | without mismatch | worst (seed) | mean | sigma | samples that miss |
+|---|---|---|---|---|---|---|---|
+| ss_hot | narrowest FWHM (ns) | at most 0.5 | 0.419 | 0.604 (30) | 0.410 | 0.133 | 10 |
+| ss_hot | lowest peak (V) | at least 0.25 | 0.360 | 0.000 (16) | 0.310 | 0.118 | 6 |
+| ss_hot | impulse count in a whole period | exactly 1 | 1 | 1 (7) | 1 | 0.000 | 0 |
+| ff_cold | narrowest FWHM (ns) | at most 0.5 | 0.302 | 0.420 (27) | 0.307 | 0.072 | 0 |
+| ff_cold | lowest peak (V) | at least 0.25 | 0.448 | 0.077 (15) | 0.423 | 0.090 | 3 |
+| ff_cold | impulse count in a whole period | exactly 1 | 1 | 1 (7) | 1 | 0.000 | 0 |
 
-Speed-up, measured in this run: the 40 samples' tt trim runs took 513 s on one
-worker and 65 s on 8 workers, 7.88 times faster, with
+At ss_hot, 3 sigma of the narrowest FWHM over the samples is 0.400 ns against the 0.081 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.355 V against 0.110 V.
+At ff_cold, 3 sigma of the narrowest FWHM over the samples is 0.217 ns against the 0.198 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.271 V against 0.198 V.
+
+Speed-up, measured in this run: the 40 samples' tt trim runs took 476 s on one
+worker and 60 s on 8 workers, 7.91 times faster, with
 the same widths in both passes. This is a benchmark of this machine, not a timed test.
