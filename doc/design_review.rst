@@ -39,7 +39,10 @@ First review
        starved node makes both delays follow the bias diode. The ``pair`` bench prints the trim
        width's shift for VDD +-5 % at the five sign-off corners, ``reports/pulsegen_reference.md``
        gives k_W at codes 0, 7 and 15 at every sizing corner, and ``tests/test_simulated.py``
-       holds the tool's k_W to a plain ngspice deck. The vddshift bench comes with the trim work.
+       holds the tool's k_W to a plain ngspice deck. The ``vddshift`` bench holds the code that the
+       trim lookup chooses at nominal VDD and moves VDD by +-5 %: the larger change of its width is
+       0.86 to 2.00 % at the five sign-off corners (``signoff run`` at commit 52a786b), within the
+       5 % of fwhm_supply_shift.
    * - R3
      - With one inverter behind the reference, B falls before A rises and a second impulse forms
        every period.
@@ -68,8 +71,11 @@ First review
      - Benches run the tool with ``PYTHONPATH=$ROOT``.
      - ``tests/test_tree.py`` runs a copy of the tree with ``PYTHONPATH`` on it and checks that
        it imports its own ``imatun``. The ``pair`` bench's post script runs through
-       ``benches/post.sh``, which sets ``PYTHONPATH`` to the tree signoff started in. The fault
-       ``trim_lookup_reversed`` comes with the trim lookup.
+       ``benches/post.sh``, which sets ``PYTHONPATH`` to the tree signoff started in, and so do
+       those of the load, trim and supply-shift benches. The fault ``trim_lookup_reversed`` patches
+       the trim lookup to keep the farthest code, and signoff's faults check catches it through the
+       trim bench's post script: fwhm_trimmed reads 0.302 to 1.544 ns, outside its limits at all
+       five corners (``signoff run`` at commit 52a786b).
    * - R7
      - The CI budget left out the longest benches and the fault runs.
      - serious
@@ -145,8 +151,11 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - serious
      - The trim bench steps the codes with ``alter`` on the trim sources and never resets, and a
        test repeats code 0 after code 15 in one sample.
-     - Not built yet. The rule stands in the pending row of ``fwhm_trimmed_mc`` until the trim
-       bench comes.
+     - The ``trim`` bench steps the 16 codes with ``alter`` on the trim sources in one ngspice
+       process and has no ``reset``. ``tests/test_trim_check.py`` runs code 0 again after code 15
+       in one mismatch sample of the extracted top cell and gets the same width within 1e-4, while
+       that sample's code 0 differs from the one without mismatch. fwhm_trimmed_mc holds in all 20
+       samples at tt, 0.777 to 0.835 ns (``signoff run`` at commit 52a786b).
    * - 2
      - The trim budget took its bias spread from a sketch with a VDD-gated leg. The planned
        resistor bias spreads with the device corners and temperature, and the resistor's own
@@ -161,7 +170,12 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        sign-off and by 1.50 (0.672 to 1.007 ns) with the crossing corners (ss with low, ff with high
        passives); s, the reference's starved delay from slow to fast, is 1.36 and 1.36 with the crossings.
        The largest step is 0.120 ns (at ss, 85 C with high passives, over the 0.1 ns budget), and code 15 reaches 0.982 ns at the
-       fastest corner. Both trim rows of the specification stay in ``signoff/pending``.
+       fastest corner. At the load, on the extracted top cell (``reports/pulsegen_trim.md``,
+       ``imatun trim`` at commit 0834c3e), the largest step is 0.163 ns, from code 0 to 1 at ss,
+       85 C with high passives, still over the budget, while the step beside the chosen code is at
+       most 0.100 ns at every corner, and code 15 reaches 1.085 ns at ff, -40 C. Both trim rows hold
+       at the five sign-off corners and in the 20 samples (``signoff run`` at commit 52a786b), and
+       they left ``signoff/pending``.
    * - 3
      - The narrowest width is a small difference of two long delays, and neither its budget nor
        the peak's holds any mismatch, while the range bench runs nominal devices only. Twenty
@@ -174,11 +188,14 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - The narrowest and peak budgets hold 3 sigma of width mismatch, and ``imatun mc`` runs the
        range figures at ss_hot and ff_cold against the same limits.
      - The corner rows are met on the extracted top cell: the narrowest FWHM is 0.302 to 0.419 ns
-       and the lowest peak 0.353 to 0.448 V in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c). No mismatch allowance is measured yet.
-       The clock split's sigma_W at the narrowest setting is 0.073 to 0.097 ns
-       (``reports/pulsegen_reference.md``), so 3 sigma_W is more than the narrowest row's 0.081 ns
-       of margin at ss_hot. ``imatun mc``, which runs the range figures in every sample, comes
-       with the trim and mismatch work.
+       and the lowest peak 0.353 to 0.448 V in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c).
+       The mismatch allowance is not met. ``imatun mc`` runs the range bench in every sample
+       (``reports/pulsegen_mc.md``, 40 samples at commit bada492). At ss_hot the narrowest FWHM is
+       over 0.5 ns in 10 samples, up to 0.604 ns, and the lowest peak is under 0.25 V in 6, two of
+       which have all but lost the narrowest impulse. At ff_cold the lowest peak is under 0.25 V in
+       3. 3 sigma of the narrowest FWHM at ss_hot is 0.400 ns, against the 0.081 ns of margin
+       without mismatch. The specification's range rows are judged at the corners without
+       mismatch, where they hold.
    * - 4
      - Three inverters behind the reference against two behind A give one inverter delay of
        falling-edge margin, not the two the plan asks for.
@@ -186,8 +203,10 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - Five inverters behind the reference's starved node, and ``imatun mc`` counts impulses over
        a whole period at ff_cold.
      - The reference has five inverters behind its starved node, and the ``range`` bench counts
-       one impulse over a whole period at every setting and corner in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c). The count in
-       every mismatch sample comes with ``imatun mc``.
+       one impulse over a whole period at every setting and corner in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c).
+       ``imatun mc`` counts one impulse over a whole period at every range setting in every sample at ss_hot and ff_cold
+       (``reports/pulsegen_mc.md``, 40 samples at commit bada492). Where the narrowest impulse has
+       all but gone, the counter still finds its small remnant as one impulse.
 
 Review of the changed plan
 --------------------------
@@ -234,6 +253,9 @@ the project's measured leg currents and extracted delays.
        the starved-node load are chosen against the windows (code 0 at the slowest corner at most
        0.85 ns less 3 sigma_W, code 15 at the fastest at least 0.75 ns plus 3 sigma_W).
      - The trim-window rows of ``reports/pulsegen_reference.md``: code 0 at the slowest corner is 0.363 ns against 0.583 ns (met), code 15 at the fastest is 0.982 ns against 1.017 ns (not met) with the measured sigma_W of up to 0.089 ns at the trim point.
+       At the load the driver widens every code: code 15 reaches 1.085 ns at ff, -40 C, and the codes
+       that the lookup chooses run from 3 to 7 over tt, ss and ff at -40, 27 and 85 C
+       (``reports/pulsegen_trim.md``, ``imatun trim`` at commit 0834c3e).
    * - R16
      - The narrowest impulse at ff_cold is shorter than the NOR's own rise, so node C stops near
        half swing and the peak collapses.

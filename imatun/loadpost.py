@@ -10,7 +10,7 @@ from .benches import OPEN, PERIOD, RANGE, SHIFTS, SUPPLY, TRIM_STOP
 from .errors import ImatunError, MeasureError
 from .measure import (count_pulses, crossing, crossings, peak, pulse, read_wrdata, shift_percent, signoff_run,
                       waveform, worst)
-from .trim import CODES, lookup
+from .trim import CODES, trimmed
 
 RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
 SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]
@@ -206,14 +206,8 @@ def trim_target():
     return specification.load(SPEC).width["trim_target"]
 
 
-def trimmed(widths, target):
-    """The chosen code and its width."""
-    code = lookup(widths, target)
-    return code, widths[code]
-
-
 def trim_figures(folder):
-    code, width = trimmed(code_widths(folder, "trim"), trim_target())
+    code, width, _ = trimmed(code_widths(folder, "trim"), trim_target())
     return {"fwhm_trimmed_ns": width * 1e9, "trim_code": code}
 
 
@@ -221,7 +215,7 @@ def vddshift_figures(folder):
     """The code chosen at the nominal supply, then the larger change of its width at 0.95 and 1.05
     times the supply."""
     widths = {label: code_widths(folder, f"vddshift_{label}") for label, _ in SHIFTS}
-    code, nominal = trimmed(widths["nominal"], trim_target())
+    code, nominal, _ = trimmed(widths["nominal"], trim_target())
     return {"fwhm_shift_pct": shift_percent(nominal, widths["low"][code], widths["high"][code]),
             "trim_code": code}
 

@@ -15,7 +15,8 @@ from .measure import worst
 from .rangereport import limit_text
 from .runner import Job, run, run_many, workers
 from .sizing import probe_results
-from .trimtable import deck, trimmed
+from .trim import trimmed
+from .trimtable import deck
 
 # (label, process, temperature) of the runs in every sample
 TRIMS = (("tt", "tt", 27), ("ff_cold", "ff", -40))

@@ -57,3 +57,15 @@ def lookup(widths, target):
         elif abs(distance - nearest) <= TIE * target and width < widths[best]:
             best = code
     return best
+
+
+def trimmed(widths, target, where=None):
+    """The chosen code, its width and its error against the target; where names the corner in a
+    target out of reach."""
+    try:
+        code = lookup(widths, target)
+    except MeasureError as error:
+        if where is None:
+            raise
+        raise MeasureError(f"at {where}: {error}") from None
+    return code, widths[code], widths[code] - target

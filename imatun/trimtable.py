@@ -10,7 +10,7 @@ from .errors import MeasureError, SpecError
 from .loadpost import code_widths
 from .pdk import corner_lines
 from .runner import Job, run_many
-from .trim import CODES, lookup
+from .trim import CODES, trimmed
 
 NETLIST = "build/extracted/pulsegen.spice"
 EXTRACT = "signoff extract signoff/pulsegen.toml pulsegen"
@@ -51,15 +51,6 @@ def deck(title, corner, vdd, netlist, bench, seed=None):
 
 def trim_job(name, corner, vdd, netlist, sizing, seed=None):
     return Job(name, deck(f"imatun trim at {corner.name}", corner, vdd, netlist, benches.trim_deck(sizing), seed))
-
-
-def trimmed(widths, target, where):
-    """The chosen code, its width and its error; a target out of reach names the corner."""
-    try:
-        code = lookup(widths, target)
-    except MeasureError as error:
-        raise MeasureError(f"at {where}: {error}") from None
-    return code, widths[code], widths[code] - target
 
 
 def run_table(block, sizing, corners, target, netlist, runs_dir):

@@ -16,7 +16,7 @@ This release carries the whole generator through the flow:
 
 The top cell's ports are `clk`, `vctrl`, `trim0` to `trim3`, `out`, `mono`, `vdd` and `vss`. Both outputs are specified into 50 ohm in parallel with 1 pF, which the benches provide.
 
-The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up. The trim and supply-shift rows have no bench yet, so they stand in `signoff/pending` with the other parts still to come.
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
 
 ## How the sizes are made
 
@@ -26,7 +26,7 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 |---|---|
 | `sizing/pulsegen.json` | every device size and the trim point, the single source of sizes |
 | `netlist/*.spice` | schematic netlists of the six cells, written through Hdl21 and sky130-hdl21, and the top cell `netlist/pulsegen.spice`, written as plain SPICE because it holds only instances |
-| `benches/*.sp` | the sign-off decks `cells`, `pair`, `startup`, `range`, `supply` and `mono` |
+| `benches/*.sp` | the sign-off decks `cells`, `pair`, `startup`, `range`, `supply`, `mono`, `trim` and `vddshift`; `benches/trim_check.sp` is the one deck written by hand |
 | `reports/pulsegen_sizing.md` | the plan, the refinement's objectives before and after, the devices and the bias at each corner |
 
 The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law gives the follower's width: at ss and 85 C, the fingers with gate and drain at VDD and the source at the aimed 0.30 V must carry 0.30 V / 50 ohm. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C, with the top cell's extracted wiring added on the nets between the cells. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
@@ -57,18 +57,38 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 | `range` | the top cell at codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over one whole period from its operating point: the narrowest and widest FWHM at `out`, the lowest peak and the largest impulse count | fwhm_narrowest, fwhm_widest, peak_lowest, single_impulse |
 | `supply` | the VDD current averaged over two whole periods at the widest setting and at the narrowest, the larger | supply_current |
 | `mono` | the monocycle at `mono` at the narrowest setting: its net area as a share of its absolute area, and its 10 dB bandwidth from an FFT | the stretch rows mono_net_area and mono_bandwidth |
+| `trim` | the top cell's 16 trim codes at VCTRL_TRIM, each from its own operating point, and the width of the code that the trim lookup chooses for 0.8 ns | fwhm_trimmed at five corners, fwhm_trimmed_mc in 20 mismatch samples at tt; the chosen code is a stretch row |
+| `vddshift` | the 16 codes at 1.00, 0.95 and 1.05 times VDD, the code chosen at nominal VDD and the larger change of its width | fwhm_supply_shift; the code is a stretch row |
 
-The `pair` bench's figures come from `imatun.pairpost` and those of `range`, `supply` and `mono` from `imatun.loadpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`.
+The `pair` bench's figures come from `imatun.pairpost` and those of `range`, `supply`, `mono`, `trim` and `vddshift` from `imatun.loadpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`.
 
 The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs both extractions (at commit a507c0c), and with resistance the narrowest FWHM shrinks from 0.359 to 0.311 ns at tt and from 0.329 to 0.262 ns at ss_cold, while the lowest peak falls from 0.400 to 0.361 V and from 0.353 to 0.279 V. That is still above the 0.25 V limit, but the sign-off on capacitance only overstates the peak by up to 0.074 V. The other corners were not run with resistance.
 
-Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
+Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 
 | fault | patch | must fail |
 |---|---|---|
 | driver_quarter_w | the output follower at a quarter of its width, in the sizing file | spec:peak_lowest |
 | nor_input_short | input a of the NOR shorted to vss by a metal3 strap | lvs |
 | metal_spacing_cut | a metal3 spacing in the NOR cut to 0.26 um | drc |
+| trim_lookup_reversed | the trim lookup keeps the farthest code in place of the nearest, in the Python that the trim bench's post script runs from the planted copy | spec:fwhm_trimmed |
+
+A fifth patch, `tests/faults/trim_msb_open.patch`, leaves the trim3 leg unconnected in the netlist generator and in the delay cell's layout. It is not an entry, because the faults check does not catch it. Planted in a scratch copy at commit 52a786b, it left spec:fwhm_trimmed passing at four corners. At ff_cold, where code 15 then reaches only 0.793 ns, the lookup stopped on a target out of reach, which signoff counts as a run with no value and not as a catch. Without mismatch no corner picks a code above 7, so the row does not see the MSB. The fault's row stays in `signoff/pending`.
+
+## Trim and mismatch
+
+The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. A target outside the widths that the codes reach has no code, and whatever asked stops with that message.
+
+`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit 0834c3e the chosen codes run from 3 (ss 85 C) to 7 (ff -40 C), and the largest error after trim is +0.022 ns, at tt 27 C. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
+
+In the sign-off, the `trim` bench steps the codes with `alter` on the trim sources and never with `reset`, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in one mismatch sample and gets the same width. The `vddshift` bench runs the 16 codes at three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value, and its post script picks the code at nominal VDD with the same lookup.
+
+`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. In the 40 samples (commit bada492):
+
+- every sample trims into 0.72 to 0.88 ns at tt and at ff -40 C. At ff -40 C, 16 samples choose code 8 or 9, so trim3 is set.
+- at tt the untrimmed width at code 5 spreads by sigma_W = 0.051 ns, against a Pelgrom estimate of 0.016 ns from the legs and the sense stage.
+- at the narrowest setting the generator does not hold its limits in every sample. At ss 85 C the narrowest FWHM is over 0.5 ns in 10 samples (up to 0.604 ns), and the lowest peak is under 0.25 V in 6. In 2 of them the impulse has all but gone (0.3 and 0.9 mV). At ff -40 C the lowest peak is under 0.25 V in 3 samples. The impulse count is 1 in every sample. 3 sigma of the narrowest FWHM at ss 85 C is 0.400 ns against its 0.081 ns of margin without mismatch. The specification's range rows are judged at the corners without mismatch, where they hold. The mismatch allowance of second plan review case 3 is not met.
+- the speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in that run, is 7.9.
 
 ## Setting up
 
