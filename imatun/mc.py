@@ -1,6 +1,4 @@
-"""imatun mc: fixed-seed mismatch samples of the extracted generator. Each sample is trimmed on its own
-with the trim lookup at tt and at ff_cold, and runs the range bench at ss_hot and ff_cold (second plan
-review, cases 3 and 4)."""
+"""imatun mc: fixed-seed mismatch samples of the extracted generator, each trimmed on its own."""
 
 import re
 import time

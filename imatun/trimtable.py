@@ -1,5 +1,4 @@
-"""imatun trim: the 16 trim codes on the extracted top cell at every process corner and temperature,
-the code that the lookup picks at each, and the width left after trim."""
+"""imatun trim: the trim table of the extracted top cell at every process corner and temperature."""
 
 import csv
 import io

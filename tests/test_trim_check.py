@@ -1,5 +1,4 @@
-"""The tool's trim widths against a plain ngspice deck, and one mismatch sample that sees code 0 again
-after code 15; both on signoff's extracted top cell."""
+"""The trim table against a plain ngspice deck, and code 0 again after code 15 in one sample."""
 
 import json
 import os
@@ -18,6 +17,7 @@ from imatun.measure import read_wrdata
 from imatun.pdk import SPICEINIT, model_library
 from imatun.runner import Job, check_log, ngspice, parse_results, run
 from imatun.spec import load
+from imatun.trim import trimmed
 
 pytestmark = [needs("ngspice"), needs("magic"), needs("signoff")]
 
@@ -100,3 +100,34 @@ def test_code_0_after_code_15_in_one_sample_gives_the_same_width(widths):
     assert abs(sample[0] / nominal[0] - 1) > 1e-3
     assert widths["again"] == pytest.approx(sample[0], rel=1e-4)
     assert np.all(np.diff([sample[code] for code in range(16)]) > 0)
+
+
+@pytest.fixture(scope="module")
+def signoff_samples(tmp_path_factory):
+    """fwhm_trimmed_ns of signoff's first two mismatch samples at tt, from its own run folders."""
+    folder = tmp_path_factory.mktemp("signoff")
+    subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "trim", "--corner", "tt", "--samples", "2",
+                           "--out", str(folder), "-j", "2"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    found = {}
+    for sample in (1, 2):
+        log = (folder / "spec" / "trim" / f"tt_sample_{sample}" / "post.log").read_text()
+        values = dict(line.split(" = ") for line in log.splitlines() if " = " in line)
+        found[sample] = float(values["fwhm_trimmed_ns"]) * 1e-9
+    return found
+
+
+def test_a_sample_of_imatun_mc_is_signoffs_sample_of_the_same_seed(extracted, signoff_samples, tmp_path):
+    block = load(ROOT / "specs" / "pulsegen.toml")
+    sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
+    corner = block.corner("tt", 27)
+    jobs = {seed: trimtable.trim_job(f"seed{seed}", corner, block.vdd, extracted, sizing, seed) for seed in (1, 2)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda job: run(job, tmp_path), jobs.values()))
+    widths = {seed: code_widths(tmp_path / job.name, "trim") for seed, job in jobs.items()}
+    # two dies: their narrowest codes differ far more than the tolerance below
+    assert abs(widths[1][0] / widths[2][0] - 1) > 1e-2
+    for seed in (1, 2):
+        ours = trimmed(widths[seed], block.width["trim_target"])[1]
+        assert ours == pytest.approx(signoff_samples[seed], rel=1e-4)

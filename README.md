@@ -83,7 +83,7 @@ The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0
 
 In the sign-off, the `trim` bench steps the codes with `alter` on the trim sources and never with `reset`, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in one mismatch sample and gets the same width. The `vddshift` bench runs the 16 codes at three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value, and its post script picks the code at nominal VDD with the same lookup.
 
-`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. In the 40 samples (commit bada492):
+`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's trimmed width at tt for seeds 1 and 2 to signoff's first two samples of the `trim` bench within 1e-4. In the 40 samples (commit bada492):
 
 - every sample trims into 0.72 to 0.88 ns at tt and at ff -40 C. At ff -40 C, 16 samples choose code 8 or 9, so trim3 is set.
 - at tt the untrimmed width at code 5 spreads by sigma_W = 0.051 ns, against a Pelgrom estimate of 0.016 ns from the legs and the sense stage.
