@@ -63,8 +63,12 @@ def run_table(block, sizing, corners, target, netlist, runs_dir):
     return table
 
 
+HEAD = "# written by imatun trim from signoff's extracted top cell, do not edit\n"
+
+
 def csv_text(table):
     stream = io.StringIO()
+    stream.write(HEAD)
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(FIELDS)
     for corner, (widths, code, width, error) in table.items():
@@ -76,11 +80,12 @@ def csv_text(table):
 
 def read_csv(text):
     """Widths by (process, temperature) and code from a trim table, every code of every row there."""
-    rows = list(csv.DictReader(io.StringIO(text)))
+    comments = sum(line.startswith("#") for line in text.splitlines())
+    rows = list(csv.DictReader(line for line in io.StringIO(text) if not line.startswith("#")))
     if not rows or list(rows[0].keys()) != FIELDS:
         raise MeasureError(f"a trim table starts with the heading {','.join(FIELDS)}")
     widths = {}
-    for number, row in enumerate(rows, 2):
+    for number, row in enumerate(rows, 2 + comments):
         try:
             place = (row["process"], float(row["temp_c"]))
             widths.setdefault(place, {})[int(row["code"])] = float(row["fwhm_ns"]) * 1e-9
