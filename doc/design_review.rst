@@ -171,7 +171,7 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        passives); s, the reference's starved delay from slow to fast, is 1.36 and 1.36 with the crossings.
        The largest step is 0.120 ns (at ss, 85 C with high passives, over the 0.1 ns budget), and code 15 reaches 0.982 ns at the
        fastest corner. At the load, on the extracted top cell (``reports/pulsegen_trim.md``,
-       ``imatun trim`` at commit 0834c3e), the largest step is 0.163 ns, from code 0 to 1 at ss,
+       ``imatun trim`` at commit 516821f), the largest step is 0.163 ns, from code 0 to 1 at ss,
        85 C with high passives, still over the budget, while the step beside the chosen code is at
        most 0.100 ns at every corner, and code 15 reaches 1.085 ns at ff, -40 C. Both trim rows hold
        at the five sign-off corners and in the 20 samples (``signoff run`` at commit 52a786b), and
@@ -255,7 +255,7 @@ the project's measured leg currents and extracted delays.
      - The trim-window rows of ``reports/pulsegen_reference.md``: code 0 at the slowest corner is 0.363 ns against 0.583 ns (met), code 15 at the fastest is 0.982 ns against 1.017 ns (not met) with the measured sigma_W of up to 0.089 ns at the trim point.
        At the load the driver widens every code: code 15 reaches 1.085 ns at ff, -40 C, and the codes
        that the lookup chooses run from 3 to 7 over tt, ss and ff at -40, 27 and 85 C
-       (``reports/pulsegen_trim.md``, ``imatun trim`` at commit 0834c3e).
+       (``reports/pulsegen_trim.md``, ``imatun trim`` at commit 516821f).
    * - R16
      - The narrowest impulse at ff_cold is shorter than the NOR's own rise, so node C stops near
        half swing and the peak collapses.

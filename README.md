@@ -79,7 +79,7 @@ A fifth patch, `tests/faults/trim_msb_open.patch`, leaves the trim3 leg unconnec
 
 The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. A target outside the widths that the codes reach has no code, and whatever asked stops with that message.
 
-`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit 0834c3e the chosen codes run from 3 (ss 85 C) to 7 (ff -40 C), and the largest error after trim is +0.022 ns, at tt 27 C. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
+`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit 516821f the chosen codes run from 3 (ss 85 C) to 7 (ff -40 C), and the largest error after trim is +0.022 ns, at tt 27 C. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
 
 In the sign-off, the `trim` bench steps the codes with `alter` on the trim sources and never with `reset`, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in one mismatch sample and gets the same width. The `vddshift` bench runs the 16 codes at three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value, and its post script picks the code at nominal VDD with the same lookup.
 
