@@ -1,8 +1,6 @@
 * trim cross-check: the 16 trim codes of the extracted pulsegen at tt, 27 C, measured by ngspice alone
-* Written by hand and kept apart from imatun: it shares no code with the tool's trim table, and each
-* width comes from this deck's own measure statements. Run it with ngspice -b from a folder that
-* holds models.sp (the kit's tt section) and pulsegen.spice (signoff's extracted top cell). Each code
-* prints a line 'RESULT fwhm_cN width', the FWHM at the load in seconds.
+* Written by hand, apart from imatun. Run it from a folder that holds models.sp (the kit's tt section)
+* and pulsegen.spice (signoff's extracted top cell); each code prints 'RESULT fwhm_cN width' in s.
 .include models.sp
 .include pulsegen.spice
 .temp 27
