@@ -193,9 +193,14 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        (``reports/pulsegen_mc.md``, 40 samples at commit bada492). At ss_hot the narrowest FWHM is
        over 0.5 ns in 10 samples, up to 0.604 ns, and the lowest peak is under 0.25 V in 6, two of
        which have all but lost the narrowest impulse. At ff_cold the lowest peak is under 0.25 V in
-       3. 3 sigma of the narrowest FWHM at ss_hot is 0.400 ns, against the 0.081 ns of margin
-       without mismatch. The specification's range rows are judged at the corners without
-       mismatch, where they hold.
+       3. In 400 samples (commit 52a786b) the counts are 102 and 91 at ss_hot and 43 lowest peaks
+       at ff_cold, and 3 sigma of the narrowest FWHM at ss_hot is 0.470 ns, against the 0.081 ns
+       of margin without mismatch. The specification's range rows are judged at the corners
+       without mismatch, where they hold. ``python -m imatun.split``
+       (``reports/pulsegen_mismatch_split.md``, commit ba3c9a2) puts the schematic's sigma_W of
+       0.068 ns at the narrowest setting mostly in the two starved stages: 0.052 ns from the
+       delay cell alone and 0.039 ns from the reference alone, against 0.006 ns from the bias and
+       0.002 ns from the NOR. Closing the case needs about 0.03 ns there.
    * - 4
      - Three inverters behind the reference against two behind A give one inverter delay of
        falling-edge margin, not the two the plan asks for.
@@ -205,8 +210,11 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - The reference has five inverters behind its starved node, and the ``range`` bench counts
        one impulse over a whole period at every setting and corner in ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c).
        ``imatun mc`` counts one impulse over a whole period at every range setting in every sample at ss_hot and ff_cold
-       (``reports/pulsegen_mc.md``, 40 samples at commit bada492). Where the narrowest impulse has
-       all but gone, the counter still finds its small remnant as one impulse.
+       (``reports/pulsegen_mc.md``, 40 samples at commit bada492). In 400 samples (commit 52a786b)
+       it counts 2 in 6 samples at ss_hot and 1 at ff_cold, each at the narrowest setting where
+       the impulse has all but gone (peaks under 20 uV): the counter's level is half the impulse's
+       own peak, so it counts the remnant's ripple. That is a listed miss in
+       ``tests/test_loadpost.py``.
 
 Review of the changed plan
 --------------------------

@@ -242,3 +242,13 @@ def test_mono_figures_through_main(tmp_path, monkeypatch, capsys):
     assert float(values["bw10db_ghz"]) == pytest.approx((upper - lower) / 1e9, rel=0.02)
     (tmp_path / "mono.txt").unlink()
     assert run(monkeypatch, capsys, tmp_path, "mono")[0] == 1
+
+
+@pytest.mark.xfail(strict=True, reason="the count's level is half the impulse's own peak, so where the narrowest "
+                   "impulse has all but gone (a remnant under 1 mV in some mismatch samples) its ripple counts as "
+                   "impulses; a level no lower than half the peak limit would count none")
+def test_a_collapsed_impulse_counts_as_none():
+    time = np.arange(0, STOP + 1e-9, 5e-12)
+    remnant = trapezoid(time, OPEN + 3e-9, 0.05e-9, 0.02e-9, 0.8e-3)
+    ripple = trapezoid(time, OPEN + 3.5e-9, 0.05e-9, 0.02e-9, 0.5e-3)
+    assert loadpost.impulse_figures(time, remnant + ripple, OPEN, STOP)["count"] == 0

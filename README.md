@@ -83,12 +83,21 @@ The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0
 
 In the sign-off, the `trim` bench steps the codes with `alter` on the trim sources and never with `reset`, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in one mismatch sample and gets the same width. The `vddshift` bench runs the 16 codes at three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value, and its post script picks the code at nominal VDD with the same lookup.
 
-`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's trimmed width at tt for seeds 1 and 2 to signoff's first two samples of the `trim` bench within 1e-4. In the 40 samples (commit bada492):
+`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's trimmed width at tt for seeds 1 and 2 to signoff's first two samples of the `trim` bench within 1e-4. The 40 samples ran at commit bada492 and the 400 at commit 52a786b:
 
-- every sample trims into 0.72 to 0.88 ns at tt and at ff -40 C. At ff -40 C, 16 samples choose code 8 or 9, so trim3 is set.
-- at tt the untrimmed width at code 5 spreads by sigma_W = 0.051 ns, against a Pelgrom estimate of 0.016 ns from the legs and the sense stage.
-- at the narrowest setting the generator does not hold its limits in every sample. At ss 85 C the narrowest FWHM is over 0.5 ns in 10 samples (up to 0.604 ns), and the lowest peak is under 0.25 V in 6. In 2 of them the impulse has all but gone (0.3 and 0.9 mV). At ff -40 C the lowest peak is under 0.25 V in 3 samples. The impulse count is 1 in every sample. 3 sigma of the narrowest FWHM at ss 85 C is 0.400 ns against its 0.081 ns of margin without mismatch. The specification's range rows are judged at the corners without mismatch, where they hold. The mismatch allowance of second plan review case 3 is not met.
-- the speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in that run, is 7.9.
+| figure | 40 samples | 400 samples |
+|---|---|---|
+| samples that trim outside 0.72 to 0.88 ns, at tt and at ff -40 C | 0 and 0 | 0 and 0 |
+| codes chosen at ff -40 C, and samples that set trim3 there | 6 to 9, 16 | 5 to 11, 183 |
+| sigma_W at code 5 at tt, untrimmed, and its Pelgrom estimate | 0.051 and 0.016 ns | 0.063 and 0.015 ns |
+| ss 85 C: samples whose narrowest FWHM is over 0.5 ns | 10 | 102 |
+| ss 85 C: samples whose lowest peak is under 0.25 V | 6 | 91 |
+| ff -40 C: samples whose lowest peak is under 0.25 V | 3 | 43 |
+| samples whose impulse count is not 1, at ss 85 C and at ff -40 C | 0 and 0 | 6 and 1 |
+
+Every sample trims well within the limits. At the narrowest setting the generator does not hold its limits under mismatch, which the specification's range rows do not sample. 3 sigma of the narrowest FWHM at ss 85 C is 0.470 ns in the 400 samples, against 0.081 ns of margin without mismatch, so the mismatch allowance of second plan review case 3 is not met. In some samples the narrowest impulse has all but gone, with a peak under 1 mV. The impulse counts of 2 come only from such remnants, because the counter's level is half the impulse's own peak and it counts their ripple. That is a listed miss of `tests/test_loadpost.py`. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the 40-sample run, is 7.9.
+
+`python -m imatun.split` asks where sigma_W comes from. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. To close the narrowest rows under mismatch, sigma_W there must come down to about 0.03 ns, and the next step is to split the two starved stages by device.
 
 ## Setting up
 

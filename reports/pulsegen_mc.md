@@ -36,3 +36,29 @@ At ff_cold, 3 sigma of the narrowest FWHM over the samples is 0.217 ns against t
 Speed-up, measured in this run: the 40 samples' tt trim runs took 476 s on one
 worker and 60 s on 8 workers, 7.91 times faster, with
 the same widths in both passes. This is a benchmark of this machine, not a timed test.
+
+## 400 samples, seeds 7 to 406
+
+Made by `imatun mc pulsegen --runs 400 --seed 7` at commit 52a786b, 6 workers, 4717 s for the samples.
+
+| trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples outside the limits |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.800 | 0.0201 | 0.761, 169 | 0.837, 363 | 2 to 7 | 0 | 0 |
+| ff_cold | 7 | 0.801 | 0.0136 | 0.776, 185 | 0.826, 353 | 5 to 11 | 183 | 0 |
+
+Untrimmed, at code 5 (the code that tt picks without mismatch), the width spreads by
+sigma_W = 0.0632 ns over the samples at tt, 27 C, about a mean of 0.822 ns. The
+Pelgrom estimate at that code, from the legs' and the sense stage's mismatch draws (the study's hand
+estimate, which leaves out the rest of the starved stage), is 0.0153 ns.
+
+| range at | figure | limit | without mismatch | worst (seed) | mean | sigma | samples that miss |
+|---|---|---|---|---|---|---|---|
+| ss_hot | narrowest FWHM (ns) | at most 0.5 | 0.419 | 0.798 (53) | 0.390 | 0.157 | 102 |
+| ss_hot | lowest peak (V) | at least 0.25 | 0.360 | 0.000 (329) | 0.281 | 0.139 | 91 |
+| ss_hot | impulse count in a whole period | exactly 1 | 1 | 2 (99) | 1 | 0.122 | 6 |
+| ff_cold | narrowest FWHM (ns) | at most 0.5 | 0.302 | 0.503 (53) | 0.292 | 0.090 | 1 |
+| ff_cold | lowest peak (V) | at least 0.25 | 0.448 | 0.000 (164) | 0.402 | 0.125 | 43 |
+| ff_cold | impulse count in a whole period | exactly 1 | 1 | 2 (164) | 1 | 0.050 | 1 |
+
+At ss_hot, 3 sigma of the narrowest FWHM over the samples is 0.470 ns against the 0.081 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.418 V against 0.110 V.
+At ff_cold, 3 sigma of the narrowest FWHM over the samples is 0.269 ns against the 0.198 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.375 V against 0.198 V.
