@@ -212,8 +212,8 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        ``imatun mc`` counts one impulse over a whole period at every range setting in every sample at ss_hot and ff_cold
        (``reports/pulsegen_mc.md``, 40 samples at commit bada492). In 400 samples (commit 52a786b)
        it counts 2 in 6 samples at ss_hot and 1 at ff_cold, each at the narrowest setting where
-       the impulse has all but gone (peaks under 20 uV): the counter's level is half the impulse's
-       own peak, so it counts the remnant's ripple. That is a listed miss in
+       the impulse has all but gone, with peaks under 20 uV. The counter's level is half the
+       impulse's own peak, so it counts the remnant's ripple. That is a listed miss in
        ``tests/test_loadpost.py``.
 
 Review of the changed plan
