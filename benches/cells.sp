@@ -1,8 +1,20 @@
 * cells bench: pulsegen_delay and pulsegen_nor, biased by pulsegen_bias
 * written by imatun.benches from sizing/pulsegen.json, do not edit
+.option reltol=1e-4
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
 xbias vbias vbp vdd 0 pulsegen_bias
+* short steps near each rising clock edge, long ones in the quiet rest of the period
+vruler ruler 0 pwl(0 0 1.5e-09 0 1.7e-09 1 1.9e-09 0 2.1e-09 1 2.3e-09 0 2.5e-09 1 2.7e-09 0
++ 2.9e-09 1 3.1e-09 0 3.3e-09 1 3.5e-09 0 3.7e-09 1 3.9e-09 0 4.1e-09 1 4.3e-09 0
++ 4.5e-09 1 4.7e-09 0 4.9e-09 1 5.1e-09 0 5.3e-09 1 5.5e-09 0 5.7e-09 1 5.9e-09 0
++ 6.1e-09 1 6.3e-09 0 6.5e-09 1 6.7e-09 0 6.9e-09 1 7.1e-09 0 7.3e-09 1 7.5e-09 0
++ 7.7e-09 1 7.9e-09 0 8.1e-09 1 8.3e-09 0 8.5e-09 1 8.7e-09 0 8.9e-09 1 9.1e-09 0
++ 9.3e-09 1 9.5e-09 0 9.7e-09 1 9.9e-09 0 1.01e-08 1 1.03e-08 0 1.05e-08 1 1.07e-08 0
++ 1.09e-08 1 1.11e-08 0 1.13e-08 1 1.15e-08 0 1.17e-08 1 1.19e-08 0 1.21e-08 1 1.23e-08 0
++ 1.25e-08 1 1.27e-08 0 1.29e-08 1 1.31e-08 0 1.33e-08 1 1.35e-08 0 1.37e-08 1 1.39e-08 0
++ 1e-07 0) r=0
+rruler ruler 0 1k
 
 * delay cell at code 0, vctrl v0, into a NOR input
 vvctrl_c0_v0 vctrl_c0_v0 0 {0*vdd}
@@ -48,20 +60,26 @@ Xdrvn_0 nd nc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_0 nd nc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
 .control
-tran 2p 1.1e-08
+tran 1e-11 5.02e-07 0 2e-09
 let vhalf = 0.5 * v(vdd)[0]
-meas tran ta_c0_v0 trig v(clk) val=$&vhalf rise=1 targ v(a_c0_v0) val=$&vhalf fall=1
+meas tran ta_c0_v0 trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c0_v0) val=$&vhalf fall=1 td=4.01e-07
+meas tran ta_c0_v0_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c0_v0) val=$&vhalf fall=1 td=3.01e-07
 let ta_c0_v0_ns = ta_c0_v0 * 1e9
 print ta_c0_v0_ns
-meas tran ta_c0_vdd trig v(clk) val=$&vhalf rise=1 targ v(a_c0_vdd) val=$&vhalf fall=1
+meas tran ta_c0_vdd trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c0_vdd) val=$&vhalf fall=1 td=4.01e-07
+meas tran ta_c0_vdd_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c0_vdd) val=$&vhalf fall=1 td=3.01e-07
 let ta_c0_vdd_ns = ta_c0_vdd * 1e9
 print ta_c0_vdd_ns
-meas tran ta_c15_v0 trig v(clk) val=$&vhalf rise=1 targ v(a_c15_v0) val=$&vhalf fall=1
+meas tran ta_c15_v0 trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c15_v0) val=$&vhalf fall=1 td=4.01e-07
+meas tran ta_c15_v0_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c15_v0) val=$&vhalf fall=1 td=3.01e-07
 let ta_c15_v0_ns = ta_c15_v0 * 1e9
 print ta_c15_v0_ns
-meas tran ta_c15_vdd trig v(clk) val=$&vhalf rise=1 targ v(a_c15_vdd) val=$&vhalf fall=1
+meas tran ta_c15_vdd trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c15_vdd) val=$&vhalf fall=1 td=4.01e-07
+meas tran ta_c15_vdd_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c15_vdd) val=$&vhalf fall=1 td=3.01e-07
 let ta_c15_vdd_ns = ta_c15_vdd * 1e9
 print ta_c15_vdd_ns
+let settle_pct = 100 * max(max(abs(ta_c0_v0 / ta_c0_v0_before - 1), abs(ta_c0_vdd / ta_c0_vdd_before - 1)), max(abs(ta_c15_v0 / ta_c15_v0_before - 1), abs(ta_c15_vdd / ta_c15_vdd_before - 1)))
+print settle_pct
 let vhigh = 0.9 * v(vdd)[0]
 let vlow = 0.1 * v(vdd)[0]
 meas tran nor_rise trig v(nc) val=$&vlow rise=1 targ v(nc) val=$&vhigh rise=1

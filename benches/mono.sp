@@ -10,6 +10,17 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 xdut clk vctrl trim0 trim1 trim2 trim3 out mono vdd 0 pulsegen
+* short steps near each rising clock edge, long ones in the quiet rest of the period
+vruler ruler 0 pwl(0 0 1.5e-09 0 1.7e-09 1 1.9e-09 0 2.1e-09 1 2.3e-09 0 2.5e-09 1 2.7e-09 0
++ 2.9e-09 1 3.1e-09 0 3.3e-09 1 3.5e-09 0 3.7e-09 1 3.9e-09 0 4.1e-09 1 4.3e-09 0
++ 4.5e-09 1 4.7e-09 0 4.9e-09 1 5.1e-09 0 5.3e-09 1 5.5e-09 0 5.7e-09 1 5.9e-09 0
++ 6.1e-09 1 6.3e-09 0 6.5e-09 1 6.7e-09 0 6.9e-09 1 7.1e-09 0 7.3e-09 1 7.5e-09 0
++ 7.7e-09 1 7.9e-09 0 8.1e-09 1 8.3e-09 0 8.5e-09 1 8.7e-09 0 8.9e-09 1 9.1e-09 0
++ 9.3e-09 1 9.5e-09 0 9.7e-09 1 9.9e-09 0 1.01e-08 1 1.03e-08 0 1.05e-08 1 1.07e-08 0
++ 1.09e-08 1 1.11e-08 0 1.13e-08 1 1.15e-08 0 1.17e-08 1 1.19e-08 0 1.21e-08 1 1.23e-08 0
++ 1.25e-08 1 1.27e-08 0 1.29e-08 1 1.31e-08 0 1.33e-08 1 1.35e-08 0 1.37e-08 1 1.39e-08 0
++ 1e-07 0) r=0
+rruler ruler 0 1k
 rout out 0 50
 cout out 0 1e-12
 rmono mono 0 50
@@ -24,7 +35,7 @@ alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
 alter vtrim3 dc = 0
-tran 2p 1.02e-07 0 5e-11
+tran 1e-11 5.02e-07 0 2e-09
 wrdata mono.txt v(mono) v(out)
 .endc
 .end

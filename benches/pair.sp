@@ -1,6 +1,18 @@
 * pair bench: pulsegen_bias, pulsegen_ref, pulsegen_delay and pulsegen_nor
 * written by imatun.benches from sizing/pulsegen.json, do not edit
+.option reltol=1e-4
 vvctrl_t vctrl_t 0 0
+* short steps near each rising clock edge, long ones in the quiet rest of the period
+vruler ruler 0 pwl(0 0 1.5e-09 0 1.7e-09 1 1.9e-09 0 2.1e-09 1 2.3e-09 0 2.5e-09 1 2.7e-09 0
++ 2.9e-09 1 3.1e-09 0 3.3e-09 1 3.5e-09 0 3.7e-09 1 3.9e-09 0 4.1e-09 1 4.3e-09 0
++ 4.5e-09 1 4.7e-09 0 4.9e-09 1 5.1e-09 0 5.3e-09 1 5.5e-09 0 5.7e-09 1 5.9e-09 0
++ 6.1e-09 1 6.3e-09 0 6.5e-09 1 6.7e-09 0 6.9e-09 1 7.1e-09 0 7.3e-09 1 7.5e-09 0
++ 7.7e-09 1 7.9e-09 0 8.1e-09 1 8.3e-09 0 8.5e-09 1 8.7e-09 0 8.9e-09 1 9.1e-09 0
++ 9.3e-09 1 9.5e-09 0 9.7e-09 1 9.9e-09 0 1.01e-08 1 1.03e-08 0 1.05e-08 1 1.07e-08 0
++ 1.09e-08 1 1.11e-08 0 1.13e-08 1 1.15e-08 0 1.17e-08 1 1.19e-08 0 1.21e-08 1 1.23e-08 0
++ 1.25e-08 1 1.27e-08 0 1.29e-08 1 1.31e-08 0 1.33e-08 1 1.35e-08 0 1.37e-08 1 1.39e-08 0
++ 1e-07 0) r=0
+rruler ruler 0 1k
 
 * slowest: code 0, vctrl 0
 vsup_s sup_s 0 {vdd}
@@ -32,21 +44,29 @@ xnor_t a_t b_t c_t sup_t 0 pulsegen_nor
 Xdrvn_t_0 d_t c_t 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_t_0 d_t c_t sup_t sup_t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
+* trim point at 0.95 times VDD
+vsup_l sup_l 0 {0.95*vdd}
+vclk_l clk_l 0 pulse(0 {0.95*vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
+xbias_l vbias_l vbp_l sup_l 0 pulsegen_bias
+xref_l clk_l vbias_l vbp_l clkb_l b_l sup_l 0 pulsegen_ref
+xdelay_l clkb_l vctrl_t vbias_l vbp_l sup_l sup_l sup_l 0 a_l sup_l 0 pulsegen_delay
+xnor_l a_l b_l c_l sup_l 0 pulsegen_nor
+Xdrvn_l_0 d_l c_l 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+Xdrvp_l_0 d_l c_l sup_l sup_l sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+
+* trim point at 1.05 times VDD
+vsup_h sup_h 0 {1.05*vdd}
+vclk_h clk_h 0 pulse(0 {1.05*vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
+xbias_h vbias_h vbp_h sup_h 0 pulsegen_bias
+xref_h clk_h vbias_h vbp_h clkb_h b_h sup_h 0 pulsegen_ref
+xdelay_h clkb_h vctrl_t vbias_h vbp_h sup_h sup_h sup_h 0 a_h sup_h 0 pulsegen_delay
+xnor_h a_h b_h c_h sup_h 0 pulsegen_nor
+Xdrvn_h_0 d_h c_h 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+Xdrvp_h_0 d_h c_h sup_h sup_h sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+
 .control
-tran 2p 1.03e-07 0 10p
-wrdata pair_period.txt v(c_s) v(c_f) v(c_t)
+tran 1e-11 5.02e-07 0 2e-09
+wrdata pair_period.txt v(c_s) v(c_f) v(c_t) v(c_l) v(c_h)
 wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)
-let nominal = v(sup_t)[0]
-set nominal = $&nominal
-let supply = 0.95 * $nominal
-alter vsup_t dc = $&supply
-alter @vclk_t[pulse] = [ 0 $&supply 2e-09 5e-11 5e-11 4.995e-08 1e-07 ]
-tran 2p 1.1e-08 0 10p
-wrdata pair_low.txt v(c_t) v(sup_t)
-let supply = 1.05 * $nominal
-alter vsup_t dc = $&supply
-alter @vclk_t[pulse] = [ 0 $&supply 2e-09 5e-11 5e-11 4.995e-08 1e-07 ]
-tran 2p 1.1e-08 0 10p
-wrdata pair_high.txt v(c_t) v(sup_t)
 .endc
 .end

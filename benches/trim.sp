@@ -3,117 +3,35 @@
 * a tight reltol keeps the impulse's edges fine while the quiet half periods take long steps
 .option reltol=1e-4
 vsupply vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
+vphase phase 0 pulse(0 1 2e-09 5e-11 5e-11 4.995e-08 1e-07)
+bclk clk 0 v = v(vdd) * v(phase)
 vvctrl vctrl 0 0
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
+vbit0 bit0 0 pwl(0 0 4.22e-07 0 4.23e-07 1 7.22e-07 1 7.23e-07 0 1.022e-06 0 1.023e-06 1 1.322e-06 1 1.323e-06 0 1.622e-06 0 1.623e-06 1 1.922e-06 1 1.923e-06 0 2.222e-06 0 2.223e-06 1 2.522e-06 1 2.523e-06 0 2.822e-06 0 2.823e-06 1 3.122e-06 1 3.123e-06 0 3.422e-06 0 3.423e-06 1 3.722e-06 1 3.723e-06 0 4.022e-06 0 4.023e-06 1 4.322e-06 1 4.323e-06 0 4.622e-06 0 4.623e-06 1)
+btrim0 trim0 0 v = v(vdd) * v(bit0)
+vbit1 bit1 0 pwl(0 0 7.22e-07 0 7.23e-07 1 1.322e-06 1 1.323e-06 0 1.922e-06 0 1.923e-06 1 2.522e-06 1 2.523e-06 0 3.122e-06 0 3.123e-06 1 3.722e-06 1 3.723e-06 0 4.322e-06 0 4.323e-06 1)
+btrim1 trim1 0 v = v(vdd) * v(bit1)
+vbit2 bit2 0 pwl(0 0 1.322e-06 0 1.323e-06 1 2.522e-06 1 2.523e-06 0 3.722e-06 0 3.723e-06 1)
+btrim2 trim2 0 v = v(vdd) * v(bit2)
+vbit3 bit3 0 pwl(0 0 2.522e-06 0 2.523e-06 1)
+btrim3 trim3 0 v = v(vdd) * v(bit3)
 xdut clk vctrl trim0 trim1 trim2 trim3 out mono vdd 0 pulsegen
+* short steps near each rising clock edge, long ones in the quiet rest of the period
+vruler ruler 0 pwl(0 0 1.5e-09 0 1.7e-09 1 1.9e-09 0 2.1e-09 1 2.3e-09 0 2.5e-09 1 2.7e-09 0
++ 2.9e-09 1 3.1e-09 0 3.3e-09 1 3.5e-09 0 3.7e-09 1 3.9e-09 0 4.1e-09 1 4.3e-09 0
++ 4.5e-09 1 4.7e-09 0 4.9e-09 1 5.1e-09 0 5.3e-09 1 5.5e-09 0 5.7e-09 1 5.9e-09 0
++ 6.1e-09 1 6.3e-09 0 6.5e-09 1 6.7e-09 0 6.9e-09 1 7.1e-09 0 7.3e-09 1 7.5e-09 0
++ 7.7e-09 1 7.9e-09 0 8.1e-09 1 8.3e-09 0 8.5e-09 1 8.7e-09 0 8.9e-09 1 9.1e-09 0
++ 9.3e-09 1 9.5e-09 0 9.7e-09 1 9.9e-09 0 1.01e-08 1 1.03e-08 0 1.05e-08 1 1.07e-08 0
++ 1.09e-08 1 1.11e-08 0 1.13e-08 1 1.15e-08 0 1.17e-08 1 1.19e-08 0 1.21e-08 1 1.23e-08 0
++ 1.25e-08 1 1.27e-08 0 1.29e-08 1 1.31e-08 0 1.33e-08 1 1.35e-08 0 1.37e-08 1 1.39e-08 0
++ 1e-07 0) r=0
+rruler ruler 0 1k
 rout out 0 50
 cout out 0 1e-12
 rmono mono 0 50
 cmono mono 0 1e-12
 .control
-op
-let supply = v(vdd)
-set supply = $&supply
-alter vvctrl dc = 0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c00.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c01.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = $supply
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c02.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = $supply
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c03.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = $supply
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c04.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = 0
-alter vtrim2 dc = $supply
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c05.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = $supply
-alter vtrim2 dc = $supply
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c06.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = $supply
-alter vtrim2 dc = $supply
-alter vtrim3 dc = 0
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c07.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c08.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c09.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = $supply
-alter vtrim2 dc = 0
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c10.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = $supply
-alter vtrim2 dc = 0
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c11.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = $supply
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c12.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = 0
-alter vtrim2 dc = $supply
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c13.txt v(out)
-alter vtrim0 dc = 0
-alter vtrim1 dc = $supply
-alter vtrim2 dc = $supply
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c14.txt v(out)
-alter vtrim0 dc = $supply
-alter vtrim1 dc = $supply
-alter vtrim2 dc = $supply
-alter vtrim3 dc = $supply
-tran 2p 1.05e-08 0 5e-11
-wrdata trim_c15.txt v(out)
+tran 1e-11 5.002e-06 0 2e-09
+wrdata trim.txt v(out)
 .endc
 .end

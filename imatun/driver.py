@@ -182,14 +182,20 @@ def refine(spec, sizing, runs_dir, corners, equation, wiring):
     for item, key in zip(jobs, keys):
         figures[key] = impulse(Path(runs_dir) / item.name)
 
-    rows = []
-    for index, (fingers, pre1, pre2) in enumerate(candidates):
-        low = min(corners, key=lambda corner: figures[(index, corner)]["peak"])
-        wide = max(corners, key=lambda corner: figures[(index, corner)]["fwhm"])
-        rows.append({"fingers": fingers, "pre1": list(pre1), "pre2": list(pre2),
-                     "lowest_peak": figures[(index, low)]["peak"], "peak_corner": low.name,
-                     "fwhm_ns": figures[(index, wide)]["fwhm"] * 1e9, "fwhm_corner": wide.name})
+    rows = [candidate_row(candidate, {corner: figures[(index, corner)] for corner in corners})
+            for index, candidate in enumerate(candidates)]
     return choose(rows, spec.driver["peak_aim"], spec.budgets()["narrowest"] * 1e9), rows
+
+
+def candidate_row(candidate, impulses):
+    """A candidate's lowest peak and widest FWHM over the corners; impulses holds each corner's
+    figures in the order the corners were run."""
+    fingers, pre1, pre2 = candidate
+    low = min(impulses, key=lambda corner: impulses[corner]["peak"])
+    wide = max(impulses, key=lambda corner: impulses[corner]["fwhm"])
+    return {"fingers": fingers, "pre1": list(pre1), "pre2": list(pre2),
+            "lowest_peak": impulses[low]["peak"], "peak_corner": low.name,
+            "fwhm_ns": impulses[wide]["fwhm"] * 1e9, "fwhm_corner": wide.name}
 
 
 def choose(rows, aim, budget_ns):

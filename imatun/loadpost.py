@@ -1,4 +1,4 @@
-"""Figures of the range, supply and monocycle benches at the 50 ohm load, printed as signoff reads them."""
+"""Figures of the benches at the 50 ohm load, taken in periodic steady state and printed as signoff reads them."""
 
 import sys
 from pathlib import Path
@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from . import spec as specification
-from .benches import OPEN, PERIOD, RANGE, SHIFTS, SUPPLY, TRIM_STOP
+from .benches import CODES, PERIOD, RANGE, SETTLED, SHIFTS, SUPPLY, held, window
 from .errors import ImatunError, MeasureError
-from .measure import (count_pulses, crossing, crossings, peak, pulse, read_wrdata, shift_percent, signoff_run,
+from .measure import (count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run,
                       waveform, worst)
-from .trim import CODES, trimmed
+from .trim import reaching
 
 RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
 SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]
@@ -18,6 +18,8 @@ SPEC = "specs/pulsegen.toml"
 STEP = 1e-12
 PAD = 8
 BAND_DB = 10
+# an impulse whose peak stays under this share of the supply has collapsed into the ripple
+COLLAPSED = 0.02
 
 
 def covered(time, value, start, stop):
@@ -78,16 +80,44 @@ def impulse_figures(time, value, start, stop):
     return {"fwhm": fall - rise, "peak": height, "count": count_pulses(time, value, height / 2, start, stop)}
 
 
-def range_worst(settings):
-    """The narrowest and widest impulse, the lowest peak and the largest count over the settings."""
-    def each(key):
-        return {name: figures[key] for name, figures in settings.items()}
+def period_impulse(time, value, period, supply):
+    """Width, peak and count of the impulse in one clock period. A collapsed impulse has no width,
+    so its width is taken as the whole period and its count as none, and every width row fails on it."""
+    start, stop = window(period)
+    time, value = covered(time, value, start, stop)
+    top = peak(time, value, start, stop)
+    if top < COLLAPSED * supply:
+        return {"fwhm": PERIOD, "peak": top, "count": 0, "collapsed": True}
+    return {**impulse_figures(time, value, start, stop), "collapsed": False}
 
+
+def change_percent(value, before):
+    if not (np.isfinite(value) and np.isfinite(before) and before != 0):
+        raise MeasureError(f"no change from {before!r} to {value!r}")
+    return float(100 * abs(value / before - 1))
+
+
+def settled(time, value, period, supply):
+    """The impulse of one period, with its width's change from the period before as settle."""
+    figures = period_impulse(time, value, period, supply)
+    before = period_impulse(time, value, period - 1, supply)
+    return {**figures, "settle": change_percent(figures["fwhm"], before["fwhm"])}
+
+
+def range_worst(settings):
+    """The narrowest and widest impulse, the lowest peak, the largest count and the largest settle
+    over the settings. A collapsed setting is the narrowest, since its width stands for the whole
+    period, and never the widest."""
+    def each(key, keep=lambda figures: True):
+        return {name: figures[key] for name, figures in settings.items() if keep(figures)}
+
+    widths = each("fwhm", lambda figures: not figures.get("collapsed", False))
     return {
         "fwhm_narrowest_ns": worst(each("fwhm"), "least")[1] * 1e9,
-        "fwhm_widest_ns": worst(each("fwhm"), "greatest")[1] * 1e9,
+        "fwhm_widest_ns": worst(widths, "greatest")[1] * 1e9 if widths else 0.0,
         "peak_lowest_v": worst(each("peak"), "least")[1],
         "impulse_count": worst(each("count"), "greatest")[1],
+        "settle_pct": worst(each("settle"), "greatest")[1],
     }
 
 
@@ -151,54 +181,74 @@ def bandwidth(time, value, start, stop):
 
 # figures of each bench
 
-def range_figures(folder):
+def range_figures(folder, supply):
     settings = {}
     for name in RANGE_SETTINGS:
-        time, (out, _) = read_wrdata(Path(folder) / f"range_{name}.txt", 2)
+        time, (out,) = read_wrdata(Path(folder) / f"range_{name}.txt", 1)
         try:
-            settings[name] = impulse_figures(time, out, OPEN, OPEN + PERIOD)
+            settings[name] = settled(time, out, SETTLED, supply)
         except MeasureError as error:
             raise MeasureError(f"range_{name}: {error}") from None
     return range_worst(settings)
 
 
-def supply_figures(folder):
-    currents = {}
+def supply_figures(folder, supply):
+    currents, changes = {}, {}
     for name in SUPPLY_SETTINGS:
         time, (current,) = read_wrdata(Path(folder) / f"supply_{name}.txt", 1)
         try:
-            currents[name] = average(time, current, OPEN, OPEN + 2 * PERIOD)
+            currents[name] = average(time, current, *window(SETTLED))
+            changes[name] = change_percent(currents[name], average(time, current, *window(SETTLED - 1)))
         except MeasureError as error:
             raise MeasureError(f"supply_{name}: {error}") from None
     name, current = worst(currents, "greatest")
     # a negative average means the deck wrote the source's own current, which points out of the block
     if not current > 0:
         raise MeasureError(f"supply_{name}: average VDD current {current:.4g} A is not positive")
-    return {"idd_avg_ma": current * 1e3}
+    return {"idd_avg_ma": current * 1e3, "settle_pct": worst(changes, "greatest")[1]}
 
 
-def mono_figures(folder):
-    time, (mono, _) = read_wrdata(Path(folder) / "mono.txt", 2)
-    window = (OPEN, OPEN + PERIOD)
+def mono_figures(folder, supply):
+    time, (mono, out) = read_wrdata(Path(folder) / "mono.txt", 2)
     return {
-        "net_area_pct": net_area_percent(time, mono, *window),
-        "bw10db_ghz": bandwidth(time, mono, *window) / 1e9,
+        "net_area_pct": net_area_percent(time, mono, *window(SETTLED)),
+        "bw10db_ghz": bandwidth(time, mono, *window(SETTLED)) / 1e9,
+        "settle_pct": settled(time, out, SETTLED, supply)["settle"],
     }
+
+
+def shift_mv(time, node):
+    """Mean of a bias node over the measured period against its value at the operating point, which
+    the transient starts from."""
+    return (average(time, node, *window(SETTLED)) - float(node[0])) * 1e3
+
+
+def narrowest_figures(folder, supply):
+    time, (out, vbias, vbp) = read_wrdata(Path(folder) / "narrowest.txt", 3)
+    figures = settled(time, out, SETTLED, supply)
+    return {"fwhm_ns": figures["fwhm"] * 1e9, "peak_v": figures["peak"], "settle_pct": figures["settle"],
+            "vbias_shift_mv": shift_mv(time, vbias), "vbp_shift_mv": shift_mv(time, vbp)}
 
 
 # trim
 
-def code_widths(folder, label):
-    """FWHM at the load of each of the 16 codes that a trim run saved as LABEL_cNN.txt."""
-    widths = {}
-    for code in range(CODES):
-        name = f"{label}_c{code:02d}"
-        time, (out,) = read_wrdata(Path(folder) / f"{name}.txt", 1)
+def stepped_widths(folder, name, count, supply):
+    """Width and settle of each of count settings that a stepped transient saved as NAME.txt."""
+    time, (out,) = read_wrdata(Path(folder) / f"{name}.txt", 1)
+    found = []
+    for index, (_, period) in enumerate(held(count)):
         try:
-            widths[code] = fwhm(time, out, OPEN, TRIM_STOP)
+            figures = settled(time, out, period, supply)
         except MeasureError as error:
-            raise MeasureError(f"{name}: {error}") from None
-    return widths
+            raise MeasureError(f"{name}, setting {index}: {error}") from None
+        found.append((figures["fwhm"], figures["settle"]))
+    return found
+
+
+def code_widths(folder, supply, name="trim"):
+    """FWHM at the load of each of the 16 codes of a trim run, and the largest settle among them."""
+    found = stepped_widths(folder, name, CODES, supply)
+    return {code: width for code, (width, _) in enumerate(found)}, max(settle for _, settle in found)
 
 
 def trim_target():
@@ -206,22 +256,14 @@ def trim_target():
     return specification.load(SPEC).width["trim_target"]
 
 
-def trim_figures(folder):
-    code, width, _ = trimmed(code_widths(folder, "trim"), trim_target())
-    return {"fwhm_trimmed_ns": width * 1e9, "trim_code": code}
+def trim_figures(folder, supply):
+    widths, settle = code_widths(folder, supply)
+    code, width, short = reaching(widths, trim_target())
+    return {"fwhm_trimmed_ns": width * 1e9, "trim_code": code, "reach_short_ns": short * 1e9, "settle_pct": settle}
 
 
-def vddshift_figures(folder):
-    """The code chosen at the nominal supply, then the larger change of its width at 0.95 and 1.05
-    times the supply."""
-    widths = {label: code_widths(folder, f"vddshift_{label}") for label, _ in SHIFTS}
-    code, nominal, _ = trimmed(widths["nominal"], trim_target())
-    return {"fwhm_shift_pct": shift_percent(nominal, widths["low"][code], widths["high"][code]),
-            "trim_code": code}
-
-
-BENCHES = {"range": range_figures, "supply": supply_figures, "mono": mono_figures, "trim": trim_figures,
-           "vddshift": vddshift_figures}
+BENCHES = {"range": range_figures, "supply": supply_figures, "mono": mono_figures, "narrowest": narrowest_figures,
+           "trim": trim_figures}
 
 
 def main(arguments=None):
@@ -229,8 +271,8 @@ def main(arguments=None):
     try:
         if len(arguments) != 1 or arguments[0] not in BENCHES:
             raise MeasureError(f"the bench must be one of {', '.join(BENCHES)}, not {' '.join(arguments)!r}")
-        folder, _ = signoff_run()
-        values = BENCHES[arguments[0]](folder)
+        folder, supply = signoff_run()
+        values = BENCHES[arguments[0]](folder, supply)
         for name, value in values.items():
             if not np.isfinite(value):
                 raise MeasureError(f"{name} = {value} is not finite")

@@ -13,7 +13,7 @@ from .measure import worst
 from .rangereport import limit_text
 from .runner import Job, run, run_many, workers
 from .sizing import probe_results
-from .trim import trimmed
+from .trim import reaching, trimmed
 from .trimtable import deck
 
 # (label, process, temperature) of the runs in every sample
@@ -50,18 +50,19 @@ def nominal_jobs(block, sizing, netlist_file):
     return jobs
 
 
-def sample_figures(runs_dir, jobs, target, nominal_codes, seed):
+def sample_figures(runs_dir, jobs, target, nominal_codes, seed, supply):
     """Trimmed code and width and the width at the nominal code at each trim corner, and the range
-    figures at each range corner."""
+    figures at each range corner. A sample whose target lies beyond its codes' reach keeps the end
+    code's width and counts as a miss."""
     figures = {"seed": seed}
     for label, _, _ in TRIMS:
-        widths = code_widths(Path(runs_dir) / jobs[("trim", label)].name, "trim")
-        code, width, error = trimmed(widths, target, f"{label}, seed {seed}")
-        figures[f"trim_{label}"] = {"code": code, "width": width, "error": error,
-                                    "at_nominal": widths[nominal_codes[label]]}
+        widths, settle = code_widths(Path(runs_dir) / jobs[("trim", label)].name, supply)
+        code, width, short = reaching(widths, target)
+        figures[f"trim_{label}"] = {"code": code, "width": width, "error": width - target, "short": short,
+                                    "settle": settle, "at_nominal": widths[nominal_codes[label]]}
     for label, _, _ in RANGES:
         try:
-            figures[f"range_{label}"] = range_figures(Path(runs_dir) / jobs[("range", label)].name)
+            figures[f"range_{label}"] = range_figures(Path(runs_dir) / jobs[("range", label)].name, supply)
         except MeasureError as error:
             raise MeasureError(f"range at {label}, seed {seed}: {error}") from None
     return figures
@@ -92,7 +93,7 @@ def benchmark(block, sizing, netlist_file, seeds, runs_dir, count):
         jobs = [Job(f"bench_{label}_{seed:04d}", sample_jobs(block, sizing, netlist_file, seed)[("trim", "tt")].deck)
                 for seed in seeds]
         seconds = timed(jobs, runs_dir, pool)
-        passes[label] = (seconds, [code_widths(Path(runs_dir) / job.name, "trim") for job in jobs])
+        passes[label] = (seconds, [code_widths(Path(runs_dir) / job.name, block.vdd)[0] for job in jobs])
     if passes["one"][1] != passes["every"][1]:
         raise MeasureError("the trim runs gave other widths on one worker than on every core")
     return {"runs": len(seeds), "workers": count, "one_s": passes["one"][0], "every_s": passes["every"][0]}
@@ -105,13 +106,14 @@ def run_samples(block, sizing, netlist_file, runs, seed, runs_dir, count=None, b
     target = block.width["trim_target"]
     nominal = nominal_jobs(block, sizing, netlist_file)
     run_many(list(nominal.values()), runs_dir, count)
-    nominal_codes = {label: trimmed(code_widths(Path(runs_dir) / nominal[("trim", label)].name, "trim"), target,
-                                    f"{label}, no mismatch")[0] for label, _, _ in TRIMS}
-    nominal_range = {label: range_figures(Path(runs_dir) / nominal[("range", label)].name) for label, _, _ in RANGES}
+    nominal_codes = {label: trimmed(code_widths(Path(runs_dir) / nominal[("trim", label)].name, block.vdd)[0],
+                                    target, f"{label}, no mismatch")[0] for label, _, _ in TRIMS}
+    nominal_range = {label: range_figures(Path(runs_dir) / nominal[("range", label)].name, block.vdd)
+                     for label, _, _ in RANGES}
     seeds = list(range(seed, seed + runs))
     per_sample = [sample_jobs(block, sizing, netlist_file, s) for s in seeds]
     seconds = timed([job for jobs in per_sample for job in jobs.values()], runs_dir, count)
-    samples = [sample_figures(runs_dir, jobs, target, nominal_codes, s) for jobs, s in zip(per_sample, seeds)]
+    samples = [sample_figures(runs_dir, jobs, target, nominal_codes, s, block.vdd) for jobs, s in zip(per_sample, seeds)]
     spread = [sample["trim_tt"]["at_nominal"] for sample in samples]
     if len(set(spread)) < 2:
         raise MeasureError("every sample gave the same width; the seed did not reach the models")
@@ -140,8 +142,8 @@ def section(result, limits, command, commit):
         "",
         f"Made by `{command}` at commit {commit}, {result['workers']} workers, {result['seconds']:.0f} s for the samples.",
         "",
-        "| trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples outside the limits |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples out of reach | samples outside the limits | largest settle (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for label, _, _ in TRIMS:
         key = f"trim_{label}"
@@ -153,7 +155,8 @@ def section(result, limits, command, commit):
         lines.append(
             f"| {label} | {result['nominal_codes'][label]} | {widths.mean():.3f} | {widths.std():.4f} | "
             f"{least[1] * 1e9:.3f}, {least[0]} | {greatest[1] * 1e9:.3f}, {greatest[0]} | {min(codes)} to {max(codes)} | "
-            f"{sum(code >= MSB for code in codes)} | {outside} |")
+            f"{sum(code >= MSB for code in codes)} | {sum(sample[key]['short'] > 0 for sample in samples)} | {outside} | "
+            f"{max(sample[key]['settle'] for sample in samples):.3f} |")
     at_nominal = np.array([sample["trim_tt"]["at_nominal"] for sample in samples])
     lines += [
         "",
@@ -166,12 +169,13 @@ def section(result, limits, command, commit):
         "|---|---|---|---|---|---|---|---|",
     ]
     rows = (("fwhm_narrowest_ns", "narrowest FWHM (ns)", "greatest", "{:.3f}"),
+            ("settle_pct", "largest settle (%)", "greatest", "{:.3f}"),
             ("peak_lowest_v", "lowest peak (V)", "least", "{:.3f}"),
             ("impulse_count", "impulse count in a whole period", "greatest", "{:.0f}"))
     for label, _, _ in RANGES:
         key = f"range_{label}"
         for figure, heading, pick, form in rows:
-            least, greatest = limits[figure]
+            least, greatest = limits.get(figure, (None, None))
             seed, value = picked(samples, key, figure, pick)
             values = np.array([sample[key][figure] for sample in samples])
             miss = np.zeros(values.shape, dtype=bool)
@@ -211,8 +215,10 @@ HEAD = [
     "wiring capacitance only), drawn by the kit's mismatch models with one fixed seed a sample, the",
     "same seed at every corner of a sample. Each sample runs the trim bench's 16 codes at tt, 27 C and",
     "at ff -40 C, R and C low and is trimmed on its own with the trim lookup, and it runs the range",
-    "bench (codes 0 and 15 at vctrl 0, VDD/2 and VDD, each over a whole period) at ss 85 C, R and C",
-    "high and at ff -40 C, R and C low. The limits are the specification's. One ngspice thread a run.",
+    "bench (codes 0 and 15 at vctrl 0, VDD/2 and VDD) at ss 85 C, R and C high and at ff -40 C, R and",
+    "C low. Every figure comes from periodic steady state, a clock period after at least four whole",
+    "ones, and the settle columns give its change from the period before. The limits are the",
+    "specification's. One ngspice thread a run.",
     "",
 ]
 SECTION = re.compile(r"^## (\d+) samples")

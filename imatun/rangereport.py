@@ -9,7 +9,7 @@ from pathlib import Path
 from . import benches, driver, spec as specification
 from .characterise import CONFIG, CORNERS, parse_summary, revision
 from .errors import MeasureError
-from .loadpost import impulse_figures
+from .loadpost import period_impulse
 from .measure import read_wrdata
 from .pair import Setting
 from .runner import run_many
@@ -30,6 +30,7 @@ BENCHES = {
     ],
 }
 LIMITS = "signoff/pulsegen.limits.toml"
+SPEC = "specs/pulsegen.toml"
 
 
 def limits(path=LIMITS):
@@ -146,19 +147,13 @@ RC_BENCH = "narrowest"
 
 
 def resistance_config(parasitics):
-    """A copy of the sign-off configuration with the top cell at the given parasitics and one bench,
-    the range bench's narrowest setting."""
+    """A copy of the sign-off configuration with the top cell at the given parasitics; the narrowest
+    bench is run from it."""
     text = Path(CONFIG).read_text()
     top = 'name = "pulsegen"\nschematic = "netlist/pulsegen.spice"'
     if text.count(top) != 1 or text.count('parasitics = "c"') != 1:
         raise MeasureError(f"{CONFIG} no longer has one top cell with parasitics = \"c\"")
     text = text.replace('parasitics = "c"', f'parasitics = "{parasitics}"')
-    deck = OUT / f"{RC_BENCH}.sp"
-    lines = benches.generator("narrowest setting of the range bench, into 50 ohm and 1 pF", json.loads(Path("sizing/pulsegen.json").read_text()))
-    lines += benches.stepped(benches.RANGE[:1], benches.OPEN + benches.PERIOD + 0.5e-9, benches.STEP_CEILING,
-                             lambda tag: [f"wrdata range_{tag}.txt v(out) v(mono)"])
-    deck.write_text("\n".join(lines) + "\n")
-    text += f'\n[[bench]]\nname = "{RC_BENCH}"\ndeck = "{deck}"\n'
     config = OUT / f"resistance_{parasitics}.toml"
     config.write_text(text)
     return config
@@ -176,8 +171,8 @@ def compare_resistance(cores):
         if done.returncode != 0:
             raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
         for corner in RC_CORNERS:
-            time, (out, _) = read_wrdata(folder / "spec" / RC_BENCH / corner / "range_c0_v0.txt", 2)
-            results[(parasitics, corner)] = impulse_figures(time, out, benches.OPEN, benches.OPEN + benches.PERIOD)
+            time, (out, _, _) = read_wrdata(folder / "spec" / RC_BENCH / corner / "narrowest.txt", 3)
+            results[(parasitics, corner)] = period_impulse(time, out, benches.SETTLED, specification.load(SPEC).vdd)
     return results
 
 
@@ -214,11 +209,11 @@ def report(schematic, extracted, area, commit, bounds, stages=None, aim=None, re
         "# pulsegen at the load",
         "",
         "The whole generator drives 50 ohm in parallel with 1 pF at `out` and at `mono`. The `range` bench",
-        "runs codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over one whole clock period from its",
-        "operating point, and gives the narrowest and widest FWHM at `out`, the lowest peak and the largest",
-        "impulse count of the six settings. The `supply` bench averages the VDD current over two whole periods",
-        "at the widest setting and at the narrowest and gives the larger. The `mono` bench takes the",
-        "monocycle at `mono` at the narrowest setting over one whole period.",
+        "runs codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each from its operating point into periodic",
+        "steady state, and gives the narrowest and widest FWHM at `out`, the lowest peak and the largest",
+        "impulse count of the six settings over the fifth clock period. The `supply` bench averages the VDD",
+        "current over the fifth period at the widest setting and at the narrowest and gives the larger. The",
+        "`mono` bench takes the monocycle at `mono` at the narrowest setting over the fifth period.",
         "",
         f"Made by `python -m imatun.rangereport`, which runs `signoff sim {CONFIG} {' '.join(BENCHES)}` on the",
         f"extracted cells and with `--schematic`, at commit {commit}. The areas are from the last",

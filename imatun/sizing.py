@@ -189,6 +189,14 @@ def corner_scales(probe_at, nominal):
     }
 
 
+def slowest_and_fastest(scales):
+    """The paired corners of the longest and the shortest starved delay."""
+    paired = [corner for corner in scales if not corner.crossing]
+    slowest = max(paired, key=lambda corner: scales[corner]["starved"])
+    fastest = min(paired, key=lambda corner: scales[corner]["starved"])
+    return slowest, fastest
+
+
 def plan_widths(counts, t_b, extra, scale, code):
     """First-order width at a code: the reference delay less the delay cell's, plus the extra inverters."""
     base, legs_b = counts
@@ -287,7 +295,7 @@ def choose(spec, nominal, probe_at):
     t_b = counts["t_b"]
 
     # keeper, clamp and switch for the largest trim current, at the fastest corner
-    fastest = min(paired, key=lambda corner: paired[corner]["starved"])
+    _, fastest = slowest_and_fastest(paired)
     fast = probe_at[fastest]
     largest = (counts["base"] + 15) * i_unit * fast["g_resistor"] / nominal["g_resistor"]
     triode = 2 * p_per_um / (vdd - abs(nominal["v_bias"] - vdd / 2) - 0.45)
@@ -656,9 +664,7 @@ def size(spec, runs_dir):
     start = sizing_file(spec, cells)
     start["plan"] = plan
 
-    paired = [corner for corner in corners if not corner.crossing]
-    slowest = max(paired, key=lambda corner: scales[corner]["starved"])
-    fastest = min(paired, key=lambda corner: scales[corner]["starved"])
+    slowest, fastest = slowest_and_fastest(scales)
     sizing, record = refine(spec, start, runs_dir, slowest, fastest)
     record["slowest"], record["fastest"] = slowest.name, fastest.name
     record["free"] = {name: (value, after) for (name, _, _), value, after in

@@ -36,27 +36,41 @@ def reach(widths):
     return min(widths.values()), max(widths.values())
 
 
-def lookup(widths, target):
-    """The code whose width is nearest the target, the narrower one on a tie. A target outside the
-    widths that the codes reach has no code."""
+def nearest(widths, target):
+    """The code whose width is nearest the target, the narrower one on a tie, wherever the target lies."""
     widths = checked(widths)
     if isinstance(target, bool) or not isinstance(target, (int, float)) or not (math.isfinite(target) and target > 0):
         raise MeasureError(f"the target width {target!r} is not a positive figure")
-    low, high = min(widths.values()), max(widths.values())
-    if not low <= target <= high:
-        raise MeasureError(f"the target {target:.4g} lies outside the {low:.4g} to {high:.4g} that the codes reach")
     best = None
     for code, width in widths.items():
         distance = abs(width - target)
         if best is None:
             best = code
             continue
-        nearest = abs(widths[best] - target)
-        if distance < nearest - TIE * target:
+        closest = abs(widths[best] - target)
+        if distance < closest - TIE * target:
             best = code
-        elif abs(distance - nearest) <= TIE * target and width < widths[best]:
+        elif abs(distance - closest) <= TIE * target and width < widths[best]:
             best = code
     return best
+
+
+def lookup(widths, target):
+    """The nearest code. A target outside the widths that the codes reach has no code."""
+    code = nearest(widths, target)
+    low, high = reach(widths)
+    if not low <= target <= high:
+        raise MeasureError(f"the target {target:.4g} lies outside the {low:.4g} to {high:.4g} that the codes reach")
+    return code
+
+
+def reaching(widths, target):
+    """The nearest code, its width and how far the target lies beyond the widths that the codes
+    reach, 0 inside them. Beyond the reach the code is the one at the nearer end, so that a trim
+    bench still prints a width that its row can fail on."""
+    code = nearest(widths, target)
+    low, high = reach(widths)
+    return code, widths[code], max(0.0, low - target, target - high)
 
 
 def trimmed(widths, target, where=None):

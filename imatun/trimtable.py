@@ -58,7 +58,7 @@ def run_table(block, sizing, corners, target, netlist, runs_dir):
     run_many(jobs, runs_dir)
     table = {}
     for corner, job in zip(corners, jobs):
-        widths = code_widths(Path(runs_dir) / job.name, "trim")
+        widths, _ = code_widths(Path(runs_dir) / job.name, block.vdd)
         table[corner] = (widths, *trimmed(widths, target, corner.name))
     return table
 
@@ -110,7 +110,7 @@ def report(table, target, limits, budget, command, commit):
         "",
         f"Made by `{command}` at commit {commit}, on signoff's extracted netlist of the top cell",
         f"(`{EXTRACT}`, wiring capacitance only). Each corner runs the 16 codes at VCTRL_TRIM in one",
-        "ngspice process, every code from its own operating point, with the 50 ohm and 1 pF loads on",
+        "transient, every code in periodic steady state, with the 50 ohm and 1 pF loads on",
         f"`out` and `mono`. The lookup picks the code whose FWHM at the load is nearest {target * 1e9:g} ns,",
         "the narrower one on a tie. `trim/pulsegen.csv` holds every code's width.",
         "",
