@@ -2,6 +2,7 @@ import pytest
 
 from imatun import driver
 from imatun.errors import MeasureError
+from imatun.spec import Corner
 
 
 # follower law
@@ -60,6 +61,22 @@ def test_mim_refuses_no_capacitance():
         driver.mim(0.0)
     with pytest.raises(ValueError):
         driver.mim(-1e-12)
+
+
+# worst corners of a candidate
+
+SLOW = Corner("ss", "high", 85.0)
+FAST = Corner("ff", "low", -40.0)
+COLD = Corner("ss", "high", -40.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_candidate_keeps_its_lowest_peak_and_widest_impulse(order):
+    impulses = {SLOW: {"peak": 0.31, "fwhm": 0.36e-9}, FAST: {"peak": 0.42, "fwhm": 0.30e-9},
+                COLD: {"peak": 0.29, "fwhm": 0.33e-9}}
+    row = driver.candidate_row((21, (4.0, 8.0), (2, 3)), dict(list(impulses.items())[::order]))
+    assert row == {"fingers": 21, "pre1": [4.0, 8.0], "pre2": [2, 3], "lowest_peak": 0.29, "peak_corner": COLD.name,
+                   "fwhm_ns": pytest.approx(0.36), "fwhm_corner": SLOW.name}
 
 
 # choice among the candidates

@@ -105,3 +105,71 @@ def test_free_sizes_are_applied_on_the_grid(root):
     assert ref["load"] == delay["load"] and ref["sense"] == delay["sense"]
     assert ref["legs"]["count"] == values[3] + 1
     assert start["cells"]["pulsegen_ref"]["devices"]["legs"]["count"] == values[3]
+
+
+# worst corners
+
+SLOW = spec.Corner("ss", "high", 85.0)
+MIDDLE = spec.Corner("tt", "nom", 27.0)
+FAST = spec.Corner("ff", "low", -40.0)
+SLOW_CROSSING = spec.Corner("ss", "low", 85.0, True)
+FAST_CROSSING = spec.Corner("ff", "high", -40.0, True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_and_fastest_of_the_paired_corners(order):
+    # the crossing pairs lie further out on both sides and must not be taken
+    starved = {SLOW: 1.3, MIDDLE: 1.0, FAST: 0.8, SLOW_CROSSING: 1.5, FAST_CROSSING: 0.7}
+    scales = {corner: {"starved": value, "inverter": 1.0} for corner, value in list(starved.items())[::order]}
+    assert sizing.slowest_and_fastest(scales) == (SLOW, FAST)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_plans_at_the_fastest_corner(block, order):
+    at = {block.corner("ss", 85): probe(1.15), block.corner("tt", 27): probe(), block.corner("ff", -40): probe(0.9)}
+    probe_at = dict(list(at.items())[::order])
+    _, plan, _ = sizing.choose(block, probe(), probe_at)
+    assert plan["fastest_corner"] == block.corner("ff", -40).name
+
+
+def test_nor_nfets_never_under_the_model_minimum(block):
+    # 3.4 um2 of driver input at 8.3 fF/um2, half of 1.2 V in 25 ps at 117 uA/um is 5.79 um
+    corner = block.corner("tt", 27)
+    cells, _, _ = sizing.choose(block, probe(), {corner: probe()})
+    nfet = cells["pulsegen_nor"]["na"]
+    assert nfet["w"] * nfet["count"] == pytest.approx(5.79, abs=0.02)
+
+    # an nfet a hundred times stronger needs under the minimum, so the minimum is drawn
+    strong = dict(probe(), i_nlong=11.7e-3)
+    cells, _, _ = sizing.choose(block, strong, {corner: strong})
+    assert cells["pulsegen_nor"]["na"]["w"] == sizing.NFET_MIN_W
+    assert cells["pulsegen_nor"]["nb"] == cells["pulsegen_nor"]["na"]
+
+
+def rows(narrowest, widest):
+    """Predicted rows at two paired corners and a crossing pair that is far outside both budgets."""
+    return {
+        SLOW: {"t_b": 2.4e-9, "w0": narrowest[0], "widest": widest[0]},
+        FAST: {"t_b": 1.6e-9, "w0": narrowest[1], "widest": widest[1]},
+        SLOW_CROSSING: {"t_b": 4.0e-9, "w0": 1e-9, "widest": 0.5e-9},
+    }
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_check_at_the_budgets(block, order):
+    budget = block.budgets()
+    found = rows((budget["narrowest"], budget["narrowest"] - 0.1e-9), (budget["widest"] + 0.2e-9, budget["widest"]))
+    spread, checks = sizing.ratio_check(block, dict(list(found.items())[::order]))
+    assert spread == pytest.approx(1.5)
+    assert checks["narrowest"] == (budget["narrowest"], True)
+    assert checks["widest"] == (budget["widest"], True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_check_just_past_the_budgets(block, order):
+    budget = block.budgets()
+    narrowest, widest = budget["narrowest"] + 1e-12, budget["widest"] - 1e-12
+    found = rows((narrowest, budget["narrowest"] - 0.1e-9), (budget["widest"] + 0.2e-9, widest))
+    _, checks = sizing.ratio_check(block, dict(list(found.items())[::order]))
+    assert checks["narrowest"] == (narrowest, False)
+    assert checks["widest"] == (widest, False)

@@ -44,6 +44,7 @@ def test_command_line_overrides():
         ("spec_nocorner.toml", "unknown corner 'nocorner'"),
         ("spec_target_outside.toml", "outside its window"),
         ("spec_bad_number.toml", "expected a number"),
+        ("spec_negative_evaluations.toml", r"\[refine\] evaluations"),
     ],
 )
 def test_bad_specifications_stop(case, words):
@@ -89,4 +90,16 @@ def test_tau_must_pass_the_load_time_constant(tmp_path, tau, good):
         assert spec.load(path).shaper["tau"] == pytest.approx(51e-12)
     else:
         with pytest.raises(SpecError):
+            spec.load(path)
+
+
+@pytest.mark.parametrize("count, good", [("0", True), ("2.5", False), ('"30"', False)])
+def test_refine_evaluations_are_a_whole_count(tmp_path, count, good):
+    text = (CASES / "spec_good.toml").read_text().replace("evaluations = 30", f"evaluations = {count}")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    if good:
+        assert spec.load(path).refine["evaluations"] == 0
+    else:
+        with pytest.raises(SpecError, match=r"\[refine\] evaluations"):
             spec.load(path)

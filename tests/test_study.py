@@ -27,6 +27,11 @@ def test_bad_summaries_fail(text):
         study.parse_spread(text, "tt", NAMES)
 
 
+def test_seconds_print_as_nanoseconds():
+    assert study.ns(0.5e-9) == "0.500"
+    assert study.ns(1.234e-9) == "1.234"
+
+
 @pytest.fixture
 def sizing(root):
     return json.loads((root / "sizing" / "pulsegen.json").read_text())
