@@ -1,4 +1,4 @@
-* trim cross-check: the 16 trim codes of the extracted pulsegen at tt, 27 C, measured by ngspice alone
+* trim cross-check: the 16 trim codes of the extracted pulsegen at tt, 27 C, in steady state, measured by ngspice alone
 * Written by hand, apart from imatun. Run it from a folder that holds models.sp (the kit's tt section)
 * and pulsegen.spice (signoff's extracted top cell); each code prints 'RESULT fwhm_cN width' in s.
 .include models.sp
@@ -33,11 +33,12 @@ while code < 16
   alter vtrim1 dc = $&high1
   alter vtrim2 dc = $&high2
   alter vtrim3 dc = $&high3
-  tran 2p 10.5n 0 50p
-  * the impulse's peak in the window that opens 0.5 ns before the clock edge
-  meas tran top max v(out) from=1.5n to=10.5n
+  * each code from its own operating point, steps of 0.2 ns at most; four whole periods pass
+  tran 10p 502n 0 0.2n
+  * the fifth period opens 0.5 ns before its rising edge at 402 ns
+  meas tran top max v(out) from=401.5n to=501.5n
   let half = top / 2
-  meas tran width trig v(out) val=$&half rise=1 targ v(out) val=$&half fall=1
+  meas tran width trig v(out) val=$&half rise=1 td=401.5n targ v(out) val=$&half fall=1 td=401.5n
   echo RESULT fwhm_c$&code $&width
   let code = code + 1
 end

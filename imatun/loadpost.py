@@ -106,14 +106,15 @@ def settled(time, value, period, supply):
 
 def range_worst(settings):
     """The narrowest and widest impulse, the lowest peak, the largest count and the largest settle
-    over the settings. A collapsed setting is the narrowest, since its width stands for the whole
-    period, and never the widest."""
+    over the settings. A collapsed setting makes the narrowest figure the whole period, so that its
+    row fails, and never counts as the widest."""
     def each(key, keep=lambda figures: True):
         return {name: figures[key] for name, figures in settings.items() if keep(figures)}
 
     widths = each("fwhm", lambda figures: not figures.get("collapsed", False))
+    collapsed = len(widths) < len(settings)
     return {
-        "fwhm_narrowest_ns": worst(each("fwhm"), "least")[1] * 1e9,
+        "fwhm_narrowest_ns": (PERIOD if collapsed else worst(widths, "least")[1]) * 1e9,
         "fwhm_widest_ns": worst(widths, "greatest")[1] * 1e9 if widths else 0.0,
         "peak_lowest_v": worst(each("peak"), "least")[1],
         "impulse_count": worst(each("count"), "greatest")[1],

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import legs, netlist, pair, sizing as sizer, spec as specification
+from . import clock, legs, netlist, pair, sizing as sizer, spec as specification
 from .characterise import revision
 from .errors import ImatunError, MeasureError
 from .measure import supply_coefficient, trim_steps
@@ -526,13 +526,16 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     target = Path(argv[0] if argv else "reports/pulsegen_reference.md")
     try:
+        # imatun.clock writes its own section into this report, so it is carried over
+        kept = clock.section(target.read_text()) if target.is_file() else None
         block = specification.load("specs/pulsegen.toml")
         sizing = json.loads(Path("sizing/pulsegen.json").read_text())
         data = collect(block, sizing, Path("build/study"))
     except ImatunError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    target.write_text(report(block, sizing, data, revision()))
+    text = report(block, sizing, data, revision())
+    target.write_text(text if kept is None else clock.replace_section(text, kept))
     print(f"wrote {target}")
     return 0
 

@@ -6,13 +6,14 @@ import pytest
 from conftest import needs
 from imatun import benches, driver, netlist, sizing as sizer, spec
 from imatun.legs import fet, header
-from imatun.loadpost import OPEN, average, impulse, impulse_figures
+from imatun.loadpost import average, impulse, impulse_figures
 from imatun.measure import read_wrdata
 from imatun.pair import Setting
 from imatun.pdk import corner_lines
 from imatun.runner import Job, run
 
 SWEEP = np.arange(0.0, 0.8001, 0.01)
+OPEN = benches.window(0)[0]
 
 
 @pytest.fixture(scope="module")
@@ -86,7 +87,7 @@ def test_average_current_against_charge_per_period(widest):
     static = run(Job("static", with_cells(static_deck(sizing, block.vdd), block, corner, sizing), ["low", "high"]), folder)
     run(Job("supply", with_cells(benches.supply_deck(sizing), block, corner, sizing), []), folder)
     time, (current,) = read_wrdata(folder / "supply" / "supply_c15_vdd.txt", 1)
-    measured = average(time, current, OPEN, OPEN + 2 * benches.PERIOD)
+    measured = average(time, current, *benches.window(benches.SETTLED))
     load = figures["peak"] * figures["fwhm"] / block.load_ohm / benches.PERIOD
     hand = (static["low"] + static["high"]) / 2 + load
     assert measured == pytest.approx(hand, rel=0.1)

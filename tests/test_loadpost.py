@@ -3,11 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from imatun import loadpost
-from imatun.benches import PERIOD
+from conftest import CASES, periodic, write_columns
+from imatun import benches, loadpost
+from imatun.benches import PERIOD, SETTLED
 from imatun.errors import MeasureError
 
-OPEN = loadpost.OPEN
+OPEN = benches.window(0)[0]
 STOP = OPEN + PERIOD
 
 
@@ -60,14 +61,15 @@ def test_impulse_figures_of_one_setting():
 
 
 def test_worst_setting_in_both_orders():
-    low = {"fwhm": 0.4e-9, "peak": 0.3, "count": 1}
-    high = {"fwhm": 1.3e-9, "peak": 0.5, "count": 2}
+    low = {"fwhm": 0.4e-9, "peak": 0.3, "count": 1, "settle": 0.15}
+    high = {"fwhm": 1.3e-9, "peak": 0.5, "count": 2, "settle": 0.05}
     for settings in ({"a": low, "b": high}, {"b": high, "a": low}):
         values = loadpost.range_worst(settings)
         assert values["fwhm_narrowest_ns"] == pytest.approx(0.4)
         assert values["fwhm_widest_ns"] == pytest.approx(1.3)
         assert values["peak_lowest_v"] == pytest.approx(0.3)
         assert values["impulse_count"] == 2
+        assert values["settle_pct"] == pytest.approx(0.15)
 
 
 def test_no_impulse_or_an_uncovered_window_fails():
@@ -79,20 +81,29 @@ def test_no_impulse_or_an_uncovered_window_fails():
         loadpost.fwhm(time, wave, OPEN, STOP + 2e-9)
 
 
+STEADY = SETTLED + 1
+
+
+def steady(width, top=0.4, before=None):
+    """A setting's v(out) over its periods, settled at width from the second one on."""
+    widths = [width * 1.3] + [width] * (STEADY - 1)
+    if before is not None:
+        widths[SETTLED - 1] = before
+    return periodic(widths, top)
+
+
 @pytest.fixture
 def range_folder(tmp_path):
-    time = grid(STOP + 0.5e-9, (OPEN + 2e-9, OPEN + 5e-9))
     for name in loadpost.RANGE_SETTINGS:
-        write(tmp_path / f"range_{name}.txt", time, trapezoid(time, OPEN + 3e-9, 0.1e-9, 0.7e-9, 0.4), np.zeros_like(time))
-    return tmp_path, time
+        write_columns(tmp_path / f"range_{name}.txt", *steady(0.8e-9))
+    return tmp_path
 
 
 def test_range_figures_just_past_each_limit(range_folder, monkeypatch, capsys):
-    folder, time = range_folder
-    # flat plus one edge gives the width, so these print exactly as made
-    write(folder / "range_c0_v0.txt", time, trapezoid(time, OPEN + 3e-9, 0.1e-9, 0.401e-9, 0.4), np.zeros_like(time))
-    write(folder / "range_c15_vdd.txt", time, trapezoid(time, OPEN + 3e-9, 0.1e-9, 1.099e-9, 0.4), np.zeros_like(time))
-    write(folder / "range_c0_vhalf.txt", time, trapezoid(time, OPEN + 3e-9, 0.1e-9, 0.7e-9, 0.249), np.zeros_like(time))
+    folder = range_folder
+    write_columns(folder / "range_c0_v0.txt", *steady(0.501e-9, before=0.501e-9 / 1.00201))
+    write_columns(folder / "range_c15_vdd.txt", *steady(1.199e-9))
+    write_columns(folder / "range_c0_vhalf.txt", *steady(0.7e-9, top=0.249))
     code, output = run(monkeypatch, capsys, folder, "range")
     assert code == 0, output.err
     lines = output.out.splitlines()
@@ -100,29 +111,51 @@ def test_range_figures_just_past_each_limit(range_folder, monkeypatch, capsys):
     assert "fwhm_widest_ns = 1.199" in lines
     assert "peak_lowest_v = 0.249" in lines
     assert "impulse_count = 1" in lines
+    settle = float(next(line for line in lines if line.startswith("settle_pct")).split(" = ")[1])
+    assert settle == pytest.approx(0.201, abs=1e-3)
 
-    second = trapezoid(time, OPEN + 3e-9, 0.1e-9, 0.7e-9, 0.4) + trapezoid(time, OPEN + 4e-9, 0.1e-9, 0.2e-9, 0.3)
-    write(folder / "range_c15_v0.txt", time, second, np.zeros_like(time))
+    time, one = steady(0.7e-9)
+    second = periodic([0.3e-9] * STEADY, 0.3, delay=52e-9)[1]
+    write_columns(folder / "range_c15_v0.txt", time, one + np.interp(time, *periodic([0.3e-9] * STEADY, 0.3, delay=52e-9)))
     code, output = run(monkeypatch, capsys, folder, "range")
     assert "impulse_count = 2" in output.out.splitlines()
 
 
+def test_the_measured_period_is_the_settled_one(range_folder, monkeypatch, capsys):
+    # an earlier period that is narrower still must not set the narrowest figure
+    widths = [0.2e-9] * SETTLED + [0.6e-9]
+    write_columns(range_folder / "range_c0_v0.txt", *periodic(widths))
+    code, output = run(monkeypatch, capsys, range_folder, "range")
+    assert code == 0, output.err
+    assert "fwhm_narrowest_ns = 0.6" in output.out.splitlines()
+
+
+def test_a_collapsed_setting_fails_the_narrowest_and_never_counts_as_widest(range_folder, monkeypatch, capsys):
+    write_columns(range_folder / "range_c15_vdd.txt", *steady(1.5e-9, top=0.01))
+    code, output = run(monkeypatch, capsys, range_folder, "range")
+    assert code == 0, output.err
+    lines = output.out.splitlines()
+    assert "fwhm_narrowest_ns = 100" in lines
+    assert "fwhm_widest_ns = 0.8" in lines
+    assert "peak_lowest_v = 0.01" in lines
+
+
 def test_range_failures(range_folder, monkeypatch, capsys):
-    folder, time = range_folder
+    folder = range_folder
     (folder / "range_c15_vhalf.txt").unlink()
     assert run(monkeypatch, capsys, folder, "range")[0] == 1
-    (folder / "range_c15_vhalf.txt").write_text("0 0 0 x\n1e-9 0 1e-9 0\n")
+    (folder / "range_c15_vhalf.txt").write_text("0 0 x\n1e-9 0\n")
     assert run(monkeypatch, capsys, folder, "range")[0] == 1
     (folder / "range_c15_vhalf.txt").write_text("")
     assert run(monkeypatch, capsys, folder, "range")[0] == 1
-    (folder / "range_c15_vhalf.txt").write_text("0 0 0 0\n")
+    write_columns(folder / "range_c15_vhalf.txt", *periodic([0.8e-9] * SETTLED))
     code, output = run(monkeypatch, capsys, folder, "range")
     assert code == 1
     assert output.err.startswith("loadpost: ") and output.out == ""
 
 
 def test_main_needs_its_environment_and_a_known_bench(range_folder, monkeypatch, capsys):
-    folder, _ = range_folder
+    folder = range_folder
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert loadpost.main(["range"]) == 1
@@ -157,16 +190,59 @@ def test_average_interpolates_the_window_ends():
 
 
 def test_supply_figure_prints_unrounded(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, OPEN + 2 * PERIOD + 1e-9, 1001)
-    write(tmp_path / "supply_c15_vdd.txt", time, np.full_like(time, 0.601e-3))
-    write(tmp_path / "supply_c0_v0.txt", time, np.full_like(time, 0.2e-3))
+    time = np.linspace(0, benches.stop(SETTLED), 1001)
+    write_columns(tmp_path / "supply_c15_vdd.txt", time, np.full_like(time, 0.601e-3))
+    write_columns(tmp_path / "supply_c0_v0.txt", time, np.full_like(time, 0.2e-3))
     code, output = run(monkeypatch, capsys, tmp_path, "supply")
     assert code == 0, output.err
-    assert output.out.splitlines() == ["idd_avg_ma = 0.601"]
+    values = dict(line.split(" = ") for line in output.out.splitlines())
+    assert values["idd_avg_ma"] == "0.601" and float(values["settle_pct"]) == pytest.approx(0, abs=1e-9)
 
-    short = np.linspace(0, OPEN + PERIOD, 1001)
-    write(tmp_path / "supply_c0_v0.txt", short, np.full_like(short, 0.2e-3))
+    # the measured period's average against the one before, in both orders
+    for before, after in ((0.6e-3, 0.6012e-3), (0.6012e-3, 0.6e-3)):
+        current = np.where(time < benches.window(SETTLED)[0], before, after)
+        write_columns(tmp_path / "supply_c15_vdd.txt", time, current)
+        code, output = run(monkeypatch, capsys, tmp_path, "supply")
+        values = dict(line.split(" = ") for line in output.out.splitlines())
+        assert float(values["idd_avg_ma"]) == pytest.approx(after * 1e3)
+        assert float(values["settle_pct"]) == pytest.approx(100 * abs(after / before - 1), rel=5e-3)
+
+    short = np.linspace(0, benches.stop(SETTLED - 1), 1001)
+    write_columns(tmp_path / "supply_c0_v0.txt", short, np.full_like(short, 0.2e-3))
     assert run(monkeypatch, capsys, tmp_path, "supply")[0] == 1
+
+
+# the narrowest setting
+
+def test_narrowest_figures_against_a_hand_made_waveform(tmp_path, monkeypatch, capsys):
+    # five periods of trapezoids 0.40, 0.36, 0.352, 0.3504 and 0.35 ns wide at half height, 0.4 V
+    # high; vbias steps from 0.680 to 0.682 V and vbp from 0.500 to 0.497 V after the first ns
+    (tmp_path / "narrowest.txt").write_text((CASES / "narrowest_settling.txt").read_text())
+    code, output = run(monkeypatch, capsys, tmp_path, "narrowest")
+    assert code == 0, output.err
+    values = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+    assert values["fwhm_ns"] == pytest.approx(0.35, rel=1e-6)
+    assert values["peak_v"] == pytest.approx(0.4)
+    assert values["settle_pct"] == pytest.approx(100 * (1 - 0.35 / 0.3504), rel=1e-4)
+    assert values["vbias_shift_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert values["vbp_shift_mv"] == pytest.approx(-3.0, rel=1e-6)
+
+
+def test_a_collapsed_narrowest_impulse_prints_figures_that_fail(tmp_path, monkeypatch, capsys):
+    time, out = periodic([0.3e-9] * STEADY, top=0.02)
+    write_columns(tmp_path / "narrowest.txt", time, out, np.full_like(time, 0.68), np.full_like(time, 0.5))
+    code, output = run(monkeypatch, capsys, tmp_path, "narrowest")
+    assert code == 0, output.err
+    values = {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+    assert values["fwhm_ns"] == pytest.approx(100)
+    assert values["peak_v"] == pytest.approx(0.02)
+    # just above the floor of 2 % of the supply the impulse is measured
+    time, out = periodic([0.3e-9] * STEADY, top=0.025)
+    write_columns(tmp_path / "narrowest.txt", time, out, np.full_like(time, 0.68), np.full_like(time, 0.5))
+    code, output = run(monkeypatch, capsys, tmp_path, "narrowest")
+    assert "fwhm_ns = 0.3" in output.out.splitlines()
+    (tmp_path / "narrowest.txt").write_text("0 0 0 0.68\n")
+    assert run(monkeypatch, capsys, tmp_path, "narrowest")[0] == 1
 
 
 # monocycle
@@ -231,24 +307,28 @@ def test_bandwidth_beyond_nyquist_fails():
 
 def test_mono_figures_through_main(tmp_path, monkeypatch, capsys):
     sigma = 50e-12
-    time = grid(STOP + 0.5e-9, (OPEN + 4e-9, OPEN + 6e-9))
-    mono = -(time - OPEN - 5e-9) / sigma ** 2 * gaussian(time, OPEN + 5e-9, sigma) * 1e-11
-    write(tmp_path / "mono.txt", time, mono, np.zeros_like(time))
+    start = benches.window(SETTLED)[0]
+    time = np.unique(np.concatenate([np.linspace(0, benches.stop(SETTLED), 20001),
+                                     np.arange(start + 4e-9, start + 6e-9, 1e-12)]))
+    mono = -(time - start - 5e-9) / sigma ** 2 * gaussian(time, start + 5e-9, sigma) * 1e-11
+    out = np.interp(time, *periodic([0.6e-9] * STEADY))
+    write_columns(tmp_path / "mono.txt", time, mono, out)
     code, output = run(monkeypatch, capsys, tmp_path, "mono")
     assert code == 0, output.err
     values = dict(line.split(" = ") for line in output.out.splitlines())
     assert float(values["net_area_pct"]) == pytest.approx(0, abs=0.1)
     lower, upper = monocycle_edges(sigma)
     assert float(values["bw10db_ghz"]) == pytest.approx((upper - lower) / 1e9, rel=0.02)
+    assert float(values["settle_pct"]) == pytest.approx(0, abs=1e-6)
     (tmp_path / "mono.txt").unlink()
     assert run(monkeypatch, capsys, tmp_path, "mono")[0] == 1
 
 
-@pytest.mark.xfail(strict=True, reason="the count's level is half the impulse's own peak, so where the narrowest "
-                   "impulse has all but gone (a remnant under 1 mV in some mismatch samples) its ripple counts as "
-                   "impulses; a level no lower than half the peak limit would count none")
 def test_a_collapsed_impulse_counts_as_none():
-    time = np.arange(0, STOP + 1e-9, 5e-12)
-    remnant = trapezoid(time, OPEN + 3e-9, 0.05e-9, 0.02e-9, 0.8e-3)
-    ripple = trapezoid(time, OPEN + 3.5e-9, 0.05e-9, 0.02e-9, 0.5e-3)
-    assert loadpost.impulse_figures(time, remnant + ripple, OPEN, STOP)["count"] == 0
+    # a remnant under 1 mV with its ripple, as in some mismatch samples of the first generator
+    time = np.arange(0, benches.stop(SETTLED), 5e-12)
+    start = benches.window(SETTLED)[0]
+    remnant = trapezoid(time, start + 3e-9, 0.05e-9, 0.02e-9, 0.8e-3)
+    ripple = trapezoid(time, start + 3.5e-9, 0.05e-9, 0.02e-9, 0.5e-3)
+    figures = loadpost.period_impulse(time, remnant + ripple, SETTLED, 1.2)
+    assert figures["count"] == 0 and figures["collapsed"]

@@ -1,38 +1,52 @@
 import numpy as np
 import pytest
 
+from conftest import periodic, write_columns
 from imatun import pairpost
-from imatun.benches import START
+from imatun.benches import PERIOD, SETTLED, START, stop
 from imatun.errors import MeasureError
 
 VDD = 1.2
+PERIODS = SETTLED + 1
 
 
-def wave(time, starts, width, top):
-    value = np.zeros_like(time)
-    for start in starts:
-        value[(time >= start) & (time < start + width)] = top
-    return value
+def chain(width, top=1.2, before=None, second=None):
+    """A NOR output in every period, settled at width; second adds a pulse after each falling edge."""
+    widths = [width * 1.2] + [width] * (PERIODS - 1)
+    if before is not None:
+        widths[SETTLED - 1] = before
+    time, value = periodic(widths, top, edge=1e-12)
+    if second is not None:
+        value = value + np.interp(time, *periodic([second] * PERIODS, top, edge=1e-12, delay=50.5e-9))
+    return time, value
 
 
-def write(path, time, *columns):
-    rows = [" ".join(f"{t:.6e} {c[i]:.6e}" for c in columns for t in [time[i]]) for i in range(len(time))]
-    path.write_text("\n".join(rows) + "\n")
+def edges(time, fall_a, fall_b):
+    """A and B of one chain: A low from 1 ns after each rising edge until fall_a after the falling
+    edge, B high from 2 ns after each rising edge until fall_b after the falling edge."""
+    phase = np.mod(time - START, PERIOD)
+    a = VDD * ((phase < 1e-9) | (phase > PERIOD / 2 + fall_a))
+    b = VDD * ((phase > 2e-9) & (phase < PERIOD / 2 + fall_b))
+    return a, b
 
 
 @pytest.fixture
 def folder(tmp_path):
-    time = np.linspace(0, START + 101e-9, 103001)
-    write(tmp_path / "pair_period.txt", time, wave(time, [START + 2e-9], 0.3e-9, 1.1),
-          wave(time, [START + 0.5e-9], 1.4e-9, 1.2), wave(time, [START + 1.2e-9], 0.8e-9, 1.2))
-    edge = START + 50e-9
-    a = 1.2 * ((time < START + 1e-9) | (time > edge + 0.3e-9))
-    b = 1.2 * ((time > START + 2e-9) & (time < edge + 0.45e-9))
-    write(tmp_path / "pair_edges.txt", time, a, b, a, b, a, b)
-    short = np.linspace(0, START + 9e-9, 9001)
-    write(tmp_path / "pair_low.txt", short, wave(short, [START + 1.2e-9], 0.78e-9, 1.14), np.full_like(short, 1.14))
-    write(tmp_path / "pair_high.txt", short, wave(short, [START + 1.2e-9], 0.81e-9, 1.26), np.full_like(short, 1.26))
+    write_pair(tmp_path)
     return tmp_path
+
+
+def write_pair(folder, widths=(0.3e-9, 1.4e-9, 0.8e-9, 0.78e-9, 0.81e-9), before=None, second=None, falls=None):
+    time = np.unique(np.concatenate([chain(width)[0] for width in widths]))
+    columns = []
+    for index, width in enumerate(widths):
+        top = VDD * (0.95, 1.05)[index - 3] if index >= 3 else VDD
+        wave = chain(width, top, before if index == 0 else None, second if index == 0 else None)
+        columns.append(np.interp(time, *wave))
+    write_columns(folder / "pair_period.txt", time, *columns)
+    grid = np.linspace(0, stop(SETTLED), 200001)
+    pairs = [edges(grid, *fall) for fall in (falls or [(0.3e-9, 0.45e-9)] * 3)]
+    write_columns(folder / "pair_edges.txt", grid, *[node for pair in pairs for node in pair])
 
 
 def test_figures(folder):
@@ -41,42 +55,44 @@ def test_figures(folder):
     assert values["width_fastest_ns"] == pytest.approx(1.4, abs=0.003)
     assert values["width_trim_ns"] == pytest.approx(0.8, abs=0.003)
     assert values["shift_trim_pct"] == pytest.approx(2.5, abs=0.3)
-    assert values["swing_narrowest_v"] == pytest.approx(1.1)
+    assert values["swing_narrowest_v"] == pytest.approx(1.2)
     assert values["impulse_count"] == 1
     assert values["fall_margin_ns"] == pytest.approx(0.15, abs=0.003)
+    assert values["settle_pct"] == pytest.approx(0, abs=0.05)
 
 
-def test_fall_margin_sense(folder):
+def test_settle_takes_the_measured_period_against_the_one_before(tmp_path):
+    # the period before is 0.3 % wider, then 0.3 % narrower
+    for before in (0.3009e-9, 0.2991e-9):
+        write_pair(tmp_path, before=before)
+        assert pairpost.figures(tmp_path, VDD)["settle_pct"] == pytest.approx(100 * abs(0.3 / (before * 1e9) - 1), rel=0.05)
+
+
+def test_fall_margin_sense(tmp_path):
     # B falling before A rises gives a negative margin, and the least of the settings is kept
-    time = np.linspace(0, START + 101e-9, 103001)
-    edge = START + 50e-9
-    a = 1.2 * ((time < START + 1e-9) | (time > edge + 0.3e-9))
-    good = 1.2 * ((time > START + 2e-9) & (time < edge + 0.45e-9))
-    early = 1.2 * ((time > START + 2e-9) & (time < edge + 0.25e-9))
+    good, early = (0.3e-9, 0.45e-9), (0.3e-9, 0.25e-9)
     for order in ((good, early, good), (early, good, good)):
-        write(folder / "pair_edges.txt", time, a, order[0], a, order[1], a, order[2])
-        assert pairpost.figures(folder, VDD)["fall_margin_ns"] == pytest.approx(-0.05, abs=0.003)
+        write_pair(tmp_path, falls=order)
+        assert pairpost.figures(tmp_path, VDD)["fall_margin_ns"] == pytest.approx(-0.05, abs=0.003)
 
 
-def test_a_second_impulse_in_the_period_is_counted(folder):
-    time = np.linspace(0, START + 101e-9, 103001)
-    write(folder / "pair_period.txt", time, wave(time, [START + 2e-9, START + 52e-9], 0.3e-9, 1.1),
-          wave(time, [START + 0.5e-9], 1.4e-9, 1.2), wave(time, [START + 1.2e-9], 0.8e-9, 1.2))
-    assert pairpost.figures(folder, VDD)["impulse_count"] == 2
+def test_a_second_impulse_in_the_period_is_counted(tmp_path):
+    write_pair(tmp_path, second=0.3e-9)
+    assert pairpost.figures(tmp_path, VDD)["impulse_count"] == 2
 
 
 def test_missing_or_garbled_files_fail(folder):
-    (folder / "pair_high.txt").unlink()
+    (folder / "pair_edges.txt").unlink()
     with pytest.raises(MeasureError):
         pairpost.figures(folder, VDD)
-    (folder / "pair_high.txt").write_text("0 x 0 1\n")
+    (folder / "pair_edges.txt").write_text("0 x 0 1\n")
     with pytest.raises(MeasureError):
         pairpost.figures(folder, VDD)
 
 
 def test_no_impulse_fails(folder):
-    time = np.linspace(0, START + 101e-9, 1001)
-    write(folder / "pair_period.txt", time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time))
+    time = np.linspace(0, stop(SETTLED), 1001)
+    write_columns(folder / "pair_period.txt", time, *[np.zeros_like(time)] * 5)
     with pytest.raises(MeasureError):
         pairpost.figures(folder, VDD)
 

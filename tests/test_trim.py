@@ -3,14 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
-from imatun import cli, loadpost, trimtable
-from imatun.benches import TRIM_STOP
+from conftest import CASES, ROOT, periodic, stepped_periods, write_columns
+from imatun import benches, cli, loadpost, trimtable
 from imatun.errors import MeasureError, SpecError
 from imatun.spec import load
-from imatun.trim import lookup, reach
-
-OPEN = loadpost.OPEN
+from imatun.trim import lookup, reach, reaching
 
 
 def rising(first=0.3, step=0.07):
@@ -82,20 +79,29 @@ def test_a_garbled_target_fails(target):
         lookup(rising(), target)
 
 
-# the trim and supply-shift figures from a run's waveforms
+def test_beyond_the_reach_the_nearer_end_code_in_both_orders():
+    widths = rising()
+    low, high = reach(widths)
+    falling = {code: widths[15 - code] for code in range(16)}
+    for order, narrow, wide in ((widths, 0, 15), (falling, 15, 0)):
+        assert reaching(order, low) == (narrow, low, 0.0)
+        code, width, short = reaching(order, low - 0.01)
+        assert (code, width) == (narrow, low) and short == pytest.approx(0.01)
+        code, width, short = reaching(order, high + 0.01)
+        assert (code, width) == (wide, high) and short == pytest.approx(0.01)
+        assert reaching(order, 0.8)[2] == 0.0
 
-def impulse_file(path, width, top=0.4, edge=0.1e-9):
-    """A trapezoid whose half-height width is the given one."""
-    start = OPEN + 3e-9
-    flat = width - edge
-    time = np.unique(np.concatenate([np.linspace(0, TRIM_STOP, 901), np.arange(start - 1e-11, start + width + 2 * edge, 2e-12)]))
-    wave = np.interp(time, [start, start + edge, start + edge + flat, start + 2 * edge + flat], [0, top, top, 0])
-    np.savetxt(path, np.column_stack([time, wave]), fmt="%.12e")
 
+# the trim figures from a run's waveform
 
-def widths_folder(folder, label, widths):
-    for code, width in widths.items():
-        impulse_file(folder / f"{label}_c{code:02d}.txt", width)
+def trim_folder(folder, widths, settle=None):
+    """trim.txt of a stepped trim run whose codes have the given widths; settle maps a code to the
+    width of the period before its measured one."""
+    periods = stepped_periods([widths[code] for code in range(16)])
+    for code, before in (settle or {}).items():
+        periods[benches.held(16)[code][1] - 1] = before
+    time, out = periodic(periods)
+    write_columns(folder / "trim.txt", time, out)
 
 
 def run_post(monkeypatch, capsys, folder, bench):
@@ -106,42 +112,43 @@ def run_post(monkeypatch, capsys, folder, bench):
     return code, capsys.readouterr()
 
 
+def printed(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.out.splitlines())}
+
+
 def test_trim_figures_pick_the_lookup_code(tmp_path, monkeypatch, capsys):
     widths = {code: (0.3 + 0.07 * code) * 1e-9 for code in range(16)}
-    widths_folder(tmp_path, "trim", widths)
+    trim_folder(tmp_path, widths, {7: 0.79e-9 * 1.0021, 3: 0.51e-9 * 0.999})
     code, output = run_post(monkeypatch, capsys, tmp_path, "trim")
     assert code == 0, output.err
-    printed = dict(line.split(" = ") for line in output.out.splitlines())
-    assert int(float(printed["trim_code"])) == 7
-    assert float(printed["fwhm_trimmed_ns"]) == pytest.approx(0.79, rel=5e-3)
+    values = printed(output)
+    assert values["trim_code"] == 7
+    assert values["fwhm_trimmed_ns"] == pytest.approx(0.79, rel=1e-3)
+    assert values["reach_short_ns"] == 0
+    # the measured period of code 7 is 0.21 % narrower than the one before it
+    assert values["settle_pct"] == pytest.approx(100 * (1 - 1 / 1.0021), rel=0.05)
 
 
-def test_trim_figures_fail_on_a_missing_code(tmp_path, monkeypatch, capsys):
-    widths_folder(tmp_path, "trim", {code: (0.3 + 0.07 * code) * 1e-9 for code in range(15)})
+@pytest.mark.parametrize("step, code, short", [(0.02, 15, 0.8 - 0.6), (-0.02, 0, 0.8 - 0.6)])
+def test_a_target_out_of_reach_prints_the_end_code_and_the_reach(tmp_path, monkeypatch, capsys, step, code, short):
+    # both orders of the widths: rising with the code, and falling with it
+    first = 0.3 if step > 0 else 0.6
+    trim_folder(tmp_path, {c: (first + step * c) * 1e-9 for c in range(16)})
+    status, output = run_post(monkeypatch, capsys, tmp_path, "trim")
+    assert status == 0, output.err
+    values = printed(output)
+    assert values["trim_code"] == code
+    assert values["fwhm_trimmed_ns"] == pytest.approx(0.6, rel=1e-3)
+    assert values["reach_short_ns"] == pytest.approx(short, rel=1e-3)
+
+
+def test_trim_figures_fail_on_a_missing_or_short_waveform(tmp_path, monkeypatch, capsys):
     code, output = run_post(monkeypatch, capsys, tmp_path, "trim")
-    assert code == 1
-    assert "trim_c15" in output.err
-
-
-def test_trim_figures_fail_when_the_target_is_out_of_reach(tmp_path, monkeypatch, capsys):
-    widths_folder(tmp_path, "trim", {code: (0.3 + 0.02 * code) * 1e-9 for code in range(16)})
+    assert code == 1 and "trim.txt" in output.err
+    time, out = periodic(stepped_periods([0.5e-9] * 15))
+    write_columns(tmp_path / "trim.txt", time, out)
     code, output = run_post(monkeypatch, capsys, tmp_path, "trim")
-    assert code == 1
-    assert "outside" in output.err
-
-
-@pytest.mark.parametrize("low, high, shift", [(0.97, 1.02, 3.0), (1.02, 0.97, 3.0), (0.99, 1.04, 4.0)])
-def test_supply_shift_takes_the_larger_change_at_the_nominal_code(tmp_path, monkeypatch, capsys, low, high, shift):
-    nominal = {code: (0.3 + 0.07 * code) * 1e-9 for code in range(16)}
-    widths_folder(tmp_path, "vddshift_nominal", nominal)
-    # the shifted runs put their nearest code elsewhere, so a lookup of their own would give another figure
-    widths_folder(tmp_path, "vddshift_low", {code: width * (low if code == 7 else 1.2) for code, width in nominal.items()})
-    widths_folder(tmp_path, "vddshift_high", {code: width * (high if code == 7 else 0.8) for code, width in nominal.items()})
-    code, output = run_post(monkeypatch, capsys, tmp_path, "vddshift")
-    assert code == 0, output.err
-    printed = dict(line.split(" = ") for line in output.out.splitlines())
-    assert int(float(printed["trim_code"])) == 7
-    assert float(printed["fwhm_shift_pct"]) == pytest.approx(shift, abs=0.05)
+    assert code == 1 and "setting 15" in output.err
 
 
 # imatun trim
@@ -193,7 +200,7 @@ def test_a_target_out_of_reach_stops_trim_and_writes_nothing(tmp_path, capsys, m
     netlist.write_text(".subckt pulsegen clk vctrl trim0 trim1 trim2 trim3 out mono vdd vss\n.ends\n")
     # the runs are replaced by widths that reach 0.3 to 1.35 ns at every corner
     monkeypatch.setattr(trimtable, "run_many", lambda jobs, runs_dir: None)
-    monkeypatch.setattr(trimtable, "code_widths", lambda folder, label: {c: (0.3 + 0.07 * c) * 1e-9 for c in range(16)})
+    monkeypatch.setattr(trimtable, "code_widths", lambda folder, supply: ({c: (0.3 + 0.07 * c) * 1e-9 for c in range(16)}, 0.0))
     assert trim(tmp_path, "--target-fwhm", "1.4n", "--netlist", str(netlist)) == 1
     error = capsys.readouterr().err
     assert "outside" in error and "tt -40 C" in error

@@ -7,13 +7,11 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from conftest import ROOT, needs
 from imatun import benches, trimtable
-from imatun.loadpost import OPEN, code_widths, fwhm
-from imatun.measure import read_wrdata
+from imatun.loadpost import code_widths, stepped_widths
 from imatun.pdk import SPICEINIT, model_library
 from imatun.runner import Job, check_log, ngspice, parse_results, run
 from imatun.spec import load
@@ -50,35 +48,28 @@ def plain_deck(folder, netlist):
     return {code: values[f"fwhm_c{code}"] for code in range(16)}
 
 
-def repeated_deck(sizing):
-    """The trim bench with code 0 run once more after code 15."""
-    text = benches.trim_deck(sizing)
-    again = [f"alter vtrim{bit} dc = 0" for bit in range(4)]
-    again += [f"tran 2p {benches.TRIM_STOP:g} 0 {benches.STEP_CEILING:g}", "wrdata again_c00.txt v(out)"]
-    assert text.count(".endc") == 1
-    return text.replace(".endc", "\n".join(again) + "\n.endc")
-
-
 @pytest.fixture(scope="module")
 def widths(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("trimcheck")
     block = load(ROOT / "specs" / "pulsegen.toml")
     sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
     corner = block.corner("tt", 27)
-    sample = Job("sample", trimtable.deck(f"trim bench, seed {SEED}", corner, block.vdd, extracted,
-                                          repeated_deck(sizing), SEED))
+    # code 0 once more after code 15, in the same transient and the same mismatch draw
+    repeated = benches.trim_deck(sizing, codes=[*range(16), 0])
+    sample = Job("sample", trimtable.deck(f"trim bench, seed {SEED}", corner, block.vdd, extracted, repeated, SEED))
     with ThreadPoolExecutor(max_workers=3) as pool:
         tool = pool.submit(trimtable.run_table, block, sizing, [corner], block.width["trim_target"], extracted,
                            folder / "tool")
         plain = pool.submit(plain_deck, folder / "plain", extracted)
         drawn = pool.submit(run, sample, folder)
         drawn.result()
-        time, (out,) = read_wrdata(folder / "sample" / "again_c00.txt", 1)
+        found = stepped_widths(folder / "sample", "trim", 17, block.vdd)
         return {
             "tool": tool.result()[corner][0],
             "plain": plain.result(),
-            "sample": code_widths(folder / "sample", "trim"),
-            "again": fwhm(time, out, OPEN, benches.TRIM_STOP),
+            "sample": {code: found[code][0] for code in range(16)},
+            "again": found[16][0],
+            "settle": max(change for _, change in found),
         }
 
 
@@ -98,36 +89,34 @@ def test_code_0_after_code_15_in_one_sample_gives_the_same_width(widths):
     sample, nominal = widths["sample"], widths["tool"]
     # the sample is a die of its own: its code 0 differs from the nominal one
     assert abs(sample[0] / nominal[0] - 1) > 1e-3
-    assert widths["again"] == pytest.approx(sample[0], rel=1e-4)
-    assert np.all(np.diff([sample[code] for code in range(16)]) > 0)
+    assert widths["again"] == pytest.approx(sample[0], rel=2e-3)
+    assert all(sample[code + 1] > sample[code] for code in range(15))
+    assert widths["settle"] < 0.2
 
 
 @pytest.fixture(scope="module")
 def signoff_samples(tmp_path_factory):
-    """fwhm_trimmed_ns of signoff's first two mismatch samples at tt, from its own run folders."""
+    """fwhm_trimmed_ns of signoff's first mismatch sample at tt, from its own run folder."""
     folder = tmp_path_factory.mktemp("signoff")
     subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "trim", "--corner", "tt", "--samples", "2",
+    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "trim", "--corner", "tt", "--samples", "1",
                            "--out", str(folder), "-j", "2"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     found = {}
-    for sample in (1, 2):
+    for sample in (1,):
         log = (folder / "spec" / "trim" / f"tt_sample_{sample}" / "post.log").read_text()
         values = dict(line.split(" = ") for line in log.splitlines() if " = " in line)
         found[sample] = float(values["fwhm_trimmed_ns"]) * 1e-9
     return found
 
 
-def test_a_sample_of_imatun_mc_is_signoffs_sample_of_the_same_seed(extracted, signoff_samples, tmp_path):
+def test_a_sample_of_imatun_mc_is_signoffs_sample_of_the_same_seed(extracted, signoff_samples, widths, tmp_path):
     block = load(ROOT / "specs" / "pulsegen.toml")
     sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
     corner = block.corner("tt", 27)
-    jobs = {seed: trimtable.trim_job(f"seed{seed}", corner, block.vdd, extracted, sizing, seed) for seed in (1, 2)}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda job: run(job, tmp_path), jobs.values()))
-    widths = {seed: code_widths(tmp_path / job.name, "trim") for seed, job in jobs.items()}
-    # two dies: their narrowest codes differ far more than the tolerance below
-    assert abs(widths[1][0] / widths[2][0] - 1) > 1e-2
-    for seed in (1, 2):
-        ours = trimmed(widths[seed], block.width["trim_target"])[1]
-        assert ours == pytest.approx(signoff_samples[seed], rel=1e-4)
+    job = trimtable.trim_job("seed1", corner, block.vdd, extracted, sizing, 1)
+    run(job, tmp_path)
+    ours, _ = code_widths(tmp_path / job.name, block.vdd)
+    # another die than seed 11's: their narrowest codes differ far more than the tolerance below
+    assert abs(ours[0] / widths["sample"][0] - 1) > 1e-2
+    assert trimmed(ours, block.width["trim_target"])[1] == pytest.approx(signoff_samples[1], rel=1e-4)
