@@ -60,22 +60,22 @@ Xdrvn_0 nd nc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_0 nd nc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
 .control
-tran 1e-11 5.02e-07 0 2e-09
+tran 1e-11 9.02e-07 0 2e-09
 let vhalf = 0.5 * v(vdd)[0]
-meas tran ta_c0_v0 trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c0_v0) val=$&vhalf fall=1 td=4.01e-07
-meas tran ta_c0_v0_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c0_v0) val=$&vhalf fall=1 td=3.01e-07
+meas tran ta_c0_v0 trig v(clk) val=$&vhalf rise=1 td=8.01e-07 targ v(a_c0_v0) val=$&vhalf fall=1 td=8.01e-07
+meas tran ta_c0_v0_before trig v(clk) val=$&vhalf rise=1 td=7.01e-07 targ v(a_c0_v0) val=$&vhalf fall=1 td=7.01e-07
 let ta_c0_v0_ns = ta_c0_v0 * 1e9
 print ta_c0_v0_ns
-meas tran ta_c0_vdd trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c0_vdd) val=$&vhalf fall=1 td=4.01e-07
-meas tran ta_c0_vdd_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c0_vdd) val=$&vhalf fall=1 td=3.01e-07
+meas tran ta_c0_vdd trig v(clk) val=$&vhalf rise=1 td=8.01e-07 targ v(a_c0_vdd) val=$&vhalf fall=1 td=8.01e-07
+meas tran ta_c0_vdd_before trig v(clk) val=$&vhalf rise=1 td=7.01e-07 targ v(a_c0_vdd) val=$&vhalf fall=1 td=7.01e-07
 let ta_c0_vdd_ns = ta_c0_vdd * 1e9
 print ta_c0_vdd_ns
-meas tran ta_c15_v0 trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c15_v0) val=$&vhalf fall=1 td=4.01e-07
-meas tran ta_c15_v0_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c15_v0) val=$&vhalf fall=1 td=3.01e-07
+meas tran ta_c15_v0 trig v(clk) val=$&vhalf rise=1 td=8.01e-07 targ v(a_c15_v0) val=$&vhalf fall=1 td=8.01e-07
+meas tran ta_c15_v0_before trig v(clk) val=$&vhalf rise=1 td=7.01e-07 targ v(a_c15_v0) val=$&vhalf fall=1 td=7.01e-07
 let ta_c15_v0_ns = ta_c15_v0 * 1e9
 print ta_c15_v0_ns
-meas tran ta_c15_vdd trig v(clk) val=$&vhalf rise=1 td=4.01e-07 targ v(a_c15_vdd) val=$&vhalf fall=1 td=4.01e-07
-meas tran ta_c15_vdd_before trig v(clk) val=$&vhalf rise=1 td=3.01e-07 targ v(a_c15_vdd) val=$&vhalf fall=1 td=3.01e-07
+meas tran ta_c15_vdd trig v(clk) val=$&vhalf rise=1 td=8.01e-07 targ v(a_c15_vdd) val=$&vhalf fall=1 td=8.01e-07
+meas tran ta_c15_vdd_before trig v(clk) val=$&vhalf rise=1 td=7.01e-07 targ v(a_c15_vdd) val=$&vhalf fall=1 td=7.01e-07
 let ta_c15_vdd_ns = ta_c15_vdd * 1e9
 print ta_c15_vdd_ns
 let settle_pct = 100 * max(max(abs(ta_c0_v0 / ta_c0_v0_before - 1), abs(ta_c0_vdd / ta_c0_vdd_before - 1)), max(abs(ta_c15_v0 / ta_c15_v0_before - 1), abs(ta_c15_vdd / ta_c15_vdd_before - 1)))

@@ -16,6 +16,8 @@ RAMP_SETTLE = 5e-6
 SETTLED = 4
 # a setting stepped in while the clock runs holds for three periods, and the third is measured
 HOLD = 3
+# the cells and pair benches bias their cells from a bias cell of their own, which settles slower
+CELLS_SETTLED = 8
 # trim and supply steps come this long after a rising edge, once the impulse has ended
 SWITCH = 20e-9
 SWITCH_EDGE = 1e-9
@@ -117,12 +119,12 @@ def cells_deck(sizing):
         *devices("drvp", driver["p"], "nd", "nc", "vdd", "vdd"),
         "",
         ".control",
-        transient(SETTLED),
+        transient(CELLS_SETTLED),
         "let vhalf = 0.5 * v(vdd)[0]",
     ]
 
     # tA in the measured period and in the one before, from the rising edge of each
-    edges = {"": START + SETTLED * PERIOD, "_before": START + (SETTLED - 1) * PERIOD}
+    edges = {"": START + CELLS_SETTLED * PERIOD, "_before": START + (CELLS_SETTLED - 1) * PERIOD}
     for code, label, _ in SETTINGS:
         tag = f"c{code}_{label}"
         for suffix, edge in edges.items():
@@ -185,7 +187,7 @@ def pair_deck(sizing):
     lines += [
         "",
         ".control",
-        transient(SETTLED),
+        transient(CELLS_SETTLED),
         "wrdata pair_period.txt " + " ".join(f"v(c_{tag})" for tag, _ in PAIR),
         "wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)",
         ".endc",

@@ -3,6 +3,7 @@
 import json
 import re
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,6 +41,7 @@ DUTY_SPAN = (45, 55)
 DUTY_AIM = 1.0
 
 HEADING = "## The bias under the clock"
+WRAP = 105
 
 
 @dataclass(frozen=True)
@@ -147,8 +149,8 @@ def kicks(time, value, clock, index):
     falling = rising + clock.duty * clock.period
     for edge, following in ((rising, falling), (falling, rising + clock.period)):
         if edge + AFTER > following - BEFORE:
-            raise MeasureError(f"at {clock.label} duty the clock edge at {edge:.4g} s comes back within "
-                               f"{AFTER:.3g} s, too soon to read its kick")
+            raise MeasureError(f"at {clock.label} duty the clock edge at {edge:.4g} s is followed by the next "
+                               f"one too soon to read its kick {AFTER:.3g} s later")
     return kick(time, value, rising), kick(time, value, falling)
 
 
@@ -157,10 +159,10 @@ def figures(time, out, nodes, clock):
     edge, and each bias node's operating point, its value just before each rising edge, its mean over the
     measured period and its kicks in it."""
     period = clock.period
-    edges = [half_peak(time, out, index, period) for index in range(MEASURED + 1)]
-    widths = [fall - rise for rise, fall in edges]
+    halves = [half_peak(time, out, index, period) for index in range(MEASURED + 1)]
+    widths = [fall - rise for rise, fall in halves]
     found = {"widths": widths, "settle": change_percent(widths[-1], widths[-2]),
-             "delay": edges[-1][0] - (START + MEASURED * period)}
+             "delay": halves[-1][0] - (START + MEASURED * period)}
     rising = START - BEFORE + period * np.arange(MEASURED + 1)
     for name, node in nodes.items():
         # the transient starts from the operating point, so its first sample must be at time 0
@@ -273,148 +275,136 @@ def behind(node):
     return None
 
 
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), WRAP) + [""]
+
+
 def node_words(nominal):
-    lines = []
-    for name in NODES:
-        node = nominal[name]
-        lines.append(f"The rising edge moves {name} by {mv(node['rising'])} mV and the falling edge by "
-                     f"{mv(node['falling'])} mV.")
+    sentences = [f"The rising edge moves {name} by {mv(nominal[name]['rising'])} mV and the falling edge by "
+                 f"{mv(nominal[name]['falling'])} mV." for name in NODES]
     means = " and ".join(f"{mv(nominal[name]['offset'])} mV on {name}" for name in NODES)
     left = " and ".join(f"{name} {mv(nominal[name]['at_rise'][-1])} mV" for name in NODES)
-    lines += [f"Over a whole period the kicks nearly cancel, and the mean offsets are {means}.",
-              f"The impulse at the load rises {ns(nominal['delay'])} ns after the rising clock edge, so the "
-              "starved delays that set it run just after that edge, from a bias that is further off than its "
-              f"mean, with {left} from the operating points at the edge."]
+    sentences += [f"Over a whole period the kicks nearly cancel, and the mean offsets are {means}.",
+                  f"The impulse at the load rises {ns(nominal['delay'])} ns after the rising clock edge, so the "
+                  "starved delays that set it run just after that edge, from a bias that is further off than its "
+                  f"mean, with {left} from the operating points at the edge."]
     name = max(NODES, key=lambda key: abs(nominal[key]["at_rise"][-1]))
     edge = behind(nominal[name])
     if edge == "falling":
-        lines.append(f"The node further off is {name}, left there by the falling edge's kick of "
-                     f"{mv(nominal[name]['falling'])} mV, which has not decayed by the next rising edge.")
+        sentences.append(f"The node further off is {name}, left there by the falling edge's kick of "
+                         f"{mv(nominal[name]['falling'])} mV, which has not decayed by the next rising edge.")
     elif edge == "rising":
-        lines.append(f"The node further off is {name}, on the side of the rising edge's own kick.")
+        sentences.append(f"The node further off is {name}, on the side of the rising edge's own kick.")
     else:
-        lines.append(f"The node further off is {name}, against the sign of both its kicks.")
-    return lines
+        sentences.append(f"The node further off is {name}, against the sign of both its kicks.")
+    return sentences
 
 
 def write_up(results, commit):
     nominal = results[NOMINAL.name]
     widths = nominal["widths"]
     first, steady = widths[0], widths[-1]
-    lines = [
-        HEADING,
-        "",
-        f"Made by `{COMMAND}` at commit {commit}.",
-        "",
+    lines = [HEADING, "", f"Made by `{COMMAND}` at commit {commit}.", ""]
+    lines += paragraph(
         "The runs take signoff's extracted top cell (wiring capacitance only) at tt, 27 C, code "
-        f"{CODE} and vctrl at",
-        "VCTRL_TRIM, with the 50 ohm and 1 pF loads on `out` and `mono` and 50 ps clock edges. Each run starts from",
-        f"its operating point, lets {MEASURED} whole clock periods pass and measures the next one. Its waveforms "
-        "are kept in",
-        f"`{FOLDER}/RUN`, where RUN is the name in the tables. The width is the FWHM at the load, and settle is its",
-        f"change from the period before, which must stay under {SETTLE_LIMIT:g} %. A bias node's value at the "
-        "rising edge is taken",
-        f"{BEFORE * 1e9:g} ns before the edge and given from its operating point. Its offset is its mean over the "
-        "measured period",
-        f"less the operating point, and its kick at an edge is its value {AFTER * 1e9:g} ns after the edge less its "
-        f"value {BEFORE * 1e9:g} ns",
-        "before it.",
-        "",
-        f"At 10 MHz and 50 % duty (run `{NOMINAL.name}`) the width and the bias at each rising edge are:",
-        "",
-        "| period | width (ns) | change (%) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |",
-        "|---|---|---|---|---|",
-    ]
+        f"{CODE} and vctrl at VCTRL_TRIM, with the 50 ohm and 1 pF loads on `out` and `mono` and 50 ps clock edges.",
+        f"Each run starts from its operating point, lets {MEASURED} whole clock periods pass and measures the next "
+        f"one. Its waveforms are kept in `{FOLDER}/RUN`, where RUN is the name in the tables.",
+        "The width is the FWHM at the load, and settle is its change from the period before, which must stay under "
+        f"{SETTLE_LIMIT:g} %.",
+        f"A bias node's value at the rising edge is taken {BEFORE * 1e9:g} ns before the edge and given from its "
+        "operating point.",
+        "Its offset is its mean over the measured period less the operating point, and its kick at an edge is its "
+        f"value {AFTER * 1e9:g} ns after the edge less its value {BEFORE * 1e9:g} ns before it.")
+
+    # period by period at 10 MHz
+    lines += paragraph(f"At 10 MHz and 50 % duty (run `{NOMINAL.name}`) the width and the bias at each rising "
+                       "edge are:")
+    lines += ["| period | width (ns) | change (%) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |",
+              "|---|---|---|---|---|"]
     for index, value in enumerate(widths):
         change = "" if index == 0 else pct(100 * (value / widths[index - 1] - 1))
         lines.append(f"| {index} | {ns(value)} | {change} | {mv(nominal['vbias']['at_rise'][index])} | "
                      f"{mv(nominal['vbp']['at_rise'][index])} |")
-    lines += [
-        "",
-        "| node | operating point (V) | mean (V) | offset (mV) | rising-edge kick (mV) | falling-edge kick (mV) |",
-        "|---|---|---|---|---|---|",
-    ]
+    lines += ["", "| node | operating point (V) | mean (V) | offset (mV) | rising-edge kick (mV) | falling-edge kick (mV) |",
+              "|---|---|---|---|---|---|"]
     for name in NODES:
         node = nominal[name]
         lines.append(f"| {name} | {node['operating']:.4f} | {node['mean']:.4f} | {mv(node['offset'])} | "
                      f"{mv(node['rising'])} | {mv(node['falling'])} |")
-    lines += [
-        "",
-        *node_words(nominal),
+    lines.append("")
+    lines += paragraph(*node_words(nominal))
+    lines += paragraph(
         f"With the bias off its operating point the width goes from {ns(first)} ns in the first period to "
-        f"{ns(steady)} ns in",
-        f"steady state ({pct(100 * (steady / first - 1))} %), so a width from the first period after the operating "
-        "point is not the width of the running block.",
+        f"{ns(steady)} ns in steady state ({pct(100 * (steady / first - 1))} %), so a width from the first period "
+        "after the operating point is not the width of the running block.",
         "The runs save the bias nodes alone, so they cannot tell how much of that change is the bias's and how "
-        "much comes from other nodes that the clock also moves off their operating points.",
-        "",
-    ]
+        "much comes from other nodes that the clock also moves off their operating points.")
 
     # frequency
-    lines += [
-        "| clock | run | width (ns) | settle (%) | vbias offset (mV) | vbp offset (mV) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
+    lines += ["| clock | run | width (ns) | settle (%) | vbias offset (mV) | vbp offset (mV) | "
+              "vbias at the rising edge (mV) | vbp at the rising edge (mV) |",
+              "|---|---|---|---|---|---|---|---|"]
     for clock in FREQUENCIES:
         found = results[clock.name]
         lines.append(f"| {clock.frequency / 1e6:g} MHz | `{clock.name}` | {ns(found['widths'][-1])} | "
                      f"{found['settle']:.3f} | {mv(found['vbias']['offset'])} | {mv(found['vbp']['offset'])} | "
                      f"{mv(found['vbias']['at_rise'][-1])} | {mv(found['vbp']['at_rise'][-1])} |")
+    lines.append("")
     spread = [results[clock.name]["widths"][-1] for clock in FREQUENCIES]
     moved = 100 * (max(spread) - min(spread)) / steady
     slow, fast = results[FREQUENCIES[0].name], results[FREQUENCIES[-1].name]
-    lines += [""]
     if moved < SETTLE_LIMIT:
-        lines.append(f"From 5 to 20 MHz the width spreads by {moved:.2f} % of its 10 MHz value, within the "
-                     f"{SETTLE_LIMIT:g} % that the runs settle to, so it does not depend on the clock's frequency.")
+        sentences = [f"From 5 to 20 MHz the width spreads by {moved:.2f} % of its 10 MHz value, within the "
+                     f"{SETTLE_LIMIT:g} % that the runs settle to, so it does not depend on the clock's frequency."]
     else:
-        lines.append(f"From 5 to 20 MHz the width spreads by {moved:.2f} % of its 10 MHz value, so it depends on "
-                     "the clock's frequency.")
-    lines.append("The mean offsets go from "
-                 + " and ".join(f"{mv(slow[name]['offset'])} to {mv(fast[name]['offset'])} mV on {name}" for name in NODES)
-                 + ", while the bias at the rising edge goes from "
-                 + " and ".join(f"{mv(slow[name]['at_rise'][-1])} to {mv(fast[name]['at_rise'][-1])} mV on {name}"
-                                for name in NODES) + ".")
+        sentences = [f"From 5 to 20 MHz the width spreads by {moved:.2f} % of its 10 MHz value, so it depends on "
+                     "the clock's frequency."]
+    sentences.append(
+        "The mean offsets go from "
+        + " and ".join(f"{mv(slow[name]['offset'])} to {mv(fast[name]['offset'])} mV on {name}" for name in NODES)
+        + ", while the bias at the rising edge goes from "
+        + " and ".join(f"{mv(slow[name]['at_rise'][-1])} to {mv(fast[name]['at_rise'][-1])} mV on {name}"
+                       for name in NODES) + ".")
     if all(abs(fast[name]["at_rise"][-1]) > abs(slow[name]["at_rise"][-1]) for name in NODES):
-        lines.append("The faster the clock, the less time the falling edge's kick has to decay before the "
-                     "next impulse.")
-    lines.append("")
+        sentences.append("The faster the clock, the less time the falling edge's kick has to decay before the "
+                         "next impulse.")
+    lines += paragraph(*sentences)
 
     # duty
-    lines += [
-        "| duty (%) | run | width (ns) | change from 50 % (%) | settle (%) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |",
-        "|---|---|---|---|---|---|---|",
-    ]
+    lines += ["| duty (%) | run | width (ns) | change from 50 % (%) | settle (%) | vbias at the rising edge (mV) | "
+              "vbp at the rising edge (mV) |",
+              "|---|---|---|---|---|---|---|"]
     for clock in DUTIES:
         found = results[clock.name]
         lines.append(f"| {100 * clock.duty:g} | `{clock.name}` | {ns(found['widths'][-1])} | "
                      f"{pct(100 * (found['widths'][-1] / steady - 1))} | {found['settle']:.3f} | "
                      f"{mv(found['vbias']['at_rise'][-1])} | {mv(found['vbp']['at_rise'][-1])} |")
+    lines.append("")
     slope = duty_slope({round(100 * clock.duty): results[clock.name]["widths"][-1] for clock in DUTIES})
-    move = duty_move(slope)
-    lines += [
-        "",
-        f"A least-squares fit over {DUTY_SPAN[0]} to {DUTY_SPAN[1]} % duty gives {slope:+.3f} % of the 50 % width per "
-        f"percent of duty, so the width moves by {move:.2f} % over that span.",
-        f"The plan aims at less than {DUTY_AIM:g} %, and the aim is " + ("met." if duty_aim_met(slope) else "not met."),
+    sentences = [
+        f"A least-squares fit over {DUTY_SPAN[0]} to {DUTY_SPAN[1]} % duty gives {slope:+.3f} % of the 50 % width "
+        f"per percent of duty, so the width moves by {duty_move(slope):.2f} % over that span.",
+        f"The plan aims at less than {DUTY_AIM:g} %, and the aim is "
+        + ("met." if duty_aim_met(slope) else "not met."),
     ]
     short, long = results[DUTIES[0].name], results[DUTIES[-1].name]
     if slope < 0 and all(abs(long[name]["at_rise"][-1]) > abs(short[name]["at_rise"][-1]) for name in NODES):
-        lines.append("A longer high time leaves a shorter low time for the falling edge's kick to decay, and "
-                     "the bias at the rising edge moves further off as the width falls.")
-    lines.append("")
+        sentences.append("A longer high time leaves a shorter low time for the falling edge's kick to decay, and "
+                         "the bias at the rising edge moves further off as the width falls.")
+    lines += paragraph(*sentences)
 
     # settle
     late = unsettled(results)
     if late:
-        lines.append(f"The width had not settled to under {SETTLE_LIMIT:g} % in "
-                     + ", ".join(f"`{name}`" for name in late) + ", so those figures are not yet from periodic "
-                     "steady state.")
+        lines += paragraph(f"The width had not settled to under {SETTLE_LIMIT:g} % in "
+                           + ", ".join(f"`{name}`" for name in late)
+                           + ", so those figures are not yet from periodic steady state.")
     else:
         largest = max(results, key=lambda name: results[name]["settle"])
-        lines.append(f"Every run settled to under {SETTLE_LIMIT:g} %, and the largest change from the period before "
-                     f"is {results[largest]['settle']:.3f} % in `{largest}`.")
-    return "\n".join(lines) + "\n"
+        lines += paragraph(f"Every run settled to under {SETTLE_LIMIT:g} %, and the largest change from the "
+                           f"period before is {results[largest]['settle']:.3f} % in `{largest}`.")
+    return "\n".join(lines)
 
 
 def printout(results):

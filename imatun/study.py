@@ -295,6 +295,9 @@ def report(block, sizing, data, commit):
         "sizing's WIRING), at VCTRL_TRIM = "
         f"{sizing['vctrl_trim']:g} V unless a row says otherwise. The mismatch figures are from",
         f"`signoff sim {CONFIG} pair --samples {SAMPLES}` on the extracted cells.",
+        "The study's own transients take first-period widths, in the first clock period after the",
+        "operating point, while the sign-off benches measure in periodic steady state. The study moves",
+        "to steady state with the redesign of the clock split.",
         "",
         "## Bias topologies tried",
         "",

@@ -8,23 +8,25 @@ from imatun.rangereport import limits
 LIMITS = limits(ROOT / "signoff" / "pulsegen.limits.toml")
 
 
-def sample(seed, trimmed=0.8e-9, narrowest=0.4, peak=0.35, count=1, ff_narrowest=0.3):
-    trim = {"code": 5, "width": trimmed, "error": trimmed - 0.8e-9, "at_nominal": trimmed}
+def sample(seed, trimmed=0.8e-9, narrowest=0.4, peak=0.35, count=1, ff_narrowest=0.3, short=0.0, settle=0.05):
+    trim = {"code": 5, "width": trimmed, "error": trimmed - 0.8e-9, "at_nominal": trimmed, "short": short,
+            "settle": settle}
     return {
         "seed": seed,
         "trim_tt": trim,
         "trim_ff_cold": dict(trim, code=9),
         "range_ss_hot": {"fwhm_narrowest_ns": narrowest, "fwhm_widest_ns": 1.8, "peak_lowest_v": peak,
-                         "impulse_count": count},
+                         "impulse_count": count, "settle_pct": settle},
         "range_ff_cold": {"fwhm_narrowest_ns": ff_narrowest, "fwhm_widest_ns": 1.7, "peak_lowest_v": 0.45,
-                          "impulse_count": 1},
+                          "impulse_count": 1, "settle_pct": 0.01},
     }
 
 
 def result(samples):
     return {"runs": len(samples), "seeds": [s["seed"] for s in samples], "workers": 2, "seconds": 10.0,
             "target": 0.8e-9, "nominal_codes": {"tt": 5, "ff_cold": 7}, "samples": samples, "pelgrom": 0.015e-9,
-            "nominal_range": {label: {"fwhm_narrowest_ns": 0.42, "peak_lowest_v": 0.36, "impulse_count": 1}
+            "nominal_range": {label: {"fwhm_narrowest_ns": 0.42, "peak_lowest_v": 0.36, "impulse_count": 1,
+                                      "settle_pct": 0.02}
                               for label in ("ss_hot", "ff_cold")}}
 
 
@@ -42,21 +44,22 @@ def test_the_worst_sample_in_both_orders():
 
 
 def test_samples_just_past_each_limit_are_counted_as_misses():
-    samples = [sample(7), sample(8, trimmed=0.8801e-9, narrowest=0.5001, peak=0.2499, count=2),
-               sample(9, trimmed=0.7199e-9), sample(10, trimmed=0.88e-9, narrowest=0.5, peak=0.25)]
+    samples = [sample(7), sample(8, trimmed=0.8801e-9, narrowest=0.5001, peak=0.2499, count=2, settle=0.21),
+               sample(9, trimmed=0.7199e-9, short=0.01e-9), sample(10, trimmed=0.88e-9, narrowest=0.5, peak=0.25)]
     lines = mc.section(result(samples), LIMITS, "imatun mc pulsegen --runs 4 --seed 7", "abc1234")
     tt = rows(lines, "| tt |")[0].split(" | ")
-    assert tt[-1] == "2 |"
+    assert tt[-2] == "2" and tt[-1] == "0.210 |"
     assert tt[4] == "0.720, 9" and tt[5] == "0.880, 8"
-    # every sample picks code 5 at tt and code 9 at ff_cold, which sets trim3
-    assert tt[-2] == "0"
-    assert rows(lines, "| ff_cold | 7 |")[0].split(" | ")[-2] == "4"
+    # every sample picks code 5 at tt and code 9 at ff_cold, which sets trim3; one is beyond reach
+    assert tt[-4] == "0" and tt[-3] == "1"
+    assert rows(lines, "| ff_cold | 7 |")[0].split(" | ")[-4] == "4"
     hot = rows(lines, "| ss_hot |")
     assert hot[0].endswith("| 0.420 | 0.500 (8) | 0.450 | 0.050 | 1 |")
-    assert hot[1].endswith("| 0.360 | 0.250 (8) | 0.300 | 0.050 | 1 |")
-    assert hot[2].endswith("| 1 | 2 (8) | 1 | 0.433 | 1 |")
+    assert hot[1].endswith("| 0.020 | 0.210 (8) | 0.090 | 0.069 | 0 |")
+    assert hot[2].endswith("| 0.360 | 0.250 (8) | 0.300 | 0.050 | 1 |")
+    assert hot[3].endswith("| 1 | 2 (8) | 1 | 0.433 | 1 |")
     cold = [row for row in rows(lines, "| ff_cold | ") if not row.startswith("| ff_cold | 7 |")]
-    assert len(cold) == 3 and all(row.endswith("| 0 |") for row in cold)
+    assert len(cold) == 4 and all(row.endswith("| 0 |") for row in cold)
 
 
 def test_a_missing_figure_fails_the_section():

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import periodic, write_columns
 from imatun import pairpost
-from imatun.benches import PERIOD, SETTLED, START, stop
+from imatun.benches import CELLS_SETTLED as SETTLED, PERIOD, START, stop
 from imatun.errors import MeasureError
 
 VDD = 1.2
@@ -44,7 +44,8 @@ def write_pair(folder, widths=(0.3e-9, 1.4e-9, 0.8e-9, 0.78e-9, 0.81e-9), before
         wave = chain(width, top, before if index == 0 else None, second if index == 0 else None)
         columns.append(np.interp(time, *wave))
     write_columns(folder / "pair_period.txt", time, *columns)
-    grid = np.linspace(0, stop(SETTLED), 200001)
+    falling = START + SETTLED * PERIOD + PERIOD / 2
+    grid = np.unique(np.concatenate([np.linspace(0, stop(SETTLED), 20001), np.arange(falling, falling + 1e-9, 1e-12)]))
     pairs = [edges(grid, *fall) for fall in (falls or [(0.3e-9, 0.45e-9)] * 3)]
     write_columns(folder / "pair_edges.txt", grid, *[node for pair in pairs for node in pair])
 

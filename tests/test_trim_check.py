@@ -96,10 +96,10 @@ def test_code_0_after_code_15_in_one_sample_gives_the_same_width(widths):
 
 @pytest.fixture(scope="module")
 def signoff_samples(tmp_path_factory):
-    """fwhm_trimmed_ns of signoff's first mismatch sample at tt, from its own run folder."""
+    """fwhm_trimmed_ns of signoff's first mismatch sample at tt, from its own run folder; signoff draws two at the least."""
     folder = tmp_path_factory.mktemp("signoff")
     subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "trim", "--corner", "tt", "--samples", "1",
+    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "trim", "--corner", "tt", "--samples", "2",
                            "--out", str(folder), "-j", "2"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     found = {}

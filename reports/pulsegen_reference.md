@@ -28,6 +28,9 @@ Every figure below comes from `python -m imatun.study` at commit 679c1d8. Widths
 the schematic cells with the extracted wiring on the starved and tail nodes added (the
 sizing's WIRING), at VCTRL_TRIM = 0 V unless a row says otherwise. The mismatch figures are from
 `signoff sim signoff/pulsegen.toml pair --samples 20` on the extracted cells.
+The study's own transients take first-period widths, in the first clock period after the
+operating point, while the sign-off benches measure in periodic steady state. The study moves
+to steady state with the redesign of the clock split.
 
 ## Bias topologies tried
 
@@ -162,3 +165,71 @@ up a third of it; their delay falls with VDD twice as fast as the width may move
 share that cancels them there would overshoot at code 15.
 
 Width targets not met: narrowest at the slowest corner (R13); code 15 at the fastest corner (R15); largest trim step (R15). The figures above are the best the sizing found.
+
+## The bias under the clock
+
+Made by `python -m imatun.clock` at commit 0aacfa6 with uncommitted changes.
+
+The runs take signoff's extracted top cell (wiring capacitance only) at tt, 27 C, code 5 and vctrl at
+VCTRL_TRIM, with the 50 ohm and 1 pF loads on `out` and `mono` and 50 ps clock edges. Each run starts
+from its operating point, lets 4 whole clock periods pass and measures the next one. Its waveforms are
+kept in `build/clock/RUN`, where RUN is the name in the tables. The width is the FWHM at the load, and
+settle is its change from the period before, which must stay under 0.2 %. A bias node's value at the
+rising edge is taken 0.5 ns before the edge and given from its operating point. Its offset is its mean
+over the measured period less the operating point, and its kick at an edge is its value 20 ns after the
+edge less its value 0.5 ns before it.
+
+At 10 MHz and 50 % duty (run `10mhz_50pct`) the width and the bias at each rising edge are:
+
+| period | width (ns) | change (%) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |
+|---|---|---|---|---|
+| 0 | 0.823 |  | +0.00 | +0.00 |
+| 1 | 0.763 | -7.28 | +8.99 | -15.98 |
+| 2 | 0.762 | -0.12 | +9.46 | -16.80 |
+| 3 | 0.762 | +0.01 | +9.47 | -16.82 |
+| 4 | 0.762 | +0.00 | +9.47 | -16.82 |
+
+| node | operating point (V) | mean (V) | offset (mV) | rising-edge kick (mV) | falling-edge kick (mV) |
+|---|---|---|---|---|---|
+| vbias | 0.7123 | 0.7110 | -1.32 | -49.25 | +44.69 |
+| vbp | 0.3415 | 0.3438 | +2.23 | +63.57 | -68.94 |
+
+The rising edge moves vbias by -49.25 mV and the falling edge by +44.69 mV. The rising edge moves vbp by
++63.57 mV and the falling edge by -68.94 mV. Over a whole period the kicks nearly cancel, and the mean
+offsets are -1.32 mV on vbias and +2.23 mV on vbp. The impulse at the load rises 4.483 ns after the
+rising clock edge, so the starved delays that set it run just after that edge, from a bias that is
+further off than its mean, with vbias +9.47 mV and vbp -16.82 mV from the operating points at the edge.
+The node further off is vbp, left there by the falling edge's kick of -68.94 mV, which has not decayed by
+the next rising edge.
+
+With the bias off its operating point the width goes from 0.823 ns in the first period to 0.762 ns in
+steady state (-7.38 %), so a width from the first period after the operating point is not the width of
+the running block. The runs save the bias nodes alone, so they cannot tell how much of that change is the
+bias's and how much comes from other nodes that the clock also moves off their operating points.
+
+| clock | run | width (ns) | settle (%) | vbias offset (mV) | vbp offset (mV) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |
+|---|---|---|---|---|---|---|---|
+| 5 MHz | `5mhz_50pct` | 0.793 | 0.000 | -0.94 | +1.85 | +2.11 | -3.68 |
+| 10 MHz | `10mhz_50pct` | 0.762 | 0.001 | -1.32 | +2.23 | +9.47 | -16.82 |
+| 20 MHz | `20mhz_50pct` | 0.720 | 0.105 | -1.31 | +1.39 | +18.80 | -26.01 |
+
+From 5 to 20 MHz the width spreads by 9.61 % of its 10 MHz value, so it depends on the clock's frequency.
+The mean offsets go from -0.94 to -1.31 mV on vbias and +1.85 to +1.39 mV on vbp, while the bias at the
+rising edge goes from +2.11 to +18.80 mV on vbias and -3.68 to -26.01 mV on vbp. The faster the clock,
+the less time the falling edge's kick has to decay before the next impulse.
+
+| duty (%) | run | width (ns) | change from 50 % (%) | settle (%) | vbias at the rising edge (mV) | vbp at the rising edge (mV) |
+|---|---|---|---|---|---|---|
+| 30 | `10mhz_30pct` | 0.783 | +2.71 | 0.000 | +3.88 | -6.32 |
+| 45 | `10mhz_45pct` | 0.769 | +0.98 | 0.000 | +7.49 | -13.25 |
+| 50 | `10mhz_50pct` | 0.762 | +0.00 | 0.001 | +9.47 | -16.82 |
+| 55 | `10mhz_55pct` | 0.753 | -1.22 | 0.001 | +12.06 | -21.12 |
+| 70 | `10mhz_70pct` | 0.711 | -6.72 | 0.003 | +23.94 | -37.75 |
+
+A least-squares fit over 45 to 55 % duty gives -0.220 % of the 50 % width per percent of duty, so the
+width moves by 2.20 % over that span. The plan aims at less than 1 %, and the aim is not met. A longer
+high time leaves a shorter low time for the falling edge's kick to decay, and the bias at the rising edge
+moves further off as the width falls.
+
+Every run settled to under 0.2 %, and the largest change from the period before is 0.105 % in
+`20mhz_50pct`.

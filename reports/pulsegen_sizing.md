@@ -6,6 +6,10 @@ against transients of the schematic clock split (bias, reference, delay cell and
 pre-driver input), with the extracted cells' wiring on the starved and tail nodes added as
 bench capacitance.
 
+Every width in this report is a first-period width, taken in the first clock period after the
+operating point. The sign-off benches measure in periodic steady state, where the widths settle
+5 to 9 % narrower. The sizing moves to steady state with the redesign of the clock split.
+
 ## Plan
 
 The reference delay is 2.534 ns at tt, 27 C, over 24 unit legs
