@@ -276,3 +276,86 @@ the project's measured leg currents and extracted delays.
        where the narrowest impulse at node C is shortest against its edges, in
        ``reports/pulsegen_range.md`` (``python -m imatun.rangereport`` at commit a507c0c).
 
+
+Review of the plan for steady state and mismatch
+------------------------------------------------
+
+A separate deck on the extracted top cell found that the first clock period after the operating
+point is not the periodic steady state, and a one-sigma threshold sweep device by device explained
+sigma_W at the narrowest setting. The plan was changed for both, and one reviewer read the changed
+plan for faults between its parts. The figures below come from ``signoff run signoff/pulsegen.toml
+--only spec,faults`` at commit 0aacfa6 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The supply-shift row was budgeted from first-period widths. In steady state the trim code at
+       tt moves +3.9 % and -1.3 % for VDD -5 % and +5 %, k_W about -0.8 on one side.
+     - serious
+     - k_W and the share are set from steady-state widths at every corner, the bias offset under
+       the clock is its own budget line, and the sense stage stays.
+     - The ``vddshift`` bench now runs the chosen code at the three supplies in one settled
+       transient: fwhm_supply_shift is 0.76 to 4.26 % over the six corners (4.26 % at ss_hot), within
+       the 5 % limit but above the 2.5 % aim. ``python -m imatun.clock`` gives the offsets under the
+       clock (``reports/pulsegen_reference.md``). Setting k_W and the share from steady-state widths
+       is the sizing's work in the issue that redesigns the clock split.
+   * - R18
+     - A step of 0.05 ns beside the chosen code does not fit four bits under the 1/I law.
+     - minor
+     - The step beside the chosen code is at most 0.08 ns, and 0.1 ns between neighbouring codes.
+     - ``reports/pulsegen_trim.md``: beside the chosen code the step is at most 0.083 ns (ss 85 C),
+       and the largest step is 0.153 ns, from code 0 to 1 at ss 85 C. Both are open for the redesign
+       of the clock split.
+   * - R19
+     - The peak under mismatch is judged on an extraction without wire resistance, which overstated
+       the narrowest peak at ss_cold by 0.074 V.
+     - serious
+     - The narrowest setting is run with wire resistance at ss_hot, ss_cold and ff_cold outside CI,
+       and the loss is a derating of the peak budget.
+     - ``python -m imatun.rangereport`` runs the new ``narrowest`` bench on both extractions at tt
+       and ss_cold. The run at ss_hot and ff_cold and the derating are left to the redesign of the
+       clock split.
+   * - R20
+     - The MSB-open fault could not fail the trimmed-width row, because the bench printed nothing
+       where the target lay beyond the codes' reach, and no corner needed trim3.
+     - serious
+     - The trim bench prints the width of the nearer end code and a separate reach figure, and the
+       fast corners need trim3.
+     - ``loadpost`` prints fwhm_trimmed_ns of the end code and reach_short_ns (tests in
+       ``tests/test_trim.py`` just past each end, in both orders of the widths). In steady state
+       the lookup picks code 9 at ff_cold, so trim3 is needed there, and trim_msb_open is a
+       ``[[fault]]`` entry.
+   * - R21
+     - Steady state did not fit the CI hour with a 50 ps step cap over every transient.
+     - serious
+     - Short steps only near the rising edges, the 16 codes of a sample and the shift bench's three
+       supplies each in one settled transient, and the step times printed.
+     - ``benches.ruler()`` holds ngspice to 0.2 ns steps from 0.5 ns before each rising edge to
+       12 ns after it and lets the rest of the period take steps of up to 2 ns. ``.ci/run`` prints
+       each step's time, and the README gives where the minutes go.
+   * - Sixth corner
+     - At ss with R and C low at -40 C, slow transistors meet fast passives, and the narrowest
+       impulse had a 0.240 V peak in steady state.
+     - serious
+     - ss_cold_rclow is a sign-off corner where every row must hold, and the two mismatch rows are
+       judged there too.
+     - The sign-off run: peak_lowest is 0.247 V there against 0.25 V, and the narrowest impulse
+       collapses in 11 of 20 samples there. Both stand in ``signoff/pending`` for the redesign of
+       the clock split.
+   * - First period
+     - Every bench measured the first clock period after the operating point, where the widths are
+       5 to 9 % wider than in steady state.
+     - serious
+     - Every clocked bench measures a period after at least four whole ones, and a row of ours
+       gates its change from the period before at 0.2 %.
+     - The settle rows of ``signoff/pulsegen.toml`` at every corner and sample, the hand-made
+       waveform of ``tests/cases/narrowest_settling.txt`` in ``tests/test_loadpost.py``, and the
+       plain deck ``benches/trim_check.sp``, which runs each code from its own operating point in
+       steady state and agrees with ``imatun trim`` within 2 % (``tests/test_trim_check.py``).

@@ -26,7 +26,7 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 |---|---|
 | `sizing/pulsegen.json` | every device size and the trim point, the single source of sizes |
 | `netlist/*.spice` | schematic netlists of the six cells, written through Hdl21 and sky130-hdl21, and the top cell `netlist/pulsegen.spice`, written as plain SPICE because it holds only instances |
-| `benches/*.sp` | the sign-off decks `cells`, `pair`, `startup`, `range`, `supply`, `mono`, `trim` and `vddshift`; `benches/trim_check.sp` is the one deck written by hand |
+| `benches/*.sp` | the sign-off decks `cells`, `pair`, `startup`, `range`, `supply`, `mono`, `narrowest` and `trim`; `benches/trim_check.sp` is the one deck written by hand |
 | `reports/pulsegen_sizing.md` | the plan, the refinement's objectives before and after, the devices and the bias at each corner |
 
 The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law gives the follower's width: at ss and 85 C, the fingers with gate and drain at VDD and the source at the aimed 0.30 V must carry 0.30 V / 50 ohm. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C, with the top cell's extracted wiring added on the nets between the cells. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
@@ -47,20 +47,31 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 
 ## Sign-off and characterisation
 
-`signoff/pulsegen.toml` lists the six cells and the top cell with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. Six benches run on the extracted netlists at the five sign-off corners:
+`signoff/pulsegen.toml` lists the six cells and the top cell with their generated netlists as schematics and their GDS, built by `make gds`, as layouts. Each must be clean in DRC, match in LVS and extract. The benches run on the extracted netlists at the six sign-off corners, and every clocked one measures in periodic steady state (below):
 
 | bench | prints | rows |
 |---|---|---|
-| `cells` | tA of the delay cell at codes 0 and 15, vctrl at 0 and VDD, and the NOR's edges | stretch rows of our own |
-| `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 %, the swing at the narrowest setting, the impulse count in a whole period and, on the clock's falling edge, the time from A rising to B falling | stretch rows of our own |
+| `cells` | tA of the delay cell at codes 0 and 15, vctrl at 0 and VDD, and the NOR's edges | stretch rows of our own; cells_settle |
+| `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 % (two more chains at 0.95 and 1.05 times VDD), the swing at the narrowest setting, the impulse count in a whole period and, on the clock's falling edge, the time from A rising to B falling | stretch rows of our own; pair_settle |
 | `startup` | vbias and vbp 5 us after VDD is ramped from 0 V in 10 ns and in 10 us, off their operating point, and the bias cell's current | the settling rows gate at 1 %; the current is a stretch row |
-| `range` | the top cell at codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over one whole period from its operating point: the narrowest and widest FWHM at `out`, the lowest peak and the largest impulse count | fwhm_narrowest, fwhm_widest, peak_lowest, single_impulse |
-| `supply` | the VDD current averaged over two whole periods at the widest setting and at the narrowest, the larger | supply_current |
-| `mono` | the monocycle at `mono` at the narrowest setting: its net area as a share of its absolute area, and its 10 dB bandwidth from an FFT | the stretch rows mono_net_area and mono_bandwidth |
-| `trim` | the top cell's 16 trim codes at VCTRL_TRIM, each from its own operating point, and the width of the code that the trim lookup chooses for 0.8 ns | fwhm_trimmed at five corners, fwhm_trimmed_mc in 20 mismatch samples at tt; the chosen code is a stretch row |
-| `vddshift` | the 16 codes at 1.00, 0.95 and 1.05 times VDD, the code chosen at nominal VDD and the larger change of its width | fwhm_supply_shift; the code is a stretch row |
+| `range` | the top cell at codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each from its own operating point: the narrowest and widest FWHM at `out`, the lowest peak and the largest impulse count | fwhm_narrowest, fwhm_widest, peak_lowest, single_impulse; range_settle |
+| `supply` | the VDD current averaged over the measured period at the widest setting and at the narrowest, the larger | supply_current; supply_settle |
+| `mono` | the monocycle at `mono` at the narrowest setting: its net area as a share of its absolute area, and its 10 dB bandwidth from an FFT | the stretch rows mono_net_area and mono_bandwidth; mono_settle |
+| `narrowest` | code 0 and vctrl 0: fwhm_ns and peak_v, and vbias and vbp averaged over the measured period less their operating point | fwhm_narrowest_mc and peak_lowest_mc (20 samples at ss_hot, ff_cold and ss_cold_rclow); the bias shifts are stretch rows; narrowest_settle and fwhm_narrowest_mc_settle |
+| `trim` | the 16 trim codes at VCTRL_TRIM in one transient, the width of the code that the trim lookup chooses for 0.8 ns, and reach_short_ns, how far the target lies beyond the codes' reach | fwhm_trimmed at six corners, fwhm_trimmed_mc in 20 mismatch samples at tt; trim_settle and fwhm_trimmed_mc_settle; the code and the reach are stretch rows |
+| `vddshift` | a command, `imatun.vddshift`: the 16 codes at nominal VDD, the lookup, then the chosen code at 1.00, 0.95 and 1.05 times VDD in a second transient, and the larger change of its width | fwhm_supply_shift; vddshift_settle; the code is a stretch row |
 
-The `pair` bench's figures come from `imatun.pairpost` and those of `range`, `supply`, `mono`, `trim` and `vddshift` from `imatun.loadpost`, which `benches/post.sh` runs from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`.
+A collapsed impulse, whose peak stays under 2 % of VDD, has no width. The `narrowest` and `range` benches then print the whole period (100 ns) as its FWHM beside the peak they found, so that both rows fail on it instead of printing nothing.
+
+### Periodic steady state
+
+The first clock period after the operating point is not the state of the running block. The clock kicks vbias and vbp by 40 to 70 mV at every edge, and the kick of the falling edge has not decayed by the next rising edge, so at tt, code 5, the width is 0.823 ns in the first period and 0.762 ns from the third on (`python -m imatun.clock`, `reports/pulsegen_reference.md`). Every bench that runs the top cell therefore lets four whole periods pass from its operating point and measures the fifth, and prints `settle_pct`, the change of its width (or of the supply bench's average current) from the period before. A row of ours gates that change at 0.2 % at every corner, and in every sample where the bench has samples. The `cells` and `pair` benches bias their cells from a bias cell of their own, which settles slower at ss 85 C, so they measure the ninth period.
+
+The `trim` bench steps the codes in one transient and never resets, so one mismatch sample stays one die. The trim inputs are PWL sources that change 20 ns after a rising edge, once that period's impulse has ended, and each code holds for three periods, of which the third is measured. Two periods were not enough: in an exploratory `signoff sim` of the trim bench with two periods a code (not kept), code 1 moved 0.37 % between its two periods in the sample of seed 19 at tt, because a leg that switches on shifts the bias and the bias takes about a period to follow. The second transient of the supply-shift bench steps the supply the same way, with the clock and the trim inputs following it through behavioural sources.
+
+A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 12 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
+
+The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`.
 
 The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs both extractions (at commit a507c0c), and with resistance the narrowest FWHM shrinks from 0.359 to 0.311 ns at tt and from 0.329 to 0.262 ns at ss_cold, while the lowest peak falls from 0.400 to 0.361 V and from 0.353 to 0.279 V. That is still above the 0.25 V limit, but the sign-off on capacitance only overstates the peak by up to 0.074 V. The other corners were not run with resistance.
 
@@ -68,20 +79,20 @@ Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` tha
 
 | fault | patch | must fail |
 |---|---|---|
-| driver_quarter_w | the output follower at a quarter of its width, in the sizing file | spec:peak_lowest |
 | nor_input_short | input a of the NOR shorted to vss by a metal3 strap | lvs |
 | metal_spacing_cut | a metal3 spacing in the NOR cut to 0.26 um | drc |
 | trim_lookup_reversed | the trim lookup keeps the farthest code in place of the nearest, in the Python that the trim bench's post script runs from the planted copy | spec:fwhm_trimmed |
+| trim_msb_open | the trim3 leg unconnected, in the netlist generator and in the delay cell's layout | spec:fwhm_trimmed |
 
-A fifth patch, `tests/faults/trim_msb_open.patch`, leaves the trim3 leg unconnected in the netlist generator and in the delay cell's layout. It is not an entry, because the faults check does not catch it. Planted in a scratch copy at commit 52a786b, it left spec:fwhm_trimmed passing at four corners. At ff_cold, where code 15 then reaches only 0.793 ns, the lookup stopped on a target out of reach, which signoff counts as a run with no value and not as a catch. Without mismatch no corner picks a code above 7, so the row does not see the MSB. The fault's row stays in `signoff/pending`.
+In steady state the lookup picks code 9 at ff_cold, so the MSB is needed there without mismatch, and the trim bench prints the end code's width where the target lies beyond the codes' reach. Both were missing when trim_msb_open was first planted at commit 52a786b. The fifth patch, `tests/faults/driver_quarter_w.patch` (the output follower at a quarter of its width), is out of the faults check for now. It must fail spec:peak_lowest, and that row already fails without it at ss_cold_rclow, so the check cannot judge it. Its row stands in `signoff/pending`.
 
 ## Trim and mismatch
 
-The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. A target outside the widths that the codes reach has no code, and whatever asked stops with that message.
+The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. A target outside the widths that the codes reach has no code, and `imatun trim` stops with that message. The trim bench and `imatun mc` take the code at the nearer end there and print how far the target lies beyond the reach, so that the row fails on a width.
 
-`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit 516821f the chosen codes run from 3 (ss 85 C) to 7 (ff -40 C), and the largest error after trim is +0.022 ns, at tt 27 C. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
+`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit b2201cf (whose only uncommitted change was to the design review table) the chosen codes run from 4 (ss 27 C and 85 C) to 9 (ff -40 C), and the largest error after trim is +0.040 ns, at ss 85 C. The largest step is 0.153 ns, from code 0 to 1 at ss 85 C, against the plan's 0.1 ns, and the step beside the chosen code is at most 0.083 ns against 0.08 ns. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
 
-In the sign-off, the `trim` bench steps the codes with `alter` on the trim sources and never with `reset`, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in one mismatch sample and gets the same width. The `vddshift` bench runs the 16 codes at three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value, and its post script picks the code at nominal VDD with the same lookup.
+In the sign-off, the `trim` bench steps the codes in one transient and never resets, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in the same transient of one mismatch sample and gets the same width within 0.2 %. The `vddshift` bench picks the code at nominal VDD with the same lookup and then runs that code at the three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value.
 
 `make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's trimmed width at tt for seeds 1 and 2 to signoff's first two samples of the `trim` bench within 1e-4. The 40 samples ran at commit bada492 and the 400 at commit 52a786b:
 

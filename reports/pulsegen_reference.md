@@ -168,7 +168,7 @@ Width targets not met: narrowest at the slowest corner (R13); code 15 at the fas
 
 ## The bias under the clock
 
-Made by `python -m imatun.clock` at commit 0aacfa6 with uncommitted changes.
+Made by `python -m imatun.clock` at commit b2201cf with uncommitted changes.
 
 The runs take signoff's extracted top cell (wiring capacitance only) at tt, 27 C, code 5 and vctrl at
 VCTRL_TRIM, with the 50 ohm and 1 pF loads on `out` and `mono` and 50 ps clock edges. Each run starts

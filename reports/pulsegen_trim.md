@@ -1,6 +1,6 @@
 # pulsegen trim
 
-Made by `imatun trim pulsegen --target-fwhm 0.8n --corners all` at commit 0aacfa6 with uncommitted changes, on signoff's extracted netlist of the top cell
+Made by `imatun trim pulsegen --target-fwhm 0.8n --corners all` at commit b2201cf with uncommitted changes, on signoff's extracted netlist of the top cell
 (`signoff extract signoff/pulsegen.toml pulsegen`, wiring capacitance only). Each corner runs the 16 codes at VCTRL_TRIM in one
 transient, every code in periodic steady state, with the 50 ohm and 1 pF loads on
 `out` and `mono`. The lookup picks the code whose FWHM at the load is nearest 0.8 ns,
