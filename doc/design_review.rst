@@ -319,9 +319,10 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - serious
      - The narrowest setting is run with wire resistance at ss_hot, ss_cold and ff_cold outside CI,
        and the loss is a derating of the peak budget.
-     - ``python -m imatun.rangereport`` runs the new ``narrowest`` bench on both extractions at tt
-       and ss_cold. The run at ss_hot and ff_cold and the derating are left to the redesign of the
-       clock split.
+     - ``python -m imatun.rangereport`` now runs the ``narrowest`` bench on both extractions at tt
+       and ss_cold, but it was not rerun in steady state, so ``reports/pulsegen_range.md`` still
+       holds its first-period run at commit a507c0c. The run at ss_hot and ff_cold and the derating
+       are left to the redesign of the clock split.
    * - R20
      - The MSB-open fault could not fail the trimmed-width row, because the bench printed nothing
        where the target lay beyond the codes' reach, and no corner needed trim3.
@@ -330,8 +331,9 @@ plan for faults between its parts. The figures below come from ``signoff run sig
        fast corners need trim3.
      - ``loadpost`` prints fwhm_trimmed_ns of the end code and reach_short_ns (tests in
        ``tests/test_trim.py`` just past each end, in both orders of the widths). In steady state
-       the lookup picks code 9 at ff_cold, so trim3 is needed there, and trim_msb_open is a
-       ``[[fault]]`` entry.
+       the lookup picks code 9 at ff_cold, so trim3 is needed there, but planted by signoff's faults
+       check at commit b2201cf trim_msb_open still left spec:fwhm_trimmed passing (0.743 to
+       0.793 ns), because code 7 lies inside the window too. It stays in ``signoff/pending``.
    * - R21
      - Steady state did not fit the CI hour with a 50 ps step cap over every transient.
      - serious

@@ -71,20 +71,19 @@ The `trim` bench steps the codes in one transient and never resets, so one misma
 
 A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 12 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
-The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`.
+The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`. Neither report was rerun after the benches moved to steady state, so both still hold first-period figures, from the runs they name.
 
 The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs both extractions (at commit a507c0c), and with resistance the narrowest FWHM shrinks from 0.359 to 0.311 ns at tt and from 0.329 to 0.262 ns at ss_cold, while the lowest peak falls from 0.400 to 0.361 V and from 0.353 to 0.279 V. That is still above the 0.25 V limit, but the sign-off on capacitance only overstates the peak by up to 0.074 V. The other corners were not run with resistance.
 
-Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
+Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 
 | fault | patch | must fail |
 |---|---|---|
 | nor_input_short | input a of the NOR shorted to vss by a metal3 strap | lvs |
 | metal_spacing_cut | a metal3 spacing in the NOR cut to 0.26 um | drc |
 | trim_lookup_reversed | the trim lookup keeps the farthest code in place of the nearest, in the Python that the trim bench's post script runs from the planted copy | spec:fwhm_trimmed |
-| trim_msb_open | the trim3 leg unconnected, in the netlist generator and in the delay cell's layout | spec:fwhm_trimmed |
 
-In steady state the lookup picks code 9 at ff_cold, so the MSB is needed there without mismatch, and the trim bench prints the end code's width where the target lies beyond the codes' reach. Both were missing when trim_msb_open was first planted at commit 52a786b. The fifth patch, `tests/faults/driver_quarter_w.patch` (the output follower at a quarter of its width), is out of the faults check for now. It must fail spec:peak_lowest, and that row already fails without it at ss_cold_rclow, so the check cannot judge it. Its row stands in `signoff/pending`.
+Two more patches are not entries. `tests/faults/trim_msb_open.patch` leaves the trim3 leg unconnected in the netlist generator and in the delay cell's layout. Planted by signoff's faults check at commit b2201cf, it left spec:fwhm_trimmed passing at all six corners (0.743 to 0.793 ns). In steady state the lookup picks code 9 at ff_cold, but with trim3 open codes 8 to 15 repeat codes 0 to 7, and the code nearest 0.8 ns among those still lies inside the window. `tests/faults/driver_quarter_w.patch` (the output follower at a quarter of its width) must fail spec:peak_lowest, and that row already fails without it at ss_cold_rclow, so the faults check cannot judge it. Both stand in `signoff/pending`.
 
 ## Trim and mismatch
 
@@ -106,7 +105,7 @@ In the sign-off, the `trim` bench steps the codes in one transient and never res
 | ff -40 C: samples whose lowest peak is under 0.25 V | 3 | 43 |
 | samples whose impulse count is not 1, at ss 85 C and at ff -40 C | 0 and 0 | 6 and 1 |
 
-Every sample trims well within the limits. At the narrowest setting the generator does not hold its limits under mismatch, which the specification's range rows do not sample. 3 sigma of the narrowest FWHM at ss 85 C is 0.470 ns in the 400 samples, against 0.081 ns of margin without mismatch, so the mismatch allowance of second plan review case 3 is not met. In some samples the narrowest impulse has all but gone, with a peak under 1 mV. The impulse counts of 2 come only from such remnants, because the counter's level is half the impulse's own peak and it counts their ripple. That is a listed miss of `tests/test_loadpost.py`. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the 40-sample run, is 7.9.
+These samples ran before the benches moved to steady state and hold first-period figures. `make mc` was not rerun in steady state in this change. Every sample trims well within the limits. At the narrowest setting the generator does not hold its limits under mismatch, which the specification's range rows do not sample. 3 sigma of the narrowest FWHM at ss 85 C is 0.470 ns in the 400 samples, against 0.081 ns of margin without mismatch, so the mismatch allowance of second plan review case 3 is not met. In some samples the narrowest impulse has all but gone, with a peak under 1 mV. The impulse counts of 2 come only from such remnants, because the counter's level is half the impulse's own peak and it counts their ripple. That is a listed miss of `tests/test_loadpost.py`. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the 40-sample run, is 7.9.
 
 `python -m imatun.split` asks where sigma_W comes from. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. To close the narrowest rows under mismatch, sigma_W there must come down to about 0.03 ns, and the next step is to split the two starved stages by device.
 
@@ -117,7 +116,7 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`. On two cores it took 33 minutes (`.ci/run` on a clean clone at commit 627c2e1, limited to two cores): 22 of them in the sizing's rebuild with its 30 refinement evaluations and the driver's 48 candidate runs, and 9.6 in `signoff run`. With two workers, `signoff run signoff/pulsegen.toml -j 2` took 528 s (8.8 minutes) at commit 93ed78c, of which the spec benches took 401 s and the three planted faults 125 s.
+`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time. On two cores the first-period project took 33 minutes (`.ci/run` on a clean clone at commit 627c2e1, limited to two cores), 22 of them in the sizing's rebuild with its 30 refinement evaluations and the driver's 48 candidate runs. Steady state has not been timed on two cores yet. On eight cores, `signoff run signoff/pulsegen.toml --only spec,faults -j 8` took 11.6 minutes of wall time and 66 CPU minutes at commit 0aacfa6, with the quarter-width fault still entered. Most of it is the trim bench, 50 clock periods a run at about 65 CPU seconds, in 6 corners, 20 samples and the reversed-lookup fault's 6 corners, then the 66 runs of the narrowest bench at about 8 CPU seconds each. On two cores that is about 33 minutes of sign-off beside the 22 of the rebuild, so the hour is tight.
 
 ## Tools
 
