@@ -45,11 +45,11 @@ def header(title):
 
 # steady-state windows
 
-def window(period):
-    """Clock period number period, counted from 0, as a window that opens half a nanosecond before
+def window(index, period=PERIOD):
+    """Clock period number index, counted from 0, as a window that opens half a nanosecond before
     its rising edge."""
-    start = START - 0.5e-9 + period * PERIOD
-    return start, start + PERIOD
+    start = START - 0.5e-9 + index * period
+    return start, start + period
 
 
 def stop(period):
@@ -68,12 +68,12 @@ def switch_time(first):
     return START + (first - 1) * PERIOD + SWITCH
 
 
-def ruler():
+def ruler(period=PERIOD):
     """A source on its own node whose corners hold ngspice to short steps from just before each rising
     clock edge until the impulse has ended; the rest of the period takes long steps."""
     count = round((RULER_SPAN[1] - RULER_SPAN[0]) / RULER_STEP) + 1
     corners = [(START + RULER_SPAN[0] + index * RULER_STEP, index % 2) for index in range(count)]
-    points = [(0.0, 0), *corners, (PERIOD, 0)]
+    points = [(0.0, 0), *corners, (period, 0)]
     words = [f"{time:.6g} {value}" for time, value in points]
     lines = ["* short steps near each rising clock edge, long ones in the quiet rest of the period",
              "vruler ruler 0 pwl(" + " ".join(words[:8])]

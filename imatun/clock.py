@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches, spec as specification, trimtable
-from .benches import EDGE, RULER_SPAN, RULER_STEP, START, TMAX, TSTEP
+from .benches import EDGE, RULER_SPAN, START, TMAX, TSTEP
 from .characterise import revision
 from .errors import ImatunError, MeasureError
 from .loadpost import average, change_percent, covered, impulse
@@ -71,24 +71,14 @@ RUNS = list(dict.fromkeys(FREQUENCIES + DUTIES))
 # deck
 
 def window(index, period):
-    """Clock period number index, counted from 0, opening half a nanosecond before its rising edge."""
-    start = START - 0.5e-9 + index * period
-    return start, start + period
+    return benches.window(index, period)
 
 
 def ruler(period):
     """The benches' ruler with its pwl repeated at this clock's own period."""
     if START + RULER_SPAN[1] >= period:
         raise MeasureError(f"a clock period of {period:.4g} s is shorter than the ruler's short-step span")
-    count = round((RULER_SPAN[1] - RULER_SPAN[0]) / RULER_STEP) + 1
-    corners = [(START + RULER_SPAN[0] + index * RULER_STEP, index % 2) for index in range(count)]
-    points = [(0.0, 0), *corners, (period, 0)]
-    words = [f"{time:.6g} {value}" for time, value in points]
-    lines = ["* short steps near each rising clock edge, long ones in the quiet rest of the period",
-             "vruler ruler 0 pwl(" + " ".join(words[:8])]
-    lines += ["+ " + " ".join(words[index:index + 8]) for index in range(8, len(words), 8)]
-    lines[-1] += ") r=0"
-    return lines + ["rruler ruler 0 1k"]
+    return benches.ruler(period)
 
 
 def clock_line(clock):
