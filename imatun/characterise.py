@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .errors import MeasureError
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_rclow"]
 FIGURES = [
     ("ta_c0_v0_ns", "tA, code 0, vctrl 0"),
     ("ta_c15_v0_ns", "tA, code 15, vctrl 0"),
@@ -56,7 +56,7 @@ def report(results, commit):
     lines = [
         "# Central cells after extraction",
         "",
-        "The delay cell and the NOR are characterised by the `cells` bench at the five sign-off corners, on",
+        "The delay cell and the NOR are characterised by the `cells` bench at the six sign-off corners, on",
         "signoff's extracted netlists (wiring capacitance only) and on the schematic. In the bench each delay",
         "cell drives a NOR input, as in the generator, and takes vbias and vbp from one `pulsegen_bias`. The",
         "lone NOR sees an 80 ps fall on a and then an 80 ps rise on b, into a pre-driver input (nfet 4/0.15,",

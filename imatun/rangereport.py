@@ -1,4 +1,4 @@
-"""The generator's range, peak, impulse count, supply current and area at the five sign-off corners."""
+"""The generator's range, peak, impulse count, supply current and area at the six sign-off corners."""
 
 import json
 import subprocess
