@@ -11,11 +11,10 @@ import pytest
 
 from conftest import ROOT, needs
 from imatun import benches, trimtable
-from imatun.loadpost import code_widths, stepped_widths
+from imatun.loadpost import narrowest_figures, stepped_widths
 from imatun.pdk import SPICEINIT, model_library
 from imatun.runner import Job, check_log, ngspice, parse_results, run
 from imatun.spec import load
-from imatun.trim import trimmed
 
 pytestmark = [needs("ngspice"), needs("magic"), needs("signoff")]
 
@@ -96,27 +95,34 @@ def test_code_0_after_code_15_in_one_sample_gives_the_same_width(widths):
 
 @pytest.fixture(scope="module")
 def signoff_samples(tmp_path_factory):
-    """fwhm_trimmed_ns of signoff's first mismatch sample at tt, from its own run folder; signoff draws two at the least."""
+    """The narrowest bench's figures in signoff's first two mismatch samples at tt, from its own run
+    folders. The short narrowest bench stands for every bench here, because imatun mc writes its trim
+    and range decks with the same models, seed and netlist as this one."""
     folder = tmp_path_factory.mktemp("signoff")
     subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "trim", "--corner", "tt", "--samples", "2",
+    done = subprocess.run(["signoff", "sim", "signoff/pulsegen.toml", "narrowest", "--corner", "tt", "--samples", "2",
                            "--out", str(folder), "-j", "2"], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    # two samples miss the 3-sigma rows at tt, which makes signoff sim exit 1; a run that did not
+    # finish leaves no post.log below
+    assert done.returncode in (0, 1) and "Not a sign-off" in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
     found = {}
-    for sample in (1,):
-        log = (folder / "spec" / "trim" / f"tt_sample_{sample}" / "post.log").read_text()
-        values = dict(line.split(" = ") for line in log.splitlines() if " = " in line)
-        found[sample] = float(values["fwhm_trimmed_ns"]) * 1e-9
+    for sample in (1, 2):
+        log = (folder / "spec" / "narrowest" / f"tt_sample_{sample}" / "post.log").read_text()
+        found[sample] = {name: float(value) for name, value in (line.split(" = ") for line in log.splitlines() if " = " in line)}
     return found
 
 
-def test_a_sample_of_imatun_mc_is_signoffs_sample_of_the_same_seed(extracted, signoff_samples, widths, tmp_path):
+def test_a_sample_of_imatun_mc_is_signoffs_sample_of_the_same_seed(extracted, signoff_samples, tmp_path):
     block = load(ROOT / "specs" / "pulsegen.toml")
     sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
     corner = block.corner("tt", 27)
-    job = trimtable.trim_job("seed1", corner, block.vdd, extracted, sizing, 1)
-    run(job, tmp_path)
-    ours, _ = code_widths(tmp_path / job.name, block.vdd)
-    # another die than seed 11's: their narrowest codes differ far more than the tolerance below
-    assert abs(ours[0] / widths["sample"][0] - 1) > 1e-2
-    assert trimmed(ours, block.width["trim_target"])[1] == pytest.approx(signoff_samples[1], rel=1e-4)
+    jobs = {seed: Job(f"seed{seed}", trimtable.deck(f"narrowest bench, seed {seed}", corner, block.vdd, extracted,
+                                                    benches.narrowest_deck(sizing), seed)) for seed in (1, 2)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda job: run(job, tmp_path), jobs.values()))
+    ours = {seed: narrowest_figures(tmp_path / job.name, block.vdd) for seed, job in jobs.items()}
+    # two dies: their narrowest widths differ far more than the tolerance below
+    assert abs(ours[1]["fwhm_ns"] / ours[2]["fwhm_ns"] - 1) > 1e-2
+    for seed in (1, 2):
+        for name in ("fwhm_ns", "peak_v"):
+            assert ours[seed][name] == pytest.approx(signoff_samples[seed][name], rel=1e-4)
