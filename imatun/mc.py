@@ -216,9 +216,10 @@ HEAD = [
     "same seed at every corner of a sample. Each sample runs the trim bench's 16 codes at tt, 27 C and",
     "at ff -40 C, R and C low and is trimmed on its own with the trim lookup, and it runs the range",
     "bench (codes 0 and 15 at vctrl 0, VDD/2 and VDD) at ss 85 C, R and C high and at ff -40 C, R and",
-    "C low. Every figure comes from periodic steady state, a clock period after at least four whole",
-    "ones, and the settle columns give its change from the period before. The limits are the",
-    "specification's. One ngspice thread a run.",
+    "C low. Sections made at commit 0021571 or later take every figure in periodic steady state, a",
+    "clock period after at least four whole ones, and their settle columns give its change from the",
+    "period before. Earlier sections took the first period after the operating point. The limits are",
+    "the specification's. One ngspice thread a run.",
     "",
 ]
 SECTION = re.compile(r"^## (\d+) samples")

@@ -73,11 +73,11 @@ def test_a_missing_figure_fails_the_section():
 
 
 def test_a_run_replaces_its_own_section_and_keeps_the_others():
-    long = mc.report("", ["## 400 samples, seeds 7 to 406", "", "long"], 400)
-    both = mc.report(long, ["## 40 samples, seeds 7 to 46", "", "first"], 40)
+    long = mc.report("", ["## 400 samples, seeds 7 to 406", "", "section gamma"], 400)
+    both = mc.report(long, ["## 40 samples, seeds 7 to 46", "", "section alpha"], 40)
     assert both.index("## 40 samples") < both.index("## 400 samples")
-    again = mc.report(both, ["## 40 samples, seeds 7 to 46", "", "second"], 40)
-    assert "second" in again and "first" not in again and "long" in again
+    again = mc.report(both, ["## 40 samples, seeds 7 to 46", "", "section beta"], 40)
+    assert "section beta" in again and "section alpha" not in again and "section gamma" in again
     assert again.startswith("# pulsegen mismatch")
 
 

@@ -4,38 +4,39 @@ Mismatch samples of signoff's extracted top cell (`signoff extract signoff/pulse
 wiring capacitance only), drawn by the kit's mismatch models with one fixed seed a sample, the
 same seed at every corner of a sample. Each sample runs the trim bench's 16 codes at tt, 27 C and
 at ff -40 C, R and C low and is trimmed on its own with the trim lookup, and it runs the range
-bench (codes 0 and 15 at vctrl 0, VDD/2 and VDD, each over a whole period) at ss 85 C, R and C
-high and at ff -40 C, R and C low. The limits are the specification's. One ngspice thread a run.
+bench (codes 0 and 15 at vctrl 0, VDD/2 and VDD) at ss 85 C, R and C high and at ff -40 C, R and
+C low. Sections made at commit 0021571 or later take every figure in periodic steady state, a
+clock period after at least four whole ones, and their settle columns give its change from the
+period before. Earlier sections took the first period after the operating point. The limits are
+the specification's. One ngspice thread a run.
 
 ## 40 samples, seeds 7 to 46
 
-Made by `imatun mc pulsegen --runs 40 --seed 7 --benchmark` at commit bada492 with uncommitted changes, 8 workers, 364 s for the samples.
+Made by `imatun mc pulsegen --runs 40 --seed 7` at commit 0021571, 4 workers, 2070 s for the samples.
 
-| trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples outside the limits |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 0.799 | 0.0230 | 0.765, 25 | 0.835, 14 | 3 to 6 | 0 | 0 |
-| ff_cold | 7 | 0.801 | 0.0137 | 0.776, 17 | 0.824, 23 | 6 to 9 | 16 | 0 |
+| trim at | code without mismatch | mean trimmed FWHM (ns) | sigma (ns) | least (ns), seed | greatest (ns), seed | codes chosen | samples above code 7 | samples out of reach | samples outside the limits | largest settle (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.800 | 0.0191 | 0.771, 17 | 0.829, 22 | 4 to 7 | 0 | 0 | 0 | 0.264 |
+| ff_cold | 9 | 0.804 | 0.0101 | 0.781, 36 | 0.819, 22 | 7 to 10 | 34 | 0 | 0 | 0.100 |
 
-Untrimmed, at code 5 (the code that tt picks without mismatch), the width spreads by
-sigma_W = 0.0506 ns over the samples at tt, 27 C, about a mean of 0.830 ns. The
+Untrimmed, at code 6 (the code that tt picks without mismatch), the width spreads by
+sigma_W = 0.0457 ns over the samples at tt, 27 C, about a mean of 0.827 ns. The
 Pelgrom estimate at that code, from the legs' and the sense stage's mismatch draws (the study's hand
-estimate, which leaves out the rest of the starved stage), is 0.0157 ns.
+estimate, which leaves out the rest of the starved stage), is 0.0137 ns.
 
 | range at | figure | limit | without mismatch | worst (seed) | mean | sigma | samples that miss |
 |---|---|---|---|---|---|---|---|
-| ss_hot | narrowest FWHM (ns) | at most 0.5 | 0.419 | 0.604 (30) | 0.410 | 0.133 | 10 |
-| ss_hot | lowest peak (V) | at least 0.25 | 0.360 | 0.000 (16) | 0.310 | 0.118 | 6 |
+| ss_hot | narrowest FWHM (ns) | at most 0.5 | 0.387 | 100.000 (12) | 17.848 | 37.837 | 15 |
+| ss_hot | largest settle (%) | none | 0.012 | 1.547 (45) | 0.111 | 0.270 | 0 |
+| ss_hot | lowest peak (V) | at least 0.25 | 0.357 | 0.000 (16) | 0.285 | 0.134 | 8 |
 | ss_hot | impulse count in a whole period | exactly 1 | 1 | 1 (7) | 1 | 0.000 | 0 |
-| ff_cold | narrowest FWHM (ns) | at most 0.5 | 0.302 | 0.420 (27) | 0.307 | 0.072 | 0 |
-| ff_cold | lowest peak (V) | at least 0.25 | 0.448 | 0.077 (15) | 0.423 | 0.090 | 3 |
+| ff_cold | narrowest FWHM (ns) | at most 0.5 | 0.286 | 0.401 (27) | 0.294 | 0.058 | 0 |
+| ff_cold | largest settle (%) | none | 0.026 | 0.075 (40) | 0.015 | 0.022 | 0 |
+| ff_cold | lowest peak (V) | at least 0.25 | 0.449 | 0.211 (15) | 0.434 | 0.053 | 2 |
 | ff_cold | impulse count in a whole period | exactly 1 | 1 | 1 (7) | 1 | 0.000 | 0 |
 
-At ss_hot, 3 sigma of the narrowest FWHM over the samples is 0.400 ns against the 0.081 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.355 V against 0.110 V.
-At ff_cold, 3 sigma of the narrowest FWHM over the samples is 0.217 ns against the 0.198 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.271 V against 0.198 V.
-
-Speed-up, measured in this run: the 40 samples' tt trim runs took 476 s on one
-worker and 60 s on 8 workers, 7.91 times faster, with
-the same widths in both passes. This is a benchmark of this machine, not a timed test.
+At ss_hot, 3 sigma of the narrowest FWHM over the samples is 113.510 ns against the 0.113 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.403 V against 0.107 V.
+At ff_cold, 3 sigma of the narrowest FWHM over the samples is 0.175 ns against the 0.214 ns between the limit and the figure without mismatch, and 3 sigma of the lowest peak is 0.158 V against 0.199 V.
 
 ## 400 samples, seeds 7 to 406
 
