@@ -44,29 +44,9 @@ xnor_t a_t b_t c_t sup_t 0 pulsegen_nor
 Xdrvn_t_0 d_t c_t 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_t_0 d_t c_t sup_t sup_t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
-* trim point at 0.95 times VDD
-vsup_l sup_l 0 {0.95*vdd}
-vclk_l clk_l 0 pulse(0 {0.95*vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
-xbias_l vbias_l vbp_l sup_l 0 pulsegen_bias
-xref_l clk_l vbias_l vbp_l clkb_l b_l sup_l 0 pulsegen_ref
-xdelay_l clkb_l vctrl_t vbias_l vbp_l sup_l sup_l sup_l 0 a_l sup_l 0 pulsegen_delay
-xnor_l a_l b_l c_l sup_l 0 pulsegen_nor
-Xdrvn_l_0 d_l c_l 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-Xdrvp_l_0 d_l c_l sup_l sup_l sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-
-* trim point at 1.05 times VDD
-vsup_h sup_h 0 {1.05*vdd}
-vclk_h clk_h 0 pulse(0 {1.05*vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
-xbias_h vbias_h vbp_h sup_h 0 pulsegen_bias
-xref_h clk_h vbias_h vbp_h clkb_h b_h sup_h 0 pulsegen_ref
-xdelay_h clkb_h vctrl_t vbias_h vbp_h sup_h sup_h sup_h 0 a_h sup_h 0 pulsegen_delay
-xnor_h a_h b_h c_h sup_h 0 pulsegen_nor
-Xdrvn_h_0 d_h c_h 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-Xdrvp_h_0 d_h c_h sup_h sup_h sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-
 .control
 tran 1e-11 9.02e-07 0 2e-09
-wrdata pair_period.txt v(c_s) v(c_f) v(c_t) v(c_l) v(c_h)
+wrdata pair_period.txt v(c_s) v(c_f) v(c_t)
 wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)
 .endc
 .end

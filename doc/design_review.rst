@@ -250,7 +250,7 @@ the project's measured leg currents and extracted delays.
        the diode; the share is set so that the delays grow with VDD just enough to cancel the
        reference's extra inverters.
      - The topology table and the k_W table at every sizing corner in
-       ``reports/pulsegen_reference.md``; the ``pair`` bench's shift_trim_pct at five corners;
+       ``reports/pulsegen_reference.md``; the ``vddshift`` bench at the load at six corners (the ``pair`` bench's shift_trim_pct at five corners until commit 0021571);
        ``tests/test_simulated.py`` holds the tool's k_W to a plain ngspice deck. k_W at the trim
        code lies within -0.25 to -0.14 over the corners paired as at sign-off and reaches -0.53 at ff, 85 C with high passives; code 0 reaches -0.58 to -0.99 over the paired corners, beyond the budget of 0.5.
    * - R15

@@ -149,7 +149,7 @@ def cells_deck(sizing):
     return "\n".join(lines) + "\n"
 
 
-def pair_chain(tag, sizing, code, vctrl, note, supply_level="{vdd}"):
+def pair_chain(tag, sizing, code, vctrl, note):
     """One clock split on its own supply: bias, reference, delay cell and NOR into a driver input."""
     supply = f"sup_{tag}"
     trims = " ".join(supply if (code >> bit) & 1 else "0" for bit in range(4))
@@ -157,8 +157,8 @@ def pair_chain(tag, sizing, code, vctrl, note, supply_level="{vdd}"):
     return [
         "",
         f"* {note}",
-        f"vsup_{tag} {supply} 0 {supply_level}",
-        clock(f"clk_{tag}", f"clk_{tag}", supply, supply_level),
+        f"vsup_{tag} {supply} 0 {{vdd}}",
+        clock(f"clk_{tag}", f"clk_{tag}", supply),
         f"xbias_{tag} vbias_{tag} vbp_{tag} {supply} 0 pulsegen_bias",
         f"xref_{tag} clk_{tag} vbias_{tag} vbp_{tag} clkb_{tag} b_{tag} {supply} 0 pulsegen_ref",
         f"xdelay_{tag} clkb_{tag} {vctrl} vbias_{tag} vbp_{tag} {trims} a_{tag} {supply} 0 pulsegen_delay",
@@ -168,13 +168,11 @@ def pair_chain(tag, sizing, code, vctrl, note, supply_level="{vdd}"):
     ]
 
 
-# the pair bench's chains: (tag, supply as a fraction of VDD)
-PAIR = [("s", 1.0), ("f", 1.0), ("t", 1.0), ("l", 0.95), ("h", 1.05)]
+PAIR = ["s", "f", "t"]
 
 
 def pair_deck(sizing):
-    """The pair bench: slowest, fastest and trim settings in steady state, and the trim setting again
-    on chains of their own at 0.95 and 1.05 times VDD, vctrl held at its absolute value."""
+    """The pair bench: slowest, fastest and trim settings in steady state."""
     code = sizing["plan"]["trim_code"]
     trim = sizing["vctrl_trim"]
     lines = header("pair bench: pulsegen_bias, pulsegen_ref, pulsegen_delay and pulsegen_nor")
@@ -182,13 +180,11 @@ def pair_deck(sizing):
     lines += pair_chain("s", sizing, 0, "0", "slowest: code 0, vctrl 0")
     lines += pair_chain("f", sizing, 15, "sup_f", "fastest: code 15, vctrl at VDD")
     lines += pair_chain("t", sizing, code, "vctrl_t", f"trim point: code {code}, vctrl {trim:g} V")
-    for tag, scale in PAIR[3:]:
-        lines += pair_chain(tag, sizing, code, "vctrl_t", f"trim point at {scale:g} times VDD", f"{{{scale:g}*vdd}}")
     lines += [
         "",
         ".control",
         transient(CELLS_SETTLED),
-        "wrdata pair_period.txt " + " ".join(f"v(c_{tag})" for tag, _ in PAIR),
+        "wrdata pair_period.txt " + " ".join(f"v(c_{tag})" for tag in PAIR),
         "wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)",
         ".endc",
         ".end",

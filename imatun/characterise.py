@@ -41,9 +41,15 @@ def simulate(corner, schematic):
     if schematic:
         command.append("--schematic")
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    finished(command, done)
     return parse_summary(done.stdout, "cells", corner)
+
+
+def finished(command, done):
+    """signoff sim exits 1 when a row misses and still prints every figure; any other end, or one
+    without its closing line, is a failed run."""
+    if done.returncode not in (0, 1) or "Not a sign-off" not in done.stdout:
+        raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
 
 
 def revision():

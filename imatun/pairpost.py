@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .benches import CELLS_SETTLED as SETTLED, PAIR, PERIOD, START, window
 from .errors import ImatunError
-from .measure import count_pulses, crossing, peak, pulse, read_wrdata, shift_percent, signoff_run
+from .measure import count_pulses, crossing, peak, pulse, read_wrdata, signoff_run
 
 PEAK_MARGIN = 0.2e-9
 
@@ -37,21 +37,20 @@ def fall_margin(time, a, b, level):
 def figures(folder, vdd):
     folder = Path(folder)
     time, waves = read_wrdata(folder / "pair_period.txt", len(PAIR))
-    chains = dict(zip((tag for tag, _ in PAIR), waves))
-    levels = {tag: scale * vdd / 2 for tag, scale in PAIR}
-    start, end, narrowest = first_width(time, chains["s"], levels["s"])
-    widths = {tag: first_width(time, chains[tag], levels[tag])[2] for tag, _ in PAIR}
+    chains = dict(zip(PAIR, waves))
+    level = vdd / 2
+    start, end, narrowest = first_width(time, chains["s"], level)
+    widths = {tag: first_width(time, chains[tag], level)[2] for tag in PAIR}
     edges_time, edges = read_wrdata(folder / "pair_edges.txt", 6)
-    margins = [fall_margin(edges_time, edges[2 * k], edges[2 * k + 1], levels["s"]) for k in range(3)]
+    margins = [fall_margin(edges_time, edges[2 * k], edges[2 * k + 1], level) for k in range(3)]
     return {
         "width_slowest_ns": narrowest * 1e9,
         "width_fastest_ns": widths["f"] * 1e9,
         "width_trim_ns": widths["t"] * 1e9,
-        "shift_trim_pct": shift_percent(widths["t"], widths["l"], widths["h"]),
         "swing_narrowest_v": peak(time, chains["s"], start - PEAK_MARGIN, end + PEAK_MARGIN),
-        "impulse_count": max(count_pulses(time, chains[tag], levels[tag], *window(SETTLED)) for tag in ("s", "f")),
+        "impulse_count": max(count_pulses(time, chains[tag], level, *window(SETTLED)) for tag in ("s", "f")),
         "fall_margin_ns": min(margins) * 1e9,
-        "settle_pct": max(settle(time, chains[tag], levels[tag]) for tag, _ in PAIR),
+        "settle_pct": max(settle(time, chains[tag], level) for tag in PAIR),
     }
 
 

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import benches, driver, spec as specification
-from .characterise import CONFIG, CORNERS, parse_summary, revision
+from .characterise import CONFIG, CORNERS, finished, parse_summary, revision
 from .errors import MeasureError
 from .loadpost import period_impulse
 from .measure import read_wrdata
@@ -76,8 +76,7 @@ def simulate(schematic, cores):
     if schematic:
         command.append("--schematic")
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    finished(command, done)
     results = {}
     for corner in CORNERS:
         figures = {}
@@ -168,8 +167,7 @@ def compare_resistance(cores):
         command = ["signoff", "sim", str(config), RC_BENCH, "--corner", ",".join(RC_CORNERS), "-j", str(cores),
                    "--out", str(folder)]
         done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+        finished(command, done)
         for corner in RC_CORNERS:
             time, (out, _, _) = read_wrdata(folder / "spec" / RC_BENCH / corner / "narrowest.txt", 3)
             results[(parasitics, corner)] = period_impulse(time, out, benches.SETTLED, specification.load(SPEC).vdd)

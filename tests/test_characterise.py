@@ -1,6 +1,8 @@
+import subprocess
+
 import pytest
 
-from imatun.characterise import FIGURES, parse_summary, report, CORNERS
+from imatun.characterise import FIGURES, finished, parse_summary, report, CORNERS
 from imatun.errors import MeasureError
 
 LINE = "cells tt: " + ", ".join(f"{name}={index + 1}.5" for index, (name, _) in enumerate(FIGURES))
@@ -34,3 +36,12 @@ def test_report_puts_extracted_beside_schematic():
     text = report(results, "abc1234")
     assert "| tt | 1.000 | 1.500 | +50 % |" in text
     assert "abc1234" in text
+
+
+def test_a_sim_that_misses_a_row_is_finished_and_a_crash_is_not():
+    ran = ["signoff", "sim"]
+    finished(ran, subprocess.CompletedProcess(ran, 1, "row x, missed\nNot a sign-off. Extracted netlists\n", ""))
+    finished(ran, subprocess.CompletedProcess(ran, 0, "Not a sign-off. Extracted netlists\n", ""))
+    for code, out in ((1, "row x, missed\n"), (2, "Not a sign-off.\n"), (0, "")):
+        with pytest.raises(MeasureError, match="exited with"):
+            finished(ran, subprocess.CompletedProcess(ran, code, out, ""))

@@ -36,12 +36,11 @@ def folder(tmp_path):
     return tmp_path
 
 
-def write_pair(folder, widths=(0.3e-9, 1.4e-9, 0.8e-9, 0.78e-9, 0.81e-9), before=None, second=None, falls=None):
+def write_pair(folder, widths=(0.3e-9, 1.4e-9, 0.8e-9), before=None, second=None, falls=None):
     time = np.unique(np.concatenate([chain(width)[0] for width in widths]))
     columns = []
     for index, width in enumerate(widths):
-        top = VDD * (0.95, 1.05)[index - 3] if index >= 3 else VDD
-        wave = chain(width, top, before if index == 0 else None, second if index == 0 else None)
+        wave = chain(width, VDD, before if index == 0 else None, second if index == 0 else None)
         columns.append(np.interp(time, *wave))
     write_columns(folder / "pair_period.txt", time, *columns)
     falling = START + SETTLED * PERIOD + PERIOD / 2
@@ -55,7 +54,6 @@ def test_figures(folder):
     assert values["width_slowest_ns"] == pytest.approx(0.3, abs=0.003)
     assert values["width_fastest_ns"] == pytest.approx(1.4, abs=0.003)
     assert values["width_trim_ns"] == pytest.approx(0.8, abs=0.003)
-    assert values["shift_trim_pct"] == pytest.approx(2.5, abs=0.3)
     assert values["swing_narrowest_v"] == pytest.approx(1.2)
     assert values["impulse_count"] == 1
     assert values["fall_margin_ns"] == pytest.approx(0.15, abs=0.003)
@@ -93,7 +91,7 @@ def test_missing_or_garbled_files_fail(folder):
 
 def test_no_impulse_fails(folder):
     time = np.linspace(0, stop(SETTLED), 1001)
-    write_columns(folder / "pair_period.txt", time, *[np.zeros_like(time)] * 5)
+    write_columns(folder / "pair_period.txt", time, *[np.zeros_like(time)] * 3)
     with pytest.raises(MeasureError):
         pairpost.figures(folder, VDD)
 

@@ -52,7 +52,7 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 | bench | prints | rows |
 |---|---|---|
 | `cells` | tA of the delay cell at codes 0 and 15, vctrl at 0 and VDD, and the NOR's edges | stretch rows of our own; cells_settle |
-| `pair` | the NOR output's width at the slowest, fastest and trim settings, the trim width's shift for VDD +-5 % (two more chains at 0.95 and 1.05 times VDD), the swing at the narrowest setting, the impulse count in a whole period and, on the clock's falling edge, the time from A rising to B falling | stretch rows of our own; pair_settle |
+| `pair` | the NOR output's width at the slowest, fastest and trim settings, the swing at the narrowest setting, the impulse count in a whole period and, on the clock's falling edge, the time from A rising to B falling | stretch rows of our own; pair_settle |
 | `startup` | vbias and vbp 5 us after VDD is ramped from 0 V in 10 ns and in 10 us, off their operating point, and the bias cell's current | the settling rows gate at 1 %; the current is a stretch row |
 | `range` | the top cell at codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each from its own operating point: the narrowest and widest FWHM at `out`, the lowest peak and the largest impulse count | fwhm_narrowest, fwhm_widest, peak_lowest, single_impulse; range_settle |
 | `supply` | the VDD current averaged over the measured period at the widest setting and at the narrowest, the larger | supply_current; supply_settle |
@@ -93,19 +93,21 @@ The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0
 
 In the sign-off, the `trim` bench steps the codes in one transient and never resets, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in the same transient of one mismatch sample and gets the same width within 0.2 %. The `vddshift` bench picks the code at nominal VDD with the same lookup and then runs that code at the three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value.
 
-`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's trimmed width at tt for seeds 1 and 2 to signoff's first two samples of the `trim` bench within 1e-4. The 40 samples ran at commit bada492 and the 400 at commit 52a786b:
+`make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. A sample whose trim target lies beyond its codes' reach keeps the end code's width and counts as a miss. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's narrowest FWHM and peak at tt for seeds 1 and 2 to signoff's first two samples of the `narrowest` bench within 1e-4.
 
-| figure | 40 samples | 400 samples |
+The 40 samples ran in steady state at commit 0021571 (`imatun mc pulsegen --runs 40 --seed 7 --workers 4`, without the benchmark). The 400 samples ran at commit 52a786b, before the benches moved to steady state, and hold first-period figures. `make mc-long` was not rerun.
+
+| figure | 40 samples, steady state | 400 samples, first period |
 |---|---|---|
 | samples that trim outside 0.72 to 0.88 ns, at tt and at ff -40 C | 0 and 0 | 0 and 0 |
-| codes chosen at ff -40 C, and samples that set trim3 there | 6 to 9, 16 | 5 to 11, 183 |
-| sigma_W at code 5 at tt, untrimmed, and its Pelgrom estimate | 0.051 and 0.016 ns | 0.063 and 0.015 ns |
-| ss 85 C: samples whose narrowest FWHM is over 0.5 ns | 10 | 102 |
-| ss 85 C: samples whose lowest peak is under 0.25 V | 6 | 91 |
-| ff -40 C: samples whose lowest peak is under 0.25 V | 3 | 43 |
+| codes chosen at ff -40 C, and samples that set trim3 there | 7 to 10, 34 | 5 to 11, 183 |
+| sigma_W at tt, untrimmed, at the code that tt picks without mismatch, and its Pelgrom estimate | 0.046 and 0.014 ns (code 6) | 0.063 and 0.015 ns (code 5) |
+| ss 85 C: samples whose narrowest FWHM is over 0.5 ns | 15 | 102 |
+| ss 85 C: samples whose lowest peak is under 0.25 V | 8 | 91 |
+| ff -40 C: samples whose lowest peak is under 0.25 V | 2 | 43 |
 | samples whose impulse count is not 1, at ss 85 C and at ff -40 C | 0 and 0 | 6 and 1 |
 
-These samples ran before the benches moved to steady state and hold first-period figures. `make mc` was not rerun in steady state in this change. Every sample trims well within the limits. At the narrowest setting the generator does not hold its limits under mismatch, which the specification's range rows do not sample. 3 sigma of the narrowest FWHM at ss 85 C is 0.470 ns in the 400 samples, against 0.081 ns of margin without mismatch, so the mismatch allowance of second plan review case 3 is not met. In some samples the narrowest impulse has all but gone, with a peak under 1 mV. The impulse counts of 2 come only from such remnants, because the counter's level is half the impulse's own peak and it counts their ripple. That is a listed miss of `tests/test_loadpost.py`. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the 40-sample run, is 7.9.
+Every sample trims well within the limits, and the largest settle of a trim run is 0.264 % at tt (one sample, the same numerical jitter as in the sign-off) and 0.100 % at ff -40 C. At the narrowest setting the generator does not hold its limits under mismatch. In the steady-state run the narrowest impulse at ss 85 C has collapsed in some samples (printed as the whole 100 ns period), so the narrowest rows under mismatch fail by far (`signoff/pending`). In the first-period run, 3 sigma of the narrowest FWHM at ss 85 C was 0.470 ns against 0.081 ns of margin without mismatch. The impulse counts of 2 in the 400 samples came from the ripple of collapsed remnants, which the counter now takes as no impulse. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the first-period run at commit bada492, was 7.9.
 
 `python -m imatun.split` asks where sigma_W comes from. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. To close the narrowest rows under mismatch, sigma_W there must come down to about 0.03 ns, and the next step is to split the two starved stages by device.
 
@@ -116,7 +118,9 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time. On two cores the first-period project took 33 minutes (`.ci/run` on a clean clone at commit 627c2e1, limited to two cores), 22 of them in the sizing's rebuild with its 30 refinement evaluations and the driver's 48 candidate runs. Steady state has not been timed on two cores yet. On eight cores, `signoff run signoff/pulsegen.toml --only spec,faults -j 8` took 11.6 minutes of wall time and 66 CPU minutes at commit 0aacfa6, with the quarter-width fault still entered. Most of it is the trim bench, 50 clock periods a run at about 65 CPU seconds, in 6 corners, 20 samples and the reversed-lookup fault's 6 corners, then the 66 runs of the narrowest bench at about 8 CPU seconds each. On two cores that is about 33 minutes of sign-off beside the 22 of the rebuild, so the hour is tight.
+`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time. `make test` builds the GDS first and then runs pytest beside the sizing's rebuild, which leaves `build/gds` alone.
+
+On two cores the steady-state project took 66.4 minutes (`.ci/run` on a clean clone at commit 0021571, pinned to two cores while other runs used the rest of the machine), over the hour that CI has there. pytest took 4.4 minutes, the netlists and GDS 22.4 and `signoff run` 39.0 (spec 31.3, faults 7.7). Within the spec step the run times, summed over each bench's runs, were: trim 27.6 minutes (26 runs of 50 clock periods), pair 11.4, narrowest 7.7, vddshift 7.3, range 4.1 and the rest 4.2. Since then the pair bench has lost its two supply-shift chains, which the load-level `vddshift` bench covers, and pytest runs beside the rebuild. Neither change has been timed on two cores. On eight cores the same `.ci/run` took 28.8 minutes at commit 78d9b45.
 
 ## Tools
 
