@@ -64,18 +64,13 @@ mc-long: install extracted
 signoff: netlist gds
 	signoff run signoff/pulsegen.toml
 
-# each step prints its wall time; pytest runs beside the sizing's rebuild, which leaves build/gds alone
+# each step prints its wall time
 test: install
-	rm -rf build/resized build/netlist build/benches build/gds build/pytest.log
-	@start=$$(date +%s); $(MAKE) --no-print-directory gds; \
-	echo "=== GDS took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); \
-	( $(BIN)/python -m pytest -q -rxXs > build/pytest.log 2>&1; code=$$?; \
-	  echo "=== pytest took $$(( $$(date +%s) - start )) s, exit $$code" >> build/pytest.log ) & tests=$$!; \
-	status=0; $(MAKE) --no-print-directory netlist || status=$$?; \
-	echo "=== netlists took $$(( $$(date +%s) - start )) s"; \
-	wait $$tests; cat build/pytest.log; \
-	grep -q "^=== pytest took .*, exit 0$$" build/pytest.log && exit $$status; exit 1
+	@start=$$(date +%s); $(BIN)/python -m pytest -q -rxXs; \
+	echo "=== pytest took $$(( $$(date +%s) - start )) s"
+	rm -rf build/resized build/netlist build/benches build/gds
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist gds; \
+	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); status=0; signoff run signoff/pulsegen.toml || status=$$?; \
 	echo "=== signoff took $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

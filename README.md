@@ -118,9 +118,9 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time. `make test` builds the GDS first and then runs pytest beside the sizing's rebuild, which leaves `build/gds` alone.
+`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
-On two cores the steady-state project took 66.4 minutes (`.ci/run` on a clean clone at commit 0021571, pinned to two cores while other runs used the rest of the machine), over the hour that CI has there. pytest took 4.4 minutes, the netlists and GDS 22.4 and `signoff run` 39.0 (spec 31.3, faults 7.7). Within the spec step the run times, summed over each bench's runs, were: trim 27.6 minutes (26 runs of 50 clock periods), pair 11.4, narrowest 7.7, vddshift 7.3, range 4.1 and the rest 4.2. Since then the pair bench has lost its two supply-shift chains, which the load-level `vddshift` bench covers, and pytest runs beside the rebuild. Neither change has been timed on two cores. On eight cores the same `.ci/run` took 28.8 minutes at commit 78d9b45.
+On two cores the steady-state project took 66.4 minutes (`.ci/run` on a clean clone at commit 0021571, pinned to two cores while other runs used the rest of the machine), over the hour that CI has there. pytest took 4.4 minutes, the netlists and GDS 22.4 and `signoff run` 39.0 (spec 31.3, faults 7.7). Within the spec step the run times, summed over each bench's runs, were: trim 27.6 minutes (26 runs of 50 clock periods), pair 11.4, narrowest 7.7, vddshift 7.3, range 4.1 and the rest 4.2. Since then the pair bench has lost its two supply-shift chains, which the load-level `vddshift` bench covers. Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy (27.1 minutes for the two together), so `make test` runs them one after the other again. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4, with 116 CPU minutes, which is about 58 minutes of two cores' time before any step waits on another.
 
 ## Tools
 
