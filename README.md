@@ -16,7 +16,7 @@ This release carries the whole generator through the flow:
 
 The top cell's ports are `clk`, `vctrl`, `trim0` to `trim3`, `out`, `mono`, `vdd` and `vss`. Both outputs are specified into 50 ohm in parallel with 1 pF, which the benches provide.
 
-The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up, in first-period figures from the run it names. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
 
 ## How the sizes are made
 
