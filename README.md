@@ -120,7 +120,7 @@ On a fresh machine with the tools below, from the project folder:
 
 `make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
-On two cores the steady-state project took 66.4 minutes (`.ci/run` on a clean clone at commit 0021571, pinned to two cores while other runs used the rest of the machine), over the hour that CI has there. pytest took 4.4 minutes, the netlists and GDS 22.4 and `signoff run` 39.0 (spec 31.3, faults 7.7). Within the spec step the run times, summed over each bench's runs, were: trim 27.6 minutes (26 runs of 50 clock periods), pair 11.4, narrowest 7.7, vddshift 7.3, range 4.1 and the rest 4.2. Since then the pair bench has lost its two supply-shift chains, which the load-level `vddshift` bench covers. Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy (27.1 minutes for the two together), so `make test` runs them one after the other again. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4, with 116 CPU minutes, which is about 58 minutes of two cores' time before any step waits on another.
+On two cores the steady-state project took 66.4 minutes (`.ci/run` on a clean clone at commit 0021571, pinned to two cores while other runs used the rest of the machine), over the hour that CI has there. pytest took 4.4 minutes, the netlists and GDS 22.4 and `signoff run` 39.0 (spec 31.3, faults 7.7). Within the spec step the run times, summed over each bench's runs, were: trim 27.6 minutes (26 runs of 50 clock periods), pair 11.4, narrowest 7.7, vddshift 7.3, range 4.1 and the rest 4.2. Since then the pair bench has lost its two supply-shift chains, which the load-level `vddshift` bench covers. Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy (27.1 minutes for the two together), so `make test` runs them one after the other again. In that run the spec step alone took 32.4 minutes on two cores, so the whole run came to about 68 minutes, and the hour on two cores is not met. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4, with 116 CPU minutes, which is about 58 minutes of two cores' time before any step waits on another.
 
 ## Tools
 
