@@ -21,10 +21,7 @@ vruler ruler 0 pwl(0 0 1.5e-09 0 1.7e-09 1 1.9e-09 0 2.1e-09 1 2.3e-09 0 2.5e-09
 + 4.5e-09 1 4.7e-09 0 4.9e-09 1 5.1e-09 0 5.3e-09 1 5.5e-09 0 5.7e-09 1 5.9e-09 0
 + 6.1e-09 1 6.3e-09 0 6.5e-09 1 6.7e-09 0 6.9e-09 1 7.1e-09 0 7.3e-09 1 7.5e-09 0
 + 7.7e-09 1 7.9e-09 0 8.1e-09 1 8.3e-09 0 8.5e-09 1 8.7e-09 0 8.9e-09 1 9.1e-09 0
-+ 9.3e-09 1 9.5e-09 0 9.7e-09 1 9.9e-09 0 1.01e-08 1 1.03e-08 0 1.05e-08 1 1.07e-08 0
-+ 1.09e-08 1 1.11e-08 0 1.13e-08 1 1.15e-08 0 1.17e-08 1 1.19e-08 0 1.21e-08 1 1.23e-08 0
-+ 1.25e-08 1 1.27e-08 0 1.29e-08 1 1.31e-08 0 1.33e-08 1 1.35e-08 0 1.37e-08 1 1.39e-08 0
-+ 1e-07 0) r=0
++ 9.3e-09 1 9.5e-09 0 9.7e-09 1 9.9e-09 0 1e-07 0) r=0
 rruler ruler 0 1k
 rout out 0 50
 cout out 0 1e-12

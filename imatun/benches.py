@@ -26,7 +26,9 @@ SWITCH_EDGE = 1e-9
 TSTEP = 10e-12
 TMAX = 2e-9
 RULER_STEP = 0.2e-9
-RULER_SPAN = (-0.5e-9, 12e-9)
+# The impulse's 2 % tail ended at most 6.63 ns after the edge (range bench, ss_hot, code 15 and vctrl
+# at VDD, in the .ci/run of commit a52d9a4), so the short steps end 8 ns after it.
+RULER_SPAN = (-0.5e-9, 8e-9)
 def devices(name, device, drain, gate, source, body):
     model = KIT[device["model"]]
     return [

@@ -144,10 +144,11 @@ def test_ruler_follows_the_clock_period():
     words = text[text.index("pwl(") + 4:text.index(")")].split()
     times = [float(word) for word in words[::2]]
     assert times[1] == pytest.approx(START - 0.5e-9)
-    assert START + 12e-9 - benches.RULER_STEP <= times[-2] <= START + 12e-9
+    assert START + 8e-9 - benches.RULER_STEP <= times[-2] <= START + 8e-9
     assert times[-1] == pytest.approx(50e-9)
+    assert clock.ruler(10.2e-9)
     with pytest.raises(MeasureError):
-        clock.ruler(14e-9)
+        clock.ruler(10e-9)
 
 
 def test_clock_line_gives_the_duty_between_half_crossings():
