@@ -340,7 +340,7 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - Short steps only near the rising edges, the 16 codes of a sample and the shift bench's three
        supplies each in one settled transient, and the step times printed.
      - ``benches.ruler()`` holds ngspice to 0.2 ns steps from 0.5 ns before each rising edge to
-       12 ns after it and lets the rest of the period take steps of up to 2 ns. ``.ci/run`` prints
+       8 ns after it and lets the rest of the period take steps of up to 2 ns. ``.ci/run`` prints
        each step's time, and the README gives where the minutes go.
    * - Sixth corner
      - At ss with R and C low at -40 C, slow transistors meet fast passives, and the narrowest

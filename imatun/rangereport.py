@@ -69,12 +69,21 @@ CELLS = ["pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor", "pul
 OUT = Path("build/report")
 
 
+def sim_command(config, names, folder, cores, corners=None, schematic=False):
+    """A signoff sim call of the benches at the corners alone: the report's rows have no mismatch
+    samples, so --samples 0 keeps a bench that also serves a mismatch row to its corners."""
+    command = ["signoff", "sim", str(config), *names, "--samples", "0", "-j", str(cores), "--out", str(folder)]
+    if corners:
+        command += ["--corner", ",".join(corners)]
+    if schematic:
+        command.append("--schematic")
+    return command
+
+
 def simulate(schematic, cores):
     """Every bench at every corner in one signoff sim call, its summary lines parsed."""
     folder = OUT / ("schematic" if schematic else "extracted")
-    command = ["signoff", "sim", CONFIG, *BENCHES, "-j", str(cores), "--out", str(folder)]
-    if schematic:
-        command.append("--schematic")
+    command = sim_command(CONFIG, list(BENCHES), folder, cores, schematic=schematic)
     done = subprocess.run(command, capture_output=True, text=True)
     finished(command, done)
     results = {}
@@ -164,8 +173,7 @@ def compare_resistance(cores):
     for parasitics in ("c", "rc"):
         config = resistance_config(parasitics)
         folder = OUT / f"resistance_{parasitics}"
-        command = ["signoff", "sim", str(config), RC_BENCH, "--corner", ",".join(RC_CORNERS), "-j", str(cores),
-                   "--out", str(folder)]
+        command = sim_command(config, [RC_BENCH], folder, cores, corners=RC_CORNERS)
         done = subprocess.run(command, capture_output=True, text=True)
         finished(command, done)
         for corner in RC_CORNERS:

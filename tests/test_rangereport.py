@@ -67,6 +67,17 @@ def test_resistance_table_puts_both_extractions_side_by_side():
     assert "| tt | 0.360 | 0.380 | 0.400 | 0.390 |" in text
 
 
+def test_report_runs_leave_out_the_mismatch_samples():
+    # the narrowest bench also serves the two mismatch rows; the report wants its corners alone
+    command = rangereport.sim_command("c.toml", ["narrowest"], "out", 2, corners=["tt", "ss_cold"])
+    assert command[command.index("--samples") + 1] == "0"
+    assert command[command.index("--corner") + 1] == "tt,ss_cold"
+    assert "--schematic" not in command
+    schematic = rangereport.sim_command("c.toml", ["range", "supply"], "out", 4, schematic=True)
+    assert schematic[schematic.index("--samples") + 1] == "0" and "--corner" not in schematic
+    assert schematic[-1] == "--schematic" and schematic[3:5] == ["range", "supply"]
+
+
 def test_resistance_config_needs_one_top_cell_at_c(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
