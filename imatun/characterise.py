@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .benches import CELLS_SETTLED
 from .errors import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_rclow"]
@@ -67,6 +68,7 @@ def report(results, commit):
         "cell drives a NOR input, as in the generator, and takes vbias and vbp from one `pulsegen_bias`. The",
         "lone NOR sees an 80 ps fall on a and then an 80 ps rise on b, into a pre-driver input (nfet 4/0.15,",
         "pfet 8/0.35). tA runs from the clock's rising edge, applied to the delay cell's own clock pin, to A falling.",
+        f"It is taken in clock period {CELLS_SETTLED + 1}, after {CELLS_SETTLED} whole periods from the operating point.",
         "",
         f"Made by `python -m imatun.characterise`, which runs `signoff sim {CONFIG} cells --corner C` with and",
         f"without `--schematic` for each corner, at commit {commit}.",

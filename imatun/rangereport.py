@@ -129,7 +129,8 @@ def stage_lines(rows, aim):
         "",
         "The follower was tried against pfet pull-ups at L = 0.35 um with fingers of the follower's width,",
         "each behind three inverters (the pfet needs an odd chain), on the schematic generator with the",
-        "shaper and loads, at the narrowest setting.",
+        "shaper and loads, at the narrowest setting. These are the driver sizing's own transients, which",
+        "still measure the first clock period after the operating point.",
         "",
         "| output stage | output gate area (um2) | " + " | ".join(f"peak at {name} (V)" for name, _, _ in follower_figures) + " |",
         "|---|---|" + "---|" * len(follower_figures),
@@ -182,7 +183,9 @@ def compare_resistance(cores):
     return results
 
 
-def resistance_lines(results):
+def resistance_lines(results, bounds=None):
+    """The narrowest setting on both extractions, and which rows the figures with wire resistance
+    would miss, from the limits in bounds."""
     lines = [
         "## Wire resistance",
         "",
@@ -195,7 +198,20 @@ def resistance_lines(results):
     for corner in RC_CORNERS:
         c, rc = results[("c", corner)], results[("rc", corner)]
         lines.append(f"| {corner} | {c['fwhm'] * 1e9:.3f} | {rc['fwhm'] * 1e9:.3f} | {c['peak']:.3f} | {rc['peak']:.3f} |")
-    return lines + [""]
+    lines.append("")
+    if bounds is not None:
+        checks = [("fwhm_narrowest_ns", "the narrowest FWHM", "fwhm", 1e9, "ns"), ("peak_lowest_v", "the lowest peak", "peak", 1.0, "V")]
+        misses = []
+        for name, label, key, scale, unit in checks:
+            least, greatest = bounds[name]
+            for corner in RC_CORNERS:
+                value = results[("rc", corner)][key] * scale
+                if not holds(value, least, greatest):
+                    misses.append(f"{label} at {corner} is {value:.3f} {unit} against {limit_text(least, greatest)}")
+        lines += ["With wire resistance " + "; ".join(misses) + ", so the capacitance-only sign-off passes a row"
+                  " that the extraction with resistance fails." if misses else
+                  "With wire resistance both figures still hold their rows at these corners.", ""]
+    return lines
 
 
 def areas(path):
@@ -243,7 +259,7 @@ def report(schematic, extracted, area, commit, bounds, stages=None, aim=None, re
     if stages is not None:
         lines += stage_lines(stages, aim)
     if resistance is not None:
-        lines += resistance_lines(resistance)
+        lines += resistance_lines(resistance, bounds)
     return "\n".join(lines) + "\n"
 
 

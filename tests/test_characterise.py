@@ -36,6 +36,7 @@ def test_report_puts_extracted_beside_schematic():
     text = report(results, "abc1234")
     assert "| tt | 1.000 | 1.500 | +50 % |" in text
     assert "abc1234" in text
+    assert "taken in clock period 9, after 8 whole periods" in text
 
 
 def test_a_sim_that_misses_a_row_is_finished_and_a_crash_is_not():

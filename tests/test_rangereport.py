@@ -67,6 +67,22 @@ def test_resistance_table_puts_both_extractions_side_by_side():
     assert "| tt | 0.360 | 0.380 | 0.400 | 0.390 |" in text
 
 
+def test_resistance_verdict_names_each_miss(root):
+    bounds = rangereport.limits(root / rangereport.LIMITS)
+    figures = {("c", "tt"): (0.33, 0.40), ("rc", "tt"): (0.27, 0.34), ("c", "ss_cold"): (0.30, 0.35),
+               ("rc", "ss_cold"): (0.21, 0.249)}
+    results = {key: {"fwhm": fwhm * 1e-9, "peak": peak} for key, (fwhm, peak) in figures.items()}
+    text = "\n".join(rangereport.resistance_lines(results, bounds))
+    assert "the lowest peak at ss_cold is 0.249 V against at least 0.25" in text
+    assert "at tt" not in text and "FWHM at" not in text
+    # just inside the peak limit, and the FWHM just past its own
+    results[("rc", "ss_cold")] = {"fwhm": 0.501e-9, "peak": 0.25}
+    text = "\n".join(rangereport.resistance_lines(results, bounds))
+    assert "the narrowest FWHM at ss_cold is 0.501 ns against at most 0.5" in text and "lowest peak at" not in text
+    results[("rc", "ss_cold")] = {"fwhm": 0.5e-9, "peak": 0.25}
+    assert "both figures still hold" in "\n".join(rangereport.resistance_lines(results, bounds))
+
+
 def test_report_runs_leave_out_the_mismatch_samples():
     # the narrowest bench also serves the two mismatch rows; the report wants its corners alone
     command = rangereport.sim_command("c.toml", ["narrowest"], "out", 2, corners=["tt", "ss_cold"])

@@ -95,7 +95,7 @@ In the sign-off, the `trim` bench steps the codes in one transient and never res
 
 `make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. A sample whose trim target lies beyond its codes' reach keeps the end code's width and counts as a miss. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's narrowest FWHM and peak at tt for seeds 1 and 2 to signoff's first two samples of the `narrowest` bench within 1e-4.
 
-The 40 samples ran in steady state at commit 0021571 (`imatun mc pulsegen --runs 40 --seed 7 --workers 4`, without the benchmark). The 400 samples ran at commit 52a786b, before the benches moved to steady state, and hold first-period figures. `make mc-long` was not rerun.
+The 40 samples ran in steady state at commit 0021571 (`imatun mc pulsegen --runs 40 --seed 7 --workers 4`, without the benchmark). The 400 samples ran at commit 52a786b, before the benches moved to steady state, and hold first-period figures. `make mc-long` was not rerun in steady state: each sample runs two trim transients of 50 clock periods and two range runs, about 3 CPU minutes, so the 400 samples would take about 20 CPU hours, some 2.5 hours of all eight of this machine's cores, which went to the sign-off and CI timing runs instead.
 
 | figure | 40 samples, steady state | 400 samples, first period |
 |---|---|---|
