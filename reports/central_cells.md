@@ -5,9 +5,10 @@ signoff's extracted netlists (wiring capacitance only) and on the schematic. In 
 cell drives a NOR input, as in the generator, and takes vbias and vbp from one `pulsegen_bias`. The
 lone NOR sees an 80 ps fall on a and then an 80 ps rise on b, into a pre-driver input (nfet 4/0.15,
 pfet 8/0.35). tA runs from the clock's rising edge, applied to the delay cell's own clock pin, to A falling.
+It is taken in clock period 9, after 8 whole periods from the operating point.
 
 Made by `python -m imatun.characterise`, which runs `signoff sim signoff/pulsegen.toml cells --corner C` with and
-without `--schematic` for each corner, at commit 45b3299 with uncommitted changes.
+without `--schematic` for each corner, at commit b173019.
 
 ## tA, code 0, vctrl 0 (ns)
 
@@ -16,7 +17,7 @@ without `--schematic` for each corner, at commit 45b3299 with uncommitted change
 | tt | 3.901 | 4.081 | +5 % |
 | ss_cold | 4.052 | 4.277 | +6 % |
 | ss_hot | 4.594 | 4.800 | +4 % |
-| ff_cold | 3.271 | 3.425 | +5 % |
+| ff_cold | 3.271 | 3.424 | +5 % |
 | ff_hot | 3.537 | 3.685 | +4 % |
 | ss_cold_rclow | 3.224 | 3.402 | +6 % |
 
@@ -25,7 +26,7 @@ without `--schematic` for each corner, at commit 45b3299 with uncommitted change
 | corner | schematic | extracted | change |
 |---|---|---|---|
 | tt | 3.162 | 3.312 | +5 % |
-| ss_cold | 3.257 | 3.443 | +6 % |
+| ss_cold | 3.258 | 3.443 | +6 % |
 | ss_hot | 3.692 | 3.864 | +5 % |
 | ff_cold | 2.653 | 2.779 | +5 % |
 | ff_hot | 2.876 | 2.996 | +4 % |
@@ -49,7 +50,7 @@ without `--schematic` for each corner, at commit 45b3299 with uncommitted change
 | tt | 2.715 | 2.837 | +4 % |
 | ss_cold | 2.778 | 2.927 | +5 % |
 | ss_hot | 3.228 | 3.373 | +4 % |
-| ff_cold | 2.229 | 2.328 | +4 % |
+| ff_cold | 2.230 | 2.328 | +4 % |
 | ff_hot | 2.477 | 2.575 | +4 % |
 | ss_cold_rclow | 2.339 | 2.463 | +5 % |
 
