@@ -1,14 +1,14 @@
 # pulsegen at the load
 
 The whole generator drives 50 ohm in parallel with 1 pF at `out` and at `mono`. The `range` bench
-runs codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each over one whole clock period from its
-operating point, and gives the narrowest and widest FWHM at `out`, the lowest peak and the largest
-impulse count of the six settings. The `supply` bench averages the VDD current over two whole periods
-at the widest setting and at the narrowest and gives the larger. The `mono` bench takes the
-monocycle at `mono` at the narrowest setting over one whole period.
+runs codes 0 and 15 with vctrl at 0, VDD/2 and VDD, each from its operating point into periodic
+steady state, and gives the narrowest and widest FWHM at `out`, the lowest peak and the largest
+impulse count of the six settings over the fifth clock period. The `supply` bench averages the VDD
+current over the fifth period at the widest setting and at the narrowest and gives the larger. The
+`mono` bench takes the monocycle at `mono` at the narrowest setting over the fifth period.
 
 Made by `python -m imatun.rangereport`, which runs `signoff sim signoff/pulsegen.toml range supply mono` on the
-extracted cells and with `--schematic`, at commit a507c0c. The areas are from the last
+extracted cells and with `--schematic`, at commit cab044d. The areas are from the last
 `signoff run signoff/pulsegen.toml`.
 
 ## narrowest FWHM (ns)
@@ -17,11 +17,12 @@ Limit: at most 0.5.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.413 | 0.359 | yes |
-| ss_cold | 0.386 | 0.329 | yes |
-| ss_hot | 0.484 | 0.419 | yes |
-| ff_cold | 0.347 | 0.302 | yes |
-| ff_hot | 0.395 | 0.346 | yes |
+| tt | 0.383 | 0.331 | yes |
+| ss_cold | 0.358 | 0.303 | yes |
+| ss_hot | 0.455 | 0.387 | yes |
+| ff_cold | 0.331 | 0.286 | yes |
+| ff_hot | 0.360 | 0.308 | yes |
+| ss_cold_rclow | 0.318 | 0.219 | yes |
 
 ## widest FWHM (ns)
 
@@ -29,11 +30,12 @@ Limit: at least 1.2.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 1.857 | 1.902 | yes |
-| ss_cold | 1.936 | 1.988 | yes |
-| ss_hot | 2.103 | 2.149 | yes |
-| ff_cold | 1.622 | 1.671 | yes |
-| ff_hot | 1.703 | 1.750 | yes |
+| tt | 1.708 | 1.748 | yes |
+| ss_cold | 1.786 | 1.830 | yes |
+| ss_hot | 1.939 | 1.970 | yes |
+| ff_cold | 1.530 | 1.567 | yes |
+| ff_hot | 1.550 | 1.587 | yes |
+| ss_cold_rclow | 1.310 | 1.336 | yes |
 
 ## lowest peak (V)
 
@@ -41,11 +43,12 @@ Limit: at least 0.25.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.401 | 0.400 | yes |
-| ss_cold | 0.355 | 0.353 | yes |
-| ss_hot | 0.363 | 0.360 | yes |
-| ff_cold | 0.449 | 0.448 | yes |
-| ff_hot | 0.446 | 0.442 | yes |
+| tt | 0.401 | 0.398 | yes |
+| ss_cold | 0.355 | 0.345 | yes |
+| ss_hot | 0.363 | 0.357 | yes |
+| ff_cold | 0.449 | 0.449 | yes |
+| ff_hot | 0.445 | 0.437 | yes |
+| ss_cold_rclow | 0.355 | 0.247 | no |
 
 ## impulse count
 
@@ -58,6 +61,7 @@ Limit: exactly 1.
 | ss_hot | 1 | 1 | yes |
 | ff_cold | 1 | 1 | yes |
 | ff_hot | 1 | 1 | yes |
+| ss_cold_rclow | 1 | 1 | yes |
 
 ## average VDD current (mA)
 
@@ -65,11 +69,12 @@ Limit: at most 0.6.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.319 | 0.326 | yes |
-| ss_cold | 0.282 | 0.289 | yes |
-| ss_hot | 0.296 | 0.302 | yes |
-| ff_cold | 0.355 | 0.364 | yes |
-| ff_hot | 0.383 | 0.391 | yes |
+| tt | 0.314 | 0.321 | yes |
+| ss_cold | 0.278 | 0.285 | yes |
+| ss_hot | 0.290 | 0.296 | yes |
+| ff_cold | 0.352 | 0.360 | yes |
+| ff_hot | 0.377 | 0.385 | yes |
+| ss_cold_rclow | 0.274 | 0.279 | yes |
 
 ## monocycle net area (%)
 
@@ -77,11 +82,12 @@ Limit: at most 10.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 2.8e-09 | 3.5e-08 | yes |
-| ss_cold | 1.7e-09 | 8.6e-09 | yes |
-| ss_hot | 4.9e-09 | 3.3e-09 | yes |
-| ff_cold | 4e-09 | 6.7e-09 | yes |
-| ff_hot | 5.7e-10 | 1.8e-08 | yes |
+| tt | 0.0062 | 0.014 | yes |
+| ss_cold | 0.00097 | 0.0053 | yes |
+| ss_hot | 0.012 | 0.011 | yes |
+| ff_cold | 0.003 | 0.0081 | yes |
+| ff_hot | 0.0033 | 0.016 | yes |
+| ss_cold_rclow | 0.0076 | 0.0018 | yes |
 
 ## monocycle 10 dB bandwidth (GHz)
 
@@ -89,11 +95,12 @@ Limit: none.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 1.86 | 2.13 | yes |
-| ss_cold | 1.97 | 2.29 | yes |
-| ss_hot | 1.59 | 1.83 | yes |
-| ff_cold | 2.21 | 2.55 | yes |
-| ff_hot | 1.97 | 2.25 | yes |
+| tt | 2.00 | 2.30 | yes |
+| ss_cold | 2.12 | 2.48 | yes |
+| ss_hot | 1.69 | 1.97 | yes |
+| ff_cold | 2.32 | 2.68 | yes |
+| ff_hot | 2.16 | 2.50 | yes |
+| ss_cold_rclow | 2.37 | 3.28 | yes |
 
 ## Area
 
@@ -113,7 +120,8 @@ The top cell's area limit is 20000 um2 (met).
 
 The follower was tried against pfet pull-ups at L = 0.35 um with fingers of the follower's width,
 each behind three inverters (the pfet needs an odd chain), on the schematic generator with the
-shaper and loads, at the narrowest setting.
+shaper and loads, at the narrowest setting. These are the driver sizing's own transients, which
+still measure the first clock period after the operating point.
 
 | output stage | output gate area (um2) | peak at ss -40 C, R and C high (V) | peak at ss 85 C, R and C high (V) | peak at ff -40 C, R and C low (V) |
 |---|---|---|---|---|
@@ -130,6 +138,8 @@ alone was run on both extractions of the top cell, the second with Magic's wire 
 
 | corner | FWHM, C only (ns) | FWHM, R and C (ns) | peak, C only (V) | peak, R and C (V) |
 |---|---|---|---|---|
-| tt | 0.359 | 0.311 | 0.400 | 0.361 |
-| ss_cold | 0.329 | 0.262 | 0.353 | 0.279 |
+| tt | 0.331 | 0.274 | 0.398 | 0.342 |
+| ss_cold | 0.303 | 0.209 | 0.345 | 0.158 |
+
+With wire resistance the lowest peak at ss_cold is 0.158 V against at least 0.25, so the capacitance-only sign-off passes a row that the extraction with resistance fails.
 
