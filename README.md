@@ -71,9 +71,9 @@ The `trim` bench steps the codes in one transient and never resets, so one misma
 
 A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns made the trim bench at tt about 12 % faster, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
-The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md`, and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md`, with the areas of the last `signoff run`. Neither report was rerun after the benches moved to steady state, so both still hold first-period figures, from the runs they name.
+The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit cab044d), with the areas of the last `signoff run`. The range report's output-stage section still takes the driver sizing's first-period transients, and says so.
 
-The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs both extractions (at commit a507c0c), and with resistance the narrowest FWHM shrinks from 0.359 to 0.311 ns at tt and from 0.329 to 0.262 ns at ss_cold, while the lowest peak falls from 0.400 to 0.361 V and from 0.353 to 0.279 V. That is still above the 0.25 V limit, but the sign-off on capacitance only overstates the peak by up to 0.074 V. The other corners were not run with resistance.
+The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state (at commit cab044d), and with resistance the narrowest FWHM shrinks from 0.331 to 0.274 ns at tt and from 0.303 to 0.209 ns at ss_cold, while the peak falls from 0.398 to 0.342 V and from 0.345 to 0.158 V. At ss_cold that is under the 0.25 V limit: the sign-off on capacitance only passes peak_lowest there, overstating the peak by 0.187 V, while the extraction with resistance fails it. peak_lowest already stands in `signoff/pending`, for ss_cold_rclow, and its row says this too. One run of the bench took 8.4 and 8.7 minutes on the netlist with resistance, against 5 s with capacitance only. The other corners were not run with resistance.
 
 Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 
@@ -107,7 +107,7 @@ The 40 samples ran in steady state at commit 0021571 (`imatun mc pulsegen --runs
 | ff -40 C: samples whose lowest peak is under 0.25 V | 2 | 43 |
 | samples whose impulse count is not 1, at ss 85 C and at ff -40 C | 0 and 0 | 6 and 1 |
 
-Every sample trims well within the limits, and the largest settle of a trim run is 0.264 % at tt (one sample, the same numerical jitter as in the sign-off) and 0.100 % at ff -40 C. At the narrowest setting the generator does not hold its limits under mismatch. In the steady-state run the narrowest impulse at ss 85 C has collapsed in some samples (printed as the whole 100 ns period), so the narrowest rows under mismatch fail by far (`signoff/pending`). In the first-period run, 3 sigma of the narrowest FWHM at ss 85 C was 0.470 ns against 0.081 ns of margin without mismatch. The impulse counts of 2 in the 400 samples came from the ripple of collapsed remnants, which the counter now takes as no impulse. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the first-period run at commit bada492, was 7.9.
+Every sample trims well within the limits, and the largest settle of a trim run is 0.264 % at tt (one sample, the same numerical jitter as in the sign-off of that time; with the short steps ending at 8 ns the sign-off's 20 samples stay under 0.13 %, in the `.ci/run` at commit b83ca35) and 0.100 % at ff -40 C. At the narrowest setting the generator does not hold its limits under mismatch. In the steady-state run the narrowest impulse at ss 85 C has collapsed in some samples (printed as the whole 100 ns period), so the narrowest rows under mismatch fail by far (`signoff/pending`). In the first-period run, 3 sigma of the narrowest FWHM at ss 85 C was 0.470 ns against 0.081 ns of margin without mismatch. The impulse counts of 2 in the 400 samples came from the ripple of collapsed remnants, which the counter now takes as no impulse. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the first-period run at commit bada492, was 7.9.
 
 `python -m imatun.split` asks where sigma_W comes from. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. To close the narrowest rows under mismatch, sigma_W there must come down to about 0.03 ns, and the next step is to split the two starved stages by device.
 
@@ -120,7 +120,7 @@ On a fresh machine with the tools below, from the project folder:
 
 `make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
-On two cores the steady-state project took 66.4 minutes (`.ci/run` on a clean clone at commit 0021571, pinned to two cores while other runs used the rest of the machine), over the hour that CI has there. pytest took 4.4 minutes, the netlists and GDS 22.4 and `signoff run` 39.0 (spec 31.3, faults 7.7). Within the spec step the run times, summed over each bench's runs, were: trim 27.6 minutes (26 runs of 50 clock periods), pair 11.4, narrowest 7.7, vddshift 7.3, range 4.1 and the rest 4.2. Since then the pair bench has lost its two supply-shift chains, which the load-level `vddshift` bench covers. Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy (27.1 minutes for the two together), so `make test` runs them one after the other again. In that run the spec step alone took 32.4 minutes on two cores, so the whole run came to about 68 minutes, and the hour on two cores is not met. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4, with 116 CPU minutes, which is about 58 minutes of two cores' time before any step waits on another.
+On two cores `.ci/run` took 51.4 minutes on a clean clone at commit b83ca35, pinned to two cores with `taskset`; for its first 13 minutes `python -m imatun.rangereport` ran on four of the machine's other cores. pytest took 3.5 minutes, the netlists and GDS, which rerun the sizing, 20.5, and `signoff run` 27.1 (spec 22.0, faults 5.1). Within the spec step the run times, summed over each bench's runs, were: trim 22.3 minutes (26 runs of 50 clock periods), vddshift 6.0 (4.9 of them for the 16 codes that choose its code), narrowest 5.6, pair 3.1, range 3.0 and the rest 3.3. The sizing's rerun is almost all the refinement's 558 transients of 8 ns with a 4 ps step cap, each about 4 s, of which ngspice's set-up of the kit's devices takes about 1.4 s (a scratch profile of `imatun size` on eight cores at commit 2a06fcb, not kept). Before the short steps ended 8 ns after each rising edge instead of 12 ns, the whole run took 66.4 minutes on two cores (commit 0021571, spec step 31.3 minutes). Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy, so `make test` runs them one after the other. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4.
 
 ## Tools
 
