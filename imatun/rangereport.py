@@ -201,16 +201,22 @@ def resistance_lines(results, bounds=None):
     lines.append("")
     if bounds is not None:
         checks = [("fwhm_narrowest_ns", "the narrowest FWHM", "fwhm", 1e9, "ns"), ("peak_lowest_v", "the lowest peak", "peak", 1.0, "V")]
-        misses = []
+        misses, hidden = [], False
         for name, label, key, scale, unit in checks:
             least, greatest = bounds[name]
             for corner in RC_CORNERS:
                 value = results[("rc", corner)][key] * scale
+                alone = results[("c", corner)][key] * scale
                 if not holds(value, least, greatest):
-                    misses.append(f"{label} at {corner} is {value:.3f} {unit} against {limit_text(least, greatest)}")
-        lines += ["With wire resistance " + "; ".join(misses) + ", so the capacitance-only sign-off passes a row"
-                  " that the extraction with resistance fails." if misses else
-                  "With wire resistance both figures still hold their rows at these corners.", ""]
+                    kept = holds(alone, least, greatest)
+                    hidden = hidden or kept
+                    misses.append(f"{label} at {corner} is {value:.3f} {unit} against {limit_text(least, greatest)}"
+                                  f" ({alone:.3f} {unit} with capacitance only, which {'holds' if kept else 'misses too'})")
+        if misses:
+            tail = ", so the capacitance-only sign-off passes a row that the extraction with resistance fails" if hidden else ""
+            lines += ["With wire resistance " + "; ".join(misses) + tail + ".", ""]
+        else:
+            lines += ["With wire resistance both figures still hold their rows at these corners.", ""]
     return lines
 
 

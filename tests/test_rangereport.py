@@ -73,8 +73,13 @@ def test_resistance_verdict_names_each_miss(root):
                ("rc", "ss_cold"): (0.21, 0.249)}
     results = {key: {"fwhm": fwhm * 1e-9, "peak": peak} for key, (fwhm, peak) in figures.items()}
     text = "\n".join(rangereport.resistance_lines(results, bounds))
-    assert "the lowest peak at ss_cold is 0.249 V against at least 0.25" in text
-    assert "at tt" not in text and "FWHM at" not in text
+    assert "the lowest peak at ss_cold is 0.249 V against at least 0.25 (0.350 V with capacitance only, which holds)" in text
+    assert "at tt" not in text and "FWHM at" not in text and "passes a row that the extraction with resistance fails" in text
+    # a row that the capacitance-only figure misses as well is not one that the sign-off passes
+    results[("c", "ss_cold")] = {"fwhm": 0.30e-9, "peak": 0.24}
+    text = "\n".join(rangereport.resistance_lines(results, bounds))
+    assert "(0.240 V with capacitance only, which misses too)" in text and "passes a row" not in text
+    results[("c", "ss_cold")] = {"fwhm": 0.30e-9, "peak": 0.35}
     # just inside the peak limit, and the FWHM just past its own
     results[("rc", "ss_cold")] = {"fwhm": 0.501e-9, "peak": 0.25}
     text = "\n".join(rangereport.resistance_lines(results, bounds))
