@@ -95,13 +95,13 @@ First review
      - The follower law at ss, 85 C, then a grid of followers and pre-driver switching points at
        ss -40 C, ss 85 C and ff -40 C with the shaper, its cap_high MIM and the top cell's wiring in
        place (``reports/pulsegen_sizing.md``). The ``range`` bench's peak_lowest on the extracted
-       top cell was 0.353 to 0.448 V at the five corners in the first period (``python -m imatun.rangereport`` at commit a507c0c), and in steady state it is 0.345 to 0.449 V there and 0.247 V at ss_cold_rclow (the same report at commit cab044d). With the fault
+       top cell was 0.353 to 0.448 V at the five corners in the first period (``python -m imatun.rangereport`` at commit a507c0c), and in steady state it is 0.345 to 0.449 V there and 0.247 V at ss_cold_rclow (the same report at commit 627fb4c). With the fault
        driver_quarter_w planted (``tests/faults/driver_quarter_w.patch`` and ``make views`` on a
        copy at commit ff8311a, then ``signoff sim signoff/pulsegen.toml range``) the lowest peak is
        0.198 to 0.267 V, under the limit at tt, ss_cold and ss_hot, so the row fails, though not as
        far down as the 0.1 V that the review expected. The sign-off extracts the top cell without wire
        resistance; with it, the narrowest setting's peak at ss_cold falls from 0.345 to 0.158 V in
-       steady state (``reports/pulsegen_range.md`` at commit cab044d; R19).
+       steady state (``reports/pulsegen_range.md`` at commit 627fb4c; R19).
    * - R10
      - The supply budget took the load charge of a 1.2 ns pulse, not the 2 ns of the widest pulse
        at the slowest corner.
@@ -109,7 +109,7 @@ First review
      - 14 pC of load charge plus the bias current.
      - The ``supply`` bench at the widest setting and at the narrowest: 0.289 to 0.391 mA at the
        five corners over the first period (``python -m imatun.rangereport`` at commit a507c0c), and 0.279 to 0.385 mA at
-       the six corners in steady state (``reports/pulsegen_range.md`` at commit cab044d). While the clock is low the keeper and clamp hold every leg of the
+       the six corners in steady state (``reports/pulsegen_range.md`` at commit 627fb4c). While the clock is low the keeper and clamp hold every leg of the
        delay cell on, so the widest setting draws a static current in that half period.
        ``tests/test_load_by_hand.py`` holds the average to both clock phases' static currents plus
        the load charge V W / R, within 10 %.
@@ -120,7 +120,7 @@ First review
      - Cs is 1.000 pF for tau = 100 ps (``reports/pulsegen_sizing.md``). The ``mono`` bench's
        stretch rows at the narrowest setting give a 10 dB bandwidth of 1.83 to 2.55 GHz and a net
        area under 1e-7 % over the first period (``python -m imatun.rangereport`` at commit a507c0c), and 1.97 to 3.28 GHz
-       and under 0.02 % in steady state (``reports/pulsegen_range.md`` at commit cab044d); over a whole period the series capacitor passes no charge, so
+       and under 0.02 % in steady state (``reports/pulsegen_range.md`` at commit 627fb4c); over a whole period the series capacitor passes no charge, so
        the net area is near zero whatever the shape.
    * - R12
      - Magic's MIM generator clamps w and l to 30 um, so a 2 pF square comes out at 1.8 pF.
@@ -191,7 +191,7 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        range figures at ss_hot and ff_cold against the same limits.
      - Over the first period the corner rows were met on the extracted top cell: the narrowest FWHM
        was 0.302 to 0.419 ns and the lowest peak 0.353 to 0.448 V (``python -m imatun.rangereport`` at commit a507c0c).
-       In steady state (``reports/pulsegen_range.md`` at commit cab044d) they are 0.219 to 0.387 ns
+       In steady state (``reports/pulsegen_range.md`` at commit 627fb4c) they are 0.219 to 0.387 ns
        and 0.345 to 0.449 V, except the peak of 0.247 V at ss_cold_rclow, which is pending.
        The mismatch allowance is not met. ``imatun mc`` runs the range bench in every sample
        (``reports/pulsegen_mc.md``, 40 samples at commit bada492). At ss_hot the narrowest FWHM is
@@ -213,7 +213,7 @@ simulation that could show them, or by the plan's own arithmetic where the part 
        a whole period at ff_cold.
      - The reference has five inverters behind its starved node, and the ``range`` bench counts
        one impulse over a whole period at every setting and corner, over the first period (``python -m imatun.rangereport`` at commit a507c0c)
-       and in steady state at the six corners (``reports/pulsegen_range.md`` at commit cab044d).
+       and in steady state at the six corners (``reports/pulsegen_range.md`` at commit 627fb4c).
        ``imatun mc`` counts one impulse over a whole period at every range setting in every sample at ss_hot and ff_cold
        (``reports/pulsegen_mc.md``, 40 samples at commit bada492). In 400 samples (commit 52a786b)
        it counts 2 in 6 samples at ss_hot and 1 at ff_cold, each at the narrowest setting where
@@ -280,7 +280,7 @@ the project's measured leg currents and extracted delays.
        At the load, the ``range`` bench's lowest peak was 0.448 V at ff_cold and 0.353 V at ss_cold,
        where the narrowest impulse at node C is shortest against its edges, over the first period
        (``python -m imatun.rangereport`` at commit a507c0c). In steady state it is 0.449 and 0.345 V there, and
-       0.247 V at ss_cold_rclow (``reports/pulsegen_range.md`` at commit cab044d).
+       0.247 V at ss_cold_rclow (``reports/pulsegen_range.md`` at commit 627fb4c).
 
 
 Review of the plan for steady state and mismatch
@@ -326,7 +326,7 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - The narrowest setting is run with wire resistance at ss_hot, ss_cold and ff_cold outside CI,
        and the loss is a derating of the peak budget.
      - ``python -m imatun.rangereport`` runs the ``narrowest`` bench on both extractions at tt
-       and ss_cold. In steady state (``reports/pulsegen_range.md`` at commit cab044d) wire
+       and ss_cold. In steady state (``reports/pulsegen_range.md`` at commit 627fb4c) wire
        resistance takes the peak at ss_cold from 0.345 to 0.158 V, under the 0.25 V limit, so the
        capacitance-only sign-off overstates it by 0.187 V and passes a row that fails with
        resistance; peak_lowest stands in ``signoff/pending``. The run at ss_hot and ff_cold and the

@@ -71,9 +71,9 @@ The `trim` bench steps the codes in one transient and never resets, so one misma
 
 A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns made the trim bench at tt about 12 % faster, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
-The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit cab044d), with the areas of the last `signoff run`. The range report's output-stage section still takes the driver sizing's first-period transients, and says so.
+The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 627fb4c, whose one uncommitted change then was the wording of `signoff/pending`), with the areas of the last `signoff run`. The range report's output-stage section still takes the driver sizing's first-period transients, and says so.
 
-The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state (at commit cab044d), and with resistance the narrowest FWHM shrinks from 0.331 to 0.274 ns at tt and from 0.303 to 0.209 ns at ss_cold, while the peak falls from 0.398 to 0.342 V and from 0.345 to 0.158 V. At ss_cold that is under the 0.25 V limit: the sign-off on capacitance only passes peak_lowest there, overstating the peak by 0.187 V, while the extraction with resistance fails it. peak_lowest already stands in `signoff/pending`, for ss_cold_rclow, and its row says this too. One run of the bench took 8.4 and 8.7 minutes on the netlist with resistance, against 5 s with capacitance only. The other corners were not run with resistance.
+The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state (at commit 627fb4c), and with resistance the narrowest FWHM shrinks from 0.331 to 0.274 ns at tt and from 0.303 to 0.209 ns at ss_cold, while the peak falls from 0.398 to 0.342 V and from 0.345 to 0.158 V. At ss_cold that is under the 0.25 V limit: the sign-off on capacitance only passes peak_lowest there, overstating the peak by 0.187 V, while the extraction with resistance fails it. peak_lowest already stands in `signoff/pending`, for ss_cold_rclow, and its row says this too. One run of the bench took 8 to 10 minutes on the netlist with resistance, against 5 s with capacitance only. The other corners were not run with resistance.
 
 Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 

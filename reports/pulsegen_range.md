@@ -8,7 +8,7 @@ current over the fifth period at the widest setting and at the narrowest and giv
 `mono` bench takes the monocycle at `mono` at the narrowest setting over the fifth period.
 
 Made by `python -m imatun.rangereport`, which runs `signoff sim signoff/pulsegen.toml range supply mono` on the
-extracted cells and with `--schematic`, at commit cab044d. The areas are from the last
+extracted cells and with `--schematic`, at commit 627fb4c with uncommitted changes. The areas are from the last
 `signoff run signoff/pulsegen.toml`.
 
 ## narrowest FWHM (ns)
@@ -141,5 +141,5 @@ alone was run on both extractions of the top cell, the second with Magic's wire 
 | tt | 0.331 | 0.274 | 0.398 | 0.342 |
 | ss_cold | 0.303 | 0.209 | 0.345 | 0.158 |
 
-With wire resistance the lowest peak at ss_cold is 0.158 V against at least 0.25, so the capacitance-only sign-off passes a row that the extraction with resistance fails.
+With wire resistance the lowest peak at ss_cold is 0.158 V against at least 0.25 (0.345 V with capacitance only, which holds), so the capacitance-only sign-off passes a row that the extraction with resistance fails.
 
