@@ -350,8 +350,8 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - ``benches.ruler()`` holds ngspice to 0.2 ns steps from 0.5 ns before each rising edge to
        8 ns after it and lets the rest of the period take steps of up to 2 ns. ``.ci/run`` prints
        each step's time, and the README gives where the minutes go: on a clean clone pinned to two
-       cores it took 51.4 minutes at commit b83ca35, against 66.4 with the short steps running to
-       12 ns (commit 0021571).
+       cores it took 51.4 minutes at commit b83ca35, against 66.4 at commit 0021571, before the
+       short steps ended at 8 ns and the ``pair`` bench lost its supply-shift chains.
    * - Sixth corner
      - At ss with R and C low at -40 C, slow transistors meet fast passives, and the narrowest
        impulse had a 0.240 V peak in steady state.

@@ -69,7 +69,7 @@ The first clock period after the operating point is not the state of the running
 
 The `trim` bench steps the codes in one transient and never resets, so one mismatch sample stays one die. The trim inputs are PWL sources that change 20 ns after a rising edge, once that period's impulse has ended, and each code holds for three periods, of which the third is measured. Two periods were not enough: in an exploratory `signoff sim` of the trim bench with two periods a code (not kept), code 1 moved 0.37 % between its two periods in the sample of seed 19 at tt, because a leg that switches on shifts the bias and the bias takes about a period to follow. The second transient of the supply-shift bench steps the supply the same way, with the clock and the trim inputs following it through behavioural sources.
 
-A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns made the trim bench at tt about 12 % faster, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
+A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns took about 11 % off the trim bench's CPU time at tt, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
 The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 627fb4c, whose one uncommitted change then was the wording of `signoff/pending`), with the areas of the last `signoff run`. The range report's output-stage section still takes the driver sizing's first-period transients, and says so.
 
@@ -120,7 +120,7 @@ On a fresh machine with the tools below, from the project folder:
 
 `make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
-On two cores `.ci/run` took 51.4 minutes on a clean clone at commit b83ca35, pinned to two cores with `taskset`; for its first 13 minutes `python -m imatun.rangereport` ran on four of the machine's other cores. pytest took 3.5 minutes, the netlists and GDS, which rerun the sizing, 20.5, and `signoff run` 27.1 (spec 22.0, faults 5.1). Within the spec step the run times, summed over each bench's runs, were: trim 22.3 minutes (26 runs of 50 clock periods), vddshift 6.0 (4.9 of them for the 16 codes that choose its code), narrowest 5.6, pair 3.1, range 3.0 and the rest 3.3. The sizing's rerun is almost all the refinement's 558 transients of 8 ns with a 4 ps step cap, each about 4 s, of which ngspice's set-up of the kit's devices takes about 1.4 s (a scratch profile of `imatun size` on eight cores at commit 2a06fcb, not kept). Before the short steps ended 8 ns after each rising edge instead of 12 ns, the whole run took 66.4 minutes on two cores (commit 0021571, spec step 31.3 minutes). Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy, so `make test` runs them one after the other. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4.
+On two cores `.ci/run` took 51.4 minutes on a clean clone at commit b83ca35, pinned to two cores with `taskset`; for its first 13 minutes `python -m imatun.rangereport` ran on four of the machine's other cores. pytest took 3.5 minutes, the netlists and GDS, which rerun the sizing, 20.5, and `signoff run` 27.1 (spec 22.0, faults 5.1). Within the spec step the run times, summed over each bench's runs, were: trim 22.3 minutes (26 runs of 50 clock periods), vddshift 6.0 (4.9 of them for the 16 codes that choose its code), narrowest 5.6, pair 3.1, range 3.0 and the rest 3.3. The sizing's rerun is almost all the refinement's 558 transients of 8 ns with a 4 ps step cap, each about 4 s, of which ngspice's set-up of the kit's devices takes about 1.4 s (a scratch profile of `imatun size` on eight cores at commit 2a06fcb, not kept). Before the short steps ended 8 ns after each rising edge instead of 12 ns, the whole run took 66.4 minutes on two cores (commit 0021571, spec step 31.3 minutes), and after the pair bench lost its two supply-shift chains the spec step still took 32.4 minutes (commit a52d9a4). Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy, so `make test` runs them one after the other. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4.
 
 ## Tools
 
