@@ -31,12 +31,12 @@ xnor_f a_f b_f c_f sup_f 0 pulsegen_nor
 Xdrvn_f_0 d_f c_f 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_f_0 d_f c_f sup_f sup_f sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
-* trim point: code 7, vctrl 0 V
+* trim point: code 8, vctrl 0 V
 vsup_t sup_t 0 {vdd}
 vclk_t clk_t 0 pulse(0 {vdd} 2e-09 5e-11 5e-11 4.995e-08 1e-07)
 xbias_t vbias_t vbp_t sup_t 0 pulsegen_bias
 xref_t clk_t vbias_t vbp_t clkb_t b_t sup_t 0 pulsegen_ref
-xdelay_t clkb_t vctrl_t vbias_t vbp_t sup_t sup_t sup_t 0 a_t sup_t 0 pulsegen_delay
+xdelay_t clkb_t vctrl_t vbias_t vbp_t 0 0 0 sup_t a_t sup_t 0 pulsegen_delay
 xnor_t a_t b_t c_t sup_t 0 pulsegen_nor
 Xdrvn_t_0 d_t c_t 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_t_0 d_t c_t sup_t sup_t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35

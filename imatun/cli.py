@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, mc, netlist, rangereport, sizing, spec as specification, trimtable
+from . import benches, mc, mismatch, netlist, rangereport, sizing, spec as specification, trimtable
 from .characterise import revision
 from .errors import ImatunError, SpecError
 from .pdk import model_library
@@ -125,9 +125,10 @@ def main(argv=None):
     sampler.add_argument("--netlist", default=trimtable.NETLIST, help="signoff's extracted top cell")
     sampler.add_argument("--report", default="reports/pulsegen_mc.md")
     sampler.add_argument("--root", default=".", help="project folder to write into")
+    mismatch.add_arguments(commands.add_parser("mismatch", help="each device group's share of the width's mismatch"))
     arguments = parser.parse_args(argv)
     try:
-        {"size": size, "trim": trim, "mc": montecarlo}[arguments.command](arguments)
+        {"size": size, "trim": trim, "mc": montecarlo, "mismatch": mismatch.command}[arguments.command](arguments)
     except (ImatunError, ValueError) as error:
         print(f"imatun: {error}", file=sys.stderr)
         return 1

@@ -4,10 +4,10 @@ import math
 from pathlib import Path
 
 from . import netlist, pair
-from .benches import load_lines
+from .benches import load_lines, ruler, transient
 from .errors import MeasureError
 from .legs import KIT, fet as fet_lines, header
-from .loadpost import impulse_figures
+from .loadpost import settled
 from .measure import read_wrdata
 from .pair import Setting
 from .pdk import corner_lines
@@ -34,7 +34,6 @@ MIM_SIDE_MAX = 30.0
 FOLLOWER_STEPS = (1.0, 1.3)
 PRE1_WIDTHS = ((4.0, 8.0), (5.0, 7.0), (6.0, 6.0), (7.0, 5.0))
 PRE2_UNITS = ((2, 3), (1, 4))
-STOP = 9e-9
 
 # Wiring of the laid-out top cell on the nets between the cells, each net's whole capacitance to
 # every other net taken to ground, from signoff extract of pulsegen with parasitics "c" at commit
@@ -136,7 +135,7 @@ def job(name, spec, sizing, corner, setting, wiring, stage=None):
     """
     cells = (*pair.CELLS, "pulsegen_driver", "pulsegen_shaper")
     lines = [f"* generator at {corner.name}", *corner_lines(corner.process, corner.passives, corner.passives)]
-    lines += [f".temp {corner.temp:g}"]
+    lines += [f".temp {corner.temp:g}", ".option reltol=1e-4", *ruler()]
     lines += [pair.with_wiring(netlist.spice(cell, sizing), wiring.get(cell)) for cell in cells]
     lines += pair.chain_lines("g", setting, spec.vdd, sizing, load=False)
     lines += stage if stage is not None else ["xdriver_g c_g out_g sup_g 0 pulsegen_driver"]
@@ -144,7 +143,7 @@ def job(name, spec, sizing, corner, setting, wiring, stage=None):
         "xshaper_g out_g mono_g 0 pulsegen_shaper",
         *load_lines(sizing["bench"]["load"], "_g"),
         ".control",
-        f"tran 1p {STOP:g} 0 4p",
+        transient(pair.SETTLED),
         "wrdata waves.txt v(out_g) v(mono_g)",
         "echo RESULT done 1",
         ".endc",
@@ -153,10 +152,11 @@ def job(name, spec, sizing, corner, setting, wiring, stage=None):
     return Job(name, "\n".join(lines) + "\n", ["done"])
 
 
-def impulse(folder):
-    """Peak and FWHM of the first impulse at out, measured as the range bench measures them."""
+def impulse(folder, vdd):
+    """Peak and FWHM of the impulse at out in the measured period, measured as the range bench measures
+    them; a collapsed impulse gives the whole period as its width."""
     time, (out, _) = read_wrdata(Path(folder) / "waves.txt", 2)
-    return impulse_figures(time, out, pair.START - 0.5e-9, STOP)
+    return settled(time, out, pair.SETTLED, vdd)
 
 
 def refine(spec, sizing, runs_dir, corners, equation, wiring):
@@ -180,7 +180,7 @@ def refine(spec, sizing, runs_dir, corners, equation, wiring):
     run_many(jobs, runs_dir)
     figures = {}
     for item, key in zip(jobs, keys):
-        figures[key] = impulse(Path(runs_dir) / item.name)
+        figures[key] = impulse(Path(runs_dir) / item.name, spec.vdd)
 
     rows = [candidate_row(candidate, {corner: figures[(index, corner)] for corner in corners})
             for index, candidate in enumerate(candidates)]

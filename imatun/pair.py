@@ -3,17 +3,15 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist
-from .benches import devices
+from . import benches, netlist
+from .benches import EDGE, PERIOD, START, devices
 from .errors import MeasureError
-from .measure import peak, pulse, read_wrdata
+from .measure import crossing, peak, pulse, read_wrdata
 from .pdk import corner_lines
 from .runner import Job
 
-PERIOD = 100e-9
-EDGE = 50e-12
-START = 1e-9
-WIDTH_WINDOW = 7e-9
+# periodic steady state: four whole periods from the operating point, and the fifth is measured
+SETTLED = benches.SETTLED
 
 
 @dataclass(frozen=True)
@@ -60,8 +58,14 @@ def chain_lines(tag, setting, vdd, sizing, load=True):
 CELLS = ("pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor")
 
 
-def job(name, sizing, corner, settings, vdd, wiring=None, stop=START + WIDTH_WINDOW, texts=None):
-    """One ngspice run of every setting side by side, each chain with its own bias and supply.
+def edge(period):
+    """The clock's rising edge that opens a period, counted from 0."""
+    return START + period * PERIOD
+
+
+def job(name, sizing, corner, settings, vdd, wiring=None, texts=None, period=SETTLED, nodes=("c",)):
+    """One ngspice run of every setting side by side, each chain with its own bias and supply, to
+    the end of the measured period. The nodes of each chain are written in that order, chain by chain.
 
     texts may give a cell's netlist in place of the sized one, for studies of other topologies.
     """
@@ -70,14 +74,14 @@ def job(name, sizing, corner, settings, vdd, wiring=None, stop=START + WIDTH_WIN
         for cell in CELLS
     ]
     lines = [f"* clock split at {corner.name}", *corner_lines(corner.process, corner.passives, corner.passives)]
-    lines += [f".temp {corner.temp:g}", *texts]
+    lines += [f".temp {corner.temp:g}", ".option reltol=1e-4", *texts, *benches.ruler()]
     tags = list(settings)
     for tag in tags:
         lines += chain_lines(tag, settings[tag], vdd, sizing)
     lines += [
         ".control",
-        f"tran 1p {stop:g} 0 4p",
-        "wrdata waves.txt " + " ".join(f"v(c_{tag})" for tag in tags),
+        benches.transient(period),
+        "wrdata waves.txt " + " ".join(f"v({node}_{tag})" for tag in tags for node in nodes),
         "echo RESULT done 1",
         ".endc",
         ".end",
@@ -85,16 +89,40 @@ def job(name, sizing, corner, settings, vdd, wiring=None, stop=START + WIDTH_WIN
     return Job(name, "\n".join(lines) + "\n", ["done"])
 
 
-def widths(folder, settings, vdd):
-    """Width at half supply and peak of each setting's first impulse."""
+def widths(folder, settings, vdd, period=SETTLED, nodes=("c",)):
+    """Width at half supply and peak of each setting's impulse in the measured period, and the width's
+    change from the period before in percent."""
     tags = list(settings)
-    time, waves = read_wrdata(Path(folder) / "waves.txt", len(tags))
+    time, waves = read_wrdata(Path(folder) / "waves.txt", len(tags) * len(nodes))
     out = {}
-    for tag, wave in zip(tags, waves):
+    for index, tag in enumerate(tags):
+        wave = waves[index * len(nodes) + nodes.index("c")]
         level = vdd * settings[tag].scale / 2
         try:
-            start, end = pulse(time, wave, level, after=START)
+            start, end = pulse(time, wave, level, after=edge(period))
+            before = pulse(time, wave, level, after=edge(period - 1))
         except MeasureError as error:
             raise MeasureError(f"{tag}: {error}") from None
-        out[tag] = {"width": end - start, "peak": peak(time, wave, start - 0.2e-9, end + 0.2e-9)}
+        if before[0] >= edge(period):
+            raise MeasureError(f"{tag}: no impulse in period {period - 1}")
+        out[tag] = {"width": end - start, "peak": peak(time, wave, start - 0.2e-9, end + 0.2e-9),
+                    "settle": 100 * abs((end - start) / (before[1] - before[0]) - 1)}
+    return out
+
+
+def delays(folder, settings, vdd, period=SETTLED, nodes=("c", "a", "b")):
+    """tA and tB of each setting in the measured period: from the clock's rising edge at half supply
+    to A falling and to B rising."""
+    tags = list(settings)
+    time, waves = read_wrdata(Path(folder) / "waves.txt", len(tags) * len(nodes))
+    clock = edge(period) + EDGE / 2
+    out = {}
+    for index, tag in enumerate(tags):
+        level = vdd * settings[tag].scale / 2
+        a, b = (waves[index * len(nodes) + nodes.index(node)] for node in ("a", "b"))
+        try:
+            out[tag] = {"ta": crossing(time, a, level, "fall", clock) - clock,
+                        "tb": crossing(time, b, level, "rise", clock) - clock}
+        except MeasureError as error:
+            raise MeasureError(f"{tag}: {error}") from None
     return out

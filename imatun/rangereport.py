@@ -115,7 +115,7 @@ def compare_stages(block, sizing, runs):
     run_many(jobs, runs)
     rows = []
     for index, (label, _, area) in enumerate(stages):
-        figures = [driver.impulse(runs / f"stage{index}_{corner.tag}") for corner in corners]
+        figures = [driver.impulse(runs / f"stage{index}_{corner.tag}", block.vdd) for corner in corners]
         rows.append((label, area, [(corner.name, item["peak"], item["fwhm"]) for corner, item in zip(corners, figures)]))
     return rows
 
@@ -130,7 +130,7 @@ def stage_lines(rows, aim):
         "The follower was tried against pfet pull-ups at L = 0.35 um with fingers of the follower's width,",
         "each behind three inverters (the pfet needs an odd chain), on the schematic generator with the",
         "shaper and loads, at the narrowest setting. These are the driver sizing's own transients, which",
-        "still measure the first clock period after the operating point.",
+        "measure the fifth clock period after the operating point, as the benches do.",
         "",
         "| output stage | output gate area (um2) | " + " | ".join(f"peak at {name} (V)" for name, _, _ in follower_figures) + " |",
         "|---|---|" + "---|" * len(follower_figures),
@@ -151,7 +151,7 @@ def stage_lines(rows, aim):
 
 
 # wire resistance, tried on the narrowest setting alone because the whole benches take too long
-RC_CORNERS = ["tt", "ss_cold"]
+RC_CORNERS = ["ss_hot", "ss_cold", "ff_cold", "ss_cold_rclow"]
 RC_BENCH = "narrowest"
 
 

@@ -1,4 +1,8 @@
-from . import driver
+from . import driver, pair, sizing as sizer
+
+
+def ordinal(number):
+    return {1: "first", 2: "second", 3: "third", 4: "fourth", 5: "fifth", 6: "sixth"}[number]
 
 
 def ns(value):
@@ -21,7 +25,7 @@ def devices_table(sizing):
 
 def objective_rows(record):
     lines = ["| objective | aim | before | after |", "|---|---|---|---|"]
-    senses = {"equal": "=", "max": "at most", "min": "at least", "abs": "within +-", "edge": "within +-"}
+    senses = {"equal": "=", "max": "at most", "min": "at least", "abs": "within +-"}
     for label, (before, target, sense) in record["before"].items():
         after = record["after"][label][0]
         lines.append(f"| {label} | {senses[sense]} {target:.3g} | {before:.3f} | {after:.3f} |")
@@ -71,9 +75,9 @@ def sizing_report(spec, sizing, rows, spread, checks, record, command):
         "pre-driver input), with the extracted cells' wiring on the starved and tail nodes added as",
         "bench capacitance.",
         "",
-        "Every width in this report is a first-period width, taken in the first clock period after the",
-        "operating point. The sign-off benches measure in periodic steady state, where the widths settle",
-        "5 to 9 % narrower. The sizing moves to steady state with the redesign of the clock split.",
+        "Every transient width in this report is taken in periodic steady state. The refinement measures",
+        f"the {ordinal(sizer.REFINE_PERIOD + 1)} clock period after the operating point and the driver's grid the",
+        f"{ordinal(pair.SETTLED + 1)}, as the sign-off benches do.",
         "",
         "## Plan",
         "",
@@ -88,10 +92,12 @@ def sizing_report(spec, sizing, rows, spread, checks, record, command):
         "",
         "## Refinement",
         "",
-        f"{record['count']} evaluations with seed {record['seed']}, each a transient of every setting below in its own",
-        f"run ({record['failed']} gave no impulse and scored as failed). The slowest corner is {record['slowest']}",
-        f"and the fastest {record['fastest']}. The {record['kept']} sizes were kept; the weighted",
-        f"shortfall went from {record['cost_before']:.1f} to {record['cost_after']:.1f}.",
+        f"{record['count']} evaluations with seed {record['seed']}. Sizes snap to the layout grid and to whole legs,",
+        f"so they held {record['simulated']} distinct candidates, the start included, and each was simulated once,",
+        f"every setting below in a run of its own ({record['failed']} gave no impulse and scored as failed). The",
+        f"slowest corner is {record['slowest']} and the fastest {record['fastest']}.",
+        f"The {record['kept']} sizes were kept; the weighted shortfall went from {record['cost_before']:.1f} to",
+        f"{record['cost_after']:.1f}. Their widths changed by at most {record['settle_pct']:.3f} % from the period before.",
         "",
         *objective_rows(record),
         "",

@@ -34,10 +34,16 @@ RESISTOR_PROBE_L = 16.0
 # CLAMP_SHARE of the drive current per um that the probe gives at full gate voltage.
 # The keeper's drop sets where the tail is held, and with it how much charge moves at the edge,
 # so its mismatch moves the delay; it is drawn at twice the shortest length to reduce that.
+# The switch sets the tail's level while the starved node falls, which is the legs' only headroom,
+# and the clamp sets it before the edge, so their threshold mismatch lands in the delay whole.
+# Both are drawn at four times the shortest length and width, which keeps their currents and cuts
+# their threshold spread by four.
 PULLUP = {"model": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "count": 1}
 SWITCH_DROP = 0.1
 CLAMP_SHARE = 0.14
 KEEPER_L = 0.7
+SWITCH_L = 0.6
+CLAMP_L = 0.6
 TRIM_SWITCH = {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.15, "count": 1}
 # the width's supply coefficient and mismatch both grow with the reference delay
 REFERENCE_DELAY_MAX = 2.6e-9
@@ -55,7 +61,9 @@ BIAS_HOLD = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 10.0, "count": 3}
 MIRROR_UNITS = 10
 # The sense stage's switching point mismatch moves both delays by T sigma_V / swing, so its nfet
 # and load pfet are long: at 0.5 um the sense stage alone gave 0.05 ns of width sigma per path.
-SENSE_PFET = {"model": "pfet_01v8_lvt", "w": 5.0, "l": 2.0, "count": 1}
+# The loads' current mismatch also sets how fast the sense output slews into the next stage, so
+# they have four times the area of a 5/2 um pair at the same current.
+SENSE_PFET = {"model": "pfet_01v8_lvt", "w": 10.0, "l": 4.0, "count": 1}
 SENSE_LOAD_FINGERS = 2
 SENSE_L = 2.0
 BIAS_DECAP = {"model": "nfet_01v8_lvt", "w": 5.0, "l": 5.0, "count": 4}
@@ -85,8 +93,10 @@ WIDEST_MARGIN = 0.05e-9
 # the equations' vctrl leg comes out short of the transients' widest width, so it is planned wider
 WIDEST_PLAN_MARGIN = 0.2e-9
 K_AIM = 0.35
-K_EDGE = 0.5
 SIMPLEX = 0.1
+# The refinement measures the fourth clock period: three whole ones pass from the operating point,
+# and the widths then sit within about 0.2 % of the fifth period's.
+REFINE_PERIOD = 3
 STEP_AIM = 0.95
 MARGIN_AIM = 0.05
 # An inverter's switching current is about this share of the saturation current the probe gives.
@@ -261,9 +271,13 @@ def choose(spec, nominal, probe_at):
         "nb": split("nfet_01v8_lvt", nfet_w, 0.35),
     }
 
-    # inv2 drives a NOR input from the sense stage's output
+    # inv2 drives a NOR input from the sense stage's output. A's falling edge carries the timing, so
+    # the nfet is sized for half an inverter delay and the pfet for two. The light pfet keeps the
+    # sense output's load small and inv2's switching point low, so the sense output slews fast
+    # through it and inv2's threshold mismatch costs little.
     nor_input = cox * (gate_area(nor["pa"]) + gate_area(nor["na"]))
-    inv2_n, inv2_p = inverter(nor_input, n_per_um, p_per_um, vdd, INVERTER_DELAY)
+    inv2_n, _ = inverter(nor_input, n_per_um, p_per_um, vdd, INVERTER_DELAY / 2)
+    _, inv2_p = inverter(nor_input, n_per_um, p_per_um, vdd, INVERTER_DELAY * 2)
 
     # The reference's three extra inverters are skewed for a fast rising edge at B, each driving
     # the next in half an inverter delay, because their delay moves with VDD as an inverter's does
@@ -301,9 +315,10 @@ def choose(spec, nominal, probe_at):
     triode = 2 * p_per_um / (vdd - abs(nominal["v_bias"] - vdd / 2) - 0.45)
     starved = {
         "pullup": dict(PULLUP),
-        "switch": fet("nfet_01v8_lvt", largest / (SWITCH_DROP * triode * n_per_um / p_per_um), 0.15),
+        "switch": split("nfet_01v8_lvt", largest / (SWITCH_DROP * triode * n_per_um / p_per_um) * SWITCH_L / 0.15,
+                        SWITCH_L),
         "keeper": split("pfet_01v8_lvt", largest / (SWITCH_DROP * triode) * KEEPER_L / 0.35, KEEPER_L),
-        "clamp": fet("nfet_01v8_lvt", largest / (CLAMP_SHARE * n_per_um), 0.15),
+        "clamp": split("nfet_01v8_lvt", largest / (CLAMP_SHARE * n_per_um) * CLAMP_L / 0.15, CLAMP_L),
     }
 
     # starved node: what the reference delay needs, less what is there already
@@ -320,7 +335,7 @@ def choose(spec, nominal, probe_at):
     sense_load = dict(SENSE_PFET, count=SENSE_LOAD_FINGERS)
 
     parasitic = cox * gate_area(sense) + JUNCTION_F_PER_UM * (
-        starved["pullup"]["w"] + starved["switch"]["w"]
+        starved["pullup"]["w"] + starved["switch"]["w"] * starved["switch"]["count"]
     )
     area = needed - wiring - parasitic
     if area <= NFET_MIN_W * LOAD_L * cox:
@@ -471,30 +486,18 @@ def free_values(sizing):
 
 
 def refine_runs(spec, slowest, fastest):
-    """Transient runs of one evaluation: {name: (corner, settings)}, one setting a run."""
+    """Transient settings of one evaluation: {(corner, tag): setting}, one setting a run."""
     vdd = spec.vdd
     trim = spec.design["vctrl_trim"]
     code = spec.design["trim_code"]
     low, high = 1 - spec.vdd_shift, 1 + spec.vdd_shift
     nominal = spec.corner("tt", 27)
-    cold = spec.corner("ss", min(spec.temperatures))
-    settings = {
-        nominal: {
-            "c0": Setting(0, trim), "c1": Setting(1, trim), "ctrim": Setting(code, trim), "c15": Setting(15, trim),
-            "c0lo": Setting(0, trim, low), "c0hi": Setting(0, trim, high),
-            "ctrimlo": Setting(code, trim, low), "ctrimhi": Setting(code, trim, high),
-            "c15lo": Setting(15, trim, low), "c15hi": Setting(15, trim, high),
-        },
-        slowest: {"c0": Setting(0, 0.0), "c1": Setting(1, trim)},
-        fastest: {"c15": Setting(15, trim), "wide": Setting(15, vdd)},
-        cold: {"c0lo": Setting(0, trim, low), "c0hi": Setting(0, trim, high),
-               "ctrimlo": Setting(code, trim, low), "ctrimhi": Setting(code, trim, high)},
-    }
-    runs = {}
-    for corner, group in settings.items():
-        for tag, setting in group.items():
-            runs[(corner, tag)] = setting
-    return runs
+    settings = {corner: {"ctrimlo": Setting(code, trim, low), "ctrimhi": Setting(code, trim, high)}
+                for corner in spec.corners() if not corner.crossing}
+    settings[nominal]["ctrim"] = Setting(code, trim)
+    settings[slowest].update({"c0": Setting(0, 0.0), "c1": Setting(1, trim)})
+    settings[fastest].update({"c15": Setting(15, trim), "wide": Setting(15, vdd)})
+    return {(corner, tag): setting for corner, group in settings.items() for tag, setting in group.items()}
 
 
 def objectives(spec, results, slowest, fastest):
@@ -502,34 +505,28 @@ def objectives(spec, results, slowest, fastest):
     budget = spec.budgets()
     low, high = spec.vdd * (1 - spec.vdd_shift), spec.vdd * (1 + spec.vdd_shift)
     nominal = spec.corner("tt", 27)
-    cold = spec.corner("ss", min(spec.temperatures))
 
     def width(corner, tag):
         return results[(corner, tag)]["width"]
 
-    def k(corner, code):
-        return supply_coefficient(width(corner, code + "lo"), width(corner, code + "hi"), low, high)
-
     figures = {
-        "trim width at tt, 27 C (ns)": (width(nominal, "ctrim") * 1e9, budget["trim"] * 1e9, "equal"),
+        f"trim width at tt, 27 C (ns)": (width(nominal, "ctrim") * 1e9, budget["trim"] * 1e9, "equal"),
         f"narrowest at {slowest.name} (ns)": (width(slowest, "c0") * 1e9, budget["narrowest"] * 1e9, "max"),
         f"first trim step at {slowest.name} (ns)": (
             (width(slowest, "c1") - width(slowest, "c0")) * 1e9, STEP_AIM * budget["step"] * 1e9, "max"),
         f"code 15 at {fastest.name} (ns)": (width(fastest, "c15") * 1e9, budget["trim_high"] * 1e9, "min"),
         f"widest at {fastest.name} (ns)": (width(fastest, "wide") * 1e9, (budget["widest"] + WIDEST_MARGIN) * 1e9, "min"),
     }
-    for corner, codes in ((nominal, ("c0", "ctrim", "c15")), (cold, ("c0", "ctrim"))):
-        for code in codes:
-            label = {"c0": "code 0", "ctrim": f"code {spec.design['trim_code']}", "c15": "code 15"}[code]
-            aim, sense = (K_AIM, "abs") if code == "ctrim" else (K_EDGE, "edge")
-            figures[f"k_W at {label}, {corner.name}"] = (k(corner, code), aim, sense)
+    for corner in spec.corners():
+        if not corner.crossing:
+            k = supply_coefficient(width(corner, "ctrimlo"), width(corner, "ctrimhi"), low, high)
+            figures[f"k_W at code {spec.design['trim_code']}, {corner.name}"] = (k, K_AIM, "abs")
     return figures
 
 
 def cost(figures):
-    """Squared shortfalls, each over its tolerance: widths to 10 or 20 ps, the supply coefficient at
-    the trim code to 0.05 beyond K_AIM and at codes 0 and 15, which the extra inverters pull apart,
-    to 0.1 beyond K_EDGE."""
+    """Squared shortfalls, each over its tolerance: widths to 10 or 20 ps, and the supply coefficient
+    at the trim code to 0.05 beyond K_AIM at every sizing corner."""
     total = 0.0
     for label, (value, target, sense) in figures.items():
         if sense == "equal":
@@ -541,23 +538,24 @@ def cost(figures):
         elif sense == "abs":
             total += (max(0.0, abs(value) - target) / 0.05) ** 2 + (value / 0.5) ** 2
         else:
-            total += (max(0.0, abs(value) - target) / 0.1) ** 2
+            raise ValueError(f"objective {label!r} has no sense {sense!r}")
     return total
 
 
 def evaluate(spec, sizing, runs_dir, name, slowest, fastest):
+    """The objectives and the largest period-to-period change of a width. Each setting has a run of
+    its own, because chains that share a run share its time steps and cost more together."""
     runs_dir = Path(runs_dir)
     runs = refine_runs(spec, slowest, fastest)
-    jobs = []
-    keys = list(runs)
-    for index, (corner, tag) in enumerate(keys):
-        jobs.append(pair.job(f"{name}_{index:02d}_{corner.tag}_{tag}", sizing, corner, {tag: runs[(corner, tag)]},
-                             spec.vdd, WIRING))
+    jobs = [pair.job(f"{name}_{index:02d}_{corner.tag}_{tag}", sizing, corner, {tag: setting}, spec.vdd, WIRING,
+                     period=REFINE_PERIOD)
+            for index, ((corner, tag), setting) in enumerate(runs.items())]
     run_many(jobs, runs_dir)
     results = {}
-    for job, (corner, tag) in zip(jobs, keys):
-        results[(corner, tag)] = pair.widths(runs_dir / job.name, {tag: runs[(corner, tag)]}, spec.vdd)[tag]
-    return objectives(spec, results, slowest, fastest)
+    for job, ((corner, tag), setting) in zip(jobs, runs.items()):
+        results[(corner, tag)] = pair.widths(runs_dir / job.name, {tag: setting}, spec.vdd, REFINE_PERIOD)[tag]
+    settle = max(found["settle"] for found in results.values())
+    return objectives(spec, results, slowest, fastest), settle
 
 
 def refine(spec, start, runs_dir, slowest, fastest):
@@ -568,19 +566,27 @@ def refine(spec, start, runs_dir, slowest, fastest):
     x0 = np.log(free_values(start))
     history = []
 
+    # Sizes snap to the layout grid and to whole legs, so many points of the search are one
+    # candidate; each candidate is simulated once.
+    before, settle = evaluate(spec, start, runs_dir, "start", slowest, fastest)
+    seen = {tuple(free_values(start)): (before, settle)}
+
     def score(point):
         candidate = apply(start, np.exp(point))
-        name = f"refine{len(history):02d}"
-        try:
-            figures = evaluate(spec, candidate, runs_dir, name, slowest, fastest)
-        except MeasureError as error:
-            history.append((candidate, None, float("inf"), str(error)))
+        key = tuple(free_values(candidate))
+        if key not in seen:
+            try:
+                seen[key] = evaluate(spec, candidate, runs_dir, f"refine{len(seen):02d}", slowest, fastest)
+            except MeasureError as error:
+                seen[key] = (None, str(error))
+        figures, settle = seen[key]
+        if figures is None:
+            history.append((candidate, None, float("inf"), settle, None))
             return 1e9
         value = cost(figures)
-        history.append((candidate, figures, value, ""))
+        history.append((candidate, figures, value, "", settle))
         return value
 
-    before = evaluate(spec, start, runs_dir, "start", slowest, fastest)
     if count > 0:
         rng = np.random.default_rng(seed)
         simplex = x0 + np.vstack([np.zeros(len(x0)), rng.uniform(-SIMPLEX, SIMPLEX, size=(len(x0), len(x0)))])
@@ -588,13 +594,15 @@ def refine(spec, start, runs_dir, slowest, fastest):
                  options={"maxfev": count, "initial_simplex": simplex, "xatol": 1e-4, "fatol": 1e-6})
     scored = [entry for entry in history if entry[1] is not None]
     best = min(scored, key=lambda entry: entry[2]) if scored else None
+    failed = sum(1 for figures, _ in seen.values() if figures is None)
+    simulated = len(seen)
     if best is None or best[2] >= cost(before):
-        return start, {"count": len(history), "seed": seed, "before": before, "after": before,
+        return start, {"count": len(history), "simulated": simulated, "seed": seed, "before": before, "after": before,
                        "cost_before": cost(before), "cost_after": cost(before), "kept": "start",
-                       "failed": sum(1 for entry in history if entry[1] is None)}
-    return best[0], {"count": len(history), "seed": seed, "before": before, "after": best[1],
+                       "failed": failed, "settle_pct": settle}
+    return best[0], {"count": len(history), "simulated": simulated, "seed": seed, "before": before, "after": best[1],
                      "cost_before": cost(before), "cost_after": best[2], "kept": "refined",
-                     "failed": sum(1 for entry in history if entry[1] is None)}
+                     "failed": failed, "settle_pct": best[4]}
 
 
 # predictions from DC runs of the sized cells
@@ -673,6 +681,10 @@ def size(spec, runs_dir):
     # driver and shaper, sized into the bench loads with the clock split as refined
     cold = min(spec.temperatures)
     extremes = [slowest] + [spec.corner(process, cold) for process in ("ss", "ff") if spec.corner(process, cold) != slowest]
+    # slow transistors with fast passives give the shortest delays with the slowest edges, so the
+    # narrowest impulse has its lowest peak there
+    if "ss" in spec.crossing:
+        extremes.append(spec.corner("ss", cold, spec.crossing["ss"]))
     per_um_ohms = sheet(probe_at[nominal_corner])
     sizing, record["driver"] = driver.size(spec, sizing, runs_dir, lambda ohms: resistor(ohms, per_um_ohms),
                                            slowest, extremes, WIRING)

@@ -13,7 +13,6 @@ from .pair import Setting
 from .runner import run_many
 
 SEEDS = range(1, 25)
-STOP = 25e-9
 COMMAND = "python -m imatun.split"
 
 
@@ -38,7 +37,7 @@ def spread(block, sizing, corner, runs_dir, prefix, loud):
     texts = {cell: quiet(netlist.spice(cell, sizing)) for cell in pair.CELLS if cell not in loud}
     jobs = []
     for seed in SEEDS:
-        job = pair.job(f"{prefix}_{seed}", sizing, corner, settings, block.vdd, sizer.WIRING, stop=STOP, texts=texts)
+        job = pair.job(f"{prefix}_{seed}", sizing, corner, settings, block.vdd, sizer.WIRING, texts=texts)
         job.deck = job.deck.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH=1\n.option seed={seed}")
         jobs.append(job)
     run_many(jobs, runs_dir)

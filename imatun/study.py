@@ -22,8 +22,6 @@ SAMPLES = 20
 MC_CORNERS = ("tt", "ss_hot")
 DRAWS = 40
 COMMAND = "python -m imatun.study"
-# the other topologies run slower with the kept sizes, so their window is longer
-TOPOLOGY_STOP = 25e-9
 
 
 def without_share(text):
@@ -74,14 +72,13 @@ def settings_for(block, wide=True):
     return out
 
 
-def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None, missing=False,
-               stop=pair.START + pair.WIDTH_WINDOW):
+def transients(block, sizing, corners, settings, runs_dir, prefix, texts=None, missing=False):
     """Widths by (corner, setting); with missing, a setting without an impulse gives None."""
     jobs, keys = [], []
     for corner in corners:
         for tag, setting in settings.items():
             jobs.append(pair.job(f"{prefix}_{corner.tag}_{tag}", sizing, corner, {tag: setting}, block.vdd,
-                                 sizer.WIRING, stop=stop, texts=texts))
+                                 sizer.WIRING, texts=texts))
             keys.append((corner, tag))
     run_many(jobs, runs_dir)
     out = {}
@@ -163,7 +160,7 @@ def schematic_spread(block, sizing, corner, runs_dir, prefix):
     setting = {"trim": Setting(block.design["trim_code"], block.design["vctrl_trim"])}
     jobs = []
     for seed in range(1, SENSITIVITY_SAMPLES + 1):
-        job = pair.job(f"{prefix}_{seed}", sizing, corner, setting, block.vdd, sizer.WIRING, stop=TOPOLOGY_STOP)
+        job = pair.job(f"{prefix}_{seed}", sizing, corner, setting, block.vdd, sizer.WIRING)
         job.deck = job.deck.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH=1\n.option seed={seed}")
         jobs.append(job)
     run_many(jobs, runs_dir)
@@ -295,9 +292,8 @@ def report(block, sizing, data, commit):
         "sizing's WIRING), at VCTRL_TRIM = "
         f"{sizing['vctrl_trim']:g} V unless a row says otherwise. The mismatch figures are from",
         f"`signoff sim {CONFIG} pair --samples {SAMPLES}` on the extracted cells.",
-        "The study's own transients take first-period widths, in the first clock period after the",
-        "operating point, while the sign-off benches measure in periodic steady state. The study moves",
-        "to steady state with the redesign of the clock split.",
+        "The study's own transients measure in periodic steady state, as the sign-off benches do: four",
+        "whole clock periods pass from the operating point and the fifth is measured.",
         "",
         "## Bias topologies tried",
         "",
@@ -495,7 +491,7 @@ def collect(block, sizing, runs_dir):
     signoff = [block.corner(*place) for place in SIGNOFF_CORNERS.values()]
     for index, (name, texts) in enumerate(topologies(sizing).items()):
         found = transients(block, sizing, signoff, settings_for(block, wide=False), runs_dir, f"topology{index}", texts,
-                           missing=True, stop=TOPOLOGY_STOP)
+                           missing=True)
         data["topologies"][name] = {c: coefficients(block, found, c) for c in signoff}
     nominal = block.corner("tt", 27)
     variants = {

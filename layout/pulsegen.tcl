@@ -302,20 +302,33 @@ if {[catch {
     lassign [top::extent pulsegen_ref v] - ry1 - -
     set ref [top::place pulsegen_ref xref v 0 [expr {$dy2 - $ry1}]]
     lassign $ref - - right top
+    # The NOR's top lines up with the delay cell's, or it sits lower where
+    # the delay cell's a pin lies below the NOR's a track.
     lassign [top::extent pulsegen_nor 90v] nx1 - - ny2
-    set nor [top::place pulsegen_nor xnor 90v [expr {$dx2 + $gap - $nx1}] [expr {$dy2 - $ny2}]]
+    set lab [dict get [top::read_mag pulsegen_nor] labels a]
+    set a_pin_y [lindex [top::centre [top::pin xdelay a]] 1]
+    set nor_y [expr {min($dy2 - $ny2, $a_pin_y - [lindex $lab 1] - 1.4)}]
+    set nor [top::place pulsegen_nor xnor 90v [expr {$dx2 + $gap - $nx1}] $nor_y]
     lassign $nor - - nor_x2 -
     lassign [top::extent pulsegen_bias 90] bx1 - - by2
     set bias [top::place pulsegen_bias xbias 90 [expr {$dx1 - $bx1}] [expr {$dy1 - $gap - $by2}]]
     lassign $bias - bottom - bias_top
 
-    # The driver's well keeps the well spacing from the reference's.
+    # The driver's well keeps the well spacing from the reference's, and the
+    # driver comes down further where its c pin would lie above the NOR's.
     lassign [top::extent pulsegen_driver 0] vx1 - - vy2
-    set driver [top::place pulsegen_driver xdriver 0 [expr {$nor_x2 + 1.5 - $vx1}] \
-        [expr {$dy2 - 1.35 - $vy2}]]
+    lassign [top::pin xnor c] - - nc_y1 - nc_y2
+    set lab [dict get [top::read_mag pulsegen_driver] labels c]
+    set drv_y [expr {min($dy2 - 1.35 - $vy2, ($nc_y1 + $nc_y2 - [lindex $lab 2] - [lindex $lab 4]) / 2.0)}]
+    set driver [top::place pulsegen_driver xdriver 0 [expr {$nor_x2 + 1.5 - $vx1}] $drv_y]
     lassign $driver drv_x1 drv_y1 drv_x2 -
+    # The shaper goes as far right as it can with its vss pin under the NOR's,
+    # so that the NOR's vss drop runs straight down to it.
     lassign [top::extent pulsegen_shaper v] - - hx2 hy2
-    set shaper [top::place pulsegen_shaper xshaper v [expr {$right - $hx2}] [expr {$drv_y1 - $hy2}]]
+    lassign [top::pin xnor vss] - nvss_x1 - nvss_x2 -
+    set lab [dict get [top::read_mag pulsegen_shaper] labels vss]
+    set shaper_x [expr {min($right - $hx2, ($nvss_x1 + $nvss_x2 - [lindex $lab 1] - [lindex $lab 3]) / 2.0)}]
+    set shaper [top::place pulsegen_shaper xshaper v $shaper_x [expr {$drv_y1 - $hy2}]]
     if {$drv_x2 > $right} {pg::fail "the driver reaches past the reference"}
     if {[lindex $shaper 0] < [lindex $bias 2] + $gap} {pg::fail "the shaper runs into the bias"}
     if {[lindex $shaper 1] < $bottom} {pg::fail "the shaper reaches below the bias"}
@@ -405,13 +418,14 @@ if {[catch {
     # bias supplies
     # vss from the first channel's track under the delay cell, vdd from the
     # top channel's track up past the sense stages in metal4; the bias draws
-    # only its bias currents.
+    # only its bias currents, so its vdd wire is narrow enough to pass the
+    # vctrl wire beside it.
     lassign [top::pin xbias vss] - bvss_x1 - bvss_x2 bvss_y2
     top::drop [expr {($bvss_x1 + $bvss_x2) / 2.0}] [expr {$bvss_y2 - 0.35}] $s2_y 3 1
     lassign [top::pin xbias vdd] - bvdd_x1 - bvdd_x2 bvdd_y2
     set x [expr {($bvdd_x1 + $bvdd_x2) / 2.0}]
     top::stack $x [expr {$bvdd_y2 - 0.35}] 3 4 1
-    top::wire metal4 $x [expr {$bvdd_y2 - 0.35}] $x $d1_y 1.2
+    top::wire metal4 $x [expr {$bvdd_y2 - 0.35}] $x $d1_y 0.6
     top::stack $x $d1_y 4 5
 
     # NOR supplies, and the shaper's vss below it
@@ -452,9 +466,9 @@ if {[catch {
 
     # mono, on the shaper's strip at the right edge, joined to the
     # capacitor's top plate fingers
-    lassign [top::pin xshaper mono] - - mono_y1 - mono_y2
-    top::rect metal4 [expr {$right - 3.5}] $mono_y1 $right $mono_y2
-    top::cuts via3 0.32 0.6 [expr {$right - 1.5}] $mono_y1 [expr {$right - 0.1}] $mono_y2
+    lassign [top::pin xshaper mono] - - mono_y1 mono_x2 mono_y2
+    top::rect metal4 [expr {$mono_x2 - 3.5}] $mono_y1 $right $mono_y2
+    top::cuts via3 0.32 0.6 [expr {$mono_x2 - 1.5}] $mono_y1 [expr {$mono_x2 - 0.1}] $mono_y2
     pg::pin mono metal4 [top::u [expr {$right - 0.4}]] [top::u $mono_y1] \
         [top::u $right] [top::u $mono_y2] $ports
 
@@ -565,11 +579,16 @@ if {[catch {
     top::stack $nb_x $b_land 3 4 1
 
     set a_x [expr {$a_x2 - 0.25}]
-    set a_land [expr {$a_y - max(0.0, $length(b) - ($na_x - $a_x))}]
-    set a_land [expr {max($a_land, $na_y1 + 0.3)}]
+    set drop [expr {max(0.0, $length(b) - ($na_x - $a_x))}]
+    # A drop under 0.8 um would leave a metal4 notch between the bar and the
+    # via stack, so the bar then runs straight in.
+    if {$drop < 0.8} {set drop 0.0}
+    set a_land [expr {max($a_y - $drop, $na_y1 + 0.3)}]
+    if {$a_land > $a_y - 0.8} {set a_land $a_y}
     set short [expr {$length(b) - ($na_x - $a_x) - ($a_y - $a_land)}]
     set a_x [expr {max($a_x1 + 0.25, $a_x - max(0.0, $short))}]
-    set a_path [list $a_x $a_y $na_x $a_y $na_x $a_land]
+    set a_path [list $a_x $a_y $na_x $a_y]
+    if {$a_land < $a_y} {lappend a_path $na_x $a_land}
     set length(a) [top::length {*}$a_path]
     top::stack $a_x $a_y 1 4
     top::path metal4 0.4 {*}$a_path

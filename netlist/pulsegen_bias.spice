@@ -142,87 +142,87 @@ xshare
 xr_share_0
 + r r_share_1 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_1
 + r_share_1 r_share_2 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_2
 + r_share_2 r_share_3 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_3
 + r_share_3 r_share_4 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_4
 + r_share_4 r_share_5 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_5
 + r_share_5 r_share_6 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_6
 + r_share_6 r_share_7 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_7
 + r_share_7 r_share_8 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_8
 + r_share_8 r_share_9 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_9
 + r_share_9 r_share_10 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_10
 + r_share_10 r_share_11 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_11
 + r_share_11 r_share_12 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_12
 + r_share_12 r_share_13 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_13
 + r_share_13 r_share_14 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_14
 + r_share_14 r_share_15 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_15
 + r_share_15 r_share_16 vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xr_share_16
 + r_share_16 vss vss 
 + sky130_fd_pr__res_high_po_0p69
-+ l='15.05' mult='1' m='1' 
++ l='15.72' mult='1' m='1' 
 
 xhold_0
 + vdd h vdd vdd 
@@ -292,12 +292,12 @@ xcopy_9
 xpdiode_0
 + vbp vbp vdd vdd 
 + sky130_fd_pr__pfet_01v8_lvt
-+ w='5' l='2' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
++ w='10' l='4' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
 
 xpdiode_1
 + vbp vbp vdd vdd 
 + sky130_fd_pr__pfet_01v8_lvt
-+ w='5' l='2' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
++ w='10' l='4' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
 
 xpdecap_0
 + vdd vbp vdd vdd 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import needs
-from imatun import benches, driver, netlist, sizing as sizer, spec
+from imatun import benches, driver, netlist, pair, sizing as sizer, spec
 from imatun.legs import fet, header
 from imatun.loadpost import average, impulse, impulse_figures
 from imatun.measure import read_wrdata
@@ -13,20 +13,21 @@ from imatun.pdk import corner_lines
 from imatun.runner import Job, run
 
 SWEEP = np.arange(0.0, 0.8001, 0.01)
-OPEN = benches.window(0)[0]
+OPEN, CLOSE = benches.window(pair.SETTLED)
 
 
 @pytest.fixture(scope="module")
 def widest(tmp_path_factory, root):
-    """The widest setting at tt, 27 C: a flat-topped impulse at out, from the schematic generator."""
+    """The widest setting at tt, 27 C in steady state: a flat-topped impulse at out, from the schematic
+    generator."""
     folder = tmp_path_factory.mktemp("load")
     block = spec.load(root / "specs" / "pulsegen.toml")
     corner = block.corner("tt", 27)
     sizing = json.loads((root / "sizing" / "pulsegen.json").read_text())
     run(driver.job("widest", block, sizing, corner, Setting(15, block.vdd), sizer.WIRING), folder)
     time, (out, _) = read_wrdata(folder / "widest" / "waves.txt", 2)
-    figures = impulse_figures(time, out, OPEN, driver.STOP)
-    rise, fall, _ = impulse(time, out, OPEN, driver.STOP)
+    figures = impulse_figures(time, out, OPEN, CLOSE)
+    rise, fall, _ = impulse(time, out, OPEN, CLOSE)
     figures["plateau"] = float(np.interp((rise + fall) / 2, time, out))
     return folder, block, corner, sizing, figures
 

@@ -64,17 +64,17 @@ def test_resistance_table_puts_both_extractions_side_by_side():
     results = {(kind, corner): {"fwhm": fwhm * 1e-9, "peak": peak}
                for kind, fwhm, peak in (("c", 0.36, 0.40), ("rc", 0.38, 0.39)) for corner in rangereport.RC_CORNERS}
     text = "\n".join(rangereport.resistance_lines(results))
-    assert "| tt | 0.360 | 0.380 | 0.400 | 0.390 |" in text
+    assert "| ss_hot | 0.360 | 0.380 | 0.400 | 0.390 |" in text
 
 
 def test_resistance_verdict_names_each_miss(root):
     bounds = rangereport.limits(root / rangereport.LIMITS)
-    figures = {("c", "tt"): (0.33, 0.40), ("rc", "tt"): (0.27, 0.34), ("c", "ss_cold"): (0.30, 0.35),
-               ("rc", "ss_cold"): (0.21, 0.249)}
+    figures = {(kind, corner): (0.33, 0.40) for kind in ("c", "rc") for corner in rangereport.RC_CORNERS}
+    figures.update({("rc", "ss_hot"): (0.27, 0.34), ("c", "ss_cold"): (0.30, 0.35), ("rc", "ss_cold"): (0.21, 0.249)})
     results = {key: {"fwhm": fwhm * 1e-9, "peak": peak} for key, (fwhm, peak) in figures.items()}
     text = "\n".join(rangereport.resistance_lines(results, bounds))
     assert "the lowest peak at ss_cold is 0.249 V against at least 0.25 (0.350 V with capacitance only, which holds)" in text
-    assert "at tt" not in text and "FWHM at" not in text and "passes a row that the extraction with resistance fails" in text
+    assert "at ss_hot" not in text and "FWHM at" not in text and "passes a row that the extraction with resistance fails" in text
     # a row that the capacitance-only figure misses as well is not one that the sign-off passes
     results[("c", "ss_cold")] = {"fwhm": 0.30e-9, "peak": 0.24}
     text = "\n".join(rangereport.resistance_lines(results, bounds))

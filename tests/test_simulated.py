@@ -57,8 +57,10 @@ def test_equation_against_transient(nominal):
 
 
 def plain_deck(sizing, corner):
-    """The trim setting at 1.14 and 1.26 V with ngspice's own measures, no Python in between."""
-    lines = ["* supply coefficient of the width, plain deck", *corner_lines(corner.process), f".temp {corner.temp:g}"]
+    """The trim setting at 1.14 and 1.26 V with ngspice's own measures, no Python in between, in the
+    second clock period, under a 10 ps step cap."""
+    lines = ["* supply coefficient of the width, plain deck", *corner_lines(corner.process), f".temp {corner.temp:g}",
+             ".option reltol=1e-4"]
     lines += [netlist.spice(cell, sizing) for cell in ("pulsegen_bias", "pulsegen_ref", "pulsegen_delay", "pulsegen_nor")]
     for tag, supply in (("lo", 1.14), ("hi", 1.26)):
         lines += [
@@ -73,9 +75,9 @@ def plain_deck(sizing, corner):
         ]
     lines += [
         ".control",
-        "tran 1p 8n 0 4p",
-        "meas tran wlo trig v(c_lo) val=0.57 rise=1 targ v(c_lo) val=0.57 fall=1",
-        "meas tran whi trig v(c_hi) val=0.63 rise=1 targ v(c_hi) val=0.63 fall=1",
+        "tran 1p 109n 0 10p",
+        "meas tran wlo trig v(c_lo) val=0.57 rise=2 targ v(c_lo) val=0.57 fall=2",
+        "meas tran whi trig v(c_hi) val=0.63 rise=2 targ v(c_hi) val=0.63 fall=2",
         "let k = ln(whi / wlo) / ln(1.26 / 1.14)",
         "echo RESULT k $&k",
         ".endc",
@@ -86,11 +88,12 @@ def plain_deck(sizing, corner):
 
 @needs("ngspice")
 def test_supply_coefficient_against_a_plain_deck(nominal):
-    # tt, 27 C, code 7: the tool's k_W against ngspice's own measures, to 0.05
+    # tt, 27 C, code 7: the tool's k_W against ngspice's own measures, to 0.05, both in the second
+    # period, because a plain deck with a fine step cap over five periods takes minutes
     folder, block, corner, sizing, _, _ = nominal
     settings = {"lo": Setting(7, 0.0, 0.95), "hi": Setting(7, 0.0, 1.05)}
-    run(pair.job("tool", sizing, corner, settings, 1.2), folder)
-    widths = pair.widths(folder / "tool", settings, 1.2)
+    run(pair.job("tool", sizing, corner, settings, 1.2, period=1), folder)
+    widths = pair.widths(folder / "tool", settings, 1.2, period=1)
     tool = supply_coefficient(widths["lo"]["width"], widths["hi"]["width"], 1.14, 1.26)
     plain = run(Job("plain", plain_deck(sizing, corner), ["k"]), folder)["k"]
     assert tool == pytest.approx(plain, abs=0.05)

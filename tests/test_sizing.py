@@ -1,6 +1,8 @@
 import json
 import re
 
+import numpy as np
+
 import pytest
 
 from imatun import sizing, spec
@@ -55,7 +57,8 @@ def test_counts_give_the_trim_width(block):
     scales = {"tt": {"starved": 1.0, "inverter": 1.0}}
     extra = 0.15e-9
     counts = sizing.choose_counts(block, scales, extra)
-    width = sizing.plan_widths((counts["base"], counts["legs"]), counts["t_b"], extra, scales["tt"], 7)
+    code = block.design["trim_code"]
+    width = sizing.plan_widths((counts["base"], counts["legs"]), counts["t_b"], extra, scales["tt"], code)
     assert width == pytest.approx(0.8e-9)
     assert counts["base"] > counts["legs"]
     assert counts["margin"] >= sizing.MARGIN_AIM
@@ -93,6 +96,42 @@ def test_cost_counts_each_shortfall():
     assert sizing.cost({"r": (0.86, 0.87, "min")}) == pytest.approx(1.0)
     assert sizing.cost({"k": (0.4, 0.35, "abs")}) > sizing.cost({"k": (0.3, 0.35, "abs")})
     assert sizing.cost({"k": (-0.4, 0.35, "abs")}) == pytest.approx(sizing.cost({"k": (0.4, 0.35, "abs")}))
+
+
+def test_cost_refuses_an_objective_without_a_sense():
+    with pytest.raises(ValueError, match="no sense"):
+        sizing.cost({"k": (0.1, 0.35, "edge")})
+
+
+def test_supply_coefficient_is_an_objective_at_every_paired_corner(block):
+    slowest, fastest = block.corner("ss", 85), block.corner("ff", -40)
+    runs = sizing.refine_runs(block, slowest, fastest)
+    results = {key: {"width": 0.8e-9 * (1.01 if key[1] == "ctrimhi" else 1.0)} for key in runs}
+    figures = sizing.objectives(block, results, slowest, fastest)
+    coefficients = [label for label in figures if label.startswith("k_W")]
+    paired = [corner for corner in block.corners() if not corner.crossing]
+    assert len(coefficients) == len(paired) == 9
+    assert not any("R and C low" in label and "ss" in label for label in coefficients)
+    # 1 % wider at 1.05 against 0.95 times VDD
+    value, aim, sense = figures[f"k_W at code {block.design['trim_code']}, tt 27 C"]
+    assert value == pytest.approx(np.log(1.01) / np.log(1.05 / 0.95)) and sense == "abs"
+
+
+def test_a_candidate_that_snaps_to_one_already_run_is_not_run_again(block, monkeypatch, tmp_path, root):
+    start = json.loads((root / "sizing" / "pulsegen.json").read_text())
+    calls = []
+
+    def evaluate(spec, candidate, runs_dir, name, slowest, fastest):
+        calls.append(tuple(sizing.free_values(candidate)))
+        value = sizing.free_values(candidate)[0]
+        return {"w": (value, 5.0, "equal")}, 0.01
+
+    monkeypatch.setattr(sizing, "evaluate", evaluate)
+    block.refine["evaluations"] = 12
+    kept, record = sizing.refine(block, start, tmp_path, block.corner("ss", 85), block.corner("ff", -40))
+    assert len(calls) == len(set(calls)) == record["simulated"]
+    assert record["count"] == 12 and record["simulated"] <= 12
+    assert record["settle_pct"] == 0.01
 
 
 def test_free_sizes_are_applied_on_the_grid(root):

@@ -16,11 +16,11 @@ This release carries the whole generator through the flow:
 
 The top cell's ports are `clk`, `vctrl`, `trim0` to `trim3`, `out`, `mono`, `vdd` and `vss`. Both outputs are specified into 50 ohm in parallel with 1 pF, which the benches provide.
 
-The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up, in first-period figures from the run it names. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. The narrowest impulse is the small difference of the two paths' delays, so each device's threshold mismatch lands in it whole, and the devices that set those delays are sized by their measured share of the width's sigma (`imatun mismatch`, below): the clock switch above the legs and the clamp beside it are drawn at four times the shortest length and width, the sense stage's pfet loads at 10/4 um, and the inverter behind the sense stage is skewed for A's falling edge (a strong nfet and a light pfet), so the sense output slews fast through its switching point. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up, in first-period figures from the run it names. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
 
 ## How the sizes are made
 
-`imatun size pulsegen` runs DC and 10 MHz AC ngspice decks on the schematic devices at tt, ss and ff and at -40, 27 and 85 C, each paired with resistor and capacitor corners as at sign-off, and at the crossing pairs (ss with low, ff with high passives) at -40 and 85 C. From the leg currents, node capacitances and the starved-delay equation, tS = CL (VSWING) / I, it chooses the leg counts, the starved-node load, the bias resistors and the vctrl leg. A Nelder-Mead search then refines the load, the share resistor, the vctrl leg and the reference's leg count against transients of the schematic clock split, with the evaluation count and seed of `specs/pulsegen.toml`. It writes:
+`imatun size pulsegen` runs DC and 10 MHz AC ngspice decks on the schematic devices at tt, ss and ff and at -40, 27 and 85 C, each paired with resistor and capacitor corners as at sign-off, and at the crossing pairs (ss with low, ff with high passives) at -40 and 85 C. From the leg currents, node capacitances and the starved-delay equation, tS = CL (VSWING) / I, it chooses the leg counts, the starved-node load, the bias resistors and the vctrl leg. A Nelder-Mead search then refines the load, the share resistor, the vctrl leg and the reference's leg count against transients of the schematic clock split in periodic steady state (the fourth clock period, with its change from the third printed), with the evaluation count and seed of `specs/pulsegen.toml`. Its objectives are the trim width at tt, the narrowest width and first trim step at the slowest corner, code 15 and the widest width at the fastest, and k_W at the trim code at all nine paired sizing corners. Sizes snap to the layout grid and whole legs, so a point of the search that lands on a candidate already run is not run again. It writes:
 
 | file | holds |
 |---|---|
@@ -29,7 +29,7 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 | `benches/*.sp` | the sign-off decks `cells`, `pair`, `startup`, `range`, `supply`, `mono`, `narrowest` and `trim`; `benches/trim_check.sp` is the one deck written by hand |
 | `reports/pulsegen_sizing.md` | the plan, the refinement's objectives before and after, the devices and the bias at each corner |
 
-The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law gives the follower's width: at ss and 85 C, the fingers with gate and drain at VDD and the source at the aimed 0.30 V must carry 0.30 V / 50 ohm. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C, with the top cell's extracted wiring added on the nets between the cells. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
+The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law gives the follower's width: at ss and 85 C, the fingers with gate and drain at VDD and the source at the aimed 0.30 V must carry 0.30 V / 50 ohm. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C in periodic steady state, with the top cell's extracted wiring added on the nets between the cells. It also runs ss -40 C with low passives, where slow transistors meet the shortest delays and the narrowest peak is lowest. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
 
 Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and takes about 15 minutes on 8 cores.
 
@@ -71,7 +71,7 @@ The `trim` bench steps the codes in one transient and never resets, so one misma
 
 A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns took about 11 % off the trim bench's CPU time at tt, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
-The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 627fb4c, whose one uncommitted change then was the wording of `signoff/pending`), with the areas of the last `signoff run`. The range report's output-stage section still takes the driver sizing's first-period transients, and says so.
+The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 627fb4c, whose one uncommitted change then was the wording of `signoff/pending`), with the areas of the last `signoff run`. The range report's output-stage section takes the driver sizing's own transients, which now measure the fifth period as well.
 
 The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state (at commit 627fb4c), and with resistance the narrowest FWHM shrinks from 0.331 to 0.274 ns at tt and from 0.303 to 0.209 ns at ss_cold, while the peak falls from 0.398 to 0.342 V and from 0.345 to 0.158 V. At ss_cold that is under the 0.25 V limit: the sign-off on capacitance only passes peak_lowest there, overstating the peak by 0.187 V, while the extraction with resistance fails it. peak_lowest already stands in `signoff/pending`, for ss_cold_rclow, and its row says this too. One run of the bench took 8 to 10 minutes on the netlist with resistance, against 5 s with capacitance only. The other corners were not run with resistance.
 
