@@ -8,7 +8,7 @@ current over the fifth period at the widest setting and at the narrowest and giv
 `mono` bench takes the monocycle at `mono` at the narrowest setting over the fifth period.
 
 Made by `python -m imatun.rangereport`, which runs `signoff sim signoff/pulsegen.toml range supply mono` on the
-extracted cells and with `--schematic`, at commit 627fb4c with uncommitted changes. The areas are from the last
+extracted cells and with `--schematic`, at commit 1decd6c. The areas are from the last
 `signoff run signoff/pulsegen.toml`.
 
 ## narrowest FWHM (ns)
@@ -17,12 +17,12 @@ Limit: at most 0.5.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.383 | 0.331 | yes |
-| ss_cold | 0.358 | 0.303 | yes |
-| ss_hot | 0.455 | 0.387 | yes |
-| ff_cold | 0.331 | 0.286 | yes |
-| ff_hot | 0.360 | 0.308 | yes |
-| ss_cold_rclow | 0.318 | 0.219 | yes |
+| tt | 0.458 | 0.413 | yes |
+| ss_cold | 0.432 | 0.393 | yes |
+| ss_hot | 0.525 | 0.474 | yes |
+| ff_cold | 0.388 | 0.352 | yes |
+| ff_hot | 0.436 | 0.392 | yes |
+| ss_cold_rclow | 0.377 | 0.337 | yes |
 
 ## widest FWHM (ns)
 
@@ -30,12 +30,12 @@ Limit: at least 1.2.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 1.708 | 1.748 | yes |
-| ss_cold | 1.786 | 1.830 | yes |
-| ss_hot | 1.939 | 1.970 | yes |
-| ff_cold | 1.530 | 1.567 | yes |
-| ff_hot | 1.550 | 1.587 | yes |
-| ss_cold_rclow | 1.310 | 1.336 | yes |
+| tt | 1.871 | 1.914 | yes |
+| ss_cold | 2.001 | 2.056 | yes |
+| ss_hot | 2.099 | 2.132 | yes |
+| ff_cold | 1.657 | 1.696 | yes |
+| ff_hot | 1.681 | 1.713 | yes |
+| ss_cold_rclow | 1.500 | 1.534 | yes |
 
 ## lowest peak (V)
 
@@ -43,12 +43,12 @@ Limit: at least 0.25.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.401 | 0.398 | yes |
-| ss_cold | 0.355 | 0.345 | yes |
-| ss_hot | 0.363 | 0.357 | yes |
-| ff_cold | 0.449 | 0.449 | yes |
-| ff_hot | 0.445 | 0.437 | yes |
-| ss_cold_rclow | 0.355 | 0.247 | no |
+| tt | 0.396 | 0.397 | yes |
+| ss_cold | 0.351 | 0.353 | yes |
+| ss_hot | 0.358 | 0.358 | yes |
+| ff_cold | 0.443 | 0.444 | yes |
+| ff_hot | 0.442 | 0.442 | yes |
+| ss_cold_rclow | 0.352 | 0.349 | yes |
 
 ## impulse count
 
@@ -69,12 +69,12 @@ Limit: at most 0.6.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.314 | 0.321 | yes |
-| ss_cold | 0.278 | 0.285 | yes |
-| ss_hot | 0.290 | 0.296 | yes |
-| ff_cold | 0.352 | 0.360 | yes |
-| ff_hot | 0.377 | 0.385 | yes |
-| ss_cold_rclow | 0.274 | 0.279 | yes |
+| tt | 0.343 | 0.350 | yes |
+| ss_cold | 0.310 | 0.318 | yes |
+| ss_hot | 0.318 | 0.324 | yes |
+| ff_cold | 0.379 | 0.388 | yes |
+| ff_hot | 0.408 | 0.415 | yes |
+| ss_cold_rclow | 0.306 | 0.313 | yes |
 
 ## monocycle net area (%)
 
@@ -82,12 +82,12 @@ Limit: at most 10.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 0.0062 | 0.014 | yes |
-| ss_cold | 0.00097 | 0.0053 | yes |
-| ss_hot | 0.012 | 0.011 | yes |
-| ff_cold | 0.003 | 0.0081 | yes |
-| ff_hot | 0.0033 | 0.016 | yes |
-| ss_cold_rclow | 0.0076 | 0.0018 | yes |
+| tt | 0.002 | 0.0013 | yes |
+| ss_cold | 0.0051 | 0.0012 | yes |
+| ss_hot | 0.0052 | 0.0019 | yes |
+| ff_cold | 0.0033 | 0.0024 | yes |
+| ff_hot | 0.00074 | 0.0081 | yes |
+| ss_cold_rclow | 0.0006 | 7.4e-05 | yes |
 
 ## monocycle 10 dB bandwidth (GHz)
 
@@ -95,24 +95,24 @@ Limit: none.
 
 | corner | schematic | extracted | extracted holds |
 |---|---|---|---|
-| tt | 2.00 | 2.30 | yes |
-| ss_cold | 2.12 | 2.48 | yes |
-| ss_hot | 1.69 | 1.97 | yes |
-| ff_cold | 2.32 | 2.68 | yes |
-| ff_hot | 2.16 | 2.50 | yes |
-| ss_cold_rclow | 2.37 | 3.28 | yes |
+| tt | 1.69 | 1.87 | yes |
+| ss_cold | 1.77 | 1.94 | yes |
+| ss_hot | 1.47 | 1.63 | yes |
+| ff_cold | 1.99 | 2.20 | yes |
+| ff_hot | 1.79 | 2.00 | yes |
+| ss_cold_rclow | 2.02 | 2.24 | yes |
 
 ## Area
 
 | cell | area (um2) |
 |---|---|
-| pulsegen_bias | 3566 |
-| pulsegen_ref | 2366 |
-| pulsegen_delay | 1805 |
+| pulsegen_bias | 3735 |
+| pulsegen_ref | 3632 |
+| pulsegen_delay | 2583 |
 | pulsegen_nor | 209 |
 | pulsegen_driver | 224 |
 | pulsegen_shaper | 811 |
-| pulsegen | 10420 |
+| pulsegen | 14084 |
 
 The top cell's area limit is 20000 um2 (met).
 
@@ -121,15 +121,15 @@ The top cell's area limit is 20000 um2 (met).
 The follower was tried against pfet pull-ups at L = 0.35 um with fingers of the follower's width,
 each behind three inverters (the pfet needs an odd chain), on the schematic generator with the
 shaper and loads, at the narrowest setting. These are the driver sizing's own transients, which
-still measure the first clock period after the operating point.
+measure the fifth clock period after the operating point, as the benches do.
 
 | output stage | output gate area (um2) | peak at ss -40 C, R and C high (V) | peak at ss 85 C, R and C high (V) | peak at ff -40 C, R and C low (V) |
 |---|---|---|---|---|
-| follower, as sized | 20.3 | 0.356 | 0.364 | 0.450 |
-| pfet pull-up of as many fingers | 47.3 | 0.288 | 0.320 | 0.435 |
-| pfet pull-up of twice the fingers | 94.5 | 0.494 | 0.544 | 0.705 |
+| follower, as sized | 20.3 | 0.352 | 0.358 | 0.442 |
+| pfet pull-up of as many fingers | 47.3 | 0.283 | 0.310 | 0.429 |
+| pfet pull-up of twice the fingers | 94.5 | 0.478 | 0.519 | 0.696 |
 
-The follower's lowest peak is 0.356 V against the aimed 0.30 V (reached). The pfet pull-up of twice the fingers gives a higher lowest peak, at 4.7 times the follower's gate area. The follower is kept, because it reaches the aim with the smallest output gate, and a larger output gate loads the pre-driver more.
+The follower's lowest peak is 0.352 V against the aimed 0.30 V (reached). The pfet pull-up of twice the fingers gives a higher lowest peak, at 4.7 times the follower's gate area. The follower is kept, because it reaches the aim with the smallest output gate, and a larger output gate loads the pre-driver more.
 
 ## Wire resistance
 
@@ -138,8 +138,10 @@ alone was run on both extractions of the top cell, the second with Magic's wire 
 
 | corner | FWHM, C only (ns) | FWHM, R and C (ns) | peak, C only (V) | peak, R and C (V) |
 |---|---|---|---|---|
-| tt | 0.331 | 0.274 | 0.398 | 0.342 |
-| ss_cold | 0.303 | 0.209 | 0.345 | 0.158 |
+| ss_hot | 0.474 | 0.400 | 0.358 | 0.316 |
+| ss_cold | 0.393 | 0.301 | 0.353 | 0.260 |
+| ff_cold | 0.352 | 0.297 | 0.444 | 0.403 |
+| ss_cold_rclow | 0.337 | 0.183 | 0.349 | 0.032 |
 
-With wire resistance the lowest peak at ss_cold is 0.158 V against at least 0.25 (0.345 V with capacitance only, which holds), so the capacitance-only sign-off passes a row that the extraction with resistance fails.
+With wire resistance the lowest peak at ss_cold_rclow is 0.032 V against at least 0.25 (0.349 V with capacitance only, which holds), so the capacitance-only sign-off passes a row that the extraction with resistance fails.
 
