@@ -66,11 +66,11 @@ signoff: netlist gds
 
 # each step prints its wall time
 test: install
-	@start=$$(date +%s); $(BIN)/python -m pytest -q -rxXs; \
-	echo "=== pytest took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(BIN)/python -m pytest -q -rxXs || status=$$?; \
+	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	rm -rf build/resized build/netlist build/benches build/gds
-	@start=$$(date +%s); $(MAKE) --no-print-directory netlist gds; \
-	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlist gds || status=$$?; \
+	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; signoff run signoff/pulsegen.toml || status=$$?; \
 	echo "=== signoff took $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

@@ -189,22 +189,22 @@ simulation that could show them, or by the plan's own arithmetic where the part 
      - serious
      - The narrowest and peak budgets hold 3 sigma of width mismatch, and ``imatun mc`` runs the
        range figures at ss_hot and ff_cold against the same limits.
-     - Over the first period the corner rows were met on the extracted top cell: the narrowest FWHM
-       was 0.302 to 0.419 ns and the lowest peak 0.353 to 0.448 V (``python -m imatun.rangereport`` at commit a507c0c).
-       In steady state (``reports/pulsegen_range.md`` at commit 627fb4c) they are 0.219 to 0.387 ns
-       and 0.345 to 0.449 V, except the peak of 0.247 V at ss_cold_rclow, which is pending.
-       The mismatch allowance is not met. ``imatun mc`` runs the range bench in every sample
-       (``reports/pulsegen_mc.md``, 40 samples at commit bada492). At ss_hot the narrowest FWHM is
-       over 0.5 ns in 10 samples, up to 0.604 ns, and the lowest peak is under 0.25 V in 6, two of
-       which have all but lost the narrowest impulse. At ff_cold the lowest peak is under 0.25 V in
-       3. In 400 samples (commit 52a786b) the counts are 102 and 91 at ss_hot and 43 lowest peaks
-       at ff_cold, and 3 sigma of the narrowest FWHM at ss_hot is 0.470 ns, against the 0.081 ns
-       of margin without mismatch. The specification's range rows are judged at the corners
-       without mismatch, where they hold. ``python -m imatun.split``
-       (``reports/pulsegen_mismatch_split.md``, commit ba3c9a2) puts the schematic's sigma_W of
-       0.068 ns at the narrowest setting mostly in the two starved stages: 0.052 ns from the
-       delay cell alone and 0.039 ns from the reference alone, against 0.006 ns from the bias and
-       0.002 ns from the NOR. Closing the case needs about 0.03 ns there.
+     - The corner rows hold on the extracted top cell in steady state: the narrowest FWHM is 0.337
+       to 0.474 ns and the lowest peak 0.349 to 0.444 V (signoff run at commit 577fcb8). The
+       mismatch allowance is not met. Over the 20 samples of the sign-off at ss_hot, ff_cold and
+       ss_cold_rclow, the narrowest FWHM at the load has a sigma of 0.054, 0.053 and 0.075 ns, and
+       one sample (the tenth) loses the narrowest impulse at ss_hot and at ss_cold_rclow, where four
+       samples peak under 0.25 V. fwhm_narrowest_mc is 0.510 ns at ff_cold and the mean plus 3 sigma
+       without the collapsed sample is 0.639 and 0.550 ns at the other two; peak_lowest_mc is 0.402,
+       0.104 and -0.065 V. Both rows stay in ``signoff/pending``. Beside sigma_W, which the redesign
+       of R16 halved, the narrowest width follows the corners: at the load its mean is 0.478 ns at
+       ss_hot and 0.326 ns at ss_cold_rclow, 1.47 to 1, because the starved delays follow the bias
+       resistor's 15 % either way and the inverters the temperature. With a sigma of 0.03 ns at the load the
+       FWHM row would need a mean of at most 0.41 ns at ss_hot, and the peak row, whose impulse keeps
+       0.25 V down to a width of about 0.24 ns at ss_cold_rclow, a mean of at least 0.33 ns there,
+       a spread of at most 1.24 to 1. Closing the case needs a narrowest width that spreads less over
+       the corners as well as the smaller sigma_W. ``imatun mc`` runs the range bench in every
+       sample at ss_hot and ff_cold (``reports/pulsegen_mc.md``).
    * - 4
      - Three inverters behind the reference against two behind A give one inverter delay of
        falling-edge margin, not the two the plan asks for.
@@ -273,15 +273,35 @@ the project's measured leg currents and extracted delays.
      - The narrowest impulse at ff_cold is shorter than the NOR's own rise, so node C stops near
        half swing and the peak collapses.
      - serious
-     - sigma_W at the narrowest setting is held small with long unit legs and a long sense stage,
-       and the NOR keeps its pfet stack.
-     - The ``pair`` bench's swing_narrowest_v at five corners (1.148 to 1.232 V in the sign-off run of ``.ci/run`` at commit 679c1d8) and sigma_W at the
-       narrowest setting from 20 samples at tt and ss_hot (0.073 ns at tt and 0.097 ns at ss_hot, about three times the 0.02 to 0.03 ns that R16 asks for; the study could not trace the rest of the spread).
-       At the load, the ``range`` bench's lowest peak was 0.448 V at ff_cold and 0.353 V at ss_cold,
-       where the narrowest impulse at node C is shortest against its edges, over the first period
-       (``python -m imatun.rangereport`` at commit a507c0c). In steady state it is 0.449 and 0.345 V there, and
-       0.247 V at ss_cold_rclow (``reports/pulsegen_range.md`` at commit 627fb4c).
+     - sigma_W at the narrowest setting is held small, device by device from each one's measured
+       share, and the NOR keeps its pfet stack.
+     - ``imatun mismatch`` shifts one device a run by the kit's one-sigma threshold and ranks each
+       group's share of sigma_W (``reports/pulsegen_mismatch.md``, commit 3ce2c58); at the
+       narrowest setting at tt its quadrature sum of 0.034 ns agrees with 0.038 ns over 24 seeds,
+       and ``tests/test_mismatch.py`` holds the two within 25 % in CI. Three redesigns of the clock
+       split were run on the schematic at the narrowest setting, from 0.062 ns at tt and 0.099 ns at
+       ss_hot over 20 seeds before:
 
+       1. The switch, the clamp and the sense loads at four times their area (3.18/0.30, 7.12/0.30
+          and 10/4 um), as the plan proposed: 0.038 ns at tt and 0.049 ns at ss_hot over 20 seeds.
+       2. The switch and the clamp at sixteen times their area (6.36/0.6 and 14.24/0.6 um) with the
+          10/4 um loads: 0.044 ns at ss_hot from the sweep and 0.046 ns over 24 seeds. The largest
+          shares moved to the inverter behind the sense stage and to the sense stage itself.
+       3. That inverter skewed for A's falling edge, its nfet sized for half an inverter delay and
+          its pfet for two, which lightens the sense output and lowers the point it must reach
+          (kept): 0.034, 0.038, 0.027 and 0.032 ns from the sweep at tt, ss_hot, ff_cold and
+          ss_cold_rclow, and 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds. A sense nfet of two or
+          four times the area on top gave 0.038 and 0.044 ns at ss_hot from the sweep, because its
+          gate slows the starved node's last stretch and the sense output.
+
+       Also tried and dropped: the clock switch below the legs (0.046 and 0.053 ns at tt and ss_hot
+       over 20 seeds, but the delays grew to 7.5 ns and the legs' kicks on vbias moved tB by up to
+       2.5 ns with the delay cell's setting), legs of 2/8 um units (0.040 ns at ss_hot, with the
+       bias settling to only 1 % in five periods) and three times the sense load current (0.065 ns
+       at tt). Those runs were scratch decks, not kept. The corner rows hold on the extracted top
+       cell: the narrowest FWHM is 0.337 to 0.474 ns and the lowest peak 0.349 to 0.444 V (signoff
+       run at commit 577fcb8), so peak_lowest now holds at ss_cold_rclow too. The rows under
+       mismatch do not (second review, case 3).
 
 Review of the plan for steady state and mismatch
 ------------------------------------------------
@@ -307,30 +327,36 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - serious
      - k_W and the share are set from steady-state widths at every corner, the bias offset under
        the clock is its own budget line, and the sense stage stays.
-     - The ``vddshift`` bench now runs the chosen code at the three supplies in one settled
-       transient: fwhm_supply_shift is 0.76 to 4.26 % over the six corners (4.26 % at ss_hot), within
-       the 5 % limit but above the 2.5 % aim. ``python -m imatun.clock`` gives the offsets under the
-       clock (``reports/pulsegen_reference.md``). Setting k_W and the share from steady-state widths
-       is the sizing's work in the issue that redesigns the clock split.
+     - The sizing's refinement now measures the schematic clock split in steady state and holds k_W
+       at the trim code within 0.35 at all nine paired sizing corners, where it ends at -0.249 to
+       +0.007 (``reports/pulsegen_sizing.md``); the share resistor is one of its free sizes. At the
+       load the ``vddshift`` bench gives fwhm_supply_shift of 1.33 to 2.83 % over the six corners,
+       within the 5 % limit and above the 2.5 % aim at ff_hot (2.65 %) and ss_cold_rclow (2.83 %)
+       (signoff run at commit 577fcb8). The ``narrowest`` bench prints the clock's offset of vbias and vbp as stretch rows
+       (-1.58 to -1.35 mV and +1.9 to +4.1 mV), and ``python -m imatun.clock`` gives them with the
+       kicks (``reports/pulsegen_reference.md``); a budget line of their own in the study was not
+       added, and the study was not rerun on the redesigned clock split.
    * - R18
      - A step of 0.05 ns beside the chosen code does not fit four bits under the 1/I law.
      - minor
      - The step beside the chosen code is at most 0.08 ns, and 0.1 ns between neighbouring codes.
-     - ``reports/pulsegen_trim.md``: beside the chosen code the step is at most 0.083 ns (ss 85 C),
-       and the largest step is 0.153 ns, from code 0 to 1 at ss 85 C. Both are open for the redesign
-       of the clock split.
+     - ``reports/pulsegen_trim.md`` (``make trim`` at commit 7d09f2e): beside the chosen code the
+       step is at most 0.085 ns (ss 85 C), and the largest step is 0.142 ns, from code 0 to 1 at
+       ss 85 C. Both are still missed. The refinement holds the first step at the slowest corner to
+       0.101 ns at the NOR output, and the driver widens the narrow codes at the load.
    * - R19
      - The peak under mismatch is judged on an extraction without wire resistance, which overstated
        the narrowest peak at ss_cold by 0.074 V.
      - serious
      - The narrowest setting is run with wire resistance at ss_hot, ss_cold and ff_cold outside CI,
        and the loss is a derating of the peak budget.
-     - ``python -m imatun.rangereport`` runs the ``narrowest`` bench on both extractions at tt
-       and ss_cold. In steady state (``reports/pulsegen_range.md`` at commit 627fb4c) wire
-       resistance takes the peak at ss_cold from 0.345 to 0.158 V, under the 0.25 V limit, so the
-       capacitance-only sign-off overstates it by 0.187 V and passes a row that fails with
-       resistance; peak_lowest stands in ``signoff/pending``. The run at ss_hot and ff_cold and the
-       derating are left to the redesign of the clock split.
+     - ``python -m imatun.rangereport`` runs the ``narrowest`` bench on both extractions at ss_hot,
+       ss_cold, ff_cold and ss_cold_rclow and prints the loss beside the peak rows
+       (``reports/pulsegen_range.md`` at commit 1decd6c). Wire resistance shortens the narrowest
+       FWHM by 0.05 to 0.15 ns and takes the peak from 0.358 to 0.316 V at ss_hot, 0.353 to 0.260 V
+       at ss_cold, 0.444 to 0.403 V at ff_cold and 0.349 to 0.032 V at ss_cold_rclow, where the
+       impulse all but collapses. The loss comes from the width, not the drive, and the derating in
+       the peak budget and the driver's sizing is not made yet.
    * - R20
      - The MSB-open fault could not fail the trimmed-width row, because the bench printed nothing
        where the target lay beyond the codes' reach, and no corner needed trim3.
@@ -338,10 +364,13 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - The trim bench prints the width of the nearer end code and a separate reach figure, and the
        fast corners need trim3.
      - ``loadpost`` prints fwhm_trimmed_ns of the end code and reach_short_ns (tests in
-       ``tests/test_trim.py`` just past each end, in both orders of the widths). In steady state
-       the lookup picks code 9 at ff_cold, so trim3 is needed there, but planted by signoff's faults
-       check at commit b2201cf trim_msb_open still left spec:fwhm_trimmed passing (0.743 to
-       0.793 ns), because code 7 lies inside the window too. It stays in ``signoff/pending``.
+       ``tests/test_trim.py`` just past each end, in both orders of the widths). The fast corners
+       do not need trim3 yet: the sizing places code 8 at the trim width at the NOR output, the
+       driver widens the impulse at the load by about 0.1 ns, and the lookup there picks codes 3 to
+       7 (``reports/pulsegen_trim.md`` at commit 7d09f2e). A scratch sizing with code 10 at the NOR
+       output made the fast corners need trim3, but its 35 base and 32 reference legs gave a top
+       cell that failed DRC and LVS, which was not mended. trim_msb_open stays in
+       ``signoff/pending``.
    * - R21
      - Steady state did not fit the CI hour with a 50 ps step cap over every transient.
      - serious
@@ -351,16 +380,19 @@ plan for faults between its parts. The figures below come from ``signoff run sig
        8 ns after it and lets the rest of the period take steps of up to 2 ns. ``.ci/run`` prints
        each step's time, and the README gives where the minutes go: on a clean clone pinned to two
        cores it took 51.4 minutes at commit b83ca35, against 66.4 at commit 0021571, before the
-       short steps ended at 8 ns and the ``pair`` bench lost its supply-shift chains.
+       short steps ended at 8 ns and the ``pair`` bench lost its supply-shift chains. After the
+       redesign for mismatch it no longer fits: at commit 7d09f2e the two-core run was stopped
+       after 65 minutes in the sign-off's spec step, with the steady-state sizing's rerun at 26.7
+       minutes and pytest at 10.6 (both slowed by other runs on the machine). Not met.
    * - Sixth corner
      - At ss with R and C low at -40 C, slow transistors meet fast passives, and the narrowest
        impulse had a 0.240 V peak in steady state.
      - serious
      - ss_cold_rclow is a sign-off corner where every row must hold, and the two mismatch rows are
        judged there too.
-     - The sign-off run: peak_lowest is 0.247 V there against 0.25 V, and the narrowest impulse
-       collapses in 11 of 20 samples there. Both stand in ``signoff/pending`` for the redesign of
-       the clock split.
+     - The sign-off run at commit 577fcb8: peak_lowest is 0.349 V there (met), and the narrowest
+       impulse collapses in 1 of 20 samples there and peaks under 0.25 V in 4, so the two rows
+       under mismatch stand in ``signoff/pending`` (second review, case 3).
    * - First period
      - Every bench measured the first clock period after the operating point, where the widths are
        5 to 9 % wider than in steady state.

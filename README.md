@@ -16,7 +16,7 @@ This release carries the whole generator through the flow:
 
 The top cell's ports are `clk`, `vctrl`, `trim0` to `trim3`, `out`, `mono`, `vdd` and `vss`. Both outputs are specified into 50 ohm in parallel with 1 pF, which the benches provide.
 
-The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. The narrowest impulse is the small difference of the two paths' delays, so each device's threshold mismatch lands in it whole, and the devices that set those delays are sized by their measured share of the width's sigma (`imatun mismatch`, below): the clock switch above the legs and the clamp beside it are drawn at four times the shortest length and width, the sense stage's pfet loads at 10/4 um, and the inverter behind the sense stage is skewed for A's falling edge (a strong nfet and a light pfet), so the sense output slews fast through its switching point. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up, in first-period figures from the run it names. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
+The first stage behind each starved node is a sense stage, an nfet against a pfet current source on `vbp`, so that both starved nodes swing to a switching point that follows the bias diode at every corner. The narrowest impulse is the small difference of the two paths' delays, so each device's threshold mismatch lands in it whole, and the devices that set those delays are sized by their measured share of the width's sigma (`imatun mismatch`, below): the clock switch above the legs and the clamp beside it are drawn at four times the shortest length and width, the sense stage's pfet loads at 10/4 um, and the inverter behind the sense stage is skewed for A's falling edge (a strong nfet and a light pfet), so the sense output slews fast through its switching point. `reports/pulsegen_reference.md` explains the clock split, the topologies tried, the supply coefficient of the width at every sizing corner and the width mismatch. `reports/pulsegen_range.md` gives the impulse at the load, the supply current and the area at the five sign-off corners, extracted beside schematic, and the comparison of the follower with a pfet pull-up, in steady-state figures from the run it names. `reports/pulsegen_trim.md` gives the trim code that the lookup chooses at every process corner and temperature, and `reports/pulsegen_mc.md` the generator's mismatch samples, each trimmed on its own.
 
 ## How the sizes are made
 
@@ -31,11 +31,11 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 
 The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law gives the follower's width: at ss and 85 C, the fingers with gate and drain at VDD and the source at the aimed 0.30 V must carry 0.30 V / 50 ohm. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C in periodic steady state, with the top cell's extracted wiring added on the nets between the cells. It also runs ss -40 C with low passives, where slow transistors meet the shortest delays and the narrowest peak is lowest. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
 
-Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and takes about 15 minutes on 8 cores.
+Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and took about 15 minutes on 8 cores. Its transients now measure the fifth period, but the report in the tree is still the one of commit 679c1d8, with first-period widths of the design before the redesign for mismatch, because the cores went to the sign-off, the trim table, `make mc` and the CI timing run.
 
 ## Top cell
 
-`layout/pulsegen.tcl` places the six cells as instances and wires them in metal3 to metal5. The reference lies upside down on the delay cell, so that the two share their vdd bars and their sense stages line up. The NOR sits in the corner that the shorter delay cell leaves, with the driver beside it, and the shaper hangs upside down under the driver so that their out pins meet. The bias lies on its side under the delay cell. Nets a and b reach the NOR over 12.6 um of wire each, c reaches the driver over 7.7 um, and out runs on a metal4 bar 5.6 um wide. The supplies are metal5 straps. vss runs along the reference's top and under the delay cell out to the right edge, joined on the left edge. vdd runs between the delay cell and the reference and down the right edge. The driver's supply pins each lie under a 4 um strap. The outline is 148.7 by 70.1 um.
+`layout/pulsegen.tcl` places the six cells as instances and wires them in metal3 to metal5. The reference lies upside down on the delay cell, so that the two share their vdd bars and their sense stages line up. The NOR sits in the corner that the shorter delay cell leaves, lowered where the delay cell's a pin lies below the NOR's a track, with the driver beside it, lowered with it so that their c pins line up. The shaper hangs upside down under the driver, as far right as it can go with its vss pin under the NOR's vss drop, so that their out pins meet. The bias lies on its side under the delay cell. Net a reaches the NOR over 9.9 um of wire and b over 19.8 um, c reaches the driver over 5.4 um, and out runs on a metal4 bar 6.3 um wide (`build/layout/pulsegen.out` at commit 577fcb8). The layout matched a and b at 12.6 um each before the delay cell grew with the larger switch and clamp. Now a runs straight into the NOR wherever its drop would be shorter than 0.8 um, because a shorter drop leaves a metal4 notch beside the via stack, so b carries about 10 um more wire than a. The supplies are metal5 straps. vss runs along the reference's top and under the delay cell out to the right edge, joined on the left edge. vdd runs between the delay cell and the reference and down the right edge. The driver's supply pins each lie under a 4 um strap. The outline is 171.6 by 82.1 um, 14,084 um2 against the 20,000 um2 limit.
 
 | port | edge | layer |
 |---|---|---|
@@ -71,31 +71,32 @@ The `trim` bench steps the codes in one transient and never resets, so one misma
 
 A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns took about 11 % off the trim bench's CPU time at tt, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
-The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 627fb4c, whose one uncommitted change then was the wording of `signoff/pending`), with the areas of the last `signoff run`. The range report's output-stage section takes the driver sizing's own transients, which now measure the fifth period as well.
+The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019, before the redesign for mismatch, not rerun), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 1decd6c), with the areas of the last `signoff run`. The range report's output-stage section takes the driver sizing's own transients, which now measure the fifth period as well.
 
-The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state (at commit 627fb4c), and with resistance the narrowest FWHM shrinks from 0.331 to 0.274 ns at tt and from 0.303 to 0.209 ns at ss_cold, while the peak falls from 0.398 to 0.342 V and from 0.345 to 0.158 V. At ss_cold that is under the 0.25 V limit: the sign-off on capacitance only passes peak_lowest there, overstating the peak by 0.187 V, while the extraction with resistance fails it. peak_lowest already stands in `signoff/pending`, for ss_cold_rclow, and its row says this too. One run of the bench took 8 to 10 minutes on the netlist with resistance, against 5 s with capacitance only. The other corners were not run with resistance.
+The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state at ss_hot, ss_cold, ff_cold and ss_cold_rclow (`reports/pulsegen_range.md` at commit 1decd6c). With resistance the narrowest FWHM shrinks by 0.05 to 0.15 ns, from 0.474 to 0.400 ns at ss_hot, 0.393 to 0.301 ns at ss_cold, 0.352 to 0.297 ns at ff_cold and 0.337 to 0.183 ns at ss_cold_rclow, and the peak falls from 0.358 to 0.316 V, 0.353 to 0.260 V, 0.444 to 0.403 V and 0.349 to 0.032 V. At ss_cold_rclow the narrowest impulse all but collapses, so the sign-off on capacitance only passes peak_lowest there while the extraction with resistance fails it. The loss is in the width, which the clock split's wiring shortens, more than in the driver's drive, so a larger follower would not win it back. The derating that design review R19 asks for, in the peak budget and the driver's sizing, is not made yet. One run of the bench took 8 to 10 minutes on the netlist with resistance, against seconds with capacitance only, and a simpler vss network to bring the resistance netlist within CI's time was not tried.
 
-Three planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
+Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 
 | fault | patch | must fail |
 |---|---|---|
 | nor_input_short | input a of the NOR shorted to vss by a metal3 strap | lvs |
 | metal_spacing_cut | a metal3 spacing in the NOR cut to 0.26 um | drc |
 | trim_lookup_reversed | the trim lookup keeps the farthest code in place of the nearest, in the Python that the trim bench's post script runs from the planted copy | spec:fwhm_trimmed |
+| driver_quarter_w | the output follower at a quarter of its width (10 fingers of 3.38 um in place of 21 of 6.43 um) | spec:peak_lowest |
 
-Two more patches are not entries. `tests/faults/trim_msb_open.patch` leaves the trim3 leg unconnected in the netlist generator and in the delay cell's layout. Planted by signoff's faults check at commit b2201cf, it left spec:fwhm_trimmed passing at all six corners (0.743 to 0.793 ns). In steady state the lookup picks code 9 at ff_cold, but with trim3 open codes 8 to 15 repeat codes 0 to 7, and the code nearest 0.8 ns among those still lies inside the window. `tests/faults/driver_quarter_w.patch` (the output follower at a quarter of its width) must fail spec:peak_lowest, and that row already fails without it at ss_cold_rclow, so the faults check cannot judge it. Both stand in `signoff/pending`.
+signoff's faults check caught all four in the sign-off run at commit 577fcb8. driver_quarter_w came back into the check once peak_lowest held at every corner without it. One more patch is not an entry. `tests/faults/trim_msb_open.patch` leaves the trim3 leg unconnected in the netlist generator and in the delay cell's layout. The lookup at the load picks codes 3 to 7 at the nine process and temperature points (`reports/pulsegen_trim.md` at commit 7d09f2e), so no corner needs trim3, and with it open codes 8 to 15 repeat codes 0 to 7, which still reach 0.8 ns. It stands in `signoff/pending` (below, under trim).
 
 ## Trim and mismatch
 
 The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. A target outside the widths that the codes reach has no code, and `imatun trim` stops with that message. The trim bench and `imatun mc` take the code at the nearer end there and print how far the target lies beyond the reach, so that the row fails on a width.
 
-`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit b2201cf (whose only uncommitted change was to the design review table) the chosen codes run from 4 (ss 27 C and 85 C) to 9 (ff -40 C), and the largest error after trim is +0.040 ns, at ss 85 C. The largest step is 0.153 ns, from code 0 to 1 at ss 85 C, against the plan's 0.1 ns, and the step beside the chosen code is at most 0.083 ns against 0.08 ns. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
+`make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit 7d09f2e the chosen codes run from 3 (ss 85 C) to 7 (ff -40 C), and the largest error after trim is +0.028 ns, at ss 27 C. The largest step is 0.142 ns, from code 0 to 1 at ss 85 C, against the plan's 0.1 ns, and the step beside the chosen code is at most 0.085 ns against 0.08 ns (design review R18), so both step budgets are still missed. The sizing places code 8 at the trim width at the NOR output, but the driver widens the impulse at the load by about 0.1 ns, so the lookup there picks about three codes lower, and no corner sets trim3 (R20). A scratch sizing that placed code 10 at the NOR output did make the fast corners need trim3, but its equations chose 35 base and 32 reference legs, and the top cell built from it failed DRC (a metal5 via stack off the vdd strap) and LVS (trim0 shorted to vss). That was not mended, so the kept sizing stays at code 8 and trim_msb_open stays in `signoff/pending`. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
 
 In the sign-off, the `trim` bench steps the codes in one transient and never resets, because a reset parses the deck again and draws the mismatch anew (second plan review, case 1). `tests/test_trim_check.py` runs code 0 again after code 15 in the same transient of one mismatch sample and gets the same width within 0.2 %. The `vddshift` bench picks the code at nominal VDD with the same lookup and then runs that code at the three supplies, with the clock and the trim inputs on the supply and vctrl held at its absolute value.
 
 `make mc` runs `imatun mc pulsegen --runs 40 --seed 7 --benchmark` on the extracted top cell. Sample k is drawn with seed 7 + k at every corner. Each sample runs the trim bench at tt 27 C and at ff -40 C and is trimmed on its own, and it runs the range bench at ss 85 C and at ff -40 C (second plan review, cases 3 and 4). `reports/pulsegen_mc.md` gives the trimmed widths' spread, the untrimmed sigma_W beside its Pelgrom estimate, and for each range figure the run without mismatch, the worst sample and how many samples miss the limit. A sample whose trim target lies beyond its codes' reach keeps the end code's width and counts as a miss. `make mc-long` runs 400 samples, outside CI. A sample draws the same die as signoff's sample of the same seed, because both set the kit's mismatch switch and ngspice's seed alike. `tests/test_trim_check.py` holds the tool's narrowest FWHM and peak at tt for seeds 1 and 2 to signoff's first two samples of the `narrowest` bench within 1e-4.
 
-The 40 samples ran in steady state at commit 0021571 (`imatun mc pulsegen --runs 40 --seed 7 --workers 4`, without the benchmark). The 400 samples ran at commit 52a786b, before the benches moved to steady state, and hold first-period figures. `make mc-long` was not rerun in steady state: each sample runs two trim transients of 50 clock periods and two range runs, about 3 CPU minutes, so the 400 samples would take about 20 CPU hours, some 2.5 hours of all eight of this machine's cores, which went to the sign-off and CI timing runs instead.
+The 40 samples below ran in steady state at commit 0021571 (`imatun mc pulsegen --runs 40 --seed 7 --workers 4`, without the benchmark), on the design before the redesign for mismatch. They were not rerun on the redesigned generator: a run at commit a219437 was stopped after 40 of its 160 transients, because on four workers it would have taken about 70 minutes, and the cores went to the two-core timing run of CI. The sign-off's 20 samples of the `narrowest` and `trim` benches (design review, second review case 3) are the redesigned generator's mismatch figures. The 400 samples ran at commit 52a786b, before the benches moved to steady state, and hold first-period figures. `make mc-long` was not run in steady state or on the redesigned generator: each sample runs two trim transients of 50 clock periods and two range runs, about 3 to 4 CPU minutes, so the 400 samples would take about 20 to 27 CPU hours, some 2.5 to 3.5 hours of all eight of this machine's cores, which went to the sizing, sign-off and CI timing runs instead.
 
 | figure | 40 samples, steady state | 400 samples, first period |
 |---|---|---|
@@ -109,7 +110,9 @@ The 40 samples ran in steady state at commit 0021571 (`imatun mc pulsegen --runs
 
 Every sample trims well within the limits, and the largest settle of a trim run is 0.264 % at tt (one sample, the same numerical jitter as in the sign-off of that time; with the short steps ending at 8 ns the sign-off's 20 samples stay under 0.13 %, in the `.ci/run` at commit b83ca35) and 0.100 % at ff -40 C. At the narrowest setting the generator does not hold its limits under mismatch. In the steady-state run the narrowest impulse at ss 85 C has collapsed in some samples (printed as the whole 100 ns period), so the narrowest rows under mismatch fail by far (`signoff/pending`). In the first-period run, 3 sigma of the narrowest FWHM at ss 85 C was 0.470 ns against 0.081 ns of margin without mismatch. The impulse counts of 2 in the 400 samples came from the ripple of collapsed remnants, which the counter now takes as no impulse. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the first-period run at commit bada492, was 7.9.
 
-`python -m imatun.split` asks where sigma_W comes from. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. To close the narrowest rows under mismatch, sigma_W there must come down to about 0.03 ns, and the next step is to split the two starved stages by device.
+`imatun mismatch pulsegen --setting narrowest --corner tt` (or `--setting codeN`, and any sign-off corner) asks which devices set sigma_W. Each run of the schematic clock split in steady state raises |Vth| of one device by the kit's own one sigma (its delvto, by sw_mm_vth0 / sqrt(W L) of the kit's continuous models), a group's share is |dW| times the square root of its device count, and the shares add in quadrature. The same command sets that sum beside the sigma of W over 24 seeds of the kit's Monte Carlo, and fails when they differ by more than 25 %. `reports/pulsegen_mismatch.md` (commit 3ce2c58) gives the tables. At the narrowest setting the sum is 0.034, 0.038, 0.027 and 0.032 ns at tt, ss_hot, ff_cold and ss_cold_rclow, against 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds, and at code 8 at tt 0.029 against 0.035 ns. The largest shares are now the sense stages' pfet loads and nfets and the two sets of legs, each 0.008 to 0.013 ns at the four corners. `tests/test_mismatch.py` runs the comparison at the narrowest setting at tt with 20 seeds in CI (79 ngspice runs, 5.2 minutes of the two-core pytest below).
+
+`python -m imatun.split` asks where sigma_W comes from, cell by cell. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. That report is of the design before the redesign for mismatch and was not rerun.
 
 ## Setting up
 
@@ -118,9 +121,9 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
+`make test` prints `signoff/pending` and fails on a failing test, a failed build of the netlists or GDS, SIGNOFF FAIL or SIGNOFF ERROR. Until this change a failing test only printed, because the recipe took the status of the echo after pytest. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
-On two cores `.ci/run` took 51.4 minutes on a clean clone at commit b83ca35, pinned to two cores with `taskset`; for its first 13 minutes `python -m imatun.rangereport` ran on four of the machine's other cores. pytest took 3.5 minutes, the netlists and GDS, which rerun the sizing, 20.5, and `signoff run` 27.1 (spec 22.0, faults 5.1). Within the spec step the run times, summed over each bench's runs, were: trim 22.3 minutes (26 runs of 50 clock periods), vddshift 6.0 (4.9 of them for the 16 codes that choose its code), narrowest 5.6, pair 3.1, range 3.0 and the rest 3.3. The sizing's rerun is almost all the refinement's 558 transients of 8 ns with a 4 ps step cap, each about 4 s, of which ngspice's set-up of the kit's devices takes about 1.4 s (a scratch profile of `imatun size` on eight cores at commit 2a06fcb, not kept). Before the short steps ended 8 ns after each rising edge instead of 12 ns, the whole run took 66.4 minutes on two cores (commit 0021571, spec step 31.3 minutes), and after the pair bench lost its two supply-shift chains the spec step still took 32.4 minutes (commit a52d9a4). Running pytest beside the rebuild was tried at commit a52d9a4 and gained nothing on two cores, because the rebuild keeps both busy, so `make test` runs them one after the other. On six cores `.ci/run` took 24.8 minutes at commit a52d9a4.
+On two cores the redesigned generator does not fit CI's hour. A `.ci/run` on a clean clone at commit 7d09f2e, pinned to two cores with `taskset`, was stopped after 65 minutes with the sign-off's spec step still running: after 27 minutes it had finished the range, supply, trim and narrowest benches and 3 of the 12 supply-shift runs, with pair, cells, startup, mono and the faults still to come. pytest took 10.6 minutes, 5.2 of them for the mismatch comparison (`pytest --durations` in a run beside it), and the netlists and GDS, which rerun the sizing, 26.7 minutes. During both, the machine's other cores ran the range report, the trim table, the mismatch report and an `imatun mc` run, which slowed them. That clone's pytest also failed one test, because the trim table it checks was committed after the clone. Against the 51.4 minutes of commit b83ca35, the sizing now reruns steady-state transients (16 evaluations of 23 runs and a driver grid of 64), pytest holds the mismatch comparison, the faults check plants driver_quarter_w again, and every transient carries more devices, because the clock buffers grew with the switch. The time can be won back in the sizing, where k_W at all nine corners can move from every evaluation to a check of the kept sizes, and the evaluations can be fewer, and in the `pair` and `cells` benches, which run nine periods though the pair bench settles to 0.04 % by the fifth (sign-off run at commit 577fcb8). None of that is done yet.
 
 ## Tools
 
