@@ -95,7 +95,7 @@ First review
      - The follower law at ss, 85 C, then a grid of followers and pre-driver switching points at
        ss -40 C, ss 85 C and ff -40 C with the shaper, its cap_high MIM and the top cell's wiring in
        place (``reports/pulsegen_sizing.md``). The ``range`` bench's peak_lowest on the extracted
-       top cell was 0.353 to 0.448 V at the five corners in the first period (``python -m imatun.rangereport`` at commit a507c0c), and in steady state it is 0.345 to 0.449 V there and 0.247 V at ss_cold_rclow (the same report at commit 627fb4c). With the fault
+       top cell was 0.353 to 0.448 V at the five corners in the first period (``python -m imatun.rangereport`` at commit a507c0c), and in steady state it was 0.345 to 0.449 V there and 0.247 V at ss_cold_rclow (the same report at commit 627fb4c). After the redesign for mismatch it is 0.349 to 0.444 V at the six corners, and signoff's faults check catches driver_quarter_w on spec:peak_lowest (signoff run at commit 577fcb8). With the fault
        driver_quarter_w planted (``tests/faults/driver_quarter_w.patch`` and ``make views`` on a
        copy at commit ff8311a, then ``signoff sim signoff/pulsegen.toml range``) the lowest peak is
        0.198 to 0.267 V, under the limit at tt, ss_cold and ss_hot, so the row fails, though not as
@@ -109,7 +109,7 @@ First review
      - 14 pC of load charge plus the bias current.
      - The ``supply`` bench at the widest setting and at the narrowest: 0.289 to 0.391 mA at the
        five corners over the first period (``python -m imatun.rangereport`` at commit a507c0c), and 0.279 to 0.385 mA at
-       the six corners in steady state (``reports/pulsegen_range.md`` at commit 627fb4c). While the clock is low the keeper and clamp hold every leg of the
+       the six corners in steady state (``reports/pulsegen_range.md`` at commit 627fb4c), and 0.313 to 0.416 mA after the redesign for mismatch (signoff run at commit 577fcb8). While the clock is low the keeper and clamp hold every leg of the
        delay cell on, so the widest setting draws a static current in that half period.
        ``tests/test_load_by_hand.py`` holds the average to both clock phases' static currents plus
        the load charge V W / R, within 10 %.
