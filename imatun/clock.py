@@ -290,6 +290,20 @@ def node_words(nominal):
     return sentences
 
 
+def duty_sentences(slope, short, long):
+    """The duty paragraph from the duty slope and the runs at the shortest and the longest duty."""
+    sentences = [
+        f"A least-squares fit over {DUTY_SPAN[0]} to {DUTY_SPAN[1]} % duty gives {slope:+.3f} % of the 50 % width "
+        f"per percent of duty, so the width moves by {duty_move(slope):.2f} % over that span.",
+        f"The plan aims at less than {DUTY_AIM:g} %, and the aim is "
+        + ("met." if duty_aim_met(slope) else "not met."),
+    ]
+    if slope < 0 and all(abs(long[name]["at_rise"][-1]) > abs(short[name]["at_rise"][-1]) for name in NODES):
+        sentences.append("A longer high time leaves a shorter low time for the falling edge's kick to decay, and "
+                         "the bias at the rising edge moves further off as the width falls.")
+    return sentences
+
+
 def write_up(results, commit):
     nominal = results[NOMINAL.name]
     widths = nominal["widths"]
@@ -372,17 +386,7 @@ def write_up(results, commit):
                      f"{mv(found['vbias']['at_rise'][-1])} | {mv(found['vbp']['at_rise'][-1])} |")
     lines.append("")
     slope = duty_slope({round(100 * clock.duty): results[clock.name]["widths"][-1] for clock in DUTIES})
-    sentences = [
-        f"A least-squares fit over {DUTY_SPAN[0]} to {DUTY_SPAN[1]} % duty gives {slope:+.3f} % of the 50 % width "
-        f"per percent of duty, so the width moves by {duty_move(slope):.2f} % over that span.",
-        f"The plan aims at less than {DUTY_AIM:g} %, and the aim is "
-        + ("met." if duty_aim_met(slope) else "not met."),
-    ]
-    short, long = results[DUTIES[0].name], results[DUTIES[-1].name]
-    if slope < 0 and all(abs(long[name]["at_rise"][-1]) > abs(short[name]["at_rise"][-1]) for name in NODES):
-        sentences.append("A longer high time leaves a shorter low time for the falling edge's kick to decay, and "
-                         "the bias at the rising edge moves further off as the width falls.")
-    lines += paragraph(*sentences)
+    lines += paragraph(*duty_sentences(slope, results[DUTIES[0].name], results[DUTIES[-1].name]))
 
     # settle
     late = unsettled(results)

@@ -136,6 +136,28 @@ def test_duty_aim(slope, met):
     assert clock.duty_aim_met(slope) is met
 
 
+def at_rise(vbias, vbp):
+    return {"vbias": {"at_rise": [0.0, vbias]}, "vbp": {"at_rise": [0.0, vbp]}}
+
+
+EXPLANATION = "A longer high time leaves a shorter low time"
+
+
+@pytest.mark.parametrize("slope, short, long, explained", [
+    (-0.3, at_rise(1e-3, -2e-3), at_rise(3e-3, -4e-3), True),
+    (-0.001, at_rise(-1e-3, 2e-3), at_rise(-1.1e-3, 2.1e-3), True),
+    (0.0, at_rise(1e-3, -2e-3), at_rise(3e-3, -4e-3), False),
+    (0.3, at_rise(1e-3, -2e-3), at_rise(3e-3, -4e-3), False),
+    (-0.3, at_rise(1e-3, -2e-3), at_rise(1e-3, -4e-3), False),
+    (-0.3, at_rise(1e-3, -2e-3), at_rise(3e-3, -1.9e-3), False),
+], ids=["falling", "barely_falling", "flat", "rising", "vbias_held", "vbp_shrinking"])
+def test_duty_paragraph_explains_only_a_falling_width_with_growing_offsets(slope, short, long, explained):
+    sentences = clock.duty_sentences(slope, short, long)
+    assert sentences[0].startswith(f"A least-squares fit over 45 to 55 % duty gives {slope:+.3f} %")
+    assert any(EXPLANATION in sentence for sentence in sentences) is explained
+    assert len(sentences) == 2 + explained
+
+
 # deck
 
 def test_ruler_follows_the_clock_period():
