@@ -42,7 +42,7 @@ Xdrvn_t_0 d_t c_t 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 Xdrvp_t_0 d_t c_t sup_t sup_t sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 
 .control
-tran 1e-11 9.02e-07 0 2e-09
+tran 1e-11 5.02e-07 0 2e-09
 wrdata pair_period.txt v(c_s) v(c_f) v(c_t)
 wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)
 .endc

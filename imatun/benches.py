@@ -16,8 +16,11 @@ RAMP_SETTLE = 5e-6
 SETTLED = 4
 # a setting stepped in while the clock runs holds for three periods, and the third is measured
 HOLD = 3
-# the cells and pair benches bias their cells from a bias cell of their own, which settles slower
+# The cells bench biases its cells from a bias cell of its own, which settles slower: its tA still
+# moved 0.34 % from the fourth period to the fifth at ss_hot (signoff sim of cells and pair at commit
+# 55914e4 with five periods). The pair bench settled to 0.04 % there, so it measures the fifth.
 CELLS_SETTLED = 8
+PAIR_SETTLED = SETTLED
 # trim and supply steps come this long after a rising edge, once the impulse has ended
 SWITCH = 20e-9
 SWITCH_EDGE = 1e-9
@@ -185,7 +188,7 @@ def pair_deck(sizing):
     lines += [
         "",
         ".control",
-        transient(CELLS_SETTLED),
+        transient(PAIR_SETTLED),
         "wrdata pair_period.txt " + " ".join(f"v(c_{tag})" for tag in PAIR),
         "wrdata pair_edges.txt v(a_s) v(b_s) v(a_f) v(b_f) v(a_t) v(b_t)",
         ".endc",

@@ -10,6 +10,7 @@ from .characterise import revision
 from .errors import ImatunError, SpecError
 from .pdk import model_library
 from .report import sizing_report
+from .runner import show_progress
 
 BLOCKS = ("pulsegen",)
 
@@ -127,6 +128,7 @@ def main(argv=None):
     sampler.add_argument("--root", default=".", help="project folder to write into")
     mismatch.add_arguments(commands.add_parser("mismatch", help="each device group's share of the width's mismatch"))
     arguments = parser.parse_args(argv)
+    show_progress()
     try:
         {"size": size, "trim": trim, "mc": montecarlo, "mismatch": mismatch.command}[arguments.command](arguments)
     except (ImatunError, ValueError) as error:

@@ -177,7 +177,7 @@ def refine(spec, sizing, runs_dir, corners, equation, wiring):
         for corner in corners:
             jobs.append(job(f"driver{index:02d}_{corner.tag}", spec, candidate, corner, Setting(0, 0.0), wiring))
             keys.append((index, corner))
-    run_many(jobs, runs_dir)
+    run_many(jobs, runs_dir, stage="driver grid")
     figures = {}
     for item, key in zip(jobs, keys):
         figures[key] = impulse(Path(runs_dir) / item.name, spec.vdd)
@@ -220,7 +220,8 @@ def size(spec, sizing, runs_dir, resistor, slowest, corners, wiring):
     """
     finger = spec.driver["follower_finger"]
     aim = spec.driver["peak_aim"]
-    probe = run_many([follower_probe_job(f"follower_{slowest.tag}", slowest, spec.vdd, finger, aim)], runs_dir)[0]
+    probe = run_many([follower_probe_job(f"follower_{slowest.tag}", slowest, spec.vdd, finger, aim)], runs_dir,
+                     stage="follower probe")[0]
     fingers = follower_count(aim, spec.load_ohm, probe["i_follower"])
     equation = {"fingers": fingers, "finger_ma": probe["i_follower"] * 1e3, "corner": slowest.name}
 

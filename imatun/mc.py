@@ -79,9 +79,9 @@ def pelgrom_estimate(block, sizing, runs_dir, code):
     return study.pelgrom(block, sizing, leg, draw, code)[0]
 
 
-def timed(jobs, runs_dir, count):
+def timed(jobs, runs_dir, count, stage):
     start = time.perf_counter()
-    run_many(jobs, runs_dir, count)
+    run_many(jobs, runs_dir, count, stage=stage)
     return time.perf_counter() - start
 
 
@@ -92,7 +92,7 @@ def benchmark(block, sizing, netlist_file, seeds, runs_dir, count):
     for label, pool in (("one", 1), ("every", count)):
         jobs = [Job(f"bench_{label}_{seed:04d}", sample_jobs(block, sizing, netlist_file, seed)[("trim", "tt")].deck)
                 for seed in seeds]
-        seconds = timed(jobs, runs_dir, pool)
+        seconds = timed(jobs, runs_dir, pool, f"benchmark on {pool} worker" + ("s" if pool > 1 else ""))
         passes[label] = (seconds, [code_widths(Path(runs_dir) / job.name, block.vdd)[0] for job in jobs])
     if passes["one"][1] != passes["every"][1]:
         raise MeasureError("the trim runs gave other widths on one worker than on every core")
@@ -105,14 +105,14 @@ def run_samples(block, sizing, netlist_file, runs, seed, runs_dir, count=None, b
     count = count or workers()
     target = block.width["trim_target"]
     nominal = nominal_jobs(block, sizing, netlist_file)
-    run_many(list(nominal.values()), runs_dir, count)
+    run_many(list(nominal.values()), runs_dir, count, stage="runs without mismatch")
     nominal_codes = {label: trimmed(code_widths(Path(runs_dir) / nominal[("trim", label)].name, block.vdd)[0],
                                     target, f"{label}, no mismatch")[0] for label, _, _ in TRIMS}
     nominal_range = {label: range_figures(Path(runs_dir) / nominal[("range", label)].name, block.vdd)
                      for label, _, _ in RANGES}
     seeds = list(range(seed, seed + runs))
     per_sample = [sample_jobs(block, sizing, netlist_file, s) for s in seeds]
-    seconds = timed([job for jobs in per_sample for job in jobs.values()], runs_dir, count)
+    seconds = timed([job for jobs in per_sample for job in jobs.values()], runs_dir, count, "mismatch samples")
     samples = [sample_figures(runs_dir, jobs, target, nominal_codes, s, block.vdd) for jobs, s in zip(per_sample, seeds)]
     spread = [sample["trim_tt"]["at_nominal"] for sample in samples]
     if len(set(spread)) < 2:

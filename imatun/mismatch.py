@@ -293,7 +293,7 @@ def compare(block, sizing, setting_name, corner_name, runs_dir, seeds=SEEDS, cou
     every = [reference] + [job for _, _, _, job in shifted] + drawn
 
     started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = run_many(every, runs_dir, count)
+    results = run_many(every, runs_dir, count, stage=f"one-sigma shifts and {seeds} seeds, {setting_name} at {corner_name}")
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     cost = {"runs": len(every), "workers": count or workers(), "wall": time.monotonic() - started,
             "cpu": ended.ru_utime + ended.ru_stime - used.ru_utime - used.ru_stime}

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from .benches import CELLS_SETTLED as SETTLED, PAIR, PERIOD, START, window
+from .benches import PAIR, PAIR_SETTLED as SETTLED, PERIOD, START, window
 from .errors import ImatunError
 from .measure import count_pulses, crossing, peak, pulse, read_wrdata, signoff_run
 

@@ -25,10 +25,27 @@ def devices_table(sizing):
 
 def objective_rows(record):
     lines = ["| objective | aim | before | after |", "|---|---|---|---|"]
-    senses = {"equal": "=", "max": "at most", "min": "at least", "abs": "within +-"}
+    senses = {"equal": "=", "max": "at most", "min": "at least"}
     for label, (before, target, sense) in record["before"].items():
         after = record["after"][label][0]
         lines.append(f"| {label} | {senses[sense]} {target:.3g} | {before:.3f} | {after:.3f} |")
+    return lines
+
+
+def supply_rows(spec, supply):
+    code = spec.design["trim_code"]
+    shift = 100 * spec.vdd_shift
+    lines = [
+        f"k_W, the width's supply coefficient d ln W / d ln VDD at code {code}, is checked once on the kept sizes",
+        f"at every paired sizing corner, from the widths at {1 - spec.vdd_shift:g} and {1 + spec.vdd_shift:g} times VDD. The equations size the",
+        "share resistor for it, and the search does not aim at it. A k_W of 0.35 moves the width by about",
+        f"{0.35 * shift:.2f} % for a {shift:g} % supply step. These widths changed by at most {supply['settle_pct']:.3f} % from the period before.",
+        "",
+        "| corner | k_W | aim | |",
+        "|---|---|---|---|",
+    ]
+    for corner, (value, aim, good) in supply["figures"].items():
+        lines.append(f"| {corner} | {value:+.3f} | within +-{aim:.2f} | {'met' if good else 'not met'} |")
     return lines
 
 
@@ -106,6 +123,7 @@ def sizing_report(spec, sizing, rows, spread, checks, record, command):
     ]
     for name, (start, kept) in record["free"].items():
         lines.append(f"| {name} | {start:g} | {kept:g} |")
+    lines += ["", *supply_rows(spec, record["supply"])]
     lines += ["", *driver_section(spec, record["driver"])]
     lines += [
         "",

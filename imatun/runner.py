@@ -2,7 +2,9 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,6 +23,9 @@ FATAL = re.compile(
 
 # A deliberately generous ceiling; a run that needs it has hung and fails.
 TIMEOUT_S = 900
+
+# progress lines on stderr, turned on by the command line so that benches and tests stay quiet
+progress = {"shown": False, "start": time.monotonic()}
 
 
 @dataclass
@@ -101,11 +106,26 @@ def workers():
     return max(1, min(len(os.sched_getaffinity(0)), 8))
 
 
-def run_many(jobs, runs_dir, count=None):
+def show_progress():
+    """Print a line on stderr as each run finishes, timed from now."""
+    progress["shown"] = True
+    progress["start"] = time.monotonic()
+
+
+def progress_line(stage, done, total, elapsed):
+    minutes, seconds = divmod(int(elapsed), 60)
+    return f"imatun: {stage}: {done} of {total} runs done, {minutes}:{seconds:02d} elapsed"
+
+
+def run_many(jobs, runs_dir, count=None, stage="simulations"):
     """Results of every job, in order; the first failure is raised."""
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise SimulationError("two jobs share a run folder")
     with ThreadPoolExecutor(max_workers=count or workers()) as pool:
         futures = [pool.submit(run, job, runs_dir) for job in jobs]
+        if progress["shown"]:
+            for done, _ in enumerate(as_completed(futures), 1):
+                print(progress_line(stage, done, len(futures), time.monotonic() - progress["start"]),
+                      file=sys.stderr, flush=True)
         return [future.result() for future in futures]

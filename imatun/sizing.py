@@ -490,43 +490,54 @@ def refine_runs(spec, slowest, fastest):
     vdd = spec.vdd
     trim = spec.design["vctrl_trim"]
     code = spec.design["trim_code"]
-    low, high = 1 - spec.vdd_shift, 1 + spec.vdd_shift
-    nominal = spec.corner("tt", 27)
-    settings = {corner: {"ctrimlo": Setting(code, trim, low), "ctrimhi": Setting(code, trim, high)}
-                for corner in spec.corners() if not corner.crossing}
-    settings[nominal]["ctrim"] = Setting(code, trim)
-    settings[slowest].update({"c0": Setting(0, 0.0), "c1": Setting(1, trim)})
-    settings[fastest].update({"c15": Setting(15, trim), "wide": Setting(15, vdd)})
+    settings = {spec.corner("tt", 27): {"ctrim": Setting(code, trim)}}
+    settings.setdefault(slowest, {}).update({"c0": Setting(0, 0.0), "c1": Setting(1, trim)})
+    settings.setdefault(fastest, {}).update({"c15": Setting(15, trim), "wide": Setting(15, vdd)})
     return {(corner, tag): setting for corner, group in settings.items() for tag, setting in group.items()}
 
 
+def supply_runs(spec):
+    """The trim code at the low and high supply at every paired sizing corner."""
+    trim = spec.design["vctrl_trim"]
+    code = spec.design["trim_code"]
+    low, high = 1 - spec.vdd_shift, 1 + spec.vdd_shift
+    return {(corner, tag): Setting(code, trim, scale)
+            for corner in spec.corners() if not corner.crossing
+            for tag, scale in (("ctrimlo", low), ("ctrimhi", high))}
+
+
 def objectives(spec, results, slowest, fastest):
-    """Each objective of the refinement, in ns or as a supply coefficient, from one evaluation."""
+    """Each objective of the refinement, in ns, from one evaluation."""
     budget = spec.budgets()
-    low, high = spec.vdd * (1 - spec.vdd_shift), spec.vdd * (1 + spec.vdd_shift)
     nominal = spec.corner("tt", 27)
 
     def width(corner, tag):
         return results[(corner, tag)]["width"]
 
-    figures = {
-        f"trim width at tt, 27 C (ns)": (width(nominal, "ctrim") * 1e9, budget["trim"] * 1e9, "equal"),
+    return {
+        "trim width at tt, 27 C (ns)": (width(nominal, "ctrim") * 1e9, budget["trim"] * 1e9, "equal"),
         f"narrowest at {slowest.name} (ns)": (width(slowest, "c0") * 1e9, budget["narrowest"] * 1e9, "max"),
         f"first trim step at {slowest.name} (ns)": (
             (width(slowest, "c1") - width(slowest, "c0")) * 1e9, STEP_AIM * budget["step"] * 1e9, "max"),
         f"code 15 at {fastest.name} (ns)": (width(fastest, "c15") * 1e9, budget["trim_high"] * 1e9, "min"),
         f"widest at {fastest.name} (ns)": (width(fastest, "wide") * 1e9, (budget["widest"] + WIDEST_MARGIN) * 1e9, "min"),
     }
+
+
+def supply_figures(spec, results):
+    """k_W at the trim code at every paired sizing corner, each with its aim and whether it holds."""
+    low, high = spec.vdd * (1 - spec.vdd_shift), spec.vdd * (1 + spec.vdd_shift)
+    figures = {}
     for corner in spec.corners():
         if not corner.crossing:
-            k = supply_coefficient(width(corner, "ctrimlo"), width(corner, "ctrimhi"), low, high)
-            figures[f"k_W at code {spec.design['trim_code']}, {corner.name}"] = (k, K_AIM, "abs")
+            k = supply_coefficient(results[(corner, "ctrimlo")]["width"], results[(corner, "ctrimhi")]["width"],
+                                   low, high)
+            figures[corner.name] = (k, K_AIM, abs(k) <= K_AIM)
     return figures
 
 
 def cost(figures):
-    """Squared shortfalls, each over its tolerance: widths to 10 or 20 ps, and the supply coefficient
-    at the trim code to 0.05 beyond K_AIM at every sizing corner."""
+    """Squared shortfalls, each over its tolerance: the trim width to 20 ps, the others to 10 ps."""
     total = 0.0
     for label, (value, target, sense) in figures.items():
         if sense == "equal":
@@ -535,27 +546,38 @@ def cost(figures):
             total += (max(0.0, value - target) / 0.01) ** 2
         elif sense == "min":
             total += (max(0.0, target - value) / 0.01) ** 2
-        elif sense == "abs":
-            total += (max(0.0, abs(value) - target) / 0.05) ** 2 + (value / 0.5) ** 2
         else:
             raise ValueError(f"objective {label!r} has no sense {sense!r}")
     return total
 
 
-def evaluate(spec, sizing, runs_dir, name, slowest, fastest):
-    """The objectives and the largest period-to-period change of a width. Each setting has a run of
-    its own, because chains that share a run share its time steps and cost more together."""
+def simulate(spec, sizing, runs, runs_dir, name, stage):
+    """Widths of every setting, each in a run of its own, because chains that share a run share its
+    time steps and cost more together; and the largest period-to-period change of a width."""
     runs_dir = Path(runs_dir)
-    runs = refine_runs(spec, slowest, fastest)
     jobs = [pair.job(f"{name}_{index:02d}_{corner.tag}_{tag}", sizing, corner, {tag: setting}, spec.vdd, WIRING,
                      period=REFINE_PERIOD)
             for index, ((corner, tag), setting) in enumerate(runs.items())]
-    run_many(jobs, runs_dir)
+    run_many(jobs, runs_dir, stage=stage)
     results = {}
     for job, ((corner, tag), setting) in zip(jobs, runs.items()):
         results[(corner, tag)] = pair.widths(runs_dir / job.name, {tag: setting}, spec.vdd, REFINE_PERIOD)[tag]
-    settle = max(found["settle"] for found in results.values())
+    return results, max(found["settle"] for found in results.values())
+
+
+def evaluate(spec, sizing, runs_dir, name, slowest, fastest):
+    """The objectives of one candidate and the largest period-to-period change of its widths."""
+    results, settle = simulate(spec, sizing, refine_runs(spec, slowest, fastest), runs_dir, name,
+                               f"refinement, {name}")
     return objectives(spec, results, slowest, fastest), settle
+
+
+def supply_check(spec, sizing, runs_dir):
+    """k_W at the trim code of the kept sizes at every paired sizing corner, run once and not in every
+    evaluation."""
+    results, settle = simulate(spec, sizing, supply_runs(spec), runs_dir, "supply",
+                               "supply coefficient of the kept sizes")
+    return {"figures": supply_figures(spec, results), "settle_pct": settle}
 
 
 def refine(spec, start, runs_dir, slowest, fastest):
@@ -667,7 +689,7 @@ def size(spec, runs_dir):
     corners = spec.corners()
     nominal_corner = spec.corner("tt", 27)
     probe_jobs = [legs.probe_job(f"probe_{corner.tag}", corner, vdd, probes(spec)) for corner in corners]
-    probe_at = dict(zip(corners, map(probe_results, run_many(probe_jobs, runs_dir))))
+    probe_at = dict(zip(corners, map(probe_results, run_many(probe_jobs, runs_dir, stage="equations, device probes"))))
     cells, plan, scales = choose(spec, probe_at[nominal_corner], probe_at)
     start = sizing_file(spec, cells)
     start["plan"] = plan
@@ -675,6 +697,7 @@ def size(spec, runs_dir):
     slowest, fastest = slowest_and_fastest(scales)
     sizing, record = refine(spec, start, runs_dir, slowest, fastest)
     record["slowest"], record["fastest"] = slowest.name, fastest.name
+    record["supply"] = supply_check(spec, sizing, runs_dir)
     record["free"] = {name: (value, after) for (name, _, _), value, after in
                       zip(FREE, free_values(start), free_values(sizing))}
 
@@ -691,7 +714,7 @@ def size(spec, runs_dir):
 
     bias_text = netlist.spice("pulsegen_bias", sizing)
     leg_jobs = [legs.leg_job(f"legs_{corner.tag}", corner, vdd, sizing, bias_text) for corner in corners]
-    legs_at = dict(zip(corners, map(probe_results, run_many(leg_jobs, runs_dir))))
+    legs_at = dict(zip(corners, map(probe_results, run_many(leg_jobs, runs_dir, stage="leg currents of the sized cells"))))
     rows = predict(spec, sizing, legs_at)
     spread, checks = ratio_check(spec, rows)
     return sizing, rows, spread, checks, scales, record

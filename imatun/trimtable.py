@@ -55,7 +55,7 @@ def trim_job(name, corner, vdd, netlist, sizing, seed=None):
 def run_table(block, sizing, corners, target, netlist, runs_dir):
     """Widths of every code and the trim at each corner."""
     jobs = [trim_job(f"trim_{corner.tag}", corner, block.vdd, netlist, sizing) for corner in corners]
-    run_many(jobs, runs_dir)
+    run_many(jobs, runs_dir, stage="trim table")
     table = {}
     for corner, job in zip(corners, jobs):
         widths, _ = code_widths(Path(runs_dir) / job.name, block.vdd)

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import periodic, write_columns
 from imatun import pairpost
-from imatun.benches import CELLS_SETTLED as SETTLED, PERIOD, START, stop
+from imatun.benches import PAIR_SETTLED as SETTLED, PERIOD, START, stop
 from imatun.errors import MeasureError
 
 VDD = 1.2

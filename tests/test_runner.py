@@ -68,3 +68,26 @@ def test_ngspice_run_and_its_failures(tmp_path):
         run(Job("broken", RC.replace("r1 in out 1k", "r1 in out"), ["t50"]), tmp_path)
     with pytest.raises(SimulationError):
         run_many([Job("same", RC, ["t50"]), Job("same", RC, ["t50"])], tmp_path)
+
+
+def test_progress_counts_every_run(monkeypatch, capsys, tmp_path):
+    from imatun import runner
+
+    monkeypatch.setattr(runner, "run", lambda job, runs_dir: {"name": job.name})
+    monkeypatch.setitem(runner.progress, "shown", False)
+    run_many([Job("quiet", "")], tmp_path)
+    assert capsys.readouterr().err == ""
+
+    monkeypatch.setitem(runner.progress, "shown", True)
+    jobs = [Job(f"run{index}", "") for index in range(5)]
+    assert run_many(jobs, tmp_path, 2, stage="driver grid") == [{"name": job.name} for job in jobs]
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == len(jobs)
+    assert [line.split(": ")[1] for line in lines] == ["driver grid"] * 5
+    assert [line.split(": ")[2].split(" runs")[0] for line in lines] == [f"{done} of 5" for done in range(1, 6)]
+
+
+def test_progress_line_reads_minutes_and_seconds():
+    from imatun.runner import progress_line
+
+    assert progress_line("trim table", 3, 9, 125.7) == "imatun: trim table: 3 of 9 runs done, 2:05 elapsed"

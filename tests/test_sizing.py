@@ -94,8 +94,6 @@ def test_cost_counts_each_shortfall():
     assert sizing.cost({"n": (0.37, 0.38, "max")}) == 0
     assert sizing.cost({"n": (0.39, 0.38, "max")}) == pytest.approx(1.0)
     assert sizing.cost({"r": (0.86, 0.87, "min")}) == pytest.approx(1.0)
-    assert sizing.cost({"k": (0.4, 0.35, "abs")}) > sizing.cost({"k": (0.3, 0.35, "abs")})
-    assert sizing.cost({"k": (-0.4, 0.35, "abs")}) == pytest.approx(sizing.cost({"k": (0.4, 0.35, "abs")}))
 
 
 def test_cost_refuses_an_objective_without_a_sense():
@@ -103,18 +101,32 @@ def test_cost_refuses_an_objective_without_a_sense():
         sizing.cost({"k": (0.1, 0.35, "edge")})
 
 
-def test_supply_coefficient_is_an_objective_at_every_paired_corner(block):
+def test_an_evaluation_runs_the_five_width_settings_alone(block):
     slowest, fastest = block.corner("ss", 85), block.corner("ff", -40)
     runs = sizing.refine_runs(block, slowest, fastest)
-    results = {key: {"width": 0.8e-9 * (1.01 if key[1] == "ctrimhi" else 1.0)} for key in runs}
-    figures = sizing.objectives(block, results, slowest, fastest)
-    coefficients = [label for label in figures if label.startswith("k_W")]
+    assert sorted((corner.name, tag) for corner, tag in runs) == sorted([
+        ("tt 27 C", "ctrim"), (slowest.name, "c0"), (slowest.name, "c1"), (fastest.name, "c15"), (fastest.name, "wide")])
+    results = {key: {"width": 0.8e-9} for key in runs}
+    assert not any(label.startswith("k_W") for label in sizing.objectives(block, results, slowest, fastest))
+
+
+def test_supply_coefficient_is_checked_at_every_paired_corner(block):
+    runs = sizing.supply_runs(block)
     paired = [corner for corner in block.corners() if not corner.crossing]
-    assert len(coefficients) == len(paired) == 9
-    assert not any("R and C low" in label and "ss" in label for label in coefficients)
-    # 1 % wider at 1.05 against 0.95 times VDD
-    value, aim, sense = figures[f"k_W at code {block.design['trim_code']}, tt 27 C"]
-    assert value == pytest.approx(np.log(1.01) / np.log(1.05 / 0.95)) and sense == "abs"
+    assert len(runs) == 2 * len(paired) == 18
+    assert {setting.code for setting in runs.values()} == {block.design["trim_code"]}
+    # k_W just inside the aim at tt 27 C and just past it, negative, at ff 85 C; the rest flat
+    span = np.log(1.05 / 0.95)
+    tt, ff = block.corner("tt", 27), block.corner("ff", 85)
+    scale = {(tt, "ctrimhi"): np.exp(0.34 * span), (ff, "ctrimhi"): np.exp(-0.36 * span)}
+    results = {key: {"width": 0.8e-9 * scale.get(key, 1.0)} for key in runs}
+    figures = sizing.supply_figures(block, results)
+    assert len(figures) == 9 and not any("R and C low" in name and "ss" in name for name in figures)
+    value, aim, good = figures["tt 27 C"]
+    assert value == pytest.approx(0.34) and aim == sizing.K_AIM and good
+    value, _, good = figures[ff.name]
+    assert value == pytest.approx(-0.36) and not good
+    assert figures[block.corner("ss", 85).name][0] == pytest.approx(0)
 
 
 def test_a_candidate_that_snaps_to_one_already_run_is_not_run_again(block, monkeypatch, tmp_path, root):

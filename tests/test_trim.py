@@ -199,7 +199,7 @@ def test_a_target_out_of_reach_stops_trim_and_writes_nothing(tmp_path, capsys, m
     netlist = tmp_path / "pulsegen.spice"
     netlist.write_text(".subckt pulsegen clk vctrl trim0 trim1 trim2 trim3 out mono vdd vss\n.ends\n")
     # the runs are replaced by widths that reach 0.3 to 1.35 ns at every corner
-    monkeypatch.setattr(trimtable, "run_many", lambda jobs, runs_dir: None)
+    monkeypatch.setattr(trimtable, "run_many", lambda jobs, runs_dir, stage: None)
     monkeypatch.setattr(trimtable, "code_widths", lambda folder, supply: ({c: (0.3 + 0.07 * c) * 1e-9 for c in range(16)}, 0.0))
     assert trim(tmp_path, "--target-fwhm", "1.4n", "--netlist", str(netlist)) == 1
     error = capsys.readouterr().err

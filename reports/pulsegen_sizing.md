@@ -27,8 +27,8 @@ code 15 width of 0.936 ns at the fastest and a largest first trim step of
 so they held 16 distinct candidates, the start included, and each was simulated once,
 every setting below in a run of its own (1 gave no impulse and scored as failed). The
 slowest corner is ss 85 C, R and C high and the fastest ff -40 C, R and C low.
-The refined sizes were kept; the weighted shortfall went from 41.5 to
-1.1. Their widths changed by at most 0.100 % from the period before.
+The refined sizes were kept; the weighted shortfall went from 40.3 to
+0.4. Their widths changed by at most 0.100 % from the period before.
 
 | objective | aim | before | after |
 |---|---|---|---|
@@ -37,15 +37,6 @@ The refined sizes were kept; the weighted shortfall went from 41.5 to
 | first trim step at ss 85 C, R and C high (ns) | at most 0.095 | 0.117 | 0.101 |
 | code 15 at ff -40 C, R and C low (ns) | at least 0.87 | 0.833 | 0.908 |
 | widest at ff -40 C, R and C low (ns) | at least 1.4 | 1.401 | 1.523 |
-| k_W at code 8, tt -40 C | within +- 0.35 | -0.058 | 0.007 |
-| k_W at code 8, tt 27 C | within +- 0.35 | -0.103 | -0.069 |
-| k_W at code 8, tt 85 C | within +- 0.35 | -0.226 | -0.209 |
-| k_W at code 8, ss -40 C, R and C high | within +- 0.35 | -0.151 | -0.087 |
-| k_W at code 8, ss 27 C, R and C high | within +- 0.35 | -0.109 | -0.077 |
-| k_W at code 8, ss 85 C, R and C high | within +- 0.35 | -0.200 | -0.161 |
-| k_W at code 8, ff -40 C, R and C low | within +- 0.35 | -0.025 | -0.056 |
-| k_W at code 8, ff 27 C, R and C low | within +- 0.35 | -0.184 | -0.138 |
-| k_W at code 8, ff 85 C, R and C low | within +- 0.35 | -0.344 | -0.249 |
 
 | free size | start | kept |
 |---|---|---|
@@ -53,6 +44,23 @@ The refined sizes were kept; the weighted shortfall went from 41.5 to
 | share_l | 14.84 | 15.72 |
 | vctrl_w | 0.86 | 0.95 |
 | reference_legs | 27 | 26 |
+
+k_W, the width's supply coefficient d ln W / d ln VDD at code 8, is checked once on the kept sizes
+at every paired sizing corner, from the widths at 0.95 and 1.05 times VDD. The equations size the
+share resistor for it, and the search does not aim at it. A k_W of 0.35 moves the width by about
+1.75 % for a 5 % supply step. These widths changed by at most 0.086 % from the period before.
+
+| corner | k_W | aim | |
+|---|---|---|---|
+| tt -40 C | +0.007 | within +-0.35 | met |
+| tt 27 C | -0.069 | within +-0.35 | met |
+| tt 85 C | -0.209 | within +-0.35 | met |
+| ss -40 C, R and C high | -0.087 | within +-0.35 | met |
+| ss 27 C, R and C high | -0.077 | within +-0.35 | met |
+| ss 85 C, R and C high | -0.161 | within +-0.35 | met |
+| ff -40 C, R and C low | -0.056 | within +-0.35 | met |
+| ff 27 C, R and C low | -0.138 | within +-0.35 | met |
+| ff 85 C, R and C low | -0.249 | within +-0.35 | met |
 
 ## Driver and shaper
 
