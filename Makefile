@@ -26,6 +26,8 @@ netlist: install
 	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff --root build/resized
 	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
 	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches
+	$(BIN)/imatun size vcdl --taps 8 --frame 20n --root build/resized
+	$(BIN)/python -m imatun.vcdl.cells sizing/vcdl.json build/netlist
 
 # netlists and GDS again from the sizing file as it stands, for a planted fault that patches it
 views:
@@ -45,6 +47,20 @@ build/gds/pulsegen_delay.gds build/gds/pulsegen_ref.gds: layout/starved.tcl
 # the top cell places the subcells as their scripts saved them in build/layout
 build/gds/pulsegen.gds: $(CELLS:%=build/gds/%.gds) layout/starved.tcl
 
+# the delay line, from its own sizing file and outside make gds
+VCDL_CELLS := vcdl_stage vcdl
+
+.PHONY: gds-vcdl
+gds-vcdl: $(VCDL_CELLS:%=build/gds/%.gds)
+
+$(VCDL_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/devices.tcl layout/starved.tcl sizing/vcdl.json
+	mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl > build/layout/$*.out 2>&1 || { tail -20 build/layout/$*.out; exit 1; }
+	test -s $@
+
+# the line places the stage as its script saved it in build/layout
+build/gds/vcdl.gds: build/gds/vcdl_stage.gds
+
 # signoff's extracted top cell, which imatun trim and imatun mc simulate
 extracted: gds
 	signoff extract signoff/pulsegen.toml pulsegen
@@ -61,18 +77,20 @@ mc: install extracted
 mc-long: install extracted
 	$(BIN)/imatun mc pulsegen --runs 400 --seed 7
 
-signoff: netlist gds
+signoff: netlist gds gds-vcdl
 	signoff run signoff/pulsegen.toml
+	signoff run signoff/vcdl.toml
 
 # each step prints its wall time
 test: install
 	@start=$$(date +%s); status=0; $(BIN)/python -m pytest -q -rxXs || status=$$?; \
 	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 	rm -rf build/resized build/netlist build/benches build/gds
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlist gds || status=$$?; \
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlist gds gds-vcdl || status=$$?; \
 	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); status=0; signoff run signoff/pulsegen.toml || status=$$?; \
-	echo "=== signoff took $$(( $$(date +%s) - start )) s"; \
+	@status=0; for block in pulsegen vcdl; do \
+	start=$$(date +%s); signoff run signoff/$$block.toml || status=$$?; \
+	echo "=== signoff of $$block took $$(( $$(date +%s) - start )) s"; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

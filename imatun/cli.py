@@ -11,8 +11,11 @@ from .errors import ImatunError, SpecError
 from .pdk import model_library
 from .report import sizing_report
 from .runner import show_progress
+from .vcdl import cells as line_cells, report as line_report, sizing as line_sizing, spec as line_specification
 
 BLOCKS = ("pulsegen",)
+SIZED = ("pulsegen", "vcdl")
+SPECS = {"pulsegen": "specs/pulsegen.toml", "vcdl": "specs/vcdl.toml"}
 
 
 def write_all(files):
@@ -35,6 +38,12 @@ def write_all(files):
 
 
 def size(arguments):
+    if arguments.spec is None:
+        arguments.spec = SPECS[arguments.block]
+    if arguments.block == "vcdl":
+        return size_line(arguments)
+    if arguments.taps is not None or arguments.frame is not None:
+        raise SpecError("--taps and --frame apply to vcdl only")
     processes = arguments.corners.split(",") if arguments.corners else None
     block = specification.load(arguments.spec, vdd=arguments.vdd, processes=processes)
     model_library()
@@ -48,6 +57,28 @@ def size(arguments):
     for path, text in benches.write(result, root / "benches").items():
         files[path] = text
     files[root / "reports" / "pulsegen_sizing.md"] = sizing_report(block, result, rows, spread, checks, record, command)
+    write_all(files)
+    for path in files:
+        print(f"wrote {Path(path).relative_to(root)}")
+
+
+def size_line(arguments):
+    processes = arguments.corners.split(",") if arguments.corners else None
+    block = line_specification.load(arguments.spec, taps=arguments.taps, frame=arguments.frame, vdd=arguments.vdd,
+                                    processes=processes)
+    model_library()
+    root = Path(arguments.root)
+    result, found = line_sizing.size(block, root / "build" / "runs" / "vcdl")
+    command = f"imatun size vcdl --taps {block.taps} --frame {arguments.frame or line_report.seconds(block.frame)}"
+    if arguments.spec != SPECS["vcdl"]:
+        command += f" --spec {arguments.spec}"
+    if arguments.vdd is not None:
+        command += f" --vdd {block.vdd:g}"
+    if arguments.corners:
+        command += f" --corners {','.join(block.processes)}"
+    files = {root / "sizing" / "vcdl.json": json.dumps(result, indent=2) + "\n"}
+    files.update(line_cells.write(result, root / "netlist"))
+    files[root / "reports" / "vcdl_sizing.md"] = line_report.sizing_report(block, result, found, command)
     write_all(files)
     for path in files:
         print(f"wrote {Path(path).relative_to(root)}")
@@ -102,10 +133,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="imatun", description="sizing and trim of the pulsegen generator")
     commands = parser.add_subparsers(dest="command", required=True)
     sizer = commands.add_parser("size", help="size a block from its specification")
-    sizer.add_argument("block", choices=BLOCKS)
-    sizer.add_argument("--spec", default="specs/pulsegen.toml")
+    sizer.add_argument("block", choices=SIZED)
+    sizer.add_argument("--spec", help="specification (default specs/BLOCK.toml)")
     sizer.add_argument("--vdd", type=float)
     sizer.add_argument("--corners", help="process corners, comma-separated (tt,ss,ff)")
+    sizer.add_argument("--taps", help="vcdl only: taps of the line, such as 8")
+    sizer.add_argument("--frame", help="vcdl only: frame period, such as 20n")
     sizer.add_argument("--root", default=".", help="project folder to write into")
     trimmer = commands.add_parser("trim", help="trim table of the extracted generator at every corner")
     trimmer.add_argument("block", choices=BLOCKS)

@@ -20,7 +20,7 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 
 ## How the sizes are made
 
-`imatun size pulsegen` runs DC and 10 MHz AC ngspice decks on the schematic devices at tt, ss and ff and at -40, 27 and 85 C, each paired with resistor and capacitor corners as at sign-off, and at the crossing pairs (ss with low, ff with high passives) at -40 and 85 C. From the leg currents, node capacitances and the starved-delay equation, tS = CL (VSWING) / I, it chooses the leg counts, the starved-node load, the bias resistors and the vctrl leg. A Nelder-Mead search then refines the load, the share resistor, the vctrl leg and the reference's leg count against transients of the schematic clock split in periodic steady state (the fourth clock period, with its change from the third printed), with the evaluation count and seed of `specs/pulsegen.toml`. Its objectives are the trim width at tt, the narrowest width and first trim step at the slowest corner, code 15 and the widest width at the fastest, and k_W at the trim code at all nine paired sizing corners. Sizes snap to the layout grid and whole legs, so a point of the search that lands on a candidate already run is not run again. It writes:
+`imatun size pulsegen` runs DC and 10 MHz AC ngspice decks on the schematic devices at tt, ss and ff and at -40, 27 and 85 C, each paired with resistor and capacitor corners as at sign-off, and at the crossing pairs (ss with low, ff with high passives) at -40 and 85 C. From the leg currents, node capacitances and the starved-delay equation, tS = CL (VSWING) / I, it chooses the leg counts, the starved-node load, the bias resistors and the vctrl leg. A Nelder-Mead search then refines the load, the share resistor, the vctrl leg and the reference's leg count against transients of the schematic clock split in periodic steady state (the fourth clock period, with its change from the third printed), with the evaluation count and seed of `specs/pulsegen.toml`. Its objectives are the trim width at tt, the narrowest width and first trim step at the slowest corner, and code 15 and the widest width at the fastest, five transients an evaluation. k_W at the trim code, from runs at 0.95 and 1.05 times VDD, is checked once on the kept sizes at all nine paired sizing corners and printed with its verdict against 0.35 in the sizing report. Before commit 85569bc it was an objective of every evaluation, which took 23 transients an evaluation, and the search kept exactly the same sizes without it, because k_W already lay within 0.35 at every corner at the equations' sizes. Sizes snap to the layout grid and whole legs, so a point of the search that lands on a candidate already run is not run again. It writes:
 
 | file | holds |
 |---|---|
@@ -65,7 +65,7 @@ A collapsed impulse, whose peak stays under 2 % of VDD, has no width. The `narro
 
 ### Periodic steady state
 
-The first clock period after the operating point is not the state of the running block. The clock kicks vbias and vbp by 40 to 70 mV at every edge, and the kick of the falling edge has not decayed by the next rising edge, so at tt, code 5, the width is 0.823 ns in the first period and 0.762 ns from the third on (`python -m imatun.clock`, `reports/pulsegen_reference.md`). Every bench that runs the top cell therefore lets four whole periods pass from its operating point and measures the fifth, and prints `settle_pct`, the change of its width (or of the supply bench's average current) from the period before. A row of ours gates that change at 0.2 % at every corner, and in every sample where the bench has samples. The `cells` and `pair` benches bias their cells from a bias cell of their own, which settles slower at ss 85 C, so they measure the ninth period.
+The first clock period after the operating point is not the state of the running block. The clock kicks vbias and vbp by 40 to 70 mV at every edge, and the kick of the falling edge has not decayed by the next rising edge, so at tt, code 5, the width is 0.823 ns in the first period and 0.762 ns from the third on (`python -m imatun.clock`, `reports/pulsegen_reference.md`). Every bench that runs the top cell therefore lets four whole periods pass from its operating point and measures the fifth, and prints `settle_pct`, the change of its width (or of the supply bench's average current) from the period before. A row of ours gates that change at 0.2 % at every corner, and in every sample where the bench has samples. The `cells` bench biases its cells from a bias cell of its own, which settles slower at ss 85 C, so it measures the ninth period: with five periods its tA moved 0.34 % from the fourth to the fifth at ss_hot. The `pair` bench, which has a bias cell of its own as well, settled to 0.04 % in the fifth period at every corner (`signoff sim signoff/pulsegen.toml cells pair` at commit 55914e4 with five periods), so it measures the fifth.
 
 The `trim` bench steps the codes in one transient and never resets, so one mismatch sample stays one die. The trim inputs are PWL sources that change 20 ns after a rising edge, once that period's impulse has ended, and each code holds for three periods, of which the third is measured. Two periods were not enough: in an exploratory `signoff sim` of the trim bench with two periods a code (not kept), code 1 moved 0.37 % between its two periods in the sample of seed 19 at tt, because a leg that switches on shifts the bias and the bias takes about a period to follow. The second transient of the supply-shift bench steps the supply the same way, with the clock and the trim inputs following it through behavioural sources.
 
@@ -121,7 +121,12 @@ On a fresh machine with the tools below, from the project folder:
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
     make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
 
-`make test` prints `signoff/pending` and fails on a failing test, a failed build of the netlists or GDS, SIGNOFF FAIL or SIGNOFF ERROR. Until this change a failing test only printed, because the recipe took the status of the echo after pytest. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
+`imatun size`, `imatun trim`, `imatun mc` and `imatun mismatch` print a line on stderr as each simulation finishes, with the stage, the runs done of that stage's total and the time since the command started, so `make demo` shows that it is working:
+
+    imatun: refinement, refine07: 3 of 5 runs done, 2:16 elapsed
+    imatun: driver grid: 12 of 64 runs done, 6:41 elapsed
+
+`make test` prints `signoff/pending` and fails on a failing test, a failed build of the netlists or GDS, SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
 On two cores the redesigned generator does not fit CI's hour. A `.ci/run` on a clean clone at commit 7d09f2e, pinned to two cores with `taskset`, was stopped after 65 minutes with the sign-off's spec step still running: after 27 minutes it had finished the range, supply, trim and narrowest benches and 3 of the 12 supply-shift runs, with pair, cells, startup, mono and the faults still to come. pytest took 10.6 minutes, 5.2 of them for the mismatch comparison (`pytest --durations` in a run beside it), and the netlists and GDS, which rerun the sizing, 26.7 minutes. During both, the machine's other cores ran the range report, the trim table, the mismatch report and an `imatun mc` run, which slowed them. That clone's pytest also failed one test, because the trim table it checks was committed after the clone. Against the 51.4 minutes of commit b83ca35, the sizing now reruns steady-state transients (16 evaluations of 23 runs and a driver grid of 64), pytest holds the mismatch comparison, the faults check plants driver_quarter_w again, and every transient carries more devices, because the clock buffers grew with the switch. The time can be won back in the sizing, where k_W at all nine corners can move from every evaluation to a check of the kept sizes, and the evaluations can be fewer, and in the `pair` and `cells` benches, which run nine periods though the pair bench settles to 0.04 % by the fifth (sign-off run at commit 577fcb8). None of that is done yet.
 
