@@ -57,13 +57,20 @@ First review
      - Tap 1 driven by a sharp edge and tap 8 lightly loaded come out short of 2.375 ns.
      - serious
      - A replica stage ahead of tap 1 and a dummy stage on tap 8.
-     - Not built yet. The delay line comes later.
+     - ``vcdl`` has a replica stage that drives tap0 and a dummy stage on tap8, and the taps are
+       timed from tap0. On the extracted line the spacings run from 2.4976 to 2.5208 ns over the
+       five corners, the first and the last among them (``signoff run signoff/vcdl.toml`` on the
+       tree of commit 888b502).
    * - R5
      - A bisection of vline can probe under threshold or never bracket 20 ns.
      - serious
      - Both ends evaluated first, a missing edge counted as too slow, an error when 20 ns is not
        bracketed, tap measures listed in may_fail.
-     - Not built yet. The delay line comes later.
+     - ``imatun.vcdl.search`` runs both ends first, takes a missing edge as too slow and stops with
+       an error when 20 ns is not bracketed, so no tap measure can fail unseen and no may_fail
+       list is needed. ``tests/test_vcdl.py`` holds an unbracketed case at each end, a missing
+       edge at the low and at the high end, a search that never closes in and a converging one.
+       The sign-off's searches locked at every corner and in 20 samples (same run as R4).
    * - R6
      - A bench that imports the installed package runs the unpatched tree, so a planted fault in
        Python goes unseen.
@@ -86,7 +93,10 @@ First review
      - Inverting delay-line stages make the tap spacings alternate between rise and fall times.
      - minor
      - Each stage is two starved inverters.
-     - Not built yet. The delay line comes later.
+     - ``vcdl_stage`` is two starved inverters, so every spacing holds one starved fall. The taps
+       bench measures both edges and prints the largest difference between a rising and a
+       falling spacing, 2.4 to 23.2 ps over the five corners (same run as R4), and the sizing
+       report gives it near lock at each corner.
    * - R9
      - Half again the sketch's follower width does not reach 0.32 V, because Vgs falls as the
        output rises.

@@ -2,7 +2,7 @@
 
 imatun sizes and trims a tunable carrier-less UWB impulse generator, `pulsegen`, on SKY130 low-threshold devices at 1.2 V. The generator follows the carrier-less transmitter of *Design of CMOS RFIC UWB Carrier-less and Carrier-based Transmitters* (Section 3, Figures 7 to 9). A 10 MHz clock is buffered and split into a reference path (node B) and a tunable path through a current-starved inverter (node A), and a NOR of A and B gives an impulse from A's falling edge to B's rising edge. The width is set by an analog control `vctrl` and a 4-bit trim code.
 
-This release carries the whole generator through the flow:
+Beside it, imatun sizes `vcdl`, an 8-tap voltage-controlled delay line for a 20 ns frame (below, under Delay line). This release carries the whole generator through the flow:
 
 | cell | what it is |
 |---|---|
@@ -114,12 +114,42 @@ Every sample trims well within the limits, and the largest settle of a trim run 
 
 `python -m imatun.split` asks where sigma_W comes from, cell by cell. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. That report is of the design before the redesign for mismatch and was not rerun.
 
+## Delay line
+
+`vcdl` is the neighbour block: eight equal non-inverting stages on one control voltage, `vline`, with a tap every 2.5 ns over the 20 ns frame of a 50 MHz frame clock. It follows the voltage-controlled delay line that divides the frame into eight slots in *A CMOS UWB Transmitter for Intra/Inter-chip Wireless Communication* (Section III, Figure 5). Each stage (`vcdl_stage`) is two current-starved inverters in series. An inverter is a pullup pfet and a switch nfet driven by the input, a long leg nfet on `vline` under the switch, and an nfet used as a MOS capacitor on the output. Only the pull-down is starved, so either edge at the input sees one starved fall and one fast pullup in every stage, and every spacing holds one rising and one falling transition (design review R8). A replica stage on `vline` takes the input and drives `tap0`, so that tap 1 is driven by a starved ramp like every other stage, and a dummy stage hangs on `tap8`, so that the last stage sees the same load (R4).
+
+| port | direction | what it is |
+|---|---|---|
+| `in` | input | the 50 MHz frame clock |
+| `vline` | input | the control voltage, 0.68 to 0.91 V by design |
+| `tap0` | output | the replica's output, from which the taps are timed |
+| `tap1` to `tap8` | output | the taps, 2.5 ns apart at lock, the eighth one frame after `tap0` |
+| `vdd`, `vss` | supply | 1.2 V |
+
+`imatun size vcdl --taps 8 --frame 20n` writes `sizing/vcdl.json`, `netlist/vcdl_stage.spice`, `netlist/vcdl.spice` and `reports/vcdl_sizing.md` from `specs/vcdl.toml`. The equations come first. DC and 10 MHz AC runs at tt, ss and ff and at -40 and 85 C (and tt at 27 C), with passives paired as at sign-off, give the leg current against `vline` and the node capacitance, and a stage's delay is taken as C times the swing over the leg current. The leg is sized for a 0.8 % sigma of its current and the pullup for a 1 % sigma of the delay, from the kit's Pelgrom slopes. The low end of `vline` is where the leg's gm/Id at tt falls to 8 /V, below which the current is steep and its mismatch large, and the load is sized so that the fastest corner is still 15 % slower than the frame there. A seeded Nelder-Mead refinement (8 evaluations, seed 7) then sets the load's length against transients of the schematic line at both ends of the range at the five sign-off corners. The kept sizes clear the frame by 15.1 % at the low end and by 25.8 % at the high end,. Bad input (no taps, a garbled or unreachable frame, an unknown corner or kit) stops it before anything is written.
+
+The line has no loop yet, so the `taps` bench (`imatun.vcdl.taps`, a signoff command bench) plays the loop's part. It runs the line at both ends of the range first, counts a missing edge as too slow, and stops with an error when 20 ns is not bracketed (R5). Otherwise it bisects `vline`, at most 20 steps, until the eighth tap lies within 0.2 % of 20 ns after `tap0`, and measures the eight spacings on both edges. Each run lets two whole frames pass and measures the third, and edges are matched by count from the start, never by the nearest crossing, because the eighth tap coincides with the next input edge. The bench prints `spacing_min_ns`, `spacing_max_ns`, `spacing_worst_pct`, the settled `vline_v`, `rise_fall_ps` and `settle_pct`, the change of the last tap's delay and of the largest spacing from the frame before, which a row of ours gates at 0.2 %. A search takes 7 to 9 runs of about a second, with a 150 ps step cap that moved the last tap by 18 ps and a spacing by at most 4 ps against a 50 ps cap.
+
+`layout/vcdl_stage.tcl` draws the two inverters side by side with the generator's starved-stage procedures (`layout/starved.tcl`), and `layout/vcdl.tcl` places the replica, the eight stages and the dummy in one row at an equal pitch of 18.38 um. Every tap wire has the same shape (1.9 um of metal1 to the next stage and 5.7 um of metal3 up to the pin), and each carries 7.08 fF in the extraction. `in` and the taps are labelled on metal3 along the top edge, `vline` on a metal2 rail and `vdd` and `vss` on metal4 straps along the row. The stage is 291.4 um2 and the line 184.3 by 18.2 um, 3,360 um2. Both are clean in DRC and match in LVS.
+
+On the extracted line (`signoff run signoff/vcdl.toml` on the tree of commit 888b502):
+
+| corner | vline (V) | shortest spacing (ns) | longest spacing (ns) | rise and fall difference (ps) |
+|---|---|---|---|---|
+| tt | 0.7725 | 2.5002 | 2.5163 | 15.9 |
+| ss_cold | 0.8246 | 2.4976 | 2.5208 | 23.2 |
+| ss_hot | 0.8148 | 2.5022 | 2.5165 | 13.4 |
+| ff_cold | 0.7402 | 2.4978 | 2.5192 | 19.6 |
+| ff_hot | 0.7267 | 2.5015 | 2.5058 | 2.4 |
+
+Both spacing rows hold at the five corners (at least 2.375 ns and at most 2.625 ns), and the frame settles to under 0.01 %. Over 20 mismatch samples at tt the largest spacing error is 3.41 % against the stretch row's 5 %.
+
 ## Setting up
 
 On a fresh machine with the tools below, from the project folder:
 
     make demo     # sizes pulsegen on the default specification, specs/pulsegen.toml
-    make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml
+    make test     # pytest, rebuilt sizing, netlists, benches and GDS, then signoff run on signoff/pulsegen.toml and signoff/vcdl.toml
 
 `imatun size`, `imatun trim`, `imatun mc` and `imatun mismatch` print a line on stderr as each simulation finishes, with the stage, the runs done of that stage's total and the time since the command started, so `make demo` shows that it is working:
 
