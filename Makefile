@@ -25,7 +25,7 @@ demo: install
 netlist: install
 	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff --root build/resized
 	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
-	$(BIN)/python -m imatun.benches sizing/pulsegen.json build/benches
+	$(BIN)/python -m imatun.pulsegen.benches sizing/pulsegen.json build/benches
 	$(BIN)/imatun size vcdl --taps 8 --frame 20n --root build/resized
 	$(BIN)/python -m imatun.vcdl.cells sizing/vcdl.json build/netlist
 

@@ -5,11 +5,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import benches, mc, mismatch, netlist, rangereport, sizing, spec as specification, trimtable
-from .characterise import revision
+from . import netlist, spec as specification
 from .errors import ImatunError, SpecError
 from .pdk import model_library
-from .report import sizing_report
+from .pulsegen import benches, mc, mismatch, rangereport, sizing, trimtable
+from .pulsegen.report import sizing_report
+from .revision import revision
 from .runner import show_progress
 from .vcdl import cells as line_cells, report as line_report, sizing as line_sizing, spec as line_specification
 

@@ -176,3 +176,17 @@ def signoff_run():
         return folder, float(supply)
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None
+
+
+def environment():
+    """Run folder, header, netlist and supply that signoff gives a bench command."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} must be set by signoff")
+    supply = os.environ["SIGNOFF_VDD"]
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(supply))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None

@@ -10,6 +10,7 @@ set rndseed=1
 """
 
 PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
+KIT = {"nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 MODEL_FILES = ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
 
 
@@ -66,3 +67,24 @@ def corner_lines(process, res="nom", cap="nom", mismatch=False):
             if not path.is_file():
                 raise PdkError(f"the kit has no {path}")
     return lines
+
+
+def fet(name, device, drain, gate, source, count=None):
+    """Instance lines of one device group, repeated rather than multiplied."""
+    model = KIT[device["model"]]
+    body = "vdd" if device["model"].startswith("pfet") else "0"
+    total = device["count"] if count is None else count
+    return [
+        f"X{name}_{index} {drain} {gate} {source} {body} {model} w={device['w']:g} l={device['l']:g}"
+        for index in range(total)
+    ]
+
+
+def header(title, corner, vdd):
+    return [
+        f"* {title}",
+        *corner_lines(corner.process, corner.passives, corner.passives),
+        f".temp {corner.temp:g}",
+        f".param supply={vdd:g}",
+        "vdd vdd 0 {supply}",
+    ]

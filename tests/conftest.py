@@ -20,7 +20,7 @@ def needs(tool):
 def periodic(widths, top=0.4, edge=0.1e-9, delay=1e-9, tops=None):
     """v(out) of a steady-state bench: one trapezoid impulse a clock period, whose width at half
     height in period k is widths[k] (its flat top plus one edge), and samples to the end of the last."""
-    from imatun import benches
+    from imatun.pulsegen import benches
 
     times, values = [0.0], [0.0]
     for period, width in enumerate(widths):
@@ -43,7 +43,7 @@ def write_columns(path, time, *columns):
 def stepped_periods(settings):
     """Widths of every period of a stepped transient from the width of each setting, as benches.held
     lays the settings out."""
-    from imatun import benches
+    from imatun.pulsegen import benches
 
     schedule = benches.held(len(settings))
     periods = []

@@ -2,8 +2,8 @@ import subprocess
 
 import pytest
 
-from imatun.characterise import FIGURES, finished, parse_summary, report, CORNERS
 from imatun.errors import MeasureError
+from imatun.pulsegen.characterise import FIGURES, finished, parse_summary, report, CORNERS
 
 LINE = "cells tt: " + ", ".join(f"{name}={index + 1}.5" for index, (name, _) in enumerate(FIGURES))
 

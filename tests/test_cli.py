@@ -1,8 +1,9 @@
 import pytest
 
 from conftest import CASES
-from imatun import cli, mc, rangereport
+from imatun import cli
 from imatun.errors import SimulationError
+from imatun.pulsegen import mc, rangereport
 
 
 def written(folder):

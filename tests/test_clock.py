@@ -2,10 +2,10 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from imatun import benches, clock, study
-from imatun.benches import START
-from imatun.clock import HEADING, NOMINAL, Clock
 from imatun.errors import ImatunError, MeasureError
+from imatun.pulsegen import benches, clock, study
+from imatun.pulsegen.benches import START
+from imatun.pulsegen.clock import HEADING, NOMINAL, Clock
 
 PERIOD = NOMINAL.period
 OPERATING = 0.5

@@ -1,8 +1,8 @@
 import pytest
 
-from imatun import driver
 from imatun.errors import MeasureError
 from imatun.spec import Corner
+from imatun.pulsegen import driver
 
 
 # follower law

@@ -4,13 +4,14 @@ import numpy as np
 import pytest
 
 from conftest import needs
-from imatun import benches, driver, netlist, pair, sizing as sizer, spec
-from imatun.legs import fet, header
-from imatun.loadpost import average, impulse, impulse_figures
+from imatun import netlist, spec
 from imatun.measure import read_wrdata
-from imatun.pair import Setting
 from imatun.pdk import corner_lines
 from imatun.runner import Job, run
+from imatun.pulsegen import benches, driver, pair, sizing as sizer
+from imatun.pulsegen.legs import fet, header
+from imatun.pulsegen.loadpost import average, impulse, impulse_figures
+from imatun.pulsegen.pair import Setting
 
 SWEEP = np.arange(0.0, 0.8001, 0.01)
 OPEN, CLOSE = benches.window(pair.SETTLED)

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from conftest import CASES, periodic, write_columns
-from imatun import benches, loadpost
-from imatun.benches import PERIOD, SETTLED
 from imatun.errors import MeasureError
+from imatun.pulsegen import benches, loadpost
+from imatun.pulsegen.benches import PERIOD, SETTLED
 
 OPEN = benches.window(0)[0]
 STOP = OPEN + PERIOD

@@ -1,9 +1,10 @@
 import pytest
 
 from conftest import ROOT
-from imatun import cli, mc
+from imatun import cli
 from imatun.errors import MeasureError
-from imatun.rangereport import limits
+from imatun.pulsegen import mc
+from imatun.pulsegen.rangereport import limits
 
 LIMITS = limits(ROOT / "signoff" / "pulsegen.limits.toml")
 

@@ -7,7 +7,8 @@ import pytest
 from conftest import CASES, ROOT, needs
 from imatun import cli, mismatch, spec as specification
 from imatun.errors import MeasureError, PdkError, SimulationError, SpecError
-from imatun.pair import Setting
+from imatun.pulsegen import mismatch as clock_split
+from imatun.pulsegen.pair import Setting
 
 
 def cell_groups():
@@ -56,16 +57,16 @@ def test_parallel_devices_form_one_group_and_add_in_quadrature():
 
 def test_a_device_not_in_the_netlist_fails():
     load = cell_groups()["load"]
-    assert mismatch.parameter(load, "xload_2") == "@m.xnor_w.xload_2.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+    assert mismatch.parameter(load, "xload_2", "xnor_w") == "@m.xnor_w.xload_2.msky130_fd_pr__pfet_01v8_lvt[delvto]"
     with pytest.raises(MeasureError, match="no device xload_3"):
-        mismatch.parameter(load, "xload_3")
+        mismatch.parameter(load, "xload_3", "xnor_w")
     gap = (CASES / "mismatch_cell.spice").read_text().replace("xload_1\n", "xload_4\n")
     with pytest.raises(MeasureError, match="not numbered"):
         mismatch.groups("pulsegen_nor", gap)
 
 
 def test_an_alter_that_did_not_take_fails():
-    lines = mismatch.alter_lines(cell_groups()["load"], "xload_0", -0.0123)
+    lines = mismatch.alter_lines(cell_groups()["load"], "xload_0", -0.0123, "xnor_w")
     assert lines[1] == "alter @m.xnor_w.xload_0.msky130_fd_pr__pfet_01v8_lvt[delvto] = before + (-0.0123)"
     assert mismatch.checked({"before": -0.1029, "after": -0.1152}, -0.0123, "run") == pytest.approx(-0.0123)
     with pytest.raises(SimulationError, match="did not take"):
@@ -76,9 +77,9 @@ def test_an_alter_that_did_not_take_fails():
 
 def test_a_garbled_or_missing_result_fails(tmp_path):
     with pytest.raises(MeasureError, match="line 4"):
-        mismatch.outcome(CASES / "mismatch_garbled", 1.2, Setting(0, 0.0))
+        clock_split.outcome(CASES / "mismatch_garbled", 1.2, Setting(0, 0.0))
     with pytest.raises(MeasureError, match="no waveform file"):
-        mismatch.outcome(tmp_path / "never_run", 1.2, Setting(0, 0.0))
+        clock_split.outcome(tmp_path / "never_run", 1.2, Setting(0, 0.0))
 
 
 def test_groups_rank_by_share_in_either_order():
@@ -97,15 +98,15 @@ def test_agreement_holds_to_a_quarter_either_way():
 
 def test_unknown_setting_or_corner_fails_and_writes_nothing(tmp_path, capsys):
     sizing = {"vctrl_trim": 0.3}
-    assert mismatch.setting_for("code7", sizing) == Setting(7, 0.3)
-    assert mismatch.setting_for("narrowest", sizing) == Setting(0, 0.0)
+    assert clock_split.setting_for("code7", sizing) == Setting(7, 0.3)
+    assert clock_split.setting_for("narrowest", sizing) == Setting(0, 0.0)
     for name in ("widest", "code16", "code"):
         with pytest.raises(SpecError, match="setting"):
-            mismatch.setting_for(name, sizing)
+            clock_split.setting_for(name, sizing)
     block = specification.load(ROOT / "specs" / "pulsegen.toml")
-    assert mismatch.corner_for("ss_cold_rclow", block) == block.corner("ss", -40, "low")
+    assert clock_split.corner_for("ss_cold_rclow", block) == block.corner("ss", -40, "low")
     with pytest.raises(SpecError, match="corner 'tt_hot'"):
-        mismatch.corner_for("tt_hot", block)
+        clock_split.corner_for("tt_hot", block)
 
     common = ["--spec", str(ROOT / "specs" / "pulsegen.toml"), "--sizing", str(ROOT / "sizing" / "pulsegen.json"),
               "--root", str(tmp_path)]
@@ -117,9 +118,9 @@ def test_unknown_setting_or_corner_fails_and_writes_nothing(tmp_path, capsys):
 
 
 def test_a_rerun_replaces_its_own_section_and_keeps_the_others():
-    first = mismatch.report("", ("narrowest", "tt"), ["## narrowest at tt", "", "first tt"])
-    both = mismatch.report(first, ("code7", "ss_hot"), ["## code7 at ss_hot", "", "ss_hot"])
-    again = mismatch.report(both, ("narrowest", "tt"), ["## narrowest at tt", "", "second tt"])
+    first = clock_split.report("", ("narrowest", "tt"), ["## narrowest at tt", "", "first tt"])
+    both = clock_split.report(first, ("code7", "ss_hot"), ["## code7 at ss_hot", "", "ss_hot"])
+    again = clock_split.report(both, ("narrowest", "tt"), ["## narrowest at tt", "", "second tt"])
     assert "first tt" not in again and "second tt" in again and "ss_hot" in again
     assert again.index("## narrowest at tt") < again.index("## code7 at ss_hot")
     assert again.count("## Method") == 1
@@ -132,7 +133,7 @@ def test_quadrature_sum_agrees_with_monte_carlo_at_narrowest_tt(tmp_path):
     block = specification.load(ROOT / "specs" / "pulsegen.toml")
     sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
     started = time.monotonic()
-    result = mismatch.compare(block, sizing, "narrowest", "tt", tmp_path, seeds=20)
+    result = clock_split.compare(block, sizing, "narrowest", "tt", tmp_path, seeds=20)
     cost = result["cost"]
     print(f"{cost['runs']} runs, {time.monotonic() - started:.0f} s wall, {cost['cpu']:.0f} s CPU, "
           f"predicted {result['predicted'] * 1e12:.1f} ps, Monte Carlo {result['mc_sigma'] * 1e12:.1f} ps")

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from imatun import benches, netlist
+from imatun import netlist
+from imatun.pulsegen import benches
 
 
 @pytest.fixture

@@ -2,10 +2,10 @@ import numpy as np
 import pytest
 
 from conftest import periodic, write_columns
-from imatun import pair
-from imatun.benches import PERIOD, START
 from imatun.errors import MeasureError
-from imatun.pair import Setting
+from imatun.pulsegen import pair
+from imatun.pulsegen.benches import PERIOD, START
+from imatun.pulsegen.pair import Setting
 
 VDD = 1.2
 SETTINGS = {"n": Setting(0, 0.0), "w": Setting(15, VDD)}

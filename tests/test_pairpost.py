@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from conftest import periodic, write_columns
-from imatun import pairpost
-from imatun.benches import PAIR_SETTLED as SETTLED, PERIOD, START, stop
 from imatun.errors import MeasureError
+from imatun.pulsegen import pairpost
+from imatun.pulsegen.benches import PAIR_SETTLED as SETTLED, PERIOD, START, stop
 
 VDD = 1.2
 PERIODS = SETTLED + 1

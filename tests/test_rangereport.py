@@ -2,9 +2,9 @@ import json
 
 import pytest
 
-from imatun import rangereport
-from imatun.characterise import CORNERS
 from imatun.errors import MeasureError
+from imatun.pulsegen import rangereport
+from imatun.pulsegen.characterise import CORNERS
 
 
 def figures(value):

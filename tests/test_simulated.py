@@ -5,11 +5,12 @@ import re
 import pytest
 
 from conftest import needs
-from imatun import legs, netlist, pair, sizing as sizer, spec
+from imatun import netlist, spec
 from imatun.measure import supply_coefficient
-from imatun.pair import Setting
 from imatun.pdk import corner_lines
 from imatun.runner import Job, run
+from imatun.pulsegen import legs, pair, sizing as sizer
+from imatun.pulsegen.pair import Setting
 
 
 @pytest.fixture(scope="module")

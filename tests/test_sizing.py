@@ -5,7 +5,8 @@ import numpy as np
 
 import pytest
 
-from imatun import sizing, spec
+from imatun import spec
+from imatun.pulsegen import sizing
 
 
 @pytest.fixture

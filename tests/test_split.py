@@ -1,7 +1,7 @@
 import pytest
 
 from imatun.errors import MeasureError
-from imatun.split import quiet, variants
+from imatun.pulsegen.split import quiet, variants
 
 
 def test_a_quiet_cell_sets_its_own_mismatch_factor():

@@ -3,9 +3,10 @@ import json
 import numpy as np
 import pytest
 
-from imatun import netlist, study
+from imatun import netlist
 from imatun.errors import ImatunError, MeasureError
 from imatun.runner import Job
+from imatun.pulsegen import pelgrom, study
 
 NAMES = ["width_trim_ns", "width_slowest_ns", "impulse_count"]
 
@@ -63,7 +64,7 @@ def test_hand_estimate_by_hand(sizing, root):
     sizing["cells"]["pulsegen_ref"]["devices"]["legs"]["count"] = 25
     leg = {"c_s": 200e-15, "i_base": 50e-6, "i_trim": 2e-6, "i_legs": 50e-6}
     draw = {"v_switch": 0.8, "sigma_unit": 0.02, "sigma_switch": 0.0}
-    sigma, t_a, t_b = study.pelgrom(block, sizing, leg, draw, 0)
+    sigma, t_a, t_b = pelgrom.pelgrom(block, sizing, leg, draw, 0)
     assert t_a == t_b
     assert sigma == pytest.approx(2**0.5 * t_a * 0.02 / 5, rel=1e-6)
 

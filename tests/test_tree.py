@@ -60,7 +60,7 @@ def test_layout_refuses_bad_sizing(tmp_path, root, case):
 def test_the_rebuilt_check_names_every_generated_deck():
     import tomllib
 
-    from imatun.benches import DECKS
+    from imatun.pulsegen.benches import DECKS
 
     config = tomllib.loads((ROOT / "signoff" / "pulsegen.toml").read_text())
     named = {entry["committed"] for entry in config["rebuilt"] if entry["committed"].startswith("benches/")}

@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, periodic, stepped_periods, write_columns
-from imatun import benches, cli, loadpost, trimtable
+from imatun import cli
 from imatun.errors import MeasureError, SpecError
 from imatun.spec import load
 from imatun.trim import lookup, reach, reaching
+from imatun.pulsegen import benches, loadpost, trimtable
 
 
 def rising(first=0.3, step=0.07):

@@ -10,11 +10,11 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, needs
-from imatun import benches, trimtable
-from imatun.loadpost import narrowest_figures, stepped_widths
 from imatun.pdk import SPICEINIT, model_library
 from imatun.runner import Job, check_log, ngspice, parse_results, run
 from imatun.spec import load
+from imatun.pulsegen import benches, trimtable
+from imatun.pulsegen.loadpost import narrowest_figures, stepped_widths
 
 pytestmark = [needs("ngspice"), needs("magic"), needs("signoff")]
 

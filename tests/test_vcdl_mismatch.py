@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
+from imatun import runner
 from imatun.errors import MeasureError, SimulationError, SpecError
 from imatun.mismatch import checked, kit_slope, raised, ranked, sigma
-from imatun import runner
 from imatun.runner import Job, run_many
 from imatun.spec import Corner
 from imatun.vcdl import line, mismatch, sizing as line_sizing

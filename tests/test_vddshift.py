@@ -3,8 +3,8 @@ import json
 import pytest
 
 from conftest import ROOT, periodic, stepped_periods, write_columns
-from imatun import benches, vddshift
 from imatun.errors import MeasureError
+from imatun.pulsegen import benches, vddshift
 
 NOMINAL = {code: (0.3 + 0.07 * code) * 1e-9 for code in range(16)}
 

@@ -15,10 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import mismatch as core
-from ..characterise import revision
 from ..errors import ImatunError, MeasureError, SimulationError, SpecError
 from ..mismatch import agrees, checked, kit_slope, quadrature, raised, ranked, share, sigma
 from ..pdk import corner_lines
+from ..revision import revision
 from ..runner import Job, run_many, show_progress, workers
 from . import cells, line, search
 from .taps import bracket
@@ -109,27 +109,19 @@ def stage_instance(stage, taps):
     return cells.instances(taps)[stage][0]
 
 
-# imatun.mismatch.parameter and alter_lines name the pulsegen chains, so the path through the line
-# is built here and the read-back is left to imatun.mismatch.checked.
+def path(stage, taps):
+    """Instance path of a stage in the line, as ngspice names it."""
+    return f"{LINE}.{stage_instance(stage, taps)}"
+
 
 def parameter(group, instance, stage, taps):
     """ngspice's name of the delvto of one device of a stage in the line."""
-    if instance not in group.instances:
-        raise MeasureError(f"{cells.STAGE} has no device {instance} in group {group.role}")
-    return f"@m.{LINE}.{stage_instance(stage, taps)}.{instance}.m{core.KIT}{group.model}[delvto]"
+    return core.parameter(group, instance, path(stage, taps))
 
 
 def shift_lines(group, instance, stage, taps, delta):
-    """Control lines that add delta to a device's delvto, which already holds the corner's own
-    threshold shift, and echo it before and after for imatun.mismatch.checked."""
-    name = parameter(group, instance, stage, taps)
-    return [
-        f"let before = {name}",
-        f"alter {name} = before + ({delta:.9g})",
-        f"let after = {name}",
-        "echo RESULT before $&before",
-        "echo RESULT after $&after",
-    ]
+    """Control lines that add delta to a device's delvto and echo it before and after."""
+    return core.alter_lines(group, instance, delta, path(stage, taps))
 
 
 # decks

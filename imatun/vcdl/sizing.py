@@ -7,8 +7,8 @@ import numpy as np
 from scipy.optimize import minimize
 
 from ..errors import MeasureError, SpecError
-from ..legs import fet, header
 from ..mismatch import kit_slope
+from ..pdk import fet, header
 from ..pdk import corner_lines
 from ..runner import Job, run_many
 from . import cells, line

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from ..errors import ImatunError, MeasureError
+from ..measure import environment
 from ..runner import Job, run
-from ..vddshift import environment
 from . import line
 from .search import lock
 

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spec as specification
-from .benches import CODES, PERIOD, RANGE, SETTLED, SHIFTS, SUPPLY, held, window
-from .errors import ImatunError, MeasureError
-from .measure import (count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run,
+from .. import spec as specification
+from ..errors import ImatunError, MeasureError
+from ..measure import (count_pulses, crossing, crossings, peak, pulse, read_wrdata, signoff_run,
                       waveform, worst)
-from .trim import reaching
+from ..trim import reaching
+from .benches import CODES, PERIOD, RANGE, SETTLED, SHIFTS, SUPPLY, held, window
 
 RANGE_SETTINGS = [tag for tag, _, _ in RANGE]
 SUPPLY_SETTINGS = [tag for tag, _, _ in SUPPLY]

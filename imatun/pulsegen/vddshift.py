@@ -1,33 +1,18 @@
 """The supply-shift bench: the trim code chosen at nominal VDD, then its width at 0.95 and 1.05 times VDD."""
 
 import json
-import os
 import sys
 from pathlib import Path
 
+from ..errors import ImatunError
+from ..measure import environment, shift_percent
+from ..runner import Job, run
+from ..trim import reaching
 from . import benches
-from .errors import ImatunError, MeasureError
 from .loadpost import code_widths, stepped_widths, trim_target
-from .measure import shift_percent
-from .runner import Job, run
-from .trim import reaching
 
 SIZING = "sizing/pulsegen.json"
 SCALES = [scale for _, scale in benches.SHIFTS]
-
-
-def environment():
-    """Run folder, header, netlist and supply that signoff gives a bench command."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} must be set by signoff")
-    supply = os.environ["SIGNOFF_VDD"]
-    try:
-        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                float(supply))
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD = {supply!r} is not a number") from None
 
 
 def deck(header, netlist, body):

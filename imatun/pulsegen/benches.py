@@ -2,7 +2,7 @@ import json
 import sys
 from pathlib import Path
 
-from .legs import KIT
+from ..pdk import KIT
 
 SETTINGS = [(0, "v0", 0.0), (0, "vdd", 1.0), (15, "v0", 0.0), (15, "vdd", 1.0)]
 START = 2e-9

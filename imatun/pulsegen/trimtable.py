@@ -4,12 +4,12 @@ import csv
 import io
 from pathlib import Path
 
+from ..errors import MeasureError, SpecError
+from ..pdk import corner_lines
+from ..runner import Job, run_many
+from ..trim import CODES, trimmed
 from . import benches
-from .errors import MeasureError, SpecError
 from .loadpost import code_widths
-from .pdk import corner_lines
-from .runner import Job, run_many
-from .trim import CODES, trimmed
 
 NETLIST = "build/extracted/pulsegen.spice"
 EXTRACT = "signoff extract signoff/pulsegen.toml pulsegen"

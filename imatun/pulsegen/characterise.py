@@ -3,8 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ..errors import MeasureError
+from ..revision import revision
 from .benches import CELLS_SETTLED
-from .errors import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_rclow"]
 FIGURES = [
@@ -53,12 +54,6 @@ def finished(command, done):
         raise MeasureError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
 
 
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def report(results, commit):
     lines = [
         "# Central cells after extraction",
@@ -70,7 +65,7 @@ def report(results, commit):
         "pfet 8/0.35). tA runs from the clock's rising edge, applied to the delay cell's own clock pin, to A falling.",
         f"It is taken in clock period {CELLS_SETTLED + 1}, after {CELLS_SETTLED} whole periods from the operating point.",
         "",
-        f"Made by `python -m imatun.characterise`, which runs `signoff sim {CONFIG} cells --corner C` with and",
+        f"Made by `python -m imatun.pulsegen.characterise`, which runs `signoff sim {CONFIG} cells --corner C` with and",
         f"without `--schematic` for each corner, at commit {commit}.",
         "",
     ]

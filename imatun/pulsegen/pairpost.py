@@ -3,9 +3,9 @@
 import sys
 from pathlib import Path
 
+from ..errors import ImatunError
+from ..measure import count_pulses, crossing, peak, pulse, read_wrdata, signoff_run
 from .benches import PAIR, PAIR_SETTLED as SETTLED, PERIOD, START, window
-from .errors import ImatunError
-from .measure import count_pulses, crossing, peak, pulse, read_wrdata, signoff_run
 
 PEAK_MARGIN = 0.2e-9
 

@@ -3,15 +3,16 @@
 import math
 from pathlib import Path
 
-from . import netlist, pair
+from .. import netlist
+from ..errors import MeasureError
+from ..measure import read_wrdata
+from ..pdk import KIT, fet as fet_lines, header
+from ..pdk import corner_lines
+from ..runner import Job, run_many
+from . import pair
 from .benches import load_lines, ruler, transient
-from .errors import MeasureError
-from .legs import KIT, fet as fet_lines, header
 from .loadpost import settled
-from .measure import read_wrdata
 from .pair import Setting
-from .pdk import corner_lines
-from .runner import Job, run_many
 
 FOLLOWER_L = 0.15
 # the bench's driver input, which the clock split was sized into, and the pre-driver's units

@@ -9,15 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, spec as specification, trimtable
+from .. import spec as specification
+from ..errors import ImatunError, MeasureError
+from ..measure import read_wrdata
+from ..revision import revision
+from ..runner import Job, run_many
+from . import benches, trimtable
 from .benches import EDGE, RULER_SPAN, START, TMAX, TSTEP
-from .characterise import revision
-from .errors import ImatunError, MeasureError
 from .loadpost import average, change_percent, covered, impulse
-from .measure import read_wrdata
-from .runner import Job, run_many
 
-COMMAND = "python -m imatun.clock"
+COMMAND = "python -m imatun.pulsegen.clock"
 SPEC = "specs/pulsegen.toml"
 SIZING = "sizing/pulsegen.json"
 REPORT = "reports/pulsegen_reference.md"
@@ -420,7 +421,7 @@ def main(argv=None):
     target = Path(argv[0] if argv else REPORT)
     try:
         if not target.is_file():
-            raise ImatunError(f"no report at {target}, which `python -m imatun.study` writes")
+            raise ImatunError(f"no report at {target}, which `python -m imatun.pulsegen.study` writes")
         old = target.read_text()
         block = specification.load(SPEC)
         sizing = json.loads(Path(SIZING).read_text())

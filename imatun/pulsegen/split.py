@@ -6,14 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, pair, sizing as sizer, spec as specification
-from .characterise import revision
-from .errors import ImatunError, MeasureError
+from .. import netlist, spec as specification
+from ..errors import ImatunError, MeasureError
+from ..revision import revision
+from ..runner import run_many
+from . import pair, sizing as sizer
 from .pair import Setting
-from .runner import run_many
 
 SEEDS = range(1, 25)
-COMMAND = "python -m imatun.split"
+COMMAND = "python -m imatun.pulsegen.split"
 
 
 def quiet(text):

@@ -1,30 +1,8 @@
-from .pdk import corner_lines
-from .runner import Job
+from ..pdk import fet, header
+from ..runner import Job
 
-KIT = {"nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 VCTRL_STEPS = 24
 SHIFTS = (("low", 0.95), ("nominal", 1.0), ("high", 1.05))
-
-
-def fet(name, device, drain, gate, source, count=None):
-    """Instance lines of one device group, repeated rather than multiplied."""
-    model = KIT[device["model"]]
-    body = "vdd" if device["model"].startswith("pfet") else "0"
-    total = device["count"] if count is None else count
-    return [
-        f"X{name}_{index} {drain} {gate} {source} {body} {model} w={device['w']:g} l={device['l']:g}"
-        for index in range(total)
-    ]
-
-
-def header(title, corner, vdd):
-    return [
-        f"* {title}",
-        *corner_lines(corner.process, corner.passives, corner.passives),
-        f".temp {corner.temp:g}",
-        f".param supply={vdd:g}",
-        "vdd vdd 0 {supply}",
-    ]
 
 
 def vctrl_sweep(vdd, source, extra=()):

@@ -3,12 +3,13 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, netlist
+from .. import netlist
+from ..errors import MeasureError
+from ..measure import crossing, peak, pulse, read_wrdata
+from ..pdk import corner_lines
+from ..runner import Job
+from . import benches
 from .benches import EDGE, PERIOD, START, devices
-from .errors import MeasureError
-from .measure import crossing, peak, pulse, read_wrdata
-from .pdk import corner_lines
-from .runner import Job
 
 # periodic steady state: four whole periods from the operating point, and the fifth is measured
 SETTLED = benches.SETTLED

@@ -6,13 +6,15 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import benches, driver, spec as specification
-from .characterise import CONFIG, CORNERS, finished, parse_summary, revision
-from .errors import MeasureError
+from .. import spec as specification
+from ..errors import MeasureError
+from ..measure import read_wrdata
+from ..revision import revision
+from ..runner import run_many
+from . import benches, driver
+from .characterise import CONFIG, CORNERS, finished, parse_summary
 from .loadpost import period_impulse
-from .measure import read_wrdata
 from .pair import Setting
-from .runner import run_many
 from .sizing import WIRING
 
 # (figure, heading, format)
@@ -243,7 +245,7 @@ def report(schematic, extracted, area, commit, bounds, stages=None, aim=None, re
         "current over the fifth period at the widest setting and at the narrowest and gives the larger. The",
         "`mono` bench takes the monocycle at `mono` at the narrowest setting over the fifth period.",
         "",
-        f"Made by `python -m imatun.rangereport`, which runs `signoff sim {CONFIG} {' '.join(BENCHES)}` on the",
+        f"Made by `python -m imatun.pulsegen.rangereport`, which runs `signoff sim {CONFIG} {' '.join(BENCHES)}` on the",
         f"extracted cells and with `--schematic`, at commit {commit}. The areas are from the last",
         f"`signoff run {CONFIG}`.",
         "",

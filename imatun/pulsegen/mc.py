@@ -6,14 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, legs, netlist, study
-from .errors import MeasureError
+from .. import netlist
+from ..errors import MeasureError
+from ..measure import worst
+from ..runner import Job, run, run_many, workers
+from ..trim import reaching, trimmed
+from . import benches, legs
 from .loadpost import code_widths, range_figures
-from .measure import worst
+from .pelgrom import bias_point_job, pelgrom, unit_spread_job
 from .rangereport import limit_text
-from .runner import Job, run, run_many, workers
 from .sizing import probe_results
-from .trim import reaching, trimmed
 from .trimtable import deck
 
 # (label, process, temperature) of the runs in every sample
@@ -74,9 +76,9 @@ def pelgrom_estimate(block, sizing, runs_dir, code):
     corner = block.corner("tt", 27)
     leg = probe_results(run(legs.leg_job("mc_legs_tt", corner, block.vdd, sizing,
                                          netlist.spice("pulsegen_bias", sizing)), runs_dir))
-    point = run(study.bias_point_job(block, sizing, corner), runs_dir)
-    draw = run(study.unit_spread_job(block, sizing, corner, point), runs_dir)
-    return study.pelgrom(block, sizing, leg, draw, code)[0]
+    point = run(bias_point_job(block, sizing, corner), runs_dir)
+    draw = run(unit_spread_job(block, sizing, corner, point), runs_dir)
+    return pelgrom(block, sizing, leg, draw, code)[0]
 
 
 def timed(jobs, runs_dir, count, stage):

@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from . import driver, legs, netlist, pair
-from .errors import MeasureError
-from .measure import starved_delay, supply_coefficient
+from .. import netlist
+from ..errors import MeasureError
+from ..measure import starved_delay, supply_coefficient
+from ..runner import run_many
+from . import driver, legs, pair
 from .pair import Setting
-from .runner import run_many
 
 VCTRL_PROBE_L = 0.5
 LOAD_L = 1.0

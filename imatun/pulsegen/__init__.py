@@ -1,0 +1,1 @@
+"""The UWB impulse generator: its sizing, benches, trim table and studies."""

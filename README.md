@@ -31,7 +31,7 @@ The first stage behind each starved node is a sense stage, an nfet against a pfe
 
 The driver and the shaper are sized last, into the bench loads. Cs comes from tau and the hold resistor is 200 times the load. The follower law gives the follower's width: at ss and 85 C, the fingers with gate and drain at VDD and the source at the aimed 0.30 V must carry 0.30 V / 50 ohm. A fixed grid of followers and pre-driver inverters then runs the narrowest setting on the schematic generator at ss -40 C, ss 85 C and ff -40 C in periodic steady state, with the top cell's extracted wiring added on the nets between the cells. It also runs ss -40 C with low passives, where slow transistors meet the shortest delays and the narrowest peak is lowest. The first pre-driver inverter's switching point decides how much of the short, slow-edged narrowest impulse at node C reaches the follower, so the grid moves it. The clock split itself was sized into the bench's driver input (nfet 4/0.15, pfet 8/0.35), which has a little more gate area than the first inverter that the grid keeps. `reports/pulsegen_sizing.md` gives the grid and the rule that picks from it.
 
-Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and took about 15 minutes on 8 cores. Its transients now measure the fifth period, but the report in the tree is still the one of commit 679c1d8, with first-period widths of the design before the redesign for mismatch, because the cores went to the sign-off, the trim table, `make mc` and the CI timing run.
+Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI sizes (w='1000n') that the SKY130 models reject. The layouts in `layout/` are Magic Tcl scripts that read the same sizing file, so schematic and layout move together. `python -m imatun.pulsegen.study` writes `reports/pulsegen_reference.md`; it runs the schematic transients and two 20-sample mismatch runs of the `pair` bench through `signoff sim`, and took about 15 minutes on 8 cores. Its transients now measure the fifth period, but the report in the tree is still the one of commit 679c1d8, with first-period widths of the design before the redesign for mismatch, because the cores went to the sign-off, the trim table, `make mc` and the CI timing run.
 
 ## Top cell
 
@@ -59,21 +59,21 @@ Sizes are given to sky130-hdl21 as plain numbers in um, because it writes SI siz
 | `mono` | the monocycle at `mono` at the narrowest setting: its net area as a share of its absolute area, and its 10 dB bandwidth from an FFT | the stretch rows mono_net_area and mono_bandwidth; mono_settle |
 | `narrowest` | code 0 and vctrl 0: fwhm_ns and peak_v, and vbias and vbp averaged over the measured period less their operating point | fwhm_narrowest_mc and peak_lowest_mc (20 samples at ss_hot, ff_cold and ss_cold_rclow); the bias shifts are stretch rows; narrowest_settle and fwhm_narrowest_mc_settle |
 | `trim` | the 16 trim codes at VCTRL_TRIM in one transient, the width of the code that the trim lookup chooses for 0.8 ns, and reach_short_ns, how far the target lies beyond the codes' reach | fwhm_trimmed at six corners, fwhm_trimmed_mc in 20 mismatch samples at tt; trim_settle and fwhm_trimmed_mc_settle; the code and the reach are stretch rows |
-| `vddshift` | a command, `imatun.vddshift`: the 16 codes at nominal VDD, the lookup, then the chosen code at 1.00, 0.95 and 1.05 times VDD in a second transient, and the larger change of its width | fwhm_supply_shift; vddshift_settle; the code is a stretch row |
+| `vddshift` | a command, `imatun.pulsegen.vddshift`: the 16 codes at nominal VDD, the lookup, then the chosen code at 1.00, 0.95 and 1.05 times VDD in a second transient, and the larger change of its width | fwhm_supply_shift; vddshift_settle; the code is a stretch row |
 
 A collapsed impulse, whose peak stays under 2 % of VDD, has no width. The `narrowest` and `range` benches then print the whole period (100 ns) as its FWHM beside the peak they found, so that both rows fail on it instead of printing nothing.
 
 ### Periodic steady state
 
-The first clock period after the operating point is not the state of the running block. The clock kicks vbias and vbp by 40 to 70 mV at every edge, and the kick of the falling edge has not decayed by the next rising edge, so at tt, code 5, the width is 0.823 ns in the first period and 0.762 ns from the third on (`python -m imatun.clock`, `reports/pulsegen_reference.md`). Every bench that runs the top cell therefore lets four whole periods pass from its operating point and measures the fifth, and prints `settle_pct`, the change of its width (or of the supply bench's average current) from the period before. A row of ours gates that change at 0.2 % at every corner, and in every sample where the bench has samples. The `cells` bench biases its cells from a bias cell of its own, which settles slower at ss 85 C, so it measures the ninth period: with five periods its tA moved 0.34 % from the fourth to the fifth at ss_hot. The `pair` bench, which has a bias cell of its own as well, settled to 0.04 % in the fifth period at every corner (`signoff sim signoff/pulsegen.toml cells pair` at commit 55914e4 with five periods), so it measures the fifth.
+The first clock period after the operating point is not the state of the running block. The clock kicks vbias and vbp by 40 to 70 mV at every edge, and the kick of the falling edge has not decayed by the next rising edge, so at tt, code 5, the width is 0.823 ns in the first period and 0.762 ns from the third on (`python -m imatun.pulsegen.clock`, `reports/pulsegen_reference.md`). Every bench that runs the top cell therefore lets four whole periods pass from its operating point and measures the fifth, and prints `settle_pct`, the change of its width (or of the supply bench's average current) from the period before. A row of ours gates that change at 0.2 % at every corner, and in every sample where the bench has samples. The `cells` bench biases its cells from a bias cell of its own, which settles slower at ss 85 C, so it measures the ninth period: with five periods its tA moved 0.34 % from the fourth to the fifth at ss_hot. The `pair` bench, which has a bias cell of its own as well, settled to 0.04 % in the fifth period at every corner (`signoff sim signoff/pulsegen.toml cells pair` at commit 55914e4 with five periods), so it measures the fifth.
 
 The `trim` bench steps the codes in one transient and never resets, so one mismatch sample stays one die. The trim inputs are PWL sources that change 20 ns after a rising edge, once that period's impulse has ended, and each code holds for three periods, of which the third is measured. Two periods were not enough: in an exploratory `signoff sim` of the trim bench with two periods a code (not kept), code 1 moved 0.37 % between its two periods in the sample of seed 19 at tt, because a leg that switches on shifts the bias and the bias takes about a period to follow. The second transient of the supply-shift bench steps the supply the same way, with the clock and the trim inputs following it through behavioural sources.
 
 A 50 ps step cap over the whole transient would make steady state twenty times slower. The decks instead hold a PWL source on a node of its own (`vruler`) whose corners every 0.2 ns, from 0.5 ns before each rising edge to 8 ns after it, force ngspice to short steps where the widths are decided, and let the quiet rest of the period take steps of up to 2 ns. The impulse's tail had fallen to 2 % of its peak by 6.63 ns after the edge at the latest (the `range` bench at ss_hot, code 15 and vctrl at VDD, in the `.ci/run` of commit a52d9a4). Ending the short steps there instead of at 12 ns took about 11 % off the trim bench's CPU time at tt, and its 16 widths moved by at most 0.05 % (a scratch rerun of that run's deck, not kept). With a plain cap of 1 ns the width of one code jumped by up to 1 % from one period to the next, so a settle figure of 0.2 % needs the short steps. The plain deck `benches/trim_check.sp` takes the other road, every code from its own operating point with a 0.2 ns cap over the whole transient, and `tests/test_trim_check.py` holds the tool's 16 widths at tt to it within 2 %.
 
-The `pair` bench's figures come from `imatun.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.loadpost`, and the supply-shift bench is `imatun.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019, before the redesign for mismatch, not rerun), and `python -m imatun.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 1decd6c), with the areas of the last `signoff run`. The range report's output-stage section takes the driver sizing's own transients, which now measure the fifth period as well.
+The `pair` bench's figures come from `imatun.pulsegen.pairpost`, those of `range`, `supply`, `mono`, `narrowest` and `trim` from `imatun.pulsegen.loadpost`, and the supply-shift bench is `imatun.pulsegen.vddshift`. `benches/post.sh` runs each from the tree that signoff started in. `python -m imatun.pulsegen.characterise` puts the `cells` figures beside the schematic's in `reports/central_cells.md` (ninth period, commit b173019, before the redesign for mismatch, not rerun), and `python -m imatun.pulsegen.rangereport` does the same for the load benches in `reports/pulsegen_range.md` (fifth period, commit 1decd6c), with the areas of the last `signoff run`. The range report's output-stage section takes the driver sizing's own transients, which now measure the fifth period as well.
 
-The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.rangereport` runs the `narrowest` bench on both extractions in steady state at ss_hot, ss_cold, ff_cold and ss_cold_rclow (`reports/pulsegen_range.md` at commit 1decd6c). With resistance the narrowest FWHM shrinks by 0.05 to 0.15 ns, from 0.474 to 0.400 ns at ss_hot, 0.393 to 0.301 ns at ss_cold, 0.352 to 0.297 ns at ff_cold and 0.337 to 0.183 ns at ss_cold_rclow, and the peak falls from 0.358 to 0.316 V, 0.353 to 0.260 V, 0.444 to 0.403 V and 0.349 to 0.032 V. At ss_cold_rclow the narrowest impulse all but collapses, so the sign-off on capacitance only passes peak_lowest there while the extraction with resistance fails it. The loss is in the width, which the clock split's wiring shortens, more than in the driver's drive, so a larger follower would not win it back. The derating that design review R19 asks for, in the peak budget and the driver's sizing, is not made yet. One run of the bench took 8 to 10 minutes on the netlist with resistance, against seconds with capacitance only, and a simpler vss network to bring the resistance netlist within CI's time was not tried.
+The top cell is extracted without wire resistance (`parasitics = "c"`). Magic's resistance extraction of it worked, in about 4 s, but its netlist held 24,332 resistors, 20,992 of them on vss, and on it the first of the `range` bench's six settings took 8 to 9 minutes at each corner (`signoff sim signoff/pulsegen.toml range supply mono -j 8` with `parasitics = "rc"` on the top cell, at commit f644a06, stopped after that setting). All six settings of the three load benches take about 4 CPU minutes on the capacitance-only netlist, which is what fits the hour that CI has on two cores. The other cells keep the default "c" as well. Wire resistance does matter at the narrowest setting. There, `python -m imatun.pulsegen.rangereport` runs the `narrowest` bench on both extractions in steady state at ss_hot, ss_cold, ff_cold and ss_cold_rclow (`reports/pulsegen_range.md` at commit 1decd6c). With resistance the narrowest FWHM shrinks by 0.05 to 0.15 ns, from 0.474 to 0.400 ns at ss_hot, 0.393 to 0.301 ns at ss_cold, 0.352 to 0.297 ns at ff_cold and 0.337 to 0.183 ns at ss_cold_rclow, and the peak falls from 0.358 to 0.316 V, 0.353 to 0.260 V, 0.444 to 0.403 V and 0.349 to 0.032 V. At ss_cold_rclow the narrowest impulse all but collapses, so the sign-off on capacitance only passes peak_lowest there while the extraction with resistance fails it. The loss is in the width, which the clock split's wiring shortens, more than in the driver's drive, so a larger follower would not win it back. The derating that design review R19 asks for, in the peak budget and the driver's sizing, is not made yet. One run of the bench took 8 to 10 minutes on the netlist with resistance, against seconds with capacitance only, and a simpler vss network to bring the resistance netlist within CI's time was not tried.
 
 Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff's faults check applies to a copy of the project before it rebuilds what the patch touches:
 
@@ -112,7 +112,7 @@ Every sample trims well within the limits, and the largest settle of a trim run 
 
 `imatun mismatch pulsegen --setting narrowest --corner tt` (or `--setting codeN`, and any sign-off corner) asks which devices set sigma_W. Each run of the schematic clock split in steady state raises |Vth| of one device by the kit's own one sigma (its delvto, by sw_mm_vth0 / sqrt(W L) of the kit's continuous models), a group's share is |dW| times the square root of its device count, and the shares add in quadrature. The same command sets that sum beside the sigma of W over 24 seeds of the kit's Monte Carlo, and fails when they differ by more than 25 %. `reports/pulsegen_mismatch.md` (commit 3ce2c58) gives the tables. At the narrowest setting the sum is 0.034, 0.038, 0.027 and 0.032 ns at tt, ss_hot, ff_cold and ss_cold_rclow, against 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds, and at code 8 at tt 0.029 against 0.035 ns. The largest shares are now the sense stages' pfet loads and nfets and the two sets of legs, each 0.008 to 0.013 ns at the four corners. `tests/test_mismatch.py` runs the comparison at the narrowest setting at tt with 20 seeds in CI (79 ngspice runs, 5.2 minutes of the two-core pytest below).
 
-`python -m imatun.split` asks where sigma_W comes from, cell by cell. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. That report is of the design before the redesign for mismatch and was not rerun.
+`python -m imatun.pulsegen.split` asks where sigma_W comes from, cell by cell. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. That report is of the design before the redesign for mismatch and was not rerun.
 
 ## Delay line
 
@@ -159,6 +159,10 @@ On a fresh machine with the tools below, from the project folder:
 `make test` prints `signoff/pending` and fails on a failing test, a failed build of the netlists or GDS, SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
 On two cores the redesigned generator does not fit CI's hour. A `.ci/run` on a clean clone at commit 7d09f2e, pinned to two cores with `taskset`, was stopped after 65 minutes with the sign-off's spec step still running: after 27 minutes it had finished the range, supply, trim and narrowest benches and 3 of the 12 supply-shift runs, with pair, cells, startup, mono and the faults still to come. pytest took 10.6 minutes, 5.2 of them for the mismatch comparison (`pytest --durations` in a run beside it), and the netlists and GDS, which rerun the sizing, 26.7 minutes. During both, the machine's other cores ran the range report, the trim table, the mismatch report and an `imatun mc` run, which slowed them. That clone's pytest also failed one test, because the trim table it checks was committed after the clone. Against the 51.4 minutes of commit b83ca35, the sizing now reruns steady-state transients (16 evaluations of 23 runs and a driver grid of 64), pytest holds the mismatch comparison, the faults check plants driver_quarter_w again, and every transient carries more devices, because the clock buffers grew with the switch. The time can be won back in the sizing, where k_W at all nine corners can move from every evaluation to a check of the kept sizes, and the evaluations can be fewer, and in the `pair` and `cells` benches, which run nine periods though the pair bench settles to 0.04 % by the fifth (sign-off run at commit 577fcb8). None of that is done yet.
+
+## Package
+
+`imatun/` holds what every block uses: ngspice runs (`runner`), the kit's corners and device lines (`pdk`), specifications (`spec`), measurements (`measure`), netlisting (`netlist`), the trim lookup (`trim`), the mismatch core (`mismatch`, the one-sigma shifts, read-backs and quadrature sums) and the command line (`cli`). Each block's sizing, benches and studies sit in a subpackage of their own, `imatun/pulsegen/` and `imatun/vcdl/`, and import only from the top, never from each other. The generator's hand estimate of sigma_W, which `imatun mc` uses, is `imatun.pulsegen.pelgrom`, so `mc` no longer reaches the study. The generator's decks are byte for byte what they were before the split, which the rebuilt check holds, so their second line still names `imatun.benches` as their writer (now `imatun.pulsegen.benches`).
 
 ## Tools
 
