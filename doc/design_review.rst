@@ -337,9 +337,12 @@ plan for faults between its parts. The figures below come from ``signoff run sig
      - serious
      - k_W and the share are set from steady-state widths at every corner, the bias offset under
        the clock is its own budget line, and the sense stage stays.
-     - The sizing's refinement now measures the schematic clock split in steady state and holds k_W
-       at the trim code within 0.35 at all nine paired sizing corners, where it ends at -0.249 to
-       +0.007 (``reports/pulsegen_sizing.md``); the share resistor is one of its free sizes. At the
+     - The sizing's refinement measures the schematic clock split in steady state, and k_W at the
+       trim code is checked on the kept sizes at all nine paired sizing corners, where it is -0.249
+       to +0.007, within 0.35 (``reports/pulsegen_sizing.md``); the share resistor is one of the
+       refinement's free sizes. Before commit 85569bc k_W was an objective of every evaluation; the
+       search keeps the same sizes without it, because it already lay within 0.35 at the
+       equations' sizes, and each evaluation runs 5 transients instead of 23. At the
        load the ``vddshift`` bench gives fwhm_supply_shift of 1.33 to 2.83 % over the six corners,
        within the 5 % limit and above the 2.5 % aim at ff_hot (2.65 %) and ss_cold_rclow (2.83 %)
        (signoff run at commit 577fcb8). The ``narrowest`` bench prints the clock's offset of vbias and vbp as stretch rows

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import netlist, spec as specification
 from .errors import ImatunError, SpecError
 from .pdk import model_library
-from .pulsegen import benches, mc, mismatch, rangereport, sizing, trimtable
+from .pulsegen import benches, mc, mismatch, rangereport, sizing, trimtable, window
 from .pulsegen.report import sizing_report
 from .revision import revision
 from .runner import show_progress
@@ -161,10 +161,12 @@ def main(argv=None):
     sampler.add_argument("--report", default="reports/pulsegen_mc.md")
     sampler.add_argument("--root", default=".", help="project folder to write into")
     mismatch.add_arguments(commands.add_parser("mismatch", help="each device group's share of the width's mismatch"))
+    window.add_arguments(commands.add_parser("window", help="the narrow end's window at the load at the mismatch corners"))
     arguments = parser.parse_args(argv)
     show_progress()
     try:
-        {"size": size, "trim": trim, "mc": montecarlo, "mismatch": mismatch.command}[arguments.command](arguments)
+        {"size": size, "trim": trim, "mc": montecarlo, "mismatch": mismatch.command,
+         "window": window.command}[arguments.command](arguments)
     except (ImatunError, ValueError) as error:
         print(f"imatun: {error}", file=sys.stderr)
         return 1

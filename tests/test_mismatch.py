@@ -139,3 +139,27 @@ def test_quadrature_sum_agrees_with_monte_carlo_at_narrowest_tt(tmp_path):
           f"predicted {result['predicted'] * 1e12:.1f} ps, Monte Carlo {result['mc_sigma'] * 1e12:.1f} ps")
     assert cost["runs"] == len(result["rows"]) + 1 + 20
     assert mismatch.agrees(result["ratio"])
+
+
+def test_every_shifted_deck_alters_a_device_of_its_own_group():
+    block = specification.load(ROOT / "specs" / "pulsegen.toml")
+    sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())
+    corner = clock_split.corner_for("tt", block)
+    _, shifted, drawn = clock_split.jobs(block, sizing, corner, clock_split.setting_for("narrowest", sizing), range(1, 3))
+    assert shifted and len(drawn) == 2
+    for group, _, _, job in shifted:
+        path = clock_split.CHAINS[group.cell] + "_" + clock_split.TAG
+        name = f"@m.{path}.{group.instances[0]}.msky130_fd_pr__{group.model}[delvto]"
+        assert f"alter {name} = before + (" in job.deck, job.name
+
+
+def test_a_rerun_keeps_the_window_section_of_the_committed_report():
+    old = (ROOT / "reports" / "pulsegen_mismatch.md").read_text()
+    lines = old.splitlines()
+    start = lines.index("## narrowest at tt")
+    end = next(index for index in range(start + 1, len(lines)) if lines[index].startswith("## "))
+    section = lines[start:end]
+    assert clock_split.report(old, ("narrowest", "tt"), section) == old
+    replaced = clock_split.report(old, ("narrowest", "tt"), ["## narrowest at tt", "", "rerun", ""])
+    assert replaced.count("## Window of the narrow end") == 1 and "rerun" in replaced
+    assert replaced.index("rerun") < replaced.index("## Window of the narrow end")

@@ -40,7 +40,7 @@ SEEDS = 24
 REPORT = "reports/pulsegen_mismatch.md"
 
 
-def chain(group):
+def chain_path(group):
     """Instance path of a group's cell in the clock split of the tag."""
     return f"{CHAINS[group.cell]}_{TAG}"
 
@@ -95,7 +95,7 @@ def jobs(block, sizing, corner, setting, seeds):
             delta = raised(group.model, size)
             job = chain(f"{cell.removeprefix('pulsegen_')}_{group.role}")
             job.deck = job.deck.replace(".control\n", ".control\n" + "\n".join(
-                alter_lines(group, group.instances[0], delta, chain(group))) + "\n", 1)
+                alter_lines(group, group.instances[0], delta, chain_path(group))) + "\n", 1)
             job.expect = ["before", "after", "done"]
             shifted.append((group, size, delta, job))
 
@@ -225,22 +225,26 @@ def order(key):
 
 
 def report(old, key, lines):
-    """The report with this section in place of an earlier one of the same setting and corner; the
-    others are kept."""
-    sections, current = {}, None
+    """The report with this section in place of an earlier one of the same setting and corner. The
+    other setting sections are kept, and so is any other section that follows the method, such as
+    the window of the narrow end."""
+    heads = {line for line in HEAD if line.startswith("## ")}
+    sections, others, current = {}, [], None
     for line in (old or "").splitlines():
         match = SECTION.match(line)
         if match:
-            current = match.groups()
-            sections[current] = []
+            current = sections.setdefault(match.groups(), [])
+            current.clear()
         elif line.startswith("## "):
-            current = None
+            current = None if line in heads else []
+            if current is not None:
+                others.append(current)
         if current is not None:
-            sections[current].append(line)
+            current.append(line)
     sections[key] = lines
     body = []
-    for name in sorted(sections, key=order):
-        body += sections[name]
+    for part in [sections[name] for name in sorted(sections, key=order)] + others:
+        body += part
         if body[-1] != "":
             body.append("")
     return "\n".join(HEAD + body).rstrip("\n") + "\n"

@@ -392,3 +392,97 @@ The setting is code 8 with vctrl at 0 V, at tt 27 C. Without a shift W is
 | 28.6 | 35.2 | 24 (1 to 24) | 805.2 | 0.813 | yes |
 
 The 83 ngspice runs (58 groups, one reference, 24 seeds) took 70 s on 8 workers and 530 s of CPU. The largest settle of a shifted run was 0.0078 %.
+
+## Window of the narrow end
+
+Made by `imatun window pulsegen` at commit 0eb8b6c with uncommitted changes.
+
+At the narrowest setting (code 0, vctrl 0) the impulse is the NOR of A falling and B rising. We take the
+A-to-B time as B's rising crossing less A's falling crossing, both at VDD/2. Below the cliff the NOR
+output never gets high enough for the pre-driver and the impulse at `out` collapses. Above it the FWHM
+at `out` grows by the gain for every ns of A-to-B time, so the output chain multiplies sigma of the
+A-to-B time on its way to the load. The limits come from the locked rows fwhm_narrowest_mc (at most 0.5
+ns) and peak_lowest_mc (at least 0.25 V) in `signoff/pulsegen.limits.toml`.
+
+The bench is the schematic generator from the clock split through the driver and the shaper into the
+bench loads, with the cells' wiring estimate and the top cell's (`driver.TOP_WIRING` on a, b, c, d1, g,
+out and mono), at the narrowest setting. The runs are measured in clock period 3, after 2 whole periods
+from the operating point. The sweep moves the A-to-B time by extra capacitance on a starved node, the
+delay cell's to shorten it and the reference's to lengthen it. The edges at a and b then keep nearly
+their shape, while a capacitor on a or b would slow the edges that the NOR sees and overstate the gain.
+The seeds are the kit's own mismatch (MC_MM_SWITCH = 1, seeds 1 to 24) without extra load.
+
+The cliff is the A-to-B time at which the peak at `out` crosses 0.25 V, interpolated between the two
+sweep points either side. The gain is the least-squares slope of the FWHM at `out` against the A-to-B
+time over the sweep points above the cliff. The peak row's margin is the mean A-to-B time less 3 sigma,
+less the cliff. The width row's margin is 0.5 ns less the sum of the FWHM at `out` at the mean A-to-B
+time (interpolated in the sweep) and the gain times 3 sigma. A negative margin means that 3 sigma
+reaches past the limit. The seeds' own mean + 3 sigma of the FWHM and mean - 3 sigma of the peak are
+given beside the margins, and a collapsed seed counts as a whole period of FWHM there. Note that the
+peak is nearly flat above the cliff, so the seeds' own peak figure holds until a seed falls past the
+cliff, while the peak margin shows how close the tail of the A-to-B time comes to it.
+
+| corner | cliff (ns) | gain | mean A-to-B (ns) | sigma (ns) | peak margin (ns) | width margin (ns) | seeds' mean - 3 sigma of peak (V) | seeds' mean + 3 sigma of FWHM (ns) | collapsed seeds |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0.298 | 1.90 | 0.339 | 0.036 | -0.068 | -0.148 | 0.046 | 65.552 | 1 of 24 |
+| ff_cold | 0.190 | 1.84 | 0.257 | 0.028 | -0.016 | +0.010 | 0.371 | 0.496 | 0 of 24 |
+| ss_cold_rclow | 0.303 | 1.76 | 0.297 | 0.031 | -0.100 | none, the mean is below the cliff | -0.314 | 185.602 | 9 of 24 |
+
+On this window 3 sigma reaches past the limit of peak_lowest_mc and fwhm_narrowest_mc at ss_hot,
+peak_lowest_mc at ff_cold, peak_lowest_mc and fwhm_narrowest_mc at ss_cold_rclow.
+
+| corner | gain taken over | FWHM at the mean A-to-B time (ns) | seeds' own slope above the cliff |
+|---|---|---|---|
+| ss_hot | delay +3 fF, delay +1.5 fF, none, reference +1.5 fF, reference +3 fF, reference +6 fF, reference +12 fF | 0.440 | 2.06 over 20 seeds |
+| ff_cold | delay +8 fF, delay +5 fF, delay +3 fF, delay +1.5 fF, none, reference +1.5 fF, reference +3 fF, reference +6 fF, reference +12 fF | 0.337 | 1.92 over 24 seeds |
+| ss_cold_rclow | reference +3 fF, reference +6 fF, reference +12 fF | none | 1.94 over 11 seeds |
+
+The sweep, with the A-to-B time, the FWHM and the peak at `out` at each corner:
+
+| extra load | ss_hot A-to-B (ns) | FWHM (ns) | peak (V) | ff_cold A-to-B (ns) | FWHM (ns) | peak (V) | ss_cold_rclow A-to-B (ns) | FWHM (ns) | peak (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| delay +20 fF | 0.154 | collapsed | 0.000 | 0.115 | collapsed | 0.000 | 0.162 | collapsed | 0.000 |
+| delay +12 fF | 0.226 | collapsed | 0.000 | 0.171 | collapsed | 0.003 | 0.213 | collapsed | 0.000 |
+| delay +8 fF | 0.262 | collapsed | 0.003 | 0.198 | 0.186 | 0.344 | 0.238 | collapsed | 0.000 |
+| delay +5 fF | 0.288 | 0.224 | 0.167 | 0.218 | 0.269 | 0.433 | 0.258 | collapsed | 0.001 |
+| delay +3 fF | 0.306 | 0.337 | 0.322 | 0.232 | 0.295 | 0.437 | 0.272 | collapsed | 0.003 |
+| delay +1.5 fF | 0.320 | 0.391 | 0.343 | 0.242 | 0.312 | 0.438 | 0.282 | collapsed | 0.005 |
+| none | 0.333 | 0.427 | 0.350 | 0.252 | 0.328 | 0.439 | 0.291 | 0.170 | 0.053 |
+| reference +1.5 fF | 0.348 | 0.457 | 0.353 | 0.263 | 0.347 | 0.439 | 0.301 | 0.243 | 0.232 |
+| reference +3 fF | 0.362 | 0.482 | 0.354 | 0.274 | 0.366 | 0.439 | 0.312 | 0.305 | 0.323 |
+| reference +6 fF | 0.392 | 0.530 | 0.355 | 0.296 | 0.404 | 0.439 | 0.333 | 0.361 | 0.345 |
+| reference +12 fF | 0.451 | 0.626 | 0.355 | 0.340 | 0.467 | 0.440 | 0.375 | 0.421 | 0.348 |
+
+The seeds:
+
+| seed | ss_hot A-to-B (ns) | FWHM (ns) | peak (V) | ff_cold A-to-B (ns) | FWHM (ns) | peak (V) | ss_cold_rclow A-to-B (ns) | FWHM (ns) | peak (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.402 | 0.539 | 0.355 | 0.303 | 0.410 | 0.439 | 0.348 | 0.378 | 0.347 |
+| 2 | 0.351 | 0.468 | 0.352 | 0.271 | 0.364 | 0.438 | 0.314 | 0.321 | 0.331 |
+| 3 | 0.325 | 0.398 | 0.345 | 0.250 | 0.322 | 0.438 | 0.287 | collapsed | 0.005 |
+| 4 | 0.362 | 0.488 | 0.352 | 0.273 | 0.370 | 0.437 | 0.318 | 0.335 | 0.336 |
+| 5 | 0.381 | 0.512 | 0.355 | 0.287 | 0.387 | 0.439 | 0.336 | 0.362 | 0.346 |
+| 6 | 0.379 | 0.514 | 0.355 | 0.286 | 0.391 | 0.439 | 0.330 | 0.365 | 0.344 |
+| 7 | 0.294 | 0.264 | 0.253 | 0.222 | 0.274 | 0.434 | 0.257 | collapsed | 0.001 |
+| 8 | 0.315 | 0.376 | 0.339 | 0.235 | 0.300 | 0.437 | 0.271 | collapsed | 0.003 |
+| 9 | 0.332 | 0.409 | 0.347 | 0.252 | 0.322 | 0.439 | 0.291 | 0.159 | 0.036 |
+| 10 | 0.360 | 0.487 | 0.354 | 0.272 | 0.369 | 0.439 | 0.315 | 0.327 | 0.334 |
+| 11 | 0.375 | 0.503 | 0.354 | 0.284 | 0.382 | 0.439 | 0.329 | 0.349 | 0.344 |
+| 12 | 0.258 | collapsed | 0.003 | 0.196 | 0.180 | 0.337 | 0.227 | collapsed | 0.000 |
+| 13 | 0.311 | 0.363 | 0.336 | 0.236 | 0.306 | 0.436 | 0.269 | collapsed | 0.003 |
+| 14 | 0.337 | 0.433 | 0.351 | 0.254 | 0.331 | 0.439 | 0.294 | 0.188 | 0.097 |
+| 15 | 0.306 | 0.341 | 0.326 | 0.233 | 0.296 | 0.438 | 0.268 | collapsed | 0.002 |
+| 16 | 0.358 | 0.482 | 0.354 | 0.271 | 0.365 | 0.440 | 0.309 | 0.308 | 0.327 |
+| 17 | 0.383 | 0.509 | 0.354 | 0.291 | 0.391 | 0.439 | 0.337 | 0.360 | 0.345 |
+| 18 | 0.354 | 0.471 | 0.352 | 0.271 | 0.362 | 0.437 | 0.303 | 0.261 | 0.270 |
+| 19 | 0.285 | 0.182 | 0.069 | 0.212 | 0.246 | 0.424 | 0.255 | collapsed | 0.000 |
+| 20 | 0.324 | 0.379 | 0.340 | 0.243 | 0.303 | 0.437 | 0.279 | collapsed | 0.003 |
+| 21 | 0.351 | 0.457 | 0.351 | 0.267 | 0.349 | 0.437 | 0.312 | 0.294 | 0.321 |
+| 22 | 0.296 | 0.287 | 0.283 | 0.227 | 0.289 | 0.437 | 0.263 | collapsed | 0.002 |
+| 23 | 0.328 | 0.430 | 0.348 | 0.247 | 0.329 | 0.436 | 0.284 | 0.172 | 0.056 |
+| 24 | 0.381 | 0.507 | 0.356 | 0.287 | 0.385 | 0.440 | 0.327 | 0.340 | 0.343 |
+
+The 108 ngspice runs took 145 s on 4 workers and 561 s of CPU. From period 2 to period 3 the A-to-B time
+moved by at most 2.85 ps, and the FWHM at `out` of an impulse of 0.25 V or more by at most 2.46 %. The
+point without extra load also ran to period 5, and there its A-to-B time lay within 0.04 ps of period
+3's, its FWHM at `out` within 0.28 ps and its peak within 0.13 mV at every corner.
