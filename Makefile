@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref pulsegen_driver pulsegen_shaper
 
-.PHONY: install demo netlist views gds extracted trim mc mc-long signoff test clean
+.PHONY: install demo netlist views gds extracted trim mc mc-long check-long signoff test clean
 
 install: $(VENV)/installed
 
@@ -77,14 +77,19 @@ mc: install extracted
 mc-long: install extracted
 	$(BIN)/imatun mc pulsegen --runs 400 --seed 7
 
+# the long simulated tests that make test leaves out, outside CI
+check-long: install
+	$(BIN)/python -m pytest -q -rxXs -m outside_ci
+
 signoff: netlist gds gds-vcdl
 	signoff run signoff/pulsegen.toml
 	signoff run signoff/vcdl.toml
 
-# each step prints its wall time
+# each step prints its wall time; pytest runs two test files at a time, so that one file's serial
+# plain decks overlap another's simulations
 test: install
-	@start=$$(date +%s); status=0; $(BIN)/python -m pytest -q -rxXs || status=$$?; \
-	echo "=== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; $(BIN)/python -m pytest -q -n 2 --dist loadfile -rxXs -m 'not outside_ci' || status=$$?; \
+	echo "=== pytest took $$(( $$(date +%s) - start )) s (the outside_ci tests are left out: make check-long)"; exit $$status
 	rm -rf build/resized build/netlist build/benches build/gds
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlist gds gds-vcdl || status=$$?; \
 	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"; exit $$status

@@ -416,3 +416,69 @@ plan for faults between its parts. The figures below come from ``signoff run sig
        waveform of ``tests/cases/narrowest_settling.txt`` in ``tests/test_loadpost.py``, and the
        plain deck ``benches/trim_check.sp``, which runs each code from its own operating point in
        steady state and agrees with ``imatun trim`` within 2 % (``tests/test_trim_check.py``).
+
+Review of the plan for the narrow end
+-------------------------------------
+
+The redesign for mismatch halved sigma_W but left both narrowest rows under mismatch failing. The
+plan was changed to treat the narrow end as a window at the load, and one reviewer worked its cases
+on schematic decks built from the project's netlists. The window itself is measured by ``imatun
+window pulsegen`` (the last section of ``reports/pulsegen_mismatch.md``, run at commit 0eb8b6c with
+the command's own uncommitted changes, third clock period, 11 sweep points and 24 seeds a corner).
+The redesign that the fixes ask for is not made yet, so the rows below say what stands today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Even with equal starved stages the narrow end fails both rows under mismatch at ss_hot: the
+       peak sits on a flat top above a steep cliff of the A-to-B time, and above it the FWHM at
+       ``out`` grows by 1.6 to 1.8 ns per ns.
+     - serious
+     - The narrow end is budgeted as a window at ``out`` at each mismatch corner, from the
+       measured cliff and gain.
+     - ``imatun window pulsegen``. Cliff, gain, mean and sigma of the A-to-B time are 0.298 ns,
+       1.90, 0.339 and 0.036 ns at ss_hot, 0.190 ns, 1.84, 0.257 and 0.028 ns at ff_cold, and
+       0.303 ns, 1.76, 0.297 and 0.031 ns at ss_cold_rclow, so 3 sigma reaches past the cliff at
+       every corner. ``tests/test_window.py`` holds the cliff, the gain and the margins to
+       hand-made sweeps and one sweep point to a plain deck. The window is not opened yet.
+   * - N2
+     - Shorter ramps do not bring sigma of the A-to-B time towards 0.02 ns, because about half of
+       tA does not scale with the leg current.
+     - serious
+     - The sigma budget holds the sense stage's and the next inverter's shares, and delays are
+       quoted as ramp and fixed parts.
+     - The shares per device at the narrowest setting are in ``reports/pulsegen_mismatch.md``
+       (``imatun mismatch pulsegen``, commit 3ce2c58). Not resized yet.
+   * - N3
+     - A faster NOR alone does not lower the limit at ``out``: doubling its pfet stack moved the
+       cliff but raised the gain to about 2.
+     - serious
+     - The NOR, the pre-driver and the follower are sized together against the sweep of the A-to-B
+       time at ``out``.
+     - The sweep exists (``imatun window pulsegen``). The output chain is not resized yet. The
+       window's ss_cold_rclow figures hang mostly on the 20.8 fF that ``driver.TOP_WIRING`` puts
+       on node c, an estimate taken before the driver was resized, which is to be refreshed first.
+   * - N4
+     - With equal starved stages the code-0 width is all gate delay, with k_W of -1.5 to -2, and
+       the trim codes' supply shift rose to 4.6 % at ss_hot.
+     - serious
+     - Code 0 leaves the k_W budget and is printed on its own, and the share is re-centred for
+       the trim codes at ss_hot and ss_cold_rclow.
+     - The sizing checks k_W at the trim code alone (``reports/pulsegen_sizing.md``), and
+       fwhm_supply_shift is 1.33 to 2.83 % (signoff run at commit 577fcb8). Code 0 is not printed
+       on its own yet.
+   * - Minor
+     - Both step rules were stated at the NOR, the widest row binds at ss_cold_rclow, and the
+       spread of the narrowest width over the corners is the wrong test.
+     - minor
+     - Both step rules are stated at ``out``, the ramp is as short as the widest row at
+       ss_cold_rclow allows, and each corner's margin to the cliff replaces the spread.
+     - The margins to the cliff are printed by ``imatun window pulsegen``. The step rules at
+       ``out`` and the ramp are not changed yet.

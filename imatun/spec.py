@@ -139,7 +139,14 @@ class Spec:
         }
 
 
-def load(path, vdd=None, processes=None):
+def whole(raw, where):
+    if isinstance(raw, bool) or not isinstance(raw, int):
+        raise SpecError(f"{where}: expected a whole number, got {raw!r}")
+    return raw
+
+
+def entries(path, required):
+    """{(table, key): value} of every (table, key, kind) that a specification file must hold."""
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"specification {path} not found")
@@ -149,7 +156,7 @@ def load(path, vdd=None, processes=None):
         raise SpecError(f"specification {path} is not valid TOML: {error}") from None
 
     values = {}
-    for table, key, kind in REQUIRED:
+    for table, key, kind in required:
         where = f"{path.name}: [{table}] {key}"
         section = data.get(table)
         if not isinstance(section, dict) or key not in section:
@@ -158,13 +165,17 @@ def load(path, vdd=None, processes=None):
         if kind is float:
             values[(table, key)] = number(raw, where)
         elif kind is int:
-            if isinstance(raw, bool) or not isinstance(raw, int):
-                raise SpecError(f"{where}: expected a whole number, got {raw!r}")
-            values[(table, key)] = raw
+            values[(table, key)] = whole(raw, where)
         elif not isinstance(raw, kind):
             raise SpecError(f"{where}: expected {kind.__name__}, got {raw!r}")
         else:
             values[(table, key)] = raw
+    return values
+
+
+def load(path, vdd=None, processes=None):
+    path = Path(path)
+    values = entries(path, REQUIRED)
 
     if values[("block", "kit")] != "sky130":
         raise SpecError(f"{path.name}: kit {values[('block', 'kit')]!r} is not supported, only sky130")

@@ -129,6 +129,7 @@ def test_a_rerun_replaces_its_own_section_and_keeps_the_others():
 # against the kit's own Monte Carlo
 
 @needs("ngspice")
+@pytest.mark.outside_ci
 def test_quadrature_sum_agrees_with_monte_carlo_at_narrowest_tt(tmp_path):
     block = specification.load(ROOT / "specs" / "pulsegen.toml")
     sizing = json.loads((ROOT / "sizing" / "pulsegen.json").read_text())

@@ -1,9 +1,8 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import SpecError
-from ..spec import KNOWN_PROCESSES, PASSIVE_CORNERS, Corner, number
+from ..spec import KNOWN_PROCESSES, PASSIVE_CORNERS, Corner, entries, number, whole
 
 # (table, key, kind) of every entry that the line's sizing reads
 REQUIRED = [
@@ -60,12 +59,6 @@ class LineSpec:
         return Corner("tt", self.passives["tt"], self.nominal)
 
 
-def whole(raw, where):
-    if isinstance(raw, bool) or not isinstance(raw, int):
-        raise SpecError(f"{where}: expected a whole number, got {raw!r}")
-    return raw
-
-
 def taps_value(raw, where):
     """A tap count from TOML or the command line."""
     if isinstance(raw, str):
@@ -89,28 +82,7 @@ def frame_value(raw, where):
 
 def load(path, taps=None, frame=None, vdd=None, processes=None):
     path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"specification {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"specification {path} is not valid TOML: {error}") from None
-
-    values = {}
-    for table, key, kind in REQUIRED:
-        where = f"{path.name}: [{table}] {key}"
-        section = data.get(table)
-        if not isinstance(section, dict) or key not in section:
-            raise SpecError(f"{where} is missing")
-        raw = section[key]
-        if kind is float:
-            values[key] = number(raw, where)
-        elif kind is int:
-            values[key] = whole(raw, where)
-        elif not isinstance(raw, kind):
-            raise SpecError(f"{where}: expected {kind.__name__}, got {raw!r}")
-        else:
-            values[key] = raw
+    values = {key: value for (_, key), value in entries(path, REQUIRED).items()}
 
     if values["kit"] != "sky130":
         raise SpecError(f"{path.name}: kit {values['kit']!r} is not supported, only sky130")

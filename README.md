@@ -110,7 +110,17 @@ The 40 samples below ran in steady state at commit 0021571 (`imatun mc pulsegen 
 
 Every sample trims well within the limits, and the largest settle of a trim run is 0.264 % at tt (one sample, the same numerical jitter as in the sign-off of that time; with the short steps ending at 8 ns the sign-off's 20 samples stay under 0.13 %, in the `.ci/run` at commit b83ca35) and 0.100 % at ff -40 C. At the narrowest setting the generator does not hold its limits under mismatch. In the steady-state run the narrowest impulse at ss 85 C has collapsed in some samples (printed as the whole 100 ns period), so the narrowest rows under mismatch fail by far (`signoff/pending`). In the first-period run, 3 sigma of the narrowest FWHM at ss 85 C was 0.470 ns against 0.081 ns of margin without mismatch. The impulse counts of 2 in the 400 samples came from the ripple of collapsed remnants, which the counter now takes as no impulse. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the first-period run at commit bada492, was 7.9.
 
-`imatun mismatch pulsegen --setting narrowest --corner tt` (or `--setting codeN`, and any sign-off corner) asks which devices set sigma_W. Each run of the schematic clock split in steady state raises |Vth| of one device by the kit's own one sigma (its delvto, by sw_mm_vth0 / sqrt(W L) of the kit's continuous models), a group's share is |dW| times the square root of its device count, and the shares add in quadrature. The same command sets that sum beside the sigma of W over 24 seeds of the kit's Monte Carlo, and fails when they differ by more than 25 %. `reports/pulsegen_mismatch.md` (commit 3ce2c58) gives the tables. At the narrowest setting the sum is 0.034, 0.038, 0.027 and 0.032 ns at tt, ss_hot, ff_cold and ss_cold_rclow, against 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds, and at code 8 at tt 0.029 against 0.035 ns. The largest shares are now the sense stages' pfet loads and nfets and the two sets of legs, each 0.008 to 0.013 ns at the four corners. `tests/test_mismatch.py` runs the comparison at the narrowest setting at tt with 20 seeds in CI (79 ngspice runs, 5.2 minutes of the two-core pytest below).
+`imatun mismatch pulsegen --setting narrowest --corner tt` (or `--setting codeN`, and any sign-off corner) asks which devices set sigma_W. Each run of the schematic clock split in steady state raises |Vth| of one device by the kit's own one sigma (its delvto, by sw_mm_vth0 / sqrt(W L) of the kit's continuous models), a group's share is |dW| times the square root of its device count, and the shares add in quadrature. The same command sets that sum beside the sigma of W over 24 seeds of the kit's Monte Carlo, and fails when they differ by more than 25 %. `reports/pulsegen_mismatch.md` (commit 3ce2c58) gives the tables. At the narrowest setting the sum is 0.034, 0.038, 0.027 and 0.032 ns at tt, ss_hot, ff_cold and ss_cold_rclow, against 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds, and at code 8 at tt 0.029 against 0.035 ns. The largest shares are now the sense stages' pfet loads and nfets and the two sets of legs, each 0.008 to 0.013 ns at the four corners. `tests/test_mismatch.py` runs the comparison at the narrowest setting at tt with 20 seeds in CI (79 ngspice runs, 4.4 minutes of a two-core pytest at commit 55914e4, from `pytest --durations`).
+
+`imatun window pulsegen` measures the window of the narrow end, where both narrowest rows under mismatch are decided. On the schematic generator at the narrowest setting, shaper and loads included, with the cells' and the top cell's wiring estimate, it sweeps the A-to-B time at ss_hot, ff_cold and ss_cold_rclow with extra capacitance on the delay cell's or the reference's starved node (11 points a corner), and runs 24 seeds there. It writes the cliff (the A-to-B time at which the peak at `out` crosses 0.25 V), the gain of the FWHM at `out` above it, the mean and sigma of the A-to-B time and both rows' margins at 3 sigma as the last section of `reports/pulsegen_mismatch.md` (run at commit 0eb8b6c with the command's own uncommitted changes, measured in the third clock period):
+
+| corner | cliff (ns) | gain | A-to-B time, mean and sigma (ns) | peak row's margin (ns) | width row's margin (ns) |
+|---|---|---|---|---|---|
+| ss_hot | 0.298 | 1.90 | 0.339, 0.036 | -0.068 | -0.148 |
+| ff_cold | 0.190 | 1.84 | 0.257, 0.028 | -0.016 | +0.010 |
+| ss_cold_rclow | 0.303 | 1.76 | 0.297, 0.031 | -0.100 | none, the mean lies below the cliff |
+
+3 sigma of the A-to-B time reaches past the cliff at every corner. ss_cold_rclow is the worst on this bench mostly through the 20.8 fF that `driver.TOP_WIRING` puts on node c, an estimate taken before the driver was resized: without it the narrowest impulse there peaked at 0.345 V instead of 0.053 V in a probe of the same bench (not kept). The estimate is to be refreshed from a current extraction before the narrow end is redesigned from this window. `tests/test_window.py` holds the cliff, the gain and the margins to hand-made sweeps and compares one sweep point at ss_hot with a plain ngspice deck and its own measure statements.
 
 `python -m imatun.pulsegen.split` asks where sigma_W comes from, cell by cell. It runs the schematic clock split at tt with 24 seeds, with mismatch in one cell at a time and a local mismatch_factor of 0 in the others, and writes `reports/pulsegen_mismatch_split.md`. At commit ba3c9a2, sigma_W at the narrowest setting is 0.068 ns with mismatch in every cell, 0.052 ns from the delay cell alone, 0.039 ns from the reference alone, 0.006 ns from the bias and 0.002 ns from the NOR. The two starved stages give most of it, far more than their legs and sense stages account for in the Pelgrom estimate. That report is of the design before the redesign for mismatch and was not rerun.
 
