@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pulsegen_delay pulsegen_nor pulsegen_bias pulsegen_ref pulsegen_driver pulsegen_shaper
 
-.PHONY: install demo netlist views gds extracted trim mc mc-long check-long signoff test clean
+.PHONY: install demo netlist netlist-pulsegen netlist-vcdl views gds extracted trim mc mc-long check-long signoff test clean
 
 install: $(VENV)/installed
 
@@ -22,10 +22,14 @@ demo: install
 	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff
 
 # rebuilt from the committed sizing; signoff compares them with the committed views
-netlist: install
+netlist: netlist-pulsegen netlist-vcdl
+
+netlist-pulsegen: install
 	$(BIN)/imatun size pulsegen --spec specs/pulsegen.toml --vdd 1.2 --corners tt,ss,ff --root build/resized
 	$(BIN)/python -m imatun.netlist sizing/pulsegen.json build/netlist
 	$(BIN)/python -m imatun.pulsegen.benches sizing/pulsegen.json build/benches
+
+netlist-vcdl: install
 	$(BIN)/imatun size vcdl --taps 8 --frame 20n --root build/resized
 	$(BIN)/python -m imatun.vcdl.cells sizing/vcdl.json build/netlist
 
@@ -85,17 +89,24 @@ signoff: netlist gds gds-vcdl
 	signoff run signoff/pulsegen.toml
 	signoff run signoff/vcdl.toml
 
-# each step prints its wall time; pytest runs two test files at a time, so that one file's serial
-# plain decks overlap another's simulations
+# Each step prints its wall time. pytest runs two test files at a time, so that one file's serial
+# plain decks overlap another's simulations. The delay line is rebuilt and signed off while the
+# generator's sizing reruns, whose evaluations leave a core idle; its GDS comes after the
+# generator's, because both write device cells into build/layout.
 test: install
 	@start=$$(date +%s); status=0; $(BIN)/python -m pytest -q -n 2 --dist loadfile -rxXs -m 'not outside_ci' || status=$$?; \
 	echo "=== pytest took $$(( $$(date +%s) - start )) s (the outside_ci tests are left out: make check-long)"; exit $$status
-	rm -rf build/resized build/netlist build/benches build/gds
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlist gds gds-vcdl || status=$$?; \
-	echo "=== netlists and GDS took $$(( $$(date +%s) - start )) s"; exit $$status
-	@status=0; for block in pulsegen vcdl; do \
-	start=$$(date +%s); signoff run signoff/$$block.toml || status=$$?; \
-	echo "=== signoff of $$block took $$(( $$(date +%s) - start )) s"; done; \
+	rm -rf build/resized build/netlist build/benches build/gds build/test
+	@start=$$(date +%s); status=0; mkdir -p build/test; \
+	$(MAKE) --no-print-directory gds || status=$$?; \
+	{ $(MAKE) --no-print-directory netlist-vcdl gds-vcdl && signoff run signoff/vcdl.toml; } > build/test/vcdl.log 2>&1 & line=$$!; \
+	$(MAKE) --no-print-directory netlist-pulsegen || status=$$?; \
+	echo "=== the generator's netlists and GDS took $$(( $$(date +%s) - start )) s"; \
+	wait $$line || status=$$?; cat build/test/vcdl.log; \
+	echo "=== the delay line's netlists, GDS and signoff, beside them, ended after $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+	@start=$$(date +%s); status=0; signoff run signoff/pulsegen.toml || status=$$?; \
+	echo "=== signoff of pulsegen took $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

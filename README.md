@@ -110,7 +110,7 @@ The 40 samples below ran in steady state at commit 0021571 (`imatun mc pulsegen 
 
 Every sample trims well within the limits, and the largest settle of a trim run is 0.264 % at tt (one sample, the same numerical jitter as in the sign-off of that time; with the short steps ending at 8 ns the sign-off's 20 samples stay under 0.13 %, in the `.ci/run` at commit b83ca35) and 0.100 % at ff -40 C. At the narrowest setting the generator does not hold its limits under mismatch. In the steady-state run the narrowest impulse at ss 85 C has collapsed in some samples (printed as the whole 100 ns period), so the narrowest rows under mismatch fail by far (`signoff/pending`). In the first-period run, 3 sigma of the narrowest FWHM at ss 85 C was 0.470 ns against 0.081 ns of margin without mismatch. The impulse counts of 2 in the 400 samples came from the ripple of collapsed remnants, which the counter now takes as no impulse. The speed-up of the 40 samples' tt trim runs on 8 workers against one worker, both passes in the first-period run at commit bada492, was 7.9.
 
-`imatun mismatch pulsegen --setting narrowest --corner tt` (or `--setting codeN`, and any sign-off corner) asks which devices set sigma_W. Each run of the schematic clock split in steady state raises |Vth| of one device by the kit's own one sigma (its delvto, by sw_mm_vth0 / sqrt(W L) of the kit's continuous models), a group's share is |dW| times the square root of its device count, and the shares add in quadrature. The same command sets that sum beside the sigma of W over 24 seeds of the kit's Monte Carlo, and fails when they differ by more than 25 %. `reports/pulsegen_mismatch.md` (commit 3ce2c58) gives the tables. At the narrowest setting the sum is 0.034, 0.038, 0.027 and 0.032 ns at tt, ss_hot, ff_cold and ss_cold_rclow, against 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds, and at code 8 at tt 0.029 against 0.035 ns. The largest shares are now the sense stages' pfet loads and nfets and the two sets of legs, each 0.008 to 0.013 ns at the four corners. `tests/test_mismatch.py` runs the comparison at the narrowest setting at tt with 20 seeds in CI (79 ngspice runs, 4.4 minutes of a two-core pytest at commit 55914e4, from `pytest --durations`).
+`imatun mismatch pulsegen --setting narrowest --corner tt` (or `--setting codeN`, and any sign-off corner) asks which devices set sigma_W. Each run of the schematic clock split in steady state raises |Vth| of one device by the kit's own one sigma (its delvto, by sw_mm_vth0 / sqrt(W L) of the kit's continuous models), a group's share is |dW| times the square root of its device count, and the shares add in quadrature. The same command sets that sum beside the sigma of W over 24 seeds of the kit's Monte Carlo, and fails when they differ by more than 25 %. `reports/pulsegen_mismatch.md` (commit 3ce2c58) gives the tables. At the narrowest setting the sum is 0.034, 0.038, 0.027 and 0.032 ns at tt, ss_hot, ff_cold and ss_cold_rclow, against 0.038, 0.044, 0.032 and 0.037 ns over 24 seeds, and at code 8 at tt 0.029 against 0.035 ns. The largest shares are now the sense stages' pfet loads and nfets and the two sets of legs, each 0.008 to 0.013 ns at the four corners. `tests/test_mismatch.py` runs the comparison at the narrowest setting at tt with 20 seeds (79 ngspice runs, 4.4 minutes of a two-core pytest at commit 55914e4, from `pytest --durations`). That test no longer runs in CI: it is marked `outside_ci` and runs with `make check-long`, because CI's hour on two cores no longer holds it beside the delay line, and `imatun mismatch` makes the same check against its 24 seeds on every run and fails beyond 25 %. It passed in 1.7 minutes on six cores on the tree committed as 292a78e.
 
 `imatun window pulsegen` measures the window of the narrow end, where both narrowest rows under mismatch are decided. On the schematic generator at the narrowest setting, shaper and loads included, with the cells' and the top cell's wiring estimate, it sweeps the A-to-B time at ss_hot, ff_cold and ss_cold_rclow with extra capacitance on the delay cell's or the reference's starved node (11 points a corner), and runs 24 seeds there. It writes the cliff (the A-to-B time at which the peak at `out` crosses 0.25 V), the gain of the FWHM at `out` above it, the mean and sigma of the A-to-B time and both rows' margins at 3 sigma as the last section of `reports/pulsegen_mismatch.md` (run at commit 0eb8b6c with the command's own uncommitted changes, measured in the third clock period):
 
