@@ -394,9 +394,13 @@ plan for faults between its parts. The figures below come from ``signoff run sig
        each step's time, and the README gives where the minutes go: on a clean clone pinned to two
        cores it took 51.4 minutes at commit b83ca35, against 66.4 at commit 0021571, before the
        short steps ended at 8 ns and the ``pair`` bench lost its supply-shift chains. After the
-       redesign for mismatch it no longer fits: at commit 7d09f2e the two-core run was stopped
-       after 65 minutes in the sign-off's spec step, with the steady-state sizing's rerun at 26.7
-       minutes and pytest at 10.6 (both slowed by other runs on the machine). Not met.
+       redesign for mismatch it no longer fit: at commit 7d09f2e the two-core run was stopped
+       after 65 minutes in the sign-off's spec step. With k_W checked once on the kept sizes
+       instead of in every evaluation, the ``pair`` bench at five periods and the delay line
+       added, a quiet two-core run at commit 292a78e took 64.2 minutes (sizing rerun 9.6, the
+       generator's sign-off 40.2), and at commit ba53f5f, with pytest two files at a time and
+       the mismatch comparison outside CI, 62.3 minutes. Not met: the README gives where the
+       minutes go.
    * - Sixth corner
      - At ss with R and C low at -40 C, slow transistors meet fast passives, and the narrowest
        impulse had a 0.240 V peak in steady state.

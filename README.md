@@ -168,7 +168,9 @@ On a fresh machine with the tools below, from the project folder:
 
 `make test` prints `signoff/pending` and fails on a failing test, a failed build of the netlists or GDS, SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs what is missing and calls `make test`, and every step prints its time.
 
-On two cores the redesigned generator does not fit CI's hour. A `.ci/run` on a clean clone at commit 7d09f2e, pinned to two cores with `taskset`, was stopped after 65 minutes with the sign-off's spec step still running: after 27 minutes it had finished the range, supply, trim and narrowest benches and 3 of the 12 supply-shift runs, with pair, cells, startup, mono and the faults still to come. pytest took 10.6 minutes, 5.2 of them for the mismatch comparison (`pytest --durations` in a run beside it), and the netlists and GDS, which rerun the sizing, 26.7 minutes. During both, the machine's other cores ran the range report, the trim table, the mismatch report and an `imatun mc` run, which slowed them. That clone's pytest also failed one test, because the trim table it checks was committed after the clone. Against the 51.4 minutes of commit b83ca35, the sizing now reruns steady-state transients (16 evaluations of 23 runs and a driver grid of 64), pytest holds the mismatch comparison, the faults check plants driver_quarter_w again, and every transient carries more devices, because the clock buffers grew with the switch. The time can be won back in the sizing, where k_W at all nine corners can move from every evaluation to a check of the kept sizes, and the evaluations can be fewer, and in the `pair` and `cells` benches, which run nine periods though the pair bench settles to 0.04 % by the fifth (sign-off run at commit 577fcb8). None of that is done yet.
+On two cores `.ci/run` does not yet fit CI's hour with the delay line beside the generator. A `.ci/run` on a clean clone at commit ba53f5f, with an empty HOME and pinned to two cores with `taskset`, took 62.3 minutes: install 40 s, pytest 381 s, the generator's sizing rerun, netlists and GDS 850 s with the delay line's rebuild and `signoff run` beside them, and the generator's `signoff run` 2,468 s (spec 1,977 s, faults 490 s). For its first 14 minutes a second timing run of commit a9dc69b ran on two of the machine's other cores and slowed the sizing step, which took 850 s against 776 s for the same work one step after the other at commit 292a78e. That run at commit 292a78e, on a quiet machine, took 64.2 minutes: install 31 s, pytest 635 s (one file at a time, the mismatch comparison in it), netlists and GDS 641 s, the generator's sign-off 2,411 s (spec 1,938, faults 472) and the delay line's 135 s. Against the 78.1 minutes of commit 55914e4 the sizing's rerun fell from 28.3 to 9.6 minutes, because k_W left the refinement's evaluations (5 transients an evaluation instead of 23), and the `pair` bench measures the fifth period instead of the ninth. pytest fell from 635 to 381 s with two files at a time and the mismatch comparison out of CI.
+
+Most of what is left is the generator's sign-off, about 64 CPU minutes of spec benches and 15 of faults, every one of them a corner, sample, bench or fault that the specification asks for. By run folder at commit 292a78e, in CPU minutes: trim 31.1 (6 corners and 20 samples of 16 codes in one settled transient), vddshift 9.9 (its own 16 codes, then the chosen code at three supplies), narrowest 8.3, pair 4.6, range 4.5, supply 2.0, cells 1.8, startup 1.1 and mono 0.9. The sizing's rerun adds about 19 CPU minutes (the refinement 85 transients, the supply check 18 and the driver grid 64), pytest about 12 and the delay line about 6. So on two cores the whole is about 60 minutes even when every core is kept busy, and the 45 minutes aimed at for the generator would need fewer simulated periods than the settling rules allow. The next steps are the ones that keep every rule: the `pair` and `cells` benches' chains in transients of their own (chains that share a run share its time steps), and the trim bench's and the supply-shift bench's code runs, the two largest.
 
 ## Package
 
