@@ -420,6 +420,12 @@ plan for faults between its parts. The figures below come from ``signoff run sig
        waveform of ``tests/cases/narrowest_settling.txt`` in ``tests/test_loadpost.py``, and the
        plain deck ``benches/trim_check.sp``, which runs each code from its own operating point in
        steady state and agrees with ``imatun trim`` within 2 % (``tests/test_trim_check.py``).
+   * - Conditions
+     - The README did not say that the trim code is chosen at the running temperature, or which
+       tap load and vline source the delay line's figures assume.
+     - minor
+     - The README states both.
+     - The README's trim and delay-line sections.
 
 Review of the plan for the narrow end
 -------------------------------------

@@ -88,7 +88,7 @@ signoff's faults check caught all four in the sign-off run at commit 577fcb8. dr
 
 ## Trim and mismatch
 
-The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. A target outside the widths that the codes reach has no code, and `imatun trim` stops with that message. The trim bench and `imatun mc` take the code at the nearer end there and print how far the target lies beyond the reach, so that the row fails on a width.
+The trim point is vctrl at VCTRL_TRIM, 0 V in the sizing file, and a code from 0 to 15. The trim lookup, `imatun.trim.lookup`, takes the 16 widths of one corner and temperature and returns the code whose FWHM at the load is nearest the target, the narrower one on a tie. The code holds at the temperature it was chosen at, so the system picks it again from the trim table when the temperature moves. A code chosen once does not keep the window at every corner: at ss, R and C high, code 4, chosen at 27 C, gives 0.885 ns at 85 C (`trim/pulsegen.csv`, commit 7d09f2e). A target outside the widths that the codes reach has no code, and `imatun trim` stops with that message. The trim bench and `imatun mc` take the code at the nearer end there and print how far the target lies beyond the reach, so that the row fails on a width.
 
 `make trim` runs `imatun trim pulsegen --target-fwhm 0.8n --corners all` on signoff's extracted top cell (`signoff extract signoff/pulsegen.toml pulsegen`, into `build/extracted`). It runs the trim bench's 16 codes at tt, ss and ff and at -40, 27 and 85 C, each with its resistor and capacitor corner as at sign-off, and writes `trim/pulsegen.csv` (every code's FWHM, the chosen code and the error after trim) and `reports/pulsegen_trim.md`. `--corners` also takes process names, such as `tt,ff`. At commit 7d09f2e the chosen codes run from 3 (ss 85 C) to 7 (ff -40 C), and the largest error after trim is +0.028 ns, at ss 27 C. The largest step is 0.142 ns, from code 0 to 1 at ss 85 C, against the plan's 0.1 ns, and the step beside the chosen code is at most 0.085 ns against 0.08 ns (design review R18), so both step budgets are still missed. The sizing places code 8 at the trim width at the NOR output, but the driver widens the impulse at the load by about 0.1 ns, so the lookup there picks about three codes lower, and no corner sets trim3 (R20). A scratch sizing that placed code 10 at the NOR output did make the fast corners need trim3, but its equations chose 35 base and 32 reference legs, and the top cell built from it failed DRC (a metal5 via stack off the vdd strap) and LVS (trim0 shorted to vss). That was not mended, so the kept sizing stays at code 8 and trim_msb_open stays in `signoff/pending`. `tests/test_trim_check.py` extracts the top cell afresh and runs `benches/trim_check.sp`, a plain ngspice deck with its own measure statements, at tt, 27 C. It holds every code's width from the tool to that deck within 2 %, and the committed table's tt, 27 C rows to the fresh run of the tool.
 
@@ -133,7 +133,7 @@ Every sample trims well within the limits, and the largest settle of a trim run 
 | `in` | input | the 50 MHz frame clock |
 | `vline` | input | the control voltage, 0.68 to 0.91 V by design |
 | `tap0` | output | the replica's output, from which the taps are timed |
-| `tap1` to `tap8` | output | the taps, 2.5 ns apart at lock, the eighth one frame after `tap0` |
+| `tap1` to `tap8` | output | the taps, 2.5 ns apart at lock, the eighth one frame after `tap0`, each drives one minimum-size gate |
 | `vdd`, `vss` | supply | 1.2 V |
 
 `imatun size vcdl --taps 8 --frame 20n` writes `sizing/vcdl.json`, `netlist/vcdl_stage.spice`, `netlist/vcdl.spice` and `reports/vcdl_sizing.md` from `specs/vcdl.toml`. The equations come first. DC and 10 MHz AC runs at tt, ss and ff and at -40 and 85 C (and tt at 27 C), with passives paired as at sign-off, give the leg current against `vline` and the node capacitance, and a stage's delay is taken as C times the swing over the leg current. The leg is sized for a 0.8 % sigma of its current and the pullup for a 1 % sigma of the delay, from the kit's Pelgrom slopes. The low end of `vline` is where the leg's gm/Id at tt falls to 8 /V, below which the current is steep and its mismatch large, and the load is sized so that the fastest corner is still 15 % slower than the frame there. A seeded Nelder-Mead refinement (8 evaluations, seed 7) then sets the load's length against transients of the schematic line at both ends of the range at the five sign-off corners. The kept sizes clear the frame by 15.1 % at the low end and by 25.8 % at the high end,. Bad input (no taps, a garbled or unreachable frame, an unknown corner or kit) stops it before anything is written.
@@ -151,6 +151,8 @@ On the extracted line (`signoff run signoff/vcdl.toml` on the tree of commit 888
 | ss_hot | 0.8148 | 2.5022 | 2.5165 | 13.4 |
 | ff_cold | 0.7402 | 2.4978 | 2.5192 | 19.6 |
 | ff_hot | 0.7267 | 2.5015 | 2.5058 | 2.4 |
+
+These figures, and those of the sizing report, are taken with nothing on the taps but their own wiring and with vline from an ideal source. A load on a tap lengthens only the falling-edge spacing into it, because only the pull-down is starved, so each tap is meant to drive one minimum-size gate, and a larger load is buffered.
 
 Both spacing rows hold at the five corners (at least 2.375 ns and at most 2.625 ns), and the frame settles to under 0.01 %. Over 20 mismatch samples at tt the largest spacing error is 3.41 % against the stretch row's 5 %.
 
